@@ -1,0 +1,1 @@
+"""Aracs current sensor and its layout primitives."""

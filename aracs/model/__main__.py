@@ -1,0 +1,126 @@
+"""Sensor model printout."""
+
+import sys
+
+from aracs.model import budgets, kcl, measured, show, transfer
+
+
+def say(text=""):
+    print(text, flush=True)
+
+
+def paper_results():
+    """Print equations (1) to (7) at 100 mA and the peak-current comparison."""
+    say("Paper KCL, equations (1) to (7), i_L = 100 mA, i_M1A = i_M1B = 10 uA, R = 2 kohm, K = 1000")
+    result = kcl.solve(0.1, 10e-6, 10e-6, 1000, 2000.0)
+    for name, unit in (("i_MS", "uA"), ("i_MP1", "mA"), ("i_L", "mA"), ("i_M3", "uA"),
+                       ("i_M3_eq5", "uA"), ("v_sense", "V"), ("v_sense_eq7", "V"), ("R_m", "V/A")):
+        say(f"kcl: {name} = {show(result[name], unit, 6)}")
+
+    say()
+    say("Peak current, section 3.3 against equation (20)")
+    peak = kcl.peak_comparison()
+    say(f"peak: claimed {show(peak['claimed'], 'mA')}, 1.2 V across 1 uH for "
+        f"{show(peak['on_time'], 'ns')} gives {show(peak['computed'], 'mA')}")
+    say(f"peak: the claim is {peak['claim_over_computed']:.3g} times the computed value "
+        f"and needs {show(peak['time_for_claim'], 'ns')} at 1.2 V")
+
+
+def transfer_results(sensor, tags):
+    """Print the transfer function of the drawn sensor."""
+    say()
+    say("Transfer function, design.py sizes, res_xhigh_po at the kit card's tt values")
+    say(f"transfer: K = {sensor.ratio:g}, R_on = {show(sensor.switch_resistance, 'ohm')}{tags('switch_resistance')}")
+    say(f"transfer: R_s = {show(sensor.sense_resistance, 'ohm')}, ladder unit = "
+        f"{show(sensor.unit_resistance, 'ohm')}, R_p = {show(sensor.pedestal_resistance, 'ohm')}")
+    r_eff = transfer.effective_resistance(sensor.sense_resistance, sensor.unit_resistance, sensor.units)
+    say(f"transfer: R_eff = R_s || {sensor.units} units = {show(r_eff, 'ohm')}")
+    say(f"transfer: V_p = I_b R_p = {show(transfer.pedestal_voltage(sensor), 'mV')}")
+    pedestal = transfer.pedestal_current(sensor)
+    verdict = "meets" if pedestal >= transfer.PEDESTAL_FLOOR else "MISSES"
+    say(f"transfer: I_p = {show(pedestal, 'uA')} >= {show(transfer.PEDESTAL_FLOOR, 'uA')}, "
+        f"{verdict}{tags('switch_resistance')}")
+
+    say("transfer: code  ratio   gain V/A  error %  R_tap ohm")
+    for code in range(transfer.CODES):
+        say(f"transfer: {code:4d}  {transfer.tap_ratio(code, sensor.units, sensor.base):.4f}  "
+            f"{transfer.gain(code, sensor):8.4f}  {transfer.gain_error_pct(code, sensor):+7.2f}  "
+            f"{transfer.tap_resistance(code, sensor):9.1f}")
+
+    code = sensor.reset_code
+    say(f"transfer: reset code {code}: zero reading = {show(transfer.zero_reading(code, sensor), 'mV')}, "
+        f"offset = {show(transfer.offset(code, sensor), 'mA')}{tags('switch_resistance')}")
+    say(f"transfer: reset code {code}: v_out at 100 mA = {show(transfer.v_out(0.1, code, sensor), 'mV')}, "
+        f"static bench fails under {show(transfer.open_loop_threshold(code, sensor), 'mV')} at zero")
+
+
+def budget_results(sensor, terms, pending):
+    """Print every budget and return those that miss on measured inputs only."""
+    misses = []
+
+    def report(budget):
+        for line in budget.lines(pending):
+            say(line)
+        if not budget.meets and not (budget.inputs & pending):
+            misses.append(budget.name)
+
+    say()
+    say("Offset budget, one sigma")
+    offset_terms = dict(terms, pedestal_resistance=sensor.pedestal_resistance,
+                        bias_current=sensor.bias_current)
+    report(budgets.offset_budget(offset_terms, sensor.ratio))
+
+    say()
+    say("Settling budget")
+    loop_points = {name: measured.values(point) for name, point in measured.LOOP_POINTS.items()}
+    taps = {code: transfer.tap_resistance(code, sensor) for code in range(transfer.CODES)}
+    report(budgets.settling_budget(loop_points, terms, taps, sensor.ratio))
+
+    say()
+    say("Headroom budget, V_DS - V_DSAT at 100 mA")
+    points, corners = measured.headroom_points()
+    if corners:
+        for corner in corners:
+            say(f"headroom: {budgets.HEADROOM_CORNERS.get(corner, corner)}: placeholder, not measured")
+        say(f"headroom: needs vds and vdsat of {', '.join(budgets.HEADROOM_DEVICES)} at every corner")
+    else:
+        report(budgets.headroom_budget(points))
+
+    say()
+    say("Supply budget, beyond the inductor current at 100 mA")
+    currents = {"vdda": terms["vdda_current"], "ibias": terms["ibias_current"],
+                "vin": transfer.vin_excess_current(0.1, sensor)}
+    report(budgets.supply_budget(currents))
+    return misses
+
+
+def main():
+    terms = measured.values(measured.TERMS)
+    pending = measured.placeholders(measured.TERMS)
+    for name, point in measured.LOOP_POINTS.items():
+        pending |= measured.placeholders(point, f"{name}/")
+    if "vdda_current" in pending:
+        pending.add("supply/vdda")
+    if "ibias_current" in pending:
+        pending.add("supply/ibias")
+    if "switch_resistance" in pending:
+        pending.add("supply/vin")
+
+    def tags(name):
+        return "  (placeholder)" if name in pending else ""
+
+    paper_results()
+    sensor = transfer.nominal(terms["switch_resistance"])
+    transfer_results(sensor, tags)
+    misses = budget_results(sensor, terms, pending)
+
+    say()
+    if misses:
+        say(f"model: measured inputs miss in {', '.join(misses)}")
+        return 1
+    say("model: no budget misses on measured inputs alone; placeholder verdicts are marked")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,149 @@
+"""Current sensor schematic."""
+
+import argparse
+import io
+import re
+import sys
+from pathlib import Path
+
+import hdl21 as h
+import sky130_hdl21 as sky
+
+from aracs import design
+
+PORTS = ["vin", "sw", "q", "vdda", "vss", "ibias", "out"]
+HEADER = "* csense: written by aracs/schematic/csense.py from aracs/design.py, do not edit\n"
+
+MOS = {
+    "pfet_01v8": sky.primitives.PMOS_1p8V_STD,
+    "pfet_01v8_lvt": sky.primitives.PMOS_1p8V_LOW,
+    "nfet_01v8_lvt": sky.primitives.NMOS_1p8V_LOW,
+}
+XHIGH_PO = {
+    0.35: sky.primitives.PM_PREC_0p35,
+    0.69: sky.primitives.PM_PREC_0p69,
+    1.41: sky.primitives.PM_PREC_1p41,
+    2.85: sky.primitives.PM_PREC_2p85,
+    5.73: sky.primitives.PM_PREC_5p73,
+}
+
+
+class Builder:
+    """Adds kit devices and nets to one Hdl21 module."""
+
+    def __init__(self, name):
+        self.module = h.Module(name=name)
+        self.nets = {}
+        for port in PORTS:
+            self.nets[port] = self.module.add(h.Port(name=port))
+
+    def net(self, name):
+        if name not in self.nets:
+            self.nets[name] = self.module.add(h.Signal(name=name))
+        return self.nets[name]
+
+    def mos(self, name, size, d, g, s, b, fingers=None):
+        """Add one instance per finger, so each finger draws its own mismatch."""
+        count = size.get("fingers", 1) if fingers is None else fingers
+        params = sky.Sky130MosParams(w=size["w"], l=size["l"], nf=1, m=1)
+        for index in range(count):
+            inst = MOS[size["model"]](params)(
+                d=self.net(d), g=self.net(g), s=self.net(s), b=self.net(b))
+            self.module.add(inst, name=f"{name}_{index}" if count > 1 else name)
+
+    def res(self, name, size, top, bottom, body="vss"):
+        """Add a res_xhigh_po of strips in series, repeated in parallel."""
+        strips = size.get("strips", 1)
+        parallel = size.get("parallel", 1)
+        params = sky.Sky130PrecResParams(l=size["l"], mult=1, m=1)
+        for branch in range(parallel):
+            inner = [f"{name}_{branch}_{k}" for k in range(1, strips)]
+            nodes = [top] + inner + [bottom]
+            for index in range(strips):
+                inst = XHIGH_PO[size["w"]](params)(
+                    p=self.net(nodes[index]), n=self.net(nodes[index + 1]), b=self.net(body))
+                suffix = f"_{branch}_{index}" if strips * parallel > 1 else ""
+                self.module.add(inst, name=f"{name}{suffix}")
+
+    def mim(self, name, size, top, bottom):
+        """Add a MIM capacitor between metal 3 (bottom) and its top plate."""
+        params = sky.Sky130MimParams(w=size["w"], l=size["l"])
+        inst = sky.primitives.MIM_M3(params)(p=self.net(top), n=self.net(bottom))
+        self.module.add(inst, name=name)
+
+
+def build():
+    """Return the csense module."""
+    cell = Builder("csense")
+    unit = dict(design.SWITCH, fingers=design.SWITCH["fingers_per_unit"])
+
+    # power switch and sense unit
+    cell.mos("mp1", unit, "sw", "q", "vin", "vin", fingers=design.SWITCH_UNITS * unit["fingers"])
+    cell.mos("ms", unit, "b", "q", "vin", "vin")
+
+    # pedestal resistor and matched pair, N-well at node A
+    cell.res("rp", design.PEDESTAL_RES, "sw", "sp")
+    cell.mos("m1b", design.PAIR, "g1", "g1", "sp", "sw")
+    cell.mos("m1a", design.PAIR, "c", "g1", "b", "sw")
+
+    # cascoded sinks and the self-biased reference
+    cell.res("rc", design.CASCODE_RES, "ibias", "vb")
+    for branch, top in (("a", "c"), ("b", "g1"), ("r", "vb"), ("p", "pb")):
+        cell.mos(f"m2{branch}", design.CASCODE, top, "ibias", f"n3{branch}", "vss")
+        cell.mos(f"m3{branch}", design.SINK, f"n3{branch}", "vb", "vss", "vss")
+
+    # output stage
+    cell.mos("mpd", design.LOAD, "pb", "pb", "vdda", "vdda")
+    cell.mos("mpl", design.LOAD, "g6", "pb", "vdda", "vdda")
+    cell.mos("mn", design.INVERTER, "g6", "c", "vss", "vss")
+    cell.mos("m6", design.OUTPUT, "ntop", "g6", "b", "sw")
+
+    # Miller compensation with its nulling resistor
+    cell.res("rz", design.COMP_RES, "c", "cz")
+    cell.mim("cc", design.COMP_CAP, "cz", "g6")
+
+    # sense resistor and ladder, out at the reset-code tap
+    cell.res("rs", design.SENSE_RES, "ntop", "vss")
+    units = design.LADDER["units"]
+    joints = ["vss"] + [f"tap{k}" for k in range(1, units)] + ["ntop"]
+    joints[design.RESET_TAP] = "out"
+    unit_res = {"w": design.LADDER["w"], "l": design.LADDER["l"]}
+    for index in range(units):
+        cell.res(f"rl{index}", unit_res, joints[index + 1], joints[index])
+    return cell.module
+
+
+def netlist():
+    """Return the SPICE text of the csense subcircuit."""
+    module = build()
+    buffer = io.StringIO()
+    h.netlist(module, dest=buffer, fmt="spice")
+    text = buffer.getvalue()
+
+    # drop Hdl21's banner and its junction-area expressions, which the extracted netlist supplies
+    text = re.sub(r"^\* (Anonymous|Generated).*\n", "", text, flags=re.M)
+    text = re.sub(r" (ad|As|pd|ps|nrd|nrs|sa|sb|sd)='[^']*'", "", text)
+
+    # unquote plain numbers, because ngspice evaluates a quoted value as an expression on every instance
+    text = re.sub(r"=\'([0-9.eE+-]+)\'", r"=\1", text)
+
+    # join each instance onto one line
+    text = re.sub(r"\n\+ ", " ", text)
+    text = re.sub(r"\n\n+", "\n", text)
+    return HEADER + text.strip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="netlists/csense.spice")
+    args = parser.parse_args(argv)
+    print(f"csense: writing {args.out}")
+    text = netlist()
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(f"csense: {text.count(chr(10) + 'x')} instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
