@@ -21,12 +21,12 @@ SENSE_RATIO = SWITCH_UNITS                              # K
 PAIR = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 1.2, "fingers": 96}
 
 # Branch sinks M3 and their cascodes M2, the reference and the load bias
-SINK = {"model": "nfet_01v8_lvt", "w": 8.0, "l": 16.0, "fingers": 2}
+SINK = {"model": "nfet_01v8_lvt", "w": 16.0, "l": 16.0, "fingers": 2}
 CASCODE = {"model": "nfet_01v8_lvt", "w": 10.0, "l": 0.5, "fingers": 1}
 
 # Output stage: PMOS load mirror, inverting NMOS and the output device M6
-LOAD = {"model": "pfet_01v8_lvt", "w": 8.0, "l": 1.0, "fingers": 1}
-INVERTER = {"model": "nfet_01v8_lvt", "w": 1.5, "l": 2.0, "fingers": 1}
+LOAD = {"model": "pfet_01v8_lvt", "w": 8.0, "l": 0.5, "fingers": 4}
+INVERTER = {"model": "nfet_01v8_lvt", "w": 6.0, "l": 2.0, "fingers": 1}
 OUTPUT = {"model": "pfet_01v8_lvt", "w": 20.0, "l": 0.5, "fingers": 2}
 
 # Miller compensation from g6 to c: MIM capacitor (top plate on the
@@ -37,7 +37,7 @@ COMP_RES = {"w": 0.35, "l": 2.9, "strips": 1, "parallel": 1}
 # res_xhigh_po resistors: strip width, strip length, strips in series,
 # strips in parallel
 PEDESTAL_RES = {"w": 5.73, "l": 13.8, "strips": 1, "parallel": 2}
-CASCODE_RES = {"w": 0.35, "l": 2.9, "strips": 1, "parallel": 1}
+CASCODE_RES = {"w": 0.35, "l": 3.4, "strips": 1, "parallel": 1}
 SENSE_RES = {"w": 5.73, "l": 9.1, "strips": 1, "parallel": 1}
 LADDER = {"w": 5.73, "l": 0.51, "units": 77, "base": 46, "reset_code": 16}
 

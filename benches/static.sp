@@ -1,9 +1,10 @@
 * csense static transfer at the reset code
 * q low, sw loaded by a DC current from 0 to 100 mA in 10 mA steps.
-* The sweep runs downwards from 100 mA to 10 mA. The zero-current point is a
-* separate operating point with a nodeset on ntop, because Newton's method
-* started from a nearby point can land on a far-off solution there (ntop
-* hundreds of volts negative, M6 conducting through its drain).
+* The sweep runs downwards from 100 mA to 10 mA, and the zero-current point is
+* a separate operating point. That point uses source stepping instead of gmin
+* stepping, because gmin stepping can land on a non-physical solution in which
+* ntop sits hundreds of volts below ground, where the res_xhigh_po model
+* carries almost no current.
 
 .param vdd=1.2
 .param ib=10u
@@ -25,6 +26,11 @@ cload out 0 200f
 
 .control
 * zero-current point, kept as text because every analysis starts a new plot
+* Repeat the operating point from the source-stepping solution, because that
+* solution leaves a residual of about 11 uA on the 2000 gates of MP1.
+option gminsteps=0
+op
+option gminsteps=10
 op
 let v0_op = v(out)
 let vin_zero_op = -i(vvin) * 1e6
@@ -54,11 +60,15 @@ end
 let gain_error = (gain / 2 - 1) * 100
 let offset = v0 / gain * 1000
 let supply = (-i(vvin)[0] - i(vvdda)[0] - i(vbias)[0] - il_a[0]) * 1e6
+let vdda_full = -i(vvdda)[0] * 1e6
+let ibias_full = -i(vbias)[0] * 1e6
 
 echo "gain_vpa = $&gain"
 echo "gain_error_pct = $&gain_error"
 echo "offset_ma = $&offset"
 echo "supply_ua = $&supply"
 echo "vin_zero_ua = $&vin_zero"
+echo "vdda_ua = $&vdda_full"
+echo "ibias_ua = $&ibias_full"
 .endc
 .end

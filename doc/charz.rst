@@ -8,24 +8,24 @@ The nominal column is one more run with the switch off. Sigma is the sample
 standard deviation over the seeds, and for resistances it is given in percent
 of the mean.
 
-The table was made by ``python -m aracs.charz --seeds 40 --out build/charz``
-on 2026-12-22 22:09 UTC, and the 41 runs took 12 s. To repeat it, you run the
+The table was made by ``python -m aracs.charz --seeds 40 --out build/f/charz``
+on 2026-12-22 23:27 UTC, and the 41 runs took 18 s. To repeat it, you run the
 same command from the repository root. Each run folder under the output folder
 (``nominal``, ``seed_01`` and so on) holds one deck and one log per bench.
 
 Benches
 -------
 
-==========  ========================  =================  ==========  ==================================
-Bench       Devices                   Fingers or strips  W / L (um)  Operating point
-==========  ========================  =================  ==========  ==================================
-pair        M1A, M1B pfet_01v8_lvt    64 each            10 / 1.2    10 uA each, wells at 1.2 V
-pair_wells  M1A, M1B pfet_01v8_lvt    64 each            10 / 1.2    10 uA each, M1A well on its source
-mirror      two sinks nfet_01v8_lvt   1 each             16 / 8      10 uA, drains at 0.4 V
-switch      one unit pfet_01v8        2                  4 / 0.15    V_SG 1.2 V, V_SD 25 mV
-resistors   R_P res_xhigh_po          1                  5.73 / 6.9  10 uA, low end at ground
-resistors   ladder unit res_xhigh_po  1                  5.73 / 0.5  10 uA, low end at ground
-==========  ========================  =================  ==========  ==================================
+==========  ========================  =================  ===========  ==================================
+Bench       Devices                   Fingers or strips  W / L (um)   Operating point
+==========  ========================  =================  ===========  ==================================
+pair        M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA each, wells at 1.2 V
+pair_wells  M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA each, M1A well on its source
+mirror      two sinks nfet_01v8_lvt   2 each             16 / 16      10 uA, drains at 0.4 V
+switch      one unit pfet_01v8        2                  4 / 0.15     V_SG 1.2 V, V_SD 25 mV
+resistors   R_P res_xhigh_po          1                  5.73 / 13.8  10 uA, low end at ground
+resistors   ladder unit res_xhigh_po  1                  5.73 / 0.51  10 uA, low end at ground
+==========  ========================  =================  ===========  ==================================
 
 In the pair benches M1B is diode-connected from the 1.2 V rail, and M1A sits
 on the common gate with its drain held at the gate voltage and its source fed
@@ -46,18 +46,18 @@ inversion). The block ties both wells to A, so the offset budget uses that row.
 Results
 -------
 
-======================================  ============  ==========  =============  =====
-Figure                                  Nominal       Mean        Sigma          Seeds
-======================================  ============  ==========  =============  =====
-Pair V_SG difference, wells on sources  1.606e-07 mV  0.03657 mV  0.5246 mV      40
-Pair offset V_B - V_A, wells on A       0.0001036 mV  0.02895 mV  0.4141 mV      40
-Pair g_m of one device                  186.4 uS      186.4 uS    0.006026 uS    40
-Pair g_m/I of one device                18.64 1/V     18.64 1/V   0.0006026 1/V  40
-Sink mirror current ratio error         0 %           -0.118 %    0.7494 %       40
-Sink mirror current difference          0 nA          -11.8 nA    74.94 nA       40
-Sink g_m/I                              9.284 1/V     9.289 1/V   0.03143 1/V    40
-Sink V_DSAT                             175.7 mV      175.6 mV    0.5892 mV      40
-Switch unit R_on                        916.5 Ohm     918.6 Ohm   1.173 %        40
-Pedestal resistor R_P                   2464 Ohm      2460 Ohm    0.7015 %       40
-Ladder unit                             208.5 Ohm     209.7 Ohm   2.174 %        40
-======================================  ============  ==========  =============  =====
+======================================  ============  ==========  ============  =====
+Figure                                  Nominal       Mean        Sigma         Seeds
+======================================  ============  ==========  ============  =====
+Pair V_SG difference, wells on sources  2.138e-08 mV  0.06411 mV  0.3532 mV     40
+Pair offset V_B - V_A, wells on A       0.0001421 mV  0.05069 mV  0.2785 mV     40
+Pair g_m of one device                  192.1 uS      192 uS      0.00545 uS    40
+Pair g_m/I of one device                19.21 1/V     19.2 1/V    0.000545 1/V  40
+Sink mirror current ratio error         0 %           -0.01459 %  0.3537 %      40
+Sink mirror current difference          0 nA          -1.459 nA   35.37 nA      40
+Sink g_m/I                              9.282 1/V     9.283 1/V   0.01478 1/V   40
+Sink V_DSAT                             176.1 mV      176.1 mV    0.3278 mV     40
+Switch unit R_on                        916.5 Ohm     918.6 Ohm   1.173 %       40
+Pedestal resistor R_P                   4897 Ohm      4890 Ohm    0.5011 %      40
+Ladder unit                             212 Ohm       213.2 Ohm   2.162 %       40
+======================================  ============  ==========  ============  =====

@@ -349,6 +349,45 @@ def test_phase_margin_check_edge():
     assert not budgets.Check("pm", float("nan"), 60.0, "deg", False).meets
 
 
+MEASURED_LOOP = {"dc_gain": 300.0, "crossover_hz": 10e6, "phase_margin": 60.0}
+
+
+def test_settling_budget_takes_measured_loop():
+    values = terms_of(budgets.settling_budget({"tt, 10 mA": MEASURED_LOOP}, SETTLING_TERMS, {0: 100.0}))
+    assert close(values["B loop at tt, 10 mA: crossover"], 10e6)
+    assert close(values["B loop, slowest point (tt, 10 mA)"], 1 / (2 * math.pi * 10e6))
+    assert not any("R_B" in name for name in values)
+    edge = budgets.settling_budget({"p": MEASURED_LOOP}, SETTLING_TERMS, {0: 100.0})
+    assert edge.checks[0].meets
+    short = budgets.settling_budget({"p": dict(MEASURED_LOOP, phase_margin=59.99)}, SETTLING_TERMS, {0: 100.0})
+    assert not short.checks[0].meets
+
+
+def test_settling_budget_mixes_measured_and_hand_points_in_both_orders():
+    poor = dict(MEASURED_LOOP, phase_margin=27.0, crossover_hz=1e6)
+    for points in ({"hand": LOOP, "ac": poor}, {"ac": poor, "hand": LOOP}):
+        budget = budgets.settling_budget(points, SETTLING_TERMS, {0: 100.0}, 1000)
+        assert "least at ac" in budget.checks[0].name
+        assert "B loop, slowest point (ac)" in terms_of(budget)
+
+
+@pytest.mark.parametrize("change", [{"phase_margin": None}, {"crossover_hz": 0.0}, {"dc_gain": 1.0},
+                                    {"dc_gain": "300"}, {"crossover_hz": float("nan")}])
+def test_measured_loop_rejects_garbled(change):
+    with pytest.raises(InputError):
+        budgets.measured_loop(dict(MEASURED_LOOP, **change))
+    with pytest.raises(InputError):
+        budgets.settling_budget({"p": dict(MEASURED_LOOP, **change)}, SETTLING_TERMS, {0: 100.0})
+
+
+def test_measured_loop_rejects_missing():
+    for name in budgets.LOOP_FIGURES:
+        point = dict(MEASURED_LOOP)
+        del point[name]
+        with pytest.raises(InputError):
+            budgets.loop_of(point)
+
+
 @pytest.mark.parametrize("change", [{"g1_capacitance": None}, {"tree_resistance": -1.0},
                                     {"g1_transconductance": 0.0}])
 def test_settling_budget_rejects_garbled(change):
@@ -450,10 +489,14 @@ def test_supply_rejects_missing_and_garbled():
 # Measured terms and the printout
 def test_measured_entries_are_valid():
     assert set(measured.values(measured.TERMS)) >= {"switch_resistance", "unit_resistance_sigma"}
-    assert "pair_offset_sigma" in measured.placeholders(measured.TERMS)
+    assert "pair_offset_sigma" not in measured.placeholders(measured.TERMS)
+    assert "tree_resistance" in measured.placeholders(measured.TERMS)
     for name, point in measured.LOOP_POINTS.items():
-        assert set(measured.values(point)) == set(LOOP)
-        assert f"{name}/b_node_capacitance" in measured.placeholders(point, f"{name}/")
+        assert set(measured.values(point)) == set(budgets.LOOP_FIGURES)
+        assert not measured.placeholders(point, f"{name}/")
+    points, pending = measured.headroom_points()
+    assert not pending and set(points) == set(budgets.HEADROOM_CORNERS)
+    assert all(set(budgets.HEADROOM_DEVICES) <= set(devices) for devices in points.values())
 
 
 @pytest.mark.parametrize("entry", [{"value": 1.0, "unit": "ohm"}, {"value": 1.0, "unit": "mohm", "run": "x"},
@@ -474,13 +517,22 @@ def test_headroom_table():
         measured.headroom_points({"ff": {"devices": {}}})
 
 
-def test_printout_marks_placeholders(capsys):
+def test_printout_marks_placeholders(monkeypatch, capsys):
+    monkeypatch.setattr(measured, "HEADROOM", {corner: {"run": measured.PLACEHOLDER, "devices": None}
+                                               for corner in budgets.HEADROOM_CORNERS})
     assert printout.main() == 0
     text = capsys.readouterr().out
     assert "R_m = 2 V/A" in text
     assert "claimed 600 mA" in text and "gives 60 mA" in text
     assert "(placeholder)" in text
     assert "headroom: tt, 27 C, 1.2 V: placeholder, not measured" in text
+
+
+def test_printout_runs_on_recorded_tables(capsys):
+    assert printout.main() in (0, 1)
+    text = capsys.readouterr().out
+    assert "least V_DS - V_DSAT" in text
+    assert "B loop phase margin, least at" in text
 
 
 def test_printout_fails_on_measured_miss(monkeypatch, capsys):

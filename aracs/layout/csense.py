@@ -12,8 +12,9 @@ from aracs.layout.route import dbu, rule
 NAME = "csense"
 PORTS = ["vin", "sw", "q", "vdda", "vss", "ibias", "out"]
 
-# rows of the M1 pair
+# rows of the M1 pair and of the load mirror
 PAIR_ROWS = 6
+LOAD_ROWS = 2
 
 # gaps between blocks, in um: two N-wells apart (nwell.2a with both wells'
 # tap enclosure), a tap ring beside anything else, and groups in one ring
@@ -45,6 +46,7 @@ def group_specs():
     cascode_fingers = design.CASCODE["fingers"]
     sink_fingers = design.SINK["fingers"]
     output_unit = 2 if design.OUTPUT["fingers"] % 2 == 0 else 1
+    load_rows = LOAD_ROWS if design.LOAD["fingers"] % LOAD_ROWS == 0 else 1
     return {
         "pair": {
             "size": design.PAIR, "rows": PAIR_ROWS, "unit": 2, "tap": True, "body": "sw",
@@ -58,13 +60,12 @@ def group_specs():
             "devices": {"m6": {"d": "ntop", "g": "g6", "s": "b", "fingers": design.OUTPUT["fingers"]}},
         },
         "load": {
-            "size": design.LOAD, "rows": design.LOAD["fingers"], "unit": 1, "ring": ("n", "vdda"),
+            "size": design.LOAD, "rows": load_rows, "unit": 1, "ring": ("n", "vdda"),
             "body": "vdda",
             "devices": {
                 "mpd": {"d": "pb", "g": "pb", "s": "vdda", "fingers": design.LOAD["fingers"]},
                 "mpl": {"d": "g6", "g": "pb", "s": "vdda", "fingers": design.LOAD["fingers"]},
             },
-            "pattern": branch_pattern(["mpd", "mpl"], design.LOAD["fingers"]),
         },
         "cascode": {
             "size": design.CASCODE, "rows": cascode_fingers, "unit": 1, "body": "vss",
@@ -73,7 +74,7 @@ def group_specs():
             "pattern": branch_pattern([f"m2{key}" for key in branches], cascode_fingers),
         },
         "sink": {
-            "size": design.SINK, "rows": sink_fingers, "unit": 1, "body": "vss",
+            "size": design.SINK, "rows": sink_fingers, "unit": 1, "tap": True, "body": "vss",
             "devices": {f"m3{key}": {"d": f"n3{key}", "g": "vb", "s": "vss", "fingers": sink_fingers}
                         for key in branches},
             "pattern": branch_pattern([f"m3{key}" for key in branches], sink_fingers),
@@ -121,10 +122,13 @@ def lane_grid(left, right, used):
     return sorted(free, key=lambda x: abs(x - centre))
 
 
-def take_lanes(nets, left, right, used, reach=0):
-    """Give each net a free lane over [left, right], widening by reach if needed."""
+def take_lanes(nets, left, right, used, reach=0, low=None, high=None):
+    """Give each net a free lane over [left, right], widening by reach if needed
+    but never past the lane centres low and high."""
     for grow in range(0, reach + 1, LANE_PITCH):
-        free = lane_grid(left - grow, right + grow, used)
+        start = left - grow if low is None else max(left - grow, low - LANE // 2)
+        stop = right + grow if high is None else min(right + grow, high + LANE // 2)
+        free = lane_grid(start, stop, used)
         if len(free) >= len(nets):
             chosen = sorted(free[:len(nets)])
             for x in chosen:
@@ -275,6 +279,14 @@ class Floorplan:
 
         # give every group's spines their lanes, the narrow groups first and
         # none under the array's buses
+        # keep the met2 tracks that stretch out to a lane clear of the
+        # neighbouring group across the gap between sinks and column
+        sink_right = spots["sink"][0] + size["sink"].width()
+        column_left = spots["cascode"][0]
+        clearance = rule("m2.2") + LANE // 2
+        bounds = {"sink": (None, column_left - clearance),
+                  "cascode": (sink_right + clearance, None),
+                  "inverter": (sink_right + clearance, None)}
         lanes = {}
         for key in ("cascode", "inverter", "output", "load", "sink", "pair"):
             nets, box = trial[key]
@@ -283,7 +295,8 @@ class Floorplan:
             bottom, top = spots[key][1], spots[key][1] + box.height()
             if bottom < band.top and top > band.bottom:
                 left = max(left, band.right + rule("m3.2") + LANE)
-            lanes[key] = take_lanes(nets, left, right, self.used_lanes, reach=dbu(3.0))
+            low, high = bounds.get(key, (None, None))
+            lanes[key] = take_lanes(nets, left, right, self.used_lanes, reach=dbu(3.0), low=low, high=high)
 
         # draw and place the groups with their spines on the lanes
         infos = {}

@@ -36,6 +36,9 @@ SPINE_PITCH = dbu(0.9)
 GATE_LINE = dbu(0.5)
 RING_CLEARANCE = 0.3
 
+# room a row needs beside its diffusion for the dummy gate bars and a tap
+TAP_ROOM = dbu(1.5)
+
 
 def interleave(counts):
     """Spread units of several devices evenly along one sequence."""
@@ -82,6 +85,13 @@ def row_patterns(units, rows):
         raise ValueError("odd shares per row need an even number of rows")
     base = interleave(share)
     return [base if index < rows // 2 else base[::-1] for index in range(rows)]
+
+
+def tap_period(channel, w):
+    """Rows between tap strips: two mirrored rows when the far edge of each
+    stays within the latch-up distance of its strip, or else one."""
+    limit = rule("LU.3" if channel == "p" else "LU.2")
+    return 2 if dbu(w) + TAP_ROOM < limit else 1
 
 
 def unit_fingers(device, key, unit, previous, following):
@@ -233,8 +243,9 @@ def matched_group(layout, name, model, w, l, devices, rows=1, unit=2, pattern=No
     spine beyond the rows. pins maps each net to its spine. ring, if given,
     is (kind, net) for a guard ring around the group. tap puts a tap strip
     of the body (n+ under a pfet, p+ under an nfet) after every second row,
-    so that no diffusion lies far from a tap (latch-up rules LU.2 and LU.3)
-    where the ring alone is too far. info holds the boxes of the group, its
+    or after every row where w is too wide for two, so that no diffusion
+    lies far from a tap (latch-up rules LU.2 and LU.3) where the ring alone
+    is too far. info holds the boxes of the group, its
     rows and its ring for the matched-group JSON.
 
     Example, the 2 x 4 finger test pair:
@@ -273,7 +284,8 @@ def matched_group(layout, name, model, w, l, devices, rows=1, unit=2, pattern=No
         row_cells.append((fingers,) + draw_row(layout, f"{name}_r{index}", model, w, l, fingers, gap))
 
     # stack the rows, every second one mirrored so gate lines face each other,
-    # with a tap strip after every second row when asked
+    # with a tap strip after every second row (or every row) when asked
+    period = tap_period(channel, w)
     placed = []
     tops = None
 
@@ -298,8 +310,8 @@ def matched_group(layout, name, model, w, l, devices, rows=1, unit=2, pattern=No
         return found
 
     for index, (fingers, row, pins, tracks, line, gate) in enumerate(row_cells):
-        if tap and index > 0 and index % 2 == 0:
-            strip = layout.create_cell(f"{name}_tap{index // 2}")
+        if tap and index > 0 and index % period == 0:
+            strip = layout.create_cell(f"{name}_tap{index // period}")
             span = placed[-1]["cell"].bbox_per_layer(route.layer(layout, "diff"))
             # hold the ends back so its implant stays clear of a ring's
             inset = rule("nsd.2")

@@ -141,6 +141,7 @@ RULES = {
     "lvtn.2": 0.38,         # spacing
     "lvtn.4b": 0.18,        # enclosure of gate
     # latch-up
+    "LU.2": 15.0,           # n+ diff to p+ tap distance, maximum (Magic full rules)
     "LU.3": 15.0,           # p+ diff to n+ tap distance, maximum (Magic full rules)
     # precision poly resistor (res_xhigh_po)
     "poly.9": 0.48,         # resistor poly to other poly and to diff/tap

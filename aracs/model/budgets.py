@@ -188,6 +188,32 @@ def b_loop(terms, ratio=design.SENSE_RATIO):
     }
 
 
+LOOP_FIGURES = ("dc_gain", "crossover_hz", "phase_margin")
+
+
+def measured_loop(figures):
+    """Return the B loop figures of an AC run in the form that b_loop gives."""
+    dc_gain = pick(figures, "dc_gain", positive=True)
+    crossover = pick(figures, "crossover_hz", positive=True)
+    phase_margin = pick(figures, "phase_margin")
+    if dc_gain <= 1:
+        raise InputError(f"dc_gain: a measured crossover needs a gain above 1, got {dc_gain}")
+    return {
+        "dc_gain": dc_gain,
+        "poles_hz": {},
+        "crossover_hz": crossover,
+        "phase_margin": phase_margin,
+        "tau": 1 / (2 * math.pi * crossover),
+    }
+
+
+def loop_of(point, ratio=design.SENSE_RATIO):
+    """Return the B loop of a point given by AC figures or by small-signal terms."""
+    if isinstance(point, dict) and any(name in point for name in LOOP_FIGURES):
+        return measured_loop(point)
+    return b_loop(point, ratio)
+
+
 def worst_output(tap_resistances, tree_resistance, tree_capacitance, load=LOAD_CAPACITANCE):
     """Return (code, tau) of the code with the slowest output node."""
     if not isinstance(tap_resistances, dict) or not tap_resistances:
@@ -208,21 +234,24 @@ def worst_output(tap_resistances, tree_resistance, tree_capacitance, load=LOAD_C
 def settling_budget(loop_points, terms, tap_resistances, ratio=design.SENSE_RATIO):
     """Return the three settling time constants and the time to 5% that they give.
 
-    The time constants add as an Elmore sum. The g1 term counts only the
-    capacitance of g1 to nodes that do not follow A, because the part to A
-    moves g1 with A and takes nothing from the driver.
+    A loop point holds either the AC figures of a loop-gain run (LOOP_FIGURES)
+    or the small-signal terms of b_loop. The time constants add as an Elmore
+    sum. The g1 term counts only the capacitance of g1 to nodes that do not
+    follow A, because the part to A moves g1 with A and takes nothing from the
+    driver.
     """
     if not isinstance(loop_points, dict) or not loop_points:
         raise InputError("loop points: expected a non-empty dict of operating points")
 
     # B loop at each operating point
-    loops = {name: b_loop(point, ratio) for name, point in loop_points.items()}
+    loops = {name: loop_of(point, ratio) for name, point in loop_points.items()}
     slowest = max(loops, key=lambda name: loops[name]["tau"])
     least_margin = min(loops, key=lambda name: loops[name]["phase_margin"])
     parts = []
     for name, loop in loops.items():
         inputs = tuple(f"{name}/{key}" for key in loop_points[name])
-        parts.append(Term(f"B loop at {name}: R_B", loop["r_b"], "ohm", inputs))
+        if "r_b" in loop:
+            parts.append(Term(f"B loop at {name}: R_B", loop["r_b"], "ohm", inputs))
         parts.append(Term(f"B loop at {name}: DC loop gain", loop["dc_gain"], "1", inputs))
         for pole, frequency in loop["poles_hz"].items():
             parts.append(Term(f"B loop at {name}: pole at {pole}", frequency, "MHz", inputs))

@@ -31,7 +31,10 @@ def xhigh_po_resistance(size):
     strips = size.get("strips", 1)
     if isinstance(strips, bool) or not isinstance(strips, int) or strips < 1:
         raise InputError(f"strips: expected a positive integer, got {strips!r}")
-    return strips * (SHEET_RESISTANCE * length / width + end_resistance(width))
+    parallel = size.get("parallel", 1)
+    if isinstance(parallel, bool) or not isinstance(parallel, int) or parallel < 1:
+        raise InputError(f"parallel: expected a positive integer, got {parallel!r}")
+    return strips * (SHEET_RESISTANCE * length / width + end_resistance(width)) / parallel
 
 
 @dataclass(frozen=True)

@@ -1,0 +1,407 @@
+"""Headroom of the sensor schematic at full scale."""
+
+import argparse
+import sys
+import textwrap
+import time
+from datetime import datetime, timezone
+from functools import partial
+from pathlib import Path
+
+from aracs.model import InputError, budgets, transfer
+from aracs.study import (COLD_CASES, MAX_JOBS, NETLIST, SIGNOFF_CASES, SIZES, StudyError, bench,
+                         check_instances, check_models, command_line, device_vector, finite, header,
+                         instances, ngspice, node_vector, run_all, simulate, table)
+
+FULL_SCALE = 0.1
+SWEEP = (0.1, 0.01, 0.01)
+SWEEP_FILE = "sweep.txt"
+FLOOR = budgets.HEADROOM_FLOOR
+PEDESTAL_FLOOR = transfer.PEDESTAL_FLOOR
+CASES = SIGNOFF_CASES + COLD_CASES
+DEVICES = ("m1a", "m1b", "m2a", "m3a", "m2b", "m3b", "m2r", "m3r", "m2p", "m3p", "m6", "mn", "mpl")
+NODES = ("sw", "b", "g1", "c", "g6", "ntop")
+PARAMETERS = ("vds", "vdsat")
+
+
+def say(text):
+    print(f"headroom: {text}", flush=True)
+
+
+# Deck
+def device_names():
+    return [f"{device}_{parameter}" for device in DEVICES for parameter in PARAMETERS]
+
+
+def point_names():
+    """Return the names that the full-scale point prints."""
+    return [f"v_{node}" for node in NODES] + device_names()
+
+
+def zero_names():
+    """Return the names that the zero-current point prints."""
+    return ["i_pedestal"] + [f"zero_v_{node}" for node in NODES]
+
+
+def device_vectors():
+    """Return {name: vector} of V_DS and V_DSAT of the first finger of each device."""
+    vectors = {}
+    for device in DEVICES:
+        first = instances(device, SIZES[device])[0]
+        for parameter in PARAMETERS:
+            vectors[f"{device}_{parameter}"] = device_vector(first, SIZES[device], parameter)
+    return vectors
+
+
+def deck(case, netlist=NETLIST):
+    """Return the deck of one case: full scale, a sweep of the load, then zero current."""
+    vectors = device_vectors()
+    lines = header("headroom study", case)
+    lines += bench(netlist, case.vdd, FULL_SCALE)
+    lines.append(".save all " + " ".join(vectors.values()))
+    lines += [".control", "op"]
+    lines += [f"let v_{node} = {node_vector(node)}" for node in NODES]
+    lines += [f"let {name} = {vector}" for name, vector in vectors.items()]
+    lines += [f"print {name}" for name in point_names()]
+
+    # Sweep the load down from full scale
+    high, low, step = SWEEP
+    lines.append(f"dc il {high:g} {low:g} {-step:g}")
+    lines += [f"let {name} = {vector}" for name, vector in vectors.items()]
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {SWEEP_FILE} {' '.join(vectors)}"]
+
+    # Zero current, where M6 carries the pedestal alone
+    output = SIZES["m6"]
+    currents = " + ".join(device_vector(name, output, "id") for name in instances("m6", output))
+    lines += [
+        "alter il dc=0",
+        "op",
+        f"let i_pedestal = {currents}",
+    ]
+    lines += [f"let zero_v_{node} = {node_vector(node)}" for node in NODES]
+    lines += [f"print {name}" for name in zero_names()]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", point_names() + zero_names()
+
+
+# Results
+def parse_sweep(text):
+    """Return {current: {device: {vds, vdsat}}} from the sweep's wrdata file."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) < 2:
+        raise StudyError("sweep: no data rows")
+    columns = rows[0]
+    missing = [name for name in device_names() if name not in columns[1:]]
+    if missing:
+        raise StudyError(f"sweep: no column {', '.join(missing)}")
+    points = {}
+    for number, cells in enumerate(rows[1:], start=2):
+        if len(cells) != len(columns):
+            raise StudyError(f"sweep: line {number} has {len(cells)} values, expected {len(columns)}")
+        try:
+            row = dict(zip(columns, (float(cell) for cell in cells)))
+        except ValueError:
+            raise StudyError(f"sweep: line {number} is garbled: {' '.join(cells)!r}") from None
+        for name, value in row.items():
+            finite(f"sweep: line {number}, {name}", value)
+        current = round(row[columns[0]], 9)
+        if current in points:
+            raise StudyError(f"sweep: current {current:g} A appears twice")
+        points[current] = {device: {parameter: row[f"{device}_{parameter}"] for parameter in PARAMETERS}
+                           for device in DEVICES}
+    return points
+
+
+def read_case(values, sweep, case):
+    """Return the operating points of one case, failing on a zero point off the rails."""
+    for name in point_names() + zero_names():
+        if name not in values:
+            raise StudyError(f"{case.name}: no value for {name}")
+        finite(f"{case.name}: {name}", values[name])
+
+    # Newton's method can land on a far-off solution at zero current
+    if abs(values["zero_v_sw"] - case.vdd) > 1e-3:
+        raise StudyError(f"{case.name}: V(sw) = {values['zero_v_sw']:g} V at zero current, not at vin")
+    if not -1e-3 <= values["zero_v_ntop"] < case.vdd:
+        raise StudyError(f"{case.name}: V(ntop) = {values['zero_v_ntop']:g} V at zero current, "
+                         f"a far-off solution")
+    return {
+        "nodes": {node: values[f"v_{node}"] for node in NODES},
+        "zero_nodes": {node: values[f"zero_v_{node}"] for node in NODES},
+        "devices": {device: {parameter: values[f"{device}_{parameter}"] for parameter in PARAMETERS}
+                    for device in DEVICES},
+        "pedestal": values["i_pedestal"],
+        "sweep": sweep,
+    }
+
+
+def margins(devices, case_name="case"):
+    """Return V_DS - V_DSAT of every device, in V."""
+    try:
+        return {device: budgets.device_margin(case_name, device, point) for device, point in devices.items()}
+    except InputError as error:
+        raise StudyError(str(error)) from None
+
+
+def least(values):
+    """Return (device, margin) of the smallest margin."""
+    if not values:
+        raise StudyError("no devices to compare")
+    device = min(values, key=values.get)
+    return device, values[device]
+
+
+def summary(results):
+    """Return one row per case: least margin, its device, the pedestal and both verdicts."""
+    rows = []
+    for case in CASES:
+        if case.name not in results:
+            raise StudyError(f"case {case.name} has no result")
+        result = results[case.name]
+        device, margin = least(margins(result["devices"], case.name))
+        pedestal = finite(f"{case.name}: pedestal", result["pedestal"])
+        switch_drop = case.vdd - finite(f"{case.name}: V(sw)", result["nodes"]["sw"])
+        rows.append({"case": case, "device": device, "margin": margin, "pedestal": pedestal,
+                     "switch_drop": switch_drop,
+                     "headroom_meets": margin >= FLOOR, "pedestal_meets": pedestal >= PEDESTAL_FLOOR})
+    return rows
+
+
+# Tables and document
+def verdict(meets):
+    return "meets" if meets else "MISSES"
+
+
+def summary_table(rows):
+    body = [[row["case"].name, row["case"].label, f"{row['switch_drop'] * 1e3:.0f}", row["device"].upper(),
+             f"{row['margin'] * 1e3:.0f}", verdict(row["headroom_meets"]), f"{row['pedestal'] * 1e6:.2f}",
+             verdict(row["pedestal_meets"])]
+            for row in rows]
+    return table(["Case", "Process, temperature, supply", "MP1 V_SD (mV)", "Least", "Margin (mV)", "Headroom",
+                  "Pedestal (uA)", "Pedestal"], body)
+
+
+def device_table(results):
+    body = []
+    for device in DEVICES:
+        cells = [device.upper()]
+        for case in CASES:
+            point = results[case.name]["devices"][device]
+            margin = abs(point["vds"]) - abs(point["vdsat"])
+            cells.append(f"{point['vds'] * 1e3:.0f} / {point['vdsat'] * 1e3:.0f} / {margin * 1e3:.0f}")
+        body.append(cells)
+    return table(["Device"] + [case.name for case in CASES], body)
+
+
+def node_table(results, point="nodes"):
+    body = [[node] + [f"{results[case.name][point][node]:.3f}" for case in CASES] for node in NODES]
+    return table(["Node"] + [case.name for case in CASES], body)
+
+
+def sweep_table(results):
+    """Least margin and its device at each swept current, highest current first."""
+    currents = None
+    for case in CASES:
+        found = sorted(results[case.name]["sweep"], reverse=True)
+        if currents is None:
+            currents = found
+        elif found != currents:
+            raise StudyError(f"{case.name}: swept currents differ from {CASES[0].name}")
+    body = []
+    for current in currents:
+        cells = [f"{current * 1e3:.0f}"]
+        for case in CASES:
+            device, margin = least(margins(results[case.name]["sweep"][current], case.name))
+            cells.append(f"{margin * 1e3:.0f} {device.upper()}")
+        body.append(cells)
+    return table(["i_L (mA)"] + [case.name for case in CASES], body)
+
+
+def pedestal_sentence(rows):
+    misses = [row["case"].name for row in rows if not row["pedestal_meets"]]
+    if not misses:
+        return f"The pedestal stays above {PEDESTAL_FLOOR * 1e6:.0f} uA in every case."
+    return (f"The pedestal falls under {PEDESTAL_FLOOR * 1e6:.0f} uA at {' and '.join(misses)}, "
+            f"so M6 is off and the loop is open there at zero current.")
+
+
+def under_table(results):
+    """Devices under the floor at full scale, by case."""
+    body = []
+    for case in CASES:
+        found = margins(results[case.name]["devices"], case.name)
+        under = [device.upper() for device in DEVICES if found[device] < FLOOR]
+        body.append([case.name, ", ".join(under) or "none"])
+    return table(["Case", f"Under {FLOOR * 1e3:.0f} mV"], body)
+
+
+def paragraph(text):
+    return textwrap.fill(text, width=80)
+
+
+def document(results, command, started, elapsed):
+    rows = summary(results)
+    stamp = started.strftime("%Y-%m-%d %H:%M UTC")
+    worst = min(rows, key=lambda row: row["margin"])
+    lowest = min(rows, key=lambda row: row["pedestal"])
+    return f"""Headroom at full scale
+======================
+
+Every device that carries a sense or bias current must stay saturated with
+V_DS at least {FLOOR * 1e3:.0f} mV over V_DSAT. The hardest point is full scale
+(i_L = {FULL_SCALE * 1e3:.0f} mA), where node A (``sw``) falls by the drop of the switch
+and the pair, M6 and the sinks share what is left of the supply. At zero current
+the loop must still hold M6 on with a pedestal of at least {PEDESTAL_FLOOR * 1e6:.0f} uA.
+
+The figures come from ngspice operating points of the schematic
+``netlists/csense.spice`` with ``q`` low, ``vin`` and ``vdda`` at the supply of the
+case, ``ibias`` fed 10 uA from an ideal source of its own, 200 fF on ``out`` and
+``sw`` loaded by a DC current. Each case uses the FET models of its process with
+nominal resistors and capacitors. V_DS and V_DSAT are the kit model's ``[vds]``
+and ``[vdsat]`` of the first finger of each device, which ngspice gives as
+magnitudes for the pfets too. The pedestal is the drain current of M6, summed
+over its fingers, at i_L = 0. The drop V_SD of MP1 at full scale shows whether
+the switch still carries 100 mA in its linear region (about 100 mV at tt).
+Where it has saturated, node A falls far below ``vin`` and the loop cannot
+hold B at A.
+
+The tables were made by ``{command}`` on {stamp},
+and the {len(CASES)} runs took {elapsed:.0f} s. Each case has a run folder of its own
+under the output folder with its deck, its log and the sweep data.
+
+Summary
+-------
+
+{paragraph(f"The least margin over all cases is {worst['margin'] * 1e3:.0f} mV ({worst['device'].upper()} "
+            f"at {worst['case'].name}). The smallest pedestal is {lowest['pedestal'] * 1e6:.2f} uA at "
+            f"{lowest['case'].name}.")}
+
+{summary_table(rows)}
+
+These devices keep less than the floor at full scale:
+
+{under_table(results)}
+
+Devices at full scale
+---------------------
+
+Each cell gives V_DS / V_DSAT / V_DS - V_DSAT in mV.
+
+{device_table(results)}
+
+Node voltages at full scale
+---------------------------
+
+Node voltages are in V against ``vss``.
+
+{node_table(results)}
+
+Zero current
+------------
+
+{paragraph(pedestal_sentence(rows) + " Node voltages are in V against ``vss``.")}
+
+{node_table(results, "zero_nodes")}
+
+Margin against the load
+-----------------------
+
+The load is swept down from full scale in 10 mA steps. Each cell gives the
+least V_DS - V_DSAT in mV and the device that has it.
+
+{sweep_table(results)}
+"""
+
+
+def python_literal(results, run):
+    """Return measured.HEADROOM as Python text, one line per device."""
+    lines = ["HEADROOM = {"]
+    for case in CASES:
+        lines.append(f'    "{case.name}": {{"run": "{run}, {case.name}", "devices": {{')
+        for device in DEVICES:
+            point = results[case.name]["devices"][device]
+            lines.append(f'        "{device}": {{"vds": {point["vds"]:.4g}, "vdsat": {point["vdsat"]:.4g}}},')
+        lines.append("    }},")
+    lines.append("}")
+    return "\n".join(lines)
+
+
+# Runs
+def run_case(case, out, program, netlist):
+    folder = Path(out) / case.name
+    sweep_file = folder / SWEEP_FILE
+    if sweep_file.exists():
+        sweep_file.unlink()
+    text, printed = deck(case, netlist)
+    values = simulate(folder, "headroom", text, printed, program)
+    if not sweep_file.is_file():
+        raise StudyError(f"{folder}: ngspice wrote no {SWEEP_FILE}")
+    try:
+        sweep = parse_sweep(sweep_file.read_text())
+    except StudyError as error:
+        raise StudyError(f"{sweep_file}: {error}") from None
+    return read_case(values, sweep, case)
+
+
+def study(out, jobs=MAX_JOBS, netlist=NETLIST):
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise StudyError(f"netlist {netlist} is missing")
+    check_instances(netlist.read_text(), [name for device in DEVICES for name in instances(device, SIZES[device])])
+    for case in CASES:
+        check_models(header("headroom study", case))
+    program = ngspice()
+    tasks = {case.name: partial(run_case, case, out, program, netlist) for case in CASES}
+    return run_all(tasks, jobs, say)
+
+
+def report(results):
+    """Print every case's devices, nodes and pedestal."""
+    for case in CASES:
+        result = results[case.name]
+        say(f"{case.name} ({case.label})")
+        for device, margin in margins(result["devices"], case.name).items():
+            point = result["devices"][device]
+            say(f"  {device:4s} V_DS {point['vds'] * 1e3:7.1f} mV  V_DSAT {point['vdsat'] * 1e3:6.1f} mV  "
+                f"margin {margin * 1e3:7.1f} mV")
+        say("  " + "  ".join(f"{node} {value:.4f} V" for node, value in result["nodes"].items()))
+        say(f"  pedestal at zero current {result['pedestal'] * 1e6:.3f} uA")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m aracs.study.headroom",
+                                     description="Operating points of the schematic at full scale.")
+    parser.add_argument("--out", default="build/f/headroom", help="run folders (default build/f/headroom)")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel runs, 1 to {MAX_JOBS}")
+    parser.add_argument("--doc", default="doc/headroom.rst", help="tables written here (default doc/headroom.rst)")
+    args = parser.parse_args(argv)
+
+    command = command_line("aracs.study.headroom", sys.argv[1:] if argv is None else argv)
+    started = datetime.now(timezone.utc)
+    clock = time.monotonic()
+    say(f"{len(CASES)} cases into {args.out}")
+    try:
+        results = study(args.out, args.jobs)
+        rows = summary(results)
+        elapsed = time.monotonic() - clock
+        text = document(results, command, started, elapsed)
+    except StudyError as error:
+        print(f"headroom: error: {error}", file=sys.stderr)
+        return 1
+
+    report(results)
+    print(summary_table(rows))
+    print(sweep_table(results))
+    doc = Path(args.doc)
+    doc.parent.mkdir(parents=True, exist_ok=True)
+    doc.write_text(text)
+    say("entries for aracs/model/measured.py:")
+    print(python_literal(results, f"aracs.study.headroom {started.strftime('%Y-%m-%d')}"))
+    misses = [row["case"].name for row in rows if not (row["headroom_meets"] and row["pedestal_meets"])]
+    verdicts = f"misses at {', '.join(misses)}" if misses else "every case meets"
+    say(f"wrote {doc} after {elapsed:.1f} s; {verdicts}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

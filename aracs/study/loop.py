@@ -1,0 +1,396 @@
+"""Loop gain of the B loop on the sensor schematic."""
+
+import argparse
+import math
+import sys
+import time
+from datetime import datetime, timezone
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+from aracs.model import budgets
+from aracs.study import (MAX_JOBS, NETLIST, SIGNOFF_CASES, SIZES, StudyError, bench, check_instances,
+                         check_models, command_line, device_vector, finite, header, instances, ngspice,
+                         run_all, simulate, table)
+
+CURRENTS = (0.01, 0.1)
+CASES = SIGNOFF_CASES
+VARIANTS = ("open", "loaded")
+PHASE_MARGIN_FLOOR = budgets.PHASE_MARGIN_FLOOR
+
+# Wiring capacitance of the extracted layout, lumped to vss
+WIRING = {"b": 354e-15, "c": 249e-15, "g1": 484e-15, "sp": 327e-15, "g6": 68e-15}
+
+BREAK_INDUCTANCE = 1e6
+BREAK_CAPACITANCE = 1.0
+GATE = "g6m"
+SOURCE = "gac"
+COPIES = {"b": "b_copy", "ntop": "ntop_copy"}
+SWEEP = (20, 100.0, 10e9)
+GAIN_DEVICES = ("m1a", "m6", "mn")
+
+
+def say(text):
+    print(f"loop: {text}", flush=True)
+
+
+def tag(current):
+    return f"i{current * 1e3:.0f}"
+
+
+def key(case_name, variant):
+    return f"{case_name}_{variant}"
+
+
+# Netlist with the loop broken at M6's gate
+def break_loop(text, loaded):
+    """Return the netlist with M6's gate on its own net, driven through the break.
+
+    With loaded set, a copy of M6 hangs on the driver side with its source and
+    drain held by unity-gain sources at B and ntop, so the g6 driver sees the
+    gate load that the break takes away while no current of the copy enters
+    the block.
+    """
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.upper().split()[:2] == [".SUBCKT", "CSENSE"]]
+    if len(starts) != 1:
+        raise StudyError("netlist: expected one subcircuit csense")
+    ends = [index for index in range(starts[0], len(lines)) if lines[index].upper().startswith(".ENDS")]
+    if not ends:
+        raise StudyError("netlist: subcircuit csense has no .ENDS")
+    start, end = starts[0], ends[0]
+
+    # New nets must not exist yet
+    tokens = {token for line in lines[start:end] for token in line.split()}
+    taken = sorted({GATE, SOURCE, *COPIES.values()} & tokens)
+    if taken:
+        raise StudyError(f"netlist: net {', '.join(taken)} exists already")
+
+    fingers = instances("m6", SIZES["m6"])
+    found, copies = [], []
+    for index in range(start, end):
+        cells = lines[index].split()
+        if not cells or cells[0] not in fingers:
+            continue
+        drain, gate, source = cells[1:4]
+        if (drain, gate, source) != ("ntop", "g6", "b"):
+            raise StudyError(f"netlist: {cells[0]} has d g s {drain} {gate} {source}, expected ntop g6 b")
+        found.append(cells[0])
+        copies.append(" ".join([f"{cells[0]}_copy", COPIES["ntop"], "g6", COPIES["b"]] + cells[4:]))
+        cells[2] = GATE
+        lines[index] = " ".join(cells)
+    if sorted(found) != sorted(fingers):
+        raise StudyError(f"netlist: M6 fingers {', '.join(found) or 'none'}, expected {', '.join(fingers)}")
+
+    added = [f"cwire_{node} {node} vss {value:g}" for node, value in WIRING.items()]
+    added += [
+        f"lbreak g6 {GATE} {BREAK_INDUCTANCE:g}",
+        f"cbreak {GATE} {SOURCE} {BREAK_CAPACITANCE:g}",
+        f"vbreak {SOURCE} vss dc 0 ac 1",
+    ]
+    if loaded:
+        added += copies
+        added += [f"e{copy} {copy} vss {node} vss 1" for node, copy in COPIES.items()]
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
+# Deck
+def op_names(current):
+    prefix = tag(current)
+    return [f"{prefix}_v_sw", f"{prefix}_r_on"] + [f"{prefix}_gm_{device}" for device in GAIN_DEVICES]
+
+
+def deck(case, netlist):
+    """Return the deck of one corner: operating point and AC sweep at each current."""
+    lines = header("loop study", case)
+    lines += bench(netlist, case.vdd, 0.0)
+    lines.append(".control")
+    printed = []
+    points, start, stop = SWEEP
+    for current in CURRENTS:
+        prefix = tag(current)
+        lines += [f"alter il dc={current:g}", "op",
+                  f"let {prefix}_v_sw = v(sw)",
+                  f"let {prefix}_r_on = (v(vin) - v(sw)) / {current:g}"]
+        for device in GAIN_DEVICES:
+            size = SIZES[device]
+            lines.append(f"let {prefix}_gm_{device} = 0")
+            lines += [f"let {prefix}_gm_{device} = {prefix}_gm_{device} + {device_vector(name, size, 'gm')}"
+                      for name in instances(device, size)]
+        lines += [f"print {name}" for name in op_names(current)]
+        printed += op_names(current)
+        lines += [f"ac dec {points} {start:g} {stop:g}",
+                  f"let loop_gain = -v(xdut.g6) / v(xdut.{GATE})",
+                  f"wrdata {prefix}.txt loop_gain"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", printed
+
+
+# AC data and loop figures
+def parse_ac(text):
+    """Return (frequency, complex gain) arrays from a wrdata file of one complex vector."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        cells = line.split()
+        if not cells:
+            continue
+        if len(cells) != 3:
+            raise StudyError(f"AC data: line {number} has {len(cells)} values, expected 3")
+        try:
+            values = [float(cell) for cell in cells]
+        except ValueError:
+            raise StudyError(f"AC data: line {number} is garbled: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise StudyError(f"AC data: line {number} is not finite: {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 3:
+        raise StudyError(f"AC data: {len(rows)} points, expected at least 3")
+    data = np.array(rows)
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise StudyError("AC data: frequencies must be positive and rising")
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
+def loop_figures(frequency, gain):
+    """Return the low-frequency gain, the unity-gain frequency and the phase margin."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.shape != gain.shape or frequency.size < 3:
+        raise StudyError("loop gain: expected at least 3 points of frequency and gain")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise StudyError("loop gain: zero magnitude")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise StudyError(f"loop gain: phase {phase[0]:.0f} deg at {frequency[0]:g} Hz, the loop is not negative")
+    if magnitude[0] <= 1:
+        raise StudyError(f"loop gain: {magnitude[0]:.3g} at {frequency[0]:g} Hz, no gain to cross over with")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise StudyError(f"loop gain: no unity-gain crossing up to {frequency[-1]:g} Hz")
+    index = below[0]
+    if np.any(magnitude[index:] >= 1):
+        raise StudyError("loop gain: crosses unity more than once")
+
+    # Interpolate on log frequency and log magnitude
+    x = np.log10(frequency[index - 1:index + 1])
+    y = np.log10(magnitude[index - 1:index + 1])
+    share = -y[0] / (y[1] - y[0])
+    crossover = 10 ** (x[0] + share * (x[1] - x[0]))
+    phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return {"dc_gain": float(magnitude[0]), "crossover_hz": float(crossover),
+            "phase_margin": float(180.0 + phase_at)}
+
+
+def read_point(values, figures, case, current):
+    """Return one operating point and its loop figures, failing on a wrong stimulus."""
+    prefix = tag(current)
+    for name in op_names(current):
+        if name not in values:
+            raise StudyError(f"{case.name} at {current * 1e3:g} mA: no value for {name}")
+        finite(f"{case.name}: {name}", values[name])
+    if not 0.5 * case.vdd < values[f"{prefix}_v_sw"] < case.vdd:
+        raise StudyError(f"{case.name} at {current * 1e3:g} mA: V(sw) = {values[f'{prefix}_v_sw']:g} V, "
+                         f"the switch does not carry the load")
+    point = {"switch_resistance": values[f"{prefix}_r_on"]}
+    point.update({f"gm_{device}": values[f"{prefix}_gm_{device}"] for device in GAIN_DEVICES})
+    point.update(figures)
+    return point
+
+
+# Tables and document
+def least_margin(results):
+    """Return (case name, current, phase margin) of the least margin of the loaded variant."""
+    worst = None
+    for name in sorted({name.rsplit("_", 1)[0] for name in results}):
+        if key(name, "loaded") not in results:
+            raise StudyError(f"{name}: no loaded loop result")
+        for current, point in results[key(name, "loaded")].items():
+            margin = finite(f"{name} phase margin", point["phase_margin"])
+            if worst is None or margin < worst[2]:
+                worst = (name, current, margin)
+    if worst is None:
+        raise StudyError("no loop results")
+    return worst
+
+
+def slowest(results):
+    """Return (case name, current, crossover) of the lowest unity-gain frequency of the loaded variant."""
+    worst = None
+    for case in CASES:
+        for current, point in results[key(case.name, "loaded")].items():
+            crossover = finite(f"{case.name} crossover", point["crossover_hz"])
+            if worst is None or crossover < worst[2]:
+                worst = (case.name, current, crossover)
+    return worst
+
+
+def loop_table(results):
+    body = []
+    for case in CASES:
+        for current in CURRENTS:
+            open_point = results[key(case.name, "open")][current]
+            loaded = results[key(case.name, "loaded")][current]
+            body.append([
+                case.name, f"{current * 1e3:.0f}", f"{loaded['switch_resistance']:.3f}",
+                f"{loaded['gm_m1a'] * 1e6:.0f}", f"{loaded['gm_m6'] * 1e6:.0f}", f"{loaded['gm_mn'] * 1e6:.1f}",
+                f"{loaded['dc_gain']:.0f}",
+                f"{open_point['crossover_hz'] / 1e6:.1f}", f"{open_point['phase_margin']:.1f}",
+                f"{loaded['crossover_hz'] / 1e6:.1f}", f"{loaded['phase_margin']:.1f}",
+            ])
+    return table(["Corner", "i_L (mA)", "R_on (ohm)", "g_m M1A (uS)", "g_m M6 (uS)", "g_m MN (uS)",
+                  "DC gain", "f_u open (MHz)", "PM open (deg)", "f_u (MHz)", "PM (deg)"], body)
+
+
+def short(value):
+    """Format a power of ten as 1e6."""
+    mantissa, exponent = f"{value:.0e}".split("e")
+    return f"{mantissa}e{int(exponent)}"
+
+
+def wiring_table():
+    return table(["Net", "Capacitance (fF)"], [[node, f"{value * 1e15:.0f}"] for node, value in WIRING.items()])
+
+
+def document(results, command, started, elapsed):
+    stamp = started.strftime("%Y-%m-%d %H:%M UTC")
+    corner, current, margin = least_margin(results)
+    verdict = "meets" if margin >= PHASE_MARGIN_FLOOR else "misses"
+    points, start, stop = SWEEP
+    slow = slowest(results)
+    currents = " and ".join(f"{value * 1e3:.0f}" for value in CURRENTS)
+    return f"""B loop gain
+===========
+
+The B loop holds node B at node A. When B rises, M1A pushes more current into C,
+MN pulls g6 down and M6 draws more current out of B. The Miller capacitor from
+g6 through its nulling resistor to C sets the dominant pole at C. This page gives
+the loop gain of the schematic at {currents} mA at the five sign-off corners.
+
+The loop is broken at the gate of M6. A {short(BREAK_INDUCTANCE)} H inductor carries the DC
+operating point from the g6 driver to the gate, and {BREAK_CAPACITANCE:g} F couples an AC source
+of 1 V onto the gate, so T = -v(g6) / v(gate) is the loop gain. The bench is the
+static bench with ``q`` low, ``vin`` and ``vdda`` at 1.2 V, ``ibias`` fed 10 uA and
+200 fF on ``out``, and ``sw`` loaded by the DC current. The wiring capacitance of
+the extracted layout is added to the schematic as lumped capacitors to ``vss``:
+
+{wiring_table()}
+
+The break also takes the gate capacitance of M6 off the g6 driver, which makes
+the second pole look faster than it is. The loaded variant keeps that load with
+a copy of M6 on the driver side whose source and drain follow B and ntop through
+unity-gain sources, so it draws the same gate current as M6 and adds none to
+the block. The open columns are the plain break, and the figures without a
+suffix are the loaded variant, which the settling budget takes. The DC gain is
+read at {start:g} Hz, the lowest point of the sweep ({points} points per decade up to
+{stop / 1e9:g} GHz), where the break inductor is still far above the impedance of g6.
+R_on is V(vin) - V(sw) over i_L, and each g_m is the kit model's ``[gm]``
+summed over the fingers.
+
+The tables were made by ``{command}`` on {stamp},
+and the {len(results)} runs took {elapsed:.0f} s. Each corner and variant has a run folder of
+its own under the output folder with its netlist, deck, log and AC data.
+
+Results
+-------
+
+The least phase margin is {margin:.1f} deg ({corner} at {current * 1e3:.0f} mA), which {verdict}
+the floor of {PHASE_MARGIN_FLOOR:.0f} deg. The lowest unity-gain frequency is {slow[2] / 1e6:.1f} MHz
+({slow[0]} at {slow[1] * 1e3:.0f} mA), a loop time constant 1/(2 pi f_u) of {1e9 / (2 * math.pi * slow[2]):.1f} ns.
+
+{loop_table(results)}
+"""
+
+
+def python_literal(results, run):
+    """Return measured.LOOP_POINTS as Python text from the loaded variant."""
+    lines = ["LOOP_POINTS = {"]
+    for case in CASES:
+        for current in CURRENTS:
+            point = results[key(case.name, "loaded")][current]
+            source = f"{run}, {case.name}"
+            lines.append(f'    "{case.name}, {current * 1e3:.0f} mA": loop_point('
+                         f'{point["dc_gain"]:.1f}, {point["crossover_hz"]:.4g}, {point["phase_margin"]:.2f}, '
+                         f'"{source}"),')
+    lines.append("}")
+    return "\n".join(lines)
+
+
+# Runs
+def run_corner(case, variant, out, program, netlist):
+    folder = Path(out) / key(case.name, variant)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "csense_loop.spice"
+    copy.write_text(break_loop(Path(netlist).read_text(), variant == "loaded"))
+    for current in CURRENTS:
+        data = folder / f"{tag(current)}.txt"
+        if data.exists():
+            data.unlink()
+    text, printed = deck(case, copy.name)
+    values = simulate(folder, "loop", text, printed, program)
+    points = {}
+    for current in CURRENTS:
+        data = folder / f"{tag(current)}.txt"
+        if not data.is_file():
+            raise StudyError(f"{folder}: ngspice wrote no {data.name}")
+        try:
+            figures = loop_figures(*parse_ac(data.read_text()))
+        except StudyError as error:
+            raise StudyError(f"{data}: {error}") from None
+        points[current] = read_point(values, figures, case, current)
+    return points
+
+
+def study(out, jobs=MAX_JOBS, netlist=NETLIST):
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise StudyError(f"netlist {netlist} is missing")
+    text = netlist.read_text()
+    check_instances(text, [name for device in GAIN_DEVICES for name in instances(device, SIZES[device])])
+    for variant in VARIANTS:
+        break_loop(text, variant == "loaded")
+    for case in CASES:
+        check_models(header("loop study", case))
+    program = ngspice()
+    tasks = {key(case.name, variant): partial(run_corner, case, variant, out, program, netlist)
+             for case in CASES for variant in VARIANTS}
+    return run_all(tasks, jobs, say)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m aracs.study.loop",
+                                     description="AC loop gain of the B loop on the schematic.")
+    parser.add_argument("--out", default="build/f/loop", help="run folders (default build/f/loop)")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel runs, 1 to {MAX_JOBS}")
+    parser.add_argument("--doc", default="doc/loop.rst", help="table written here (default doc/loop.rst)")
+    args = parser.parse_args(argv)
+
+    command = command_line("aracs.study.loop", sys.argv[1:] if argv is None else argv)
+    started = datetime.now(timezone.utc)
+    clock = time.monotonic()
+    say(f"{len(CASES)} corners, {len(VARIANTS)} variants into {args.out}")
+    try:
+        results = study(args.out, args.jobs)
+        elapsed = time.monotonic() - clock
+        text = document(results, command, started, elapsed)
+        corner, current, margin = least_margin(results)
+    except StudyError as error:
+        print(f"loop: error: {error}", file=sys.stderr)
+        return 1
+
+    print(loop_table(results))
+    doc = Path(args.doc)
+    doc.parent.mkdir(parents=True, exist_ok=True)
+    doc.write_text(text)
+    say("entries for aracs/model/measured.py:")
+    print(python_literal(results, f"aracs.study.loop {started.strftime('%Y-%m-%d')}"))
+    say(f"least phase margin {margin:.1f} deg at {corner}, {current * 1e3:.0f} mA")
+    say(f"wrote {doc} after {elapsed:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

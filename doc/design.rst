@@ -1,0 +1,146 @@
+Design notes of the current sensor
+==================================
+
+The sensor reads the current of the power switch MP1 through the sense unit MS, one unit of the same
+pfet_01v8 array, at a ratio K of 1000. Both conduct in the linear region during the on-time with the same
+source (``vin``) and gate (``q``). A loop holds MS's drain (node B) just below MP1's drain (node A, pin
+``sw``), so MS carries i_L / K plus a small pedestal. The output device M6 takes that current out of node B
+and drives it into the sense resistor R_s in parallel with a 77-unit ladder. The output ``out`` is the
+ladder's tap 62 of 77 (the reset code 16 of the later trim), where the transresistance is 2 V/A.
+
+Operation
+---------
+
+The matched pair M1A and M1B (pfet_01v8_lvt, common gate g1) compares B with A. M1B is diode-connected and
+takes its source from A through the pedestal resistor R_p. M1A has its source at B and its drain at node C.
+Each branch is biased by one cascoded sink (M3 with cascode M2) mirrored from the reference branch, which
+is fed from ``ibias`` and biased by the self-biased cascode resistor R_c. When B rises, M1A pushes more
+current into C, the NMOS inverter MN pulls g6 down, M6 draws more current out of B and B falls again. The
+PMOS load MPL of the inverter mirrors MPD, which is biased by a fourth sink. A MIM capacitor C_c with a
+nulling resistor R_z from g6 to C sets the loop's dominant pole at C.
+
+The pair's N-well is tied to node A. The gate-source and gate-bulk capacitance of both devices then move g1
+together with A, and only the overlap and the sink capacitance load g1.
+
+Pedestal
+~~~~~~~~
+
+With a matched pair, B sits V_p = I_b R_p below A, about 25 mV at I_b = 10 uA and R_p = 2.45 kOhm. MS then
+carries (i_L R_on + V_p) / (K R_on), M1A takes I_b of it and M6 carries the rest, i_L / K + I_p with
+I_p = V_p / (K R_on) - I_b. So the loop stays closed at zero current. The pedestal is a resistor drop, so it
+does not fall with absolute temperature as a pedestal from a pair imbalance would.
+
+The pedestal also costs gain. MS runs V_p further into the linear region than the MP1 units, so its
+incremental conductance is lower by about V_p over the effective overdrive. Together with the loop's
+finite gain (about 50 dB, which leaves B about 1.8 mV behind at 100 mA), the current of MS rises by 91.7 uA
+for 100 mA at tt (run test_static_bench), an effective ratio of about 1090 instead of 1000. R_s is sized
+for that measured ratio.
+
+Pins
+----
+
+=======  =========  ==============================================================
+pin      direction  function
+=======  =========  ==============================================================
+vin      power      source of MP1 and MS, the converter's 1.2 V input
+sw       inout      node A, the switch node to the inductor
+q        input      gate drive of MP1 and MS, low is on
+vdda     power      sensor supply, 1.2 V
+vss      ground     substrate and ground
+ibias    input      reference current, 10 uA sunk by the block
+out      output     sense voltage at tap 62 of 77, high impedance
+=======  =========  ==============================================================
+
+Sizing as drawn
+---------------
+
+The sizes live in ``aracs/design.py``, which the schematic and layout generators both read. Every finger
+is a separate instance in the schematic, so each draws its own mismatch as in the extracted netlist.
+
+=====================  ==============  =========================================  ===============
+device                 type            size (um)                                  current (tt)
+=====================  ==============  =========================================  ===============
+MP1                    pfet_01v8       1000 units of 2 fingers, 4 / 0.15           up to 100 mA
+MS                     pfet_01v8       1 unit of 2 fingers, 4 / 0.15, centre       up to 120 uA
+M1A, M1B               pfet_01v8_lvt   96 fingers of 10 / 1.2 each                 10 uA
+M3A, M3B, M3R, M3P     nfet_01v8_lvt   2 fingers of 16 / 16 each                   10 uA
+M2A, M2B, M2R, M2P     nfet_01v8_lvt   10 / 0.5                                    10 uA
+MPD, MPL               pfet_01v8_lvt   4 fingers of 8 / 0.5                        10 uA
+MN                     nfet_01v8_lvt   6 / 2                                       10 uA
+M6                     pfet_01v8_lvt   2 fingers of 20 / 0.5                       17 to 120 uA
+R_p                    res_xhigh_po    2 strips of 5.73 x 13.8 in parallel         10 uA
+R_c                    res_xhigh_po    0.35 x 3.4                                  10 uA
+R_z                    res_xhigh_po    0.35 x 2.9                                  none
+C_c                    cap_mim_m3_1    15.8 x 15.8                                 none
+R_s                    res_xhigh_po    5.73 x 9.1                                  up to 100 uA
+ladder                 res_xhigh_po    77 units of 5.73 x 0.51                     up to 20 uA
+=====================  ==============  =========================================  ===============
+
+The ladder unit is 0.51 um long because Magic's rules need at least 0.35 um of body between the heads and
+it reads the body 0.16 um shorter than the drawn marker. A unit is about 255 Ohm, so the ladder is about
+19.6 kOhm and R_s || ladder is about 2.79 kOhm.
+
+Layout
+------
+
+The block is drawn by ``python -m aracs.layout.csense`` into ``build/gds/csense.gds``. The switch array
+(13 rows of 77 units, MS at row 7, column 39) sits in the top left inside a ring of dummy units and an n+ tap
+ring on ``vin``. The ``vin`` and ``sw`` buses are met3 bands 14.8 um wide, which carry 100.6 mA at the
+kit's 6.8 mA/um for met3 (the DC current density of the kit's tech LEF at 90 C). The pair and M6 sit to the
+right in an N-well ring on ``sw``, the pair in common-centroid rows (ABBA, BAAB) with a dummy at both ends
+of every row. The sinks, cascodes and MN sit below in a p+ ring, and the ladder, R_s, R_c, R_z, the loads
+and the MIM capacitor at the bottom. A separate Kelvin wire runs from the array's drain bus next to MS to
+R_p. Each generator writes a JSON of its matched groups beside the GDS.
+
+Budgets
+-------
+
+``python -m aracs.model`` prints every budget term with the run that measured it. The mismatch terms come
+from ``python -m aracs.charz --seeds 40`` (``doc/charz.rst``).
+
+Offset
+~~~~~~
+
+An offset V_os between B and A reads as V_os / R_on of input current, with R_on about 0.92 Ohm at tt.
+
+=========================================  ====================  =====================
+term                                       sigma                 input-referred sigma
+=========================================  ====================  =====================
+pair offset, wells on A                    0.28 mV               0.30 mA
+sink mismatch over g_m of M1 (192 uS)      36 nA, 0.19 mV        0.21 mA
+MS unit R_on (1.17%) times MS's current    0.32 uA               0.32 mA
+R_p (0.35%) times V_p                      0.09 mV               0.10 mA
+root sum of squares                                              0.49 mA
+=========================================  ====================  =====================
+
+The estimate gives 1.5 mA at 3 sigma against the 1.6 mA design target and the 2 mA limit. The figures of
+the sinks are for the previous sink size (2 fingers of 8 / 16); the wider sinks as drawn match better.
+
+Headroom
+~~~~~~~~
+
+``python -m aracs.study.headroom`` (``doc/headroom.rst``) gives V_DS - V_DSAT of every saturated device at
+100 mA. At the five sign-off corners the sizes as drawn keep at least 101 mV (M3A at fs). At ss and sf,
+-40 C and 1.14 V, the power switch itself saturates: one unit cannot carry 100 uA there, ``sw`` falls to
+0.29 V at 100 mA and the sensor stops working. At the same crossings the pedestal current at zero current
+falls to zero. Both stay open as listed misses.
+
+Settling
+~~~~~~~~
+
+``python -m aracs.study.loop`` (``doc/loop.rst``) gives the B loop's gain with the extracted wiring
+capacitance lumped onto the schematic. The unity-gain frequency is 10 to 18 MHz and the phase margin 27 to
+52 degrees, so the loop alone takes about 15 ns to settle. The settling row needs a faster loop, the g1
+driver and the off-time hold, which come with the dynamic benches.
+
+Supply current
+~~~~~~~~~~~~~~
+
+At 100 mA and tt the block draws 20 uA from ``vdda``, 10 uA from ``ibias`` and 129 uA from ``vin`` beyond
+the inductor current: M1B's bias, the pedestal and the sense current. The static bench's figure was compared
+once with I(vin) at zero current plus the rise of MS's current (test_static_bench).
+
+Sign-off results
+----------------
+
+SIGNOFF_RESULTS

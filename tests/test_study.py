@@ -1,0 +1,404 @@
+"""Tests of the headroom and loop studies."""
+
+import math
+import re
+import stat
+from datetime import datetime, timezone
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from aracs import design, study
+from aracs.model import measured
+from aracs.study import StudyError, headroom, loop
+
+TT = study.SIGNOFF_CASES[0]
+COLD = study.COLD_CASES[0]
+NETLIST = study.NETLIST.read_text()
+M6 = study.instances("m6", design.OUTPUT)
+
+
+def fake_ngspice(tmp_path, text, code=0, files=None):
+    """A stand-in for ngspice that prints text and writes files into the run folder."""
+    script = tmp_path / "fake_ngspice"
+    writes = "".join(f"cat > '{name}' <<'DATA'\n{body}\nDATA\n" for name, body in (files or {}).items())
+    script.write_text(f"#!/bin/sh\n{writes}cat <<'EOF'\n{text}\nEOF\nexit {code}\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    return str(script)
+
+
+# Header and devices
+def test_header_swaps_process_files_and_temperature():
+    lines = study.header("headroom study", COLD)
+    text = "\n".join(lines)
+    assert lines[0] == "* headroom study, ss_cold: ss, -40 C, 1.14 V"
+    for name in ("continuous/parameters_fet_ss.spice", "corners/ss.spice", "corners/ss/specialized_cells.spice"):
+        assert name in text
+    assert "_tt" not in text and "corners/tt" not in text
+    assert ".temp -40" in lines and ".param MC_MM_SWITCH=0" in lines
+    assert "rescap/res_typical__cap_typical.spice" in text
+
+
+def test_header_rejects_unknown_process():
+    with pytest.raises(StudyError, match="nokit"):
+        study.header("headroom study", study.Case("x", "nokit", 1.2, 27))
+
+
+def test_missing_models_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(StudyError, match="model file"):
+        study.check_models(study.header("headroom study", TT))
+
+
+def test_instance_names_follow_the_schematic():
+    assert study.instances("m1a", design.PAIR)[0] == "xm1a_0"
+    assert len(study.instances("m1a", design.PAIR)) == design.PAIR["fingers"]
+    assert study.instances("mn", dict(design.INVERTER, fingers=1)) == ["xmn"]
+    assert study.instances("mn", dict(design.INVERTER, fingers=2)) == ["xmn_0", "xmn_1"]
+    study.check_instances(NETLIST, [name for device in headroom.DEVICES
+                                    for name in study.instances(device, study.SIZES[device])])
+    with pytest.raises(StudyError, match="xm9"):
+        study.check_instances(NETLIST, ["xm1a_0", "xm9"])
+
+
+# Headroom deck and parsers
+def test_headroom_deck_prints_every_name():
+    text, names = headroom.deck(TT, "/tmp/csense.spice")
+    assert all(f"print {name}" in text for name in names)
+    assert "@m.xdut.xm1a_0.msky130_fd_pr__pfet_01v8_lvt[vdsat]" in text
+    assert f"@m.xdut.{study.instances('mn', design.INVERTER)[0]}.msky130_fd_pr__nfet_01v8_lvt[vds]" in text
+    assert text.index("il sw 0 0.1") < text.index("alter il dc=0")
+    assert "dc il 0.1 0.01 -0.01" in text and "wrdata sweep.txt" in text
+
+
+def operating_values(case=TT, margin=0.3):
+    values = {f"v_{node}": 0.5 for node in headroom.NODES}
+    values["v_sw"] = case.vdd - 0.1
+    for device in headroom.DEVICES:
+        values[f"{device}_vds"] = 0.5
+        values[f"{device}_vdsat"] = 0.5 - margin
+    values["i_pedestal"] = 10e-6
+    values.update({f"zero_v_{node}": 0.5 for node in headroom.NODES})
+    values["zero_v_sw"] = case.vdd
+    values["zero_v_ntop"] = 0.04
+    return values
+
+
+def sweep_text(currents=(0.1, 0.05), margin=0.3):
+    lines = [" i-sweep " + " ".join(headroom.device_names())]
+    for current in currents:
+        cells = [0.5, 0.5 - margin] * len(headroom.DEVICES)
+        lines.append(" ".join(f"{value:.6e}" for value in [current] + cells))
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_sweep_reads_every_device():
+    points = headroom.parse_sweep(sweep_text())
+    assert sorted(points) == [0.05, 0.1]
+    assert points[0.1]["m6"] == {"vds": 0.5, "vdsat": pytest.approx(0.2)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no data rows"),
+    (" i-sweep m1a_vds\n0.1 0.5\n", "no column"),
+    (sweep_text().replace("5.000000e-02", "garbled"), "garbled"),
+    (sweep_text().rstrip() + " 0.3\n", "values, expected"),
+    (sweep_text().replace("2.000000e-01", "nan", 1), "finite"),
+    (sweep_text(currents=(0.1, 0.1)), "appears twice"),
+])
+def test_parse_sweep_fails_on_bad_data(text, message):
+    with pytest.raises(StudyError, match=message):
+        headroom.parse_sweep(text)
+
+
+def test_read_case_fails_on_missing_or_garbled_values():
+    sweep = headroom.parse_sweep(sweep_text())
+    values = operating_values()
+    del values["m3p_vdsat"]
+    with pytest.raises(StudyError, match="m3p_vdsat"):
+        headroom.read_case(values, sweep, TT)
+    with pytest.raises(StudyError, match="finite"):
+        headroom.read_case(dict(operating_values(), m6_vds=float("inf")), sweep, TT)
+
+
+def test_read_case_fails_on_a_far_off_zero_point():
+    sweep = headroom.parse_sweep(sweep_text())
+    with pytest.raises(StudyError, match="far-off"):
+        headroom.read_case(dict(operating_values(), zero_v_ntop=-300.0), sweep, TT)
+    with pytest.raises(StudyError, match="not at vin"):
+        headroom.read_case(dict(operating_values(), zero_v_sw=1.0), sweep, TT)
+
+
+def results_of(margin=0.3, pedestal=10e-6):
+    sweep = headroom.parse_sweep(sweep_text(margin=margin))
+    results = {}
+    for case in headroom.CASES:
+        values = dict(operating_values(case, margin), i_pedestal=pedestal)
+        results[case.name] = headroom.read_case(values, sweep, case)
+    return results
+
+
+def test_headroom_limits_just_past_the_floor():
+    rows = {row["case"].name: row for row in headroom.summary(results_of(margin=0.1001))}
+    assert rows["tt"]["headroom_meets"]
+    rows = {row["case"].name: row for row in headroom.summary(results_of(margin=0.0999))}
+    assert not rows["tt"]["headroom_meets"]
+    assert headroom.summary(results_of(pedestal=2e-6))[0]["pedestal_meets"]
+    assert not headroom.summary(results_of(pedestal=1.999e-6))[0]["pedestal_meets"]
+
+
+def test_least_margin_in_both_orders():
+    assert headroom.least({"m3p": 0.08, "m1a": 0.2}) == ("m3p", 0.08)
+    assert headroom.least({"m1a": 0.2, "m3p": 0.08}) == ("m3p", 0.08)
+    results = results_of()
+    for first, second in (("m2b", "mpl"), ("mpl", "m2b")):
+        results["ss_cold"]["devices"][first] = {"vds": 0.3, "vdsat": 0.25}
+        results["ss_cold"]["devices"][second] = {"vds": 0.3, "vdsat": 0.24}
+        row = [row for row in headroom.summary(results) if row["case"].name == "ss_cold"][0]
+        assert row["device"] == first and row["margin"] == pytest.approx(0.05)
+    with pytest.raises(StudyError):
+        headroom.least({})
+
+
+def test_margins_fail_on_signs_that_disagree():
+    with pytest.raises(StudyError, match="disagree"):
+        headroom.margins({"m6": {"vds": -0.3, "vdsat": 0.1}})
+
+
+def test_headroom_document_and_tables():
+    results = results_of()
+    results["sf_cold"]["pedestal"] = 0.0
+    results["sf_cold"]["devices"]["m2b"] = {"vds": 0.01, "vdsat": 0.24}
+    text = headroom.document(results, "python -m aracs.study.headroom", datetime.now(timezone.utc), 60.0)
+    assert text.startswith("Headroom at full scale\n======================\n")
+    assert "``python -m aracs.study.headroom``" in text
+    words = " ".join(text.split())
+    assert "-230 mV (M2B at sf_cold)" in words
+    assert "falls under 2 uA at sf_cold, so M6 is off" in words
+    assert "sf_cold  M2B" in text
+    for case in headroom.CASES:
+        assert case.name in text
+    assert text.count("MISSES") == 2
+
+
+def test_sweep_table_needs_the_same_currents_everywhere():
+    results = results_of()
+    results["sf"]["sweep"] = headroom.parse_sweep(sweep_text(currents=(0.1, 0.04)))
+    with pytest.raises(StudyError, match="swept currents"):
+        headroom.sweep_table(results)
+
+
+def test_headroom_literal_loads_into_the_model():
+    namespace = {}
+    exec(headroom.python_literal(results_of(), "run"), namespace)
+    points, pending = measured.headroom_points(namespace["HEADROOM"])
+    assert not pending and set(points) == {case.name for case in headroom.CASES}
+    assert points["tt"]["m1a"] == {"vds": 0.5, "vdsat": 0.2}
+
+
+def test_headroom_run_reads_values_and_sweep(tmp_path):
+    values = operating_values()
+    text = "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
+    program = fake_ngspice(tmp_path, text, files={headroom.SWEEP_FILE: sweep_text()})
+    result = headroom.run_case(TT, tmp_path / "out", program, study.NETLIST)
+    assert result["pedestal"] == pytest.approx(10e-6)
+    assert sorted(result["sweep"]) == [0.05, 0.1]
+
+
+def test_headroom_run_fails_without_sweep_or_on_exit_code(tmp_path):
+    text = "\n".join(f"{name} = {value:.6e}" for name, value in operating_values().items())
+    with pytest.raises(StudyError, match="wrote no sweep.txt"):
+        headroom.run_case(TT, tmp_path / "out", fake_ngspice(tmp_path, text), study.NETLIST)
+    with pytest.raises(StudyError, match="exited with 1"):
+        headroom.run_case(TT, tmp_path / "out", fake_ngspice(tmp_path, text, code=1), study.NETLIST)
+    with pytest.raises(StudyError, match="no value for"):
+        headroom.run_case(TT, tmp_path / "out", fake_ngspice(tmp_path, "v_sw = 1.1"), study.NETLIST)
+
+
+def test_study_commands_fail_without_kit(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    for module in (headroom, loop):
+        doc = tmp_path / "study.rst"
+        assert module.main(["--out", str(tmp_path / "out"), "--doc", str(doc)]) == 1
+        assert "model file" in capsys.readouterr().err
+        assert not doc.exists()
+
+
+def test_run_all_limits_jobs():
+    for jobs in (0, study.MAX_JOBS + 1):
+        with pytest.raises(StudyError, match="--jobs"):
+            study.run_all({}, jobs, print)
+
+
+# Loop netlist and deck
+def test_break_loop_renames_only_the_gates_of_m6():
+    text = loop.break_loop(NETLIST, loaded=False)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    for name in study.instances("m6", design.OUTPUT):
+        assert lines[name][1:4] == ["ntop", loop.GATE, "b"]
+    for device in ("mn", "mpl"):
+        assert all(lines[name][1] == "g6" for name in study.instances(device, study.SIZES[device]))
+    assert lines["lbreak"][1:] == ["g6", loop.GATE, "1e+06"]
+    assert lines["cwire_g1"][1:] == ["g1", "vss", "4.84e-13"]
+    assert text.index("vbreak") < text.index(".ENDS")
+    assert "_copy" not in text
+
+
+def test_break_loop_keeps_the_gate_load_when_loaded():
+    text = loop.break_loop(NETLIST, loaded=True)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    for name in M6:
+        assert lines[f"{name}_copy"][1:5] == ["ntop_copy", "g6", "b_copy", "sw"]
+    assert lines["eb_copy"][1:] == ["b_copy", "vss", "b", "vss", "1"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(f"{M6[-1]} ", "xm7_1 "), "M6 fingers"),
+    (lambda text: text.replace(".ENDS", "rextra g6m vss 1\n.ENDS"), "exists already"),
+    (lambda text: text.replace(".ENDS", "* end"), "no .ENDS"),
+    (lambda text: text.replace(f"{M6[0]} ntop g6 b", f"{M6[0]} ntop g6 sp"), "expected ntop g6 b"),
+    (lambda text: text.replace(".SUBCKT csense", ".SUBCKT other"), "one subcircuit csense"),
+])
+def test_break_loop_fails_on_unexpected_netlist(change, message):
+    with pytest.raises(StudyError, match=message):
+        loop.break_loop(change(NETLIST), loaded=True)
+
+
+def test_loop_deck_sweeps_both_currents():
+    text, names = loop.deck(TT, "csense_loop.spice")
+    assert all(f"print {name}" in text for name in names)
+    assert text.count("ac dec 20 100 1e+10") == 2
+    assert "alter il dc=0.01" in text and "alter il dc=0.1" in text
+    assert "wrdata i10.txt loop_gain" in text and "wrdata i100.txt loop_gain" in text
+    assert text.count("@m.xdut.xm1a_") == 2 * design.PAIR["fingers"]
+
+
+# Loop gain figures
+def two_pole(gain=1000.0, first=1e3, second=1e6, points=40):
+    frequency = np.logspace(0, 10, 10 * points + 1)
+    s = 1j * frequency
+    return frequency, gain / ((1 + s / first) * (1 + s / second))
+
+
+def ac_text(frequency, gain):
+    return "\n".join(f" {f:.10e}  {g.real:.10e} {g.imag:.10e} " for f, g in zip(frequency, gain)) + "\n"
+
+
+def test_loop_figures_match_a_two_pole_loop():
+    frequency, gain = two_pole()
+    figures = loop.loop_figures(*loop.parse_ac(ac_text(frequency, gain)))
+    crossover = brentq(lambda f: abs(1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6))) - 1, 1e3, 1e9)
+    margin = 180 - math.degrees(math.atan(crossover / 1e3) + math.atan(crossover / 1e6))
+    assert figures["dc_gain"] == pytest.approx(1000, rel=1e-3)
+    assert figures["crossover_hz"] == pytest.approx(crossover, rel=0.01)
+    assert figures["phase_margin"] == pytest.approx(margin, abs=0.3)
+
+
+def test_loop_figures_fail_on_loops_without_margin():
+    frequency, gain = two_pole()
+    with pytest.raises(StudyError, match="not negative"):
+        loop.loop_figures(frequency, -gain)
+    with pytest.raises(StudyError, match="no gain"):
+        loop.loop_figures(frequency, gain / 2000)
+    with pytest.raises(StudyError, match="no unity-gain crossing"):
+        loop.loop_figures(frequency[:100], gain[:100])
+    peaked = gain * (1 + 500 * np.exp(-((np.log10(frequency) - 7) ** 2) / 0.01))
+    with pytest.raises(StudyError, match="more than once"):
+        loop.loop_figures(frequency, peaked)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1e2 1 0\n1e3 1 0\n", "at least 3"),
+    ("1e2 1 0\n1e3 1\n1e4 1 0\n", "expected 3"),
+    ("1e2 1 0\n1e3 x 0\n1e4 1 0\n", "garbled"),
+    ("1e2 1 0\n1e3 nan 0\n1e4 1 0\n", "not finite"),
+    ("1e2 1 0\n1e4 1 0\n1e3 1 0\n", "rising"),
+])
+def test_parse_ac_fails_on_bad_data(text, message):
+    with pytest.raises(StudyError, match=message):
+        loop.parse_ac(text)
+
+
+def op_values(current, v_sw=1.1):
+    prefix = loop.tag(current)
+    values = {f"{prefix}_v_sw": v_sw, f"{prefix}_r_on": 1.0}
+    values.update({f"{prefix}_gm_{device}": 1e-4 for device in loop.GAIN_DEVICES})
+    return values
+
+
+def test_read_point_fails_on_missing_values_and_a_saturated_switch():
+    figures = {"dc_gain": 300.0, "crossover_hz": 1e7, "phase_margin": 50.0}
+    point = loop.read_point(op_values(0.1), figures, TT, 0.1)
+    assert point["switch_resistance"] == 1.0 and point["phase_margin"] == 50.0
+    values = op_values(0.1)
+    del values["i100_gm_mn"]
+    with pytest.raises(StudyError, match="i100_gm_mn"):
+        loop.read_point(values, figures, TT, 0.1)
+    with pytest.raises(StudyError, match="does not carry"):
+        loop.read_point(op_values(0.1, v_sw=0.3), figures, TT, 0.1)
+
+
+def loop_results(margins):
+    results = {}
+    for case in loop.CASES:
+        for variant in loop.VARIANTS:
+            results[loop.key(case.name, variant)] = {
+                current: dict(loop.read_point(op_values(current), {"dc_gain": 300.0, "crossover_hz": 1e7,
+                                                                  "phase_margin": 70.0}, case, current))
+                for current in loop.CURRENTS}
+    for (name, current), margin in margins.items():
+        results[loop.key(name, "loaded")][current]["phase_margin"] = margin
+    return results
+
+
+def test_least_margin_in_both_orders():
+    for first, second in (("ss", "sf"), ("sf", "ss")):
+        results = loop_results({(first, 0.1): 30.0, (second, 0.01): 27.0})
+        assert loop.least_margin(results) == (second, 0.01, 27.0)
+    results = loop_results({})
+    del results["tt_loaded"]
+    with pytest.raises(StudyError, match="no loaded"):
+        loop.least_margin(results)
+
+
+def test_slowest_crossover_in_both_orders():
+    for first, second in (("ff", "fs"), ("fs", "ff")):
+        results = loop_results({})
+        results[loop.key(first, "loaded")][0.01]["crossover_hz"] = 9e6
+        results[loop.key(second, "loaded")][0.1]["crossover_hz"] = 8e6
+        results[loop.key("tt", "open")][0.01]["crossover_hz"] = 1e6
+        assert loop.slowest(results) == (second, 0.1, 8e6)
+
+
+def test_loop_document_judges_the_floor():
+    stamp = datetime.now(timezone.utc)
+    text = loop.document(loop_results({("ss", 0.1): 60.0}), "python -m aracs.study.loop", stamp, 100.0)
+    assert text.startswith("B loop gain\n===========\n")
+    assert "which meets\nthe floor of 60 deg" in text
+    for node, value in loop.WIRING.items():
+        assert re.search(rf"^{node} +{value * 1e15:.0f}$", text, re.M)
+    text = loop.document(loop_results({("ss", 0.1): 59.9}), "python -m aracs.study.loop", stamp, 100.0)
+    assert "59.9 deg (ss at 100 mA), which misses" in text
+
+
+def test_loop_literal_loads_into_the_model():
+    namespace = {"loop_point": measured.loop_point}
+    exec(loop.python_literal(loop_results({("tt", 0.1): 30.4}), "run"), namespace)
+    points = namespace["LOOP_POINTS"]
+    assert len(points) == len(loop.CASES) * len(loop.CURRENTS)
+    assert measured.values(points["tt, 100 mA"]) == {"dc_gain": 300.0, "crossover_hz": 1e7, "phase_margin": 30.4}
+
+
+def test_loop_run_reads_values_and_ac_data(tmp_path):
+    values = {**op_values(0.01), **op_values(0.1)}
+    text = "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
+    data = ac_text(*two_pole())
+    program = fake_ngspice(tmp_path, text, files={"i10.txt": data, "i100.txt": data})
+    points = loop.run_corner(TT, "loaded", tmp_path / "out", program, study.NETLIST)
+    assert sorted(points) == [0.01, 0.1]
+    assert points[0.1]["dc_gain"] == pytest.approx(1000, rel=1e-3)
+    assert f"{M6[0]}_copy" in (tmp_path / "out" / "tt_loaded" / "csense_loop.spice").read_text()
+    program = fake_ngspice(tmp_path, text, files={"i10.txt": data})
+    with pytest.raises(StudyError, match="wrote no i100.txt"):
+        loop.run_corner(TT, "open", tmp_path / "out", program, study.NETLIST)
