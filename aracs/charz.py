@@ -119,12 +119,19 @@ def res_lines(name, size, top, bottom, body="0"):
     strips = size.get("strips", 1)
     if not isinstance(strips, int) or strips < 1:
         raise CharzError(f"strip count {strips!r} of {name} is not a positive integer")
-    nodes = [top] + [f"{name}_{index}" for index in range(1, strips)] + [bottom]
-    return [
-        f"x{name}_{index} {nodes[index]} {nodes[index + 1]} {body} {XHIGH_PO} "
-        f"w={size['w']} l={size['l']} mult=1"
-        for index in range(strips)
-    ]
+    parallel = size.get("parallel", 1)
+    if not isinstance(parallel, int) or parallel < 1:
+        raise CharzError(f"parallel count {parallel!r} of {name} is not a positive integer")
+    lines = []
+    for branch in range(parallel):
+        prefix = f"{name}_{branch}" if parallel > 1 else name
+        nodes = [top] + [f"{prefix}_{index}" for index in range(1, strips)] + [bottom]
+        lines += [
+            f"x{prefix}_{index} {nodes[index]} {nodes[index + 1]} {body} {XHIGH_PO} "
+            f"w={size['w']} l={size['l']} mult=1"
+            for index in range(strips)
+        ]
+    return lines
 
 
 def device_sum(name, size, parameter, vector):
@@ -423,7 +430,7 @@ def bench_table():
          f"{bias}, drains at {SINK_DRAIN} V"],
         ["switch", f"one unit {unit['model']}", str(unit["fingers_per_unit"]), size(unit),
          f"V_SG {SUPPLY} V, V_SD {SWITCH_DROP * 1000:g} mV"],
-        ["resistors", "R_P res_xhigh_po", str(pedestal.get("strips", 1)), size(pedestal),
+        ["resistors", "R_P res_xhigh_po", str(pedestal.get("strips", 1) * pedestal.get("parallel", 1)), size(pedestal),
          f"{bias}, low end at ground"],
         ["resistors", "ladder unit res_xhigh_po", str(ladder.get("strips", 1)), size(ladder),
          f"{bias}, low end at ground"],

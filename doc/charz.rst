@@ -8,8 +8,8 @@ The nominal column is one more run with the switch off. Sigma is the sample
 standard deviation over the seeds, and for resistances it is given in percent
 of the mean.
 
-The table was made by ``python -m aracs.charz --seeds 40 --out build/f/charz``
-on 2026-12-22 23:27 UTC, and the 41 runs took 18 s. To repeat it, you run the
+The table was made by ``python -m aracs.charz --seeds 40 --out build/charz``
+on 2026-12-23 00:29 UTC, and the 41 runs took 14 s. To repeat it, you run the
 same command from the repository root. Each run folder under the output folder
 (``nominal``, ``seed_01`` and so on) holds one deck and one log per bench.
 
@@ -23,7 +23,7 @@ pair        M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA each
 pair_wells  M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA each, M1A well on its source
 mirror      two sinks nfet_01v8_lvt   2 each             16 / 16      10 uA, drains at 0.4 V
 switch      one unit pfet_01v8        2                  4 / 0.15     V_SG 1.2 V, V_SD 25 mV
-resistors   R_P res_xhigh_po          1                  5.73 / 13.8  10 uA, low end at ground
+resistors   R_P res_xhigh_po          2                  5.73 / 13.8  10 uA, low end at ground
 resistors   ladder unit res_xhigh_po  1                  5.73 / 0.51  10 uA, low end at ground
 ==========  ========================  =================  ===========  ==================================
 
@@ -58,6 +58,6 @@ Sink mirror current difference          0 nA          -1.459 nA   35.37 nA      
 Sink g_m/I                              9.282 1/V     9.283 1/V   0.01478 1/V   40
 Sink V_DSAT                             176.1 mV      176.1 mV    0.3278 mV     40
 Switch unit R_on                        916.5 Ohm     918.6 Ohm   1.173 %       40
-Pedestal resistor R_P                   4897 Ohm      4890 Ohm    0.5011 %      40
-Ladder unit                             212 Ohm       213.2 Ohm   2.162 %       40
+Pedestal resistor R_P                   2448 Ohm      2450 Ohm    0.4054 %      40
+Ladder unit                             212 Ohm       212.9 Ohm   2.093 %       40
 ======================================  ============  ==========  ============  =====

@@ -83,7 +83,9 @@ it reads the body 0.16 um shorter than the drawn marker. A unit is about 255 Ohm
 Layout
 ------
 
-The block is drawn by ``python -m aracs.layout.csense`` into ``build/gds/csense.gds``. The switch array
+The block is drawn by ``python -m aracs.layout.csense`` into ``build/gds/csense.gds``. It measures
+141.25 x 155.28 um (21933 um2, switch included), above the 20000 um2 goal of the stretch row, mostly
+because of the 16 x 16 um sinks and their dummies. The switch array
 (13 rows of 77 units, MS at row 7, column 39) sits in the top left inside a ring of dummy units and an n+ tap
 ring on ``vin``. The ``vin`` and ``sw`` buses are met3 bands 14.8 um wide, which carry 100.6 mA at the
 kit's 6.8 mA/um for met3 (the DC current density of the kit's tech LEF at 90 C). The pair and M6 sit to the
@@ -107,20 +109,24 @@ An offset V_os between B and A reads as V_os / R_on of input current, with R_on 
 term                                       sigma                 input-referred sigma
 =========================================  ====================  =====================
 pair offset, wells on A                    0.28 mV               0.30 mA
-sink mismatch over g_m of M1 (192 uS)      36 nA, 0.19 mV        0.21 mA
-MS unit R_on (1.17%) times MS's current    0.32 uA               0.32 mA
-R_p (0.35%) times V_p                      0.09 mV               0.10 mA
-root sum of squares                                              0.49 mA
+M1B's sink (25 nA) through R_p + 1/g_m     0.19 mV               0.21 mA
+M1A's sink (25 nA) through 1/g_m + K R_on  0.15 mV               0.17 mA
+R_p (0.41%) times I_b                      0.10 mV               0.11 mA
+MS unit R_on (1.17%) at zero current       0.29 mV               0.31 mA
+root sum of squares                        0.48 mV               0.52 mA
 =========================================  ====================  =====================
 
-The estimate gives 1.5 mA at 3 sigma against the 1.6 mA design target and the 2 mA limit. The figures of
-the sinks are for the previous sink size (2 fingers of 8 / 16); the wider sinks as drawn match better.
+The estimate gives 1.57 mA at 3 sigma against the 1.6 mA design target and the 2 mA limit
+(``python -m aracs.model`` with the terms of ``aracs/model/measured.py``). The sink figure was measured on
+the previous sink size (2 fingers of 8 / 16); the sinks as drawn are twice as large, so the term is an
+upper bound. The 40-sample figure of the extracted layout is in the sign-off results below.
 
 Headroom
 ~~~~~~~~
 
 ``python -m aracs.study.headroom`` (``doc/headroom.rst``) gives V_DS - V_DSAT of every saturated device at
-100 mA. At the five sign-off corners the sizes as drawn keep at least 101 mV (M3A at fs). At ss and sf,
+100 mA. At the five sign-off corners the sizes as drawn keep at least 101 mV (M3R at fs), and the
+pedestal at zero current is 12.9 uA (sf) to 27.9 uA (fs). At ss and sf,
 -40 C and 1.14 V, the power switch itself saturates: one unit cannot carry 100 uA there, ``sw`` falls to
 0.29 V at 100 mA and the sensor stops working. At the same crossings the pedestal current at zero current
 falls to zero. Both stay open as listed misses.
@@ -128,10 +134,12 @@ falls to zero. Both stay open as listed misses.
 Settling
 ~~~~~~~~
 
-``python -m aracs.study.loop`` (``doc/loop.rst``) gives the B loop's gain with the extracted wiring
-capacitance lumped onto the schematic. The unity-gain frequency is 10 to 18 MHz and the phase margin 27 to
-52 degrees, so the loop alone takes about 15 ns to settle. The settling row needs a faster loop, the g1
-driver and the off-time hold, which come with the dynamic benches.
+``python -m aracs.study.loop`` (``doc/loop.rst``) gives the B loop's gain on the schematic with the extracted
+wiring capacitance lumped onto it (b 354 fF, c 249 fF, g1 484 fF, sp 327 fF, g6 68 fF). With M6's gate
+load kept on the driver, the DC loop gain is 200 to 460, the unity-gain frequency 13 MHz at 10 mA and 31 to
+40 MHz at 100 mA, and the phase margin 80 degrees at 10 mA and 48 to 61 degrees at 100 mA (least at sf).
+A 13 MHz loop has a 12 ns time constant, so the settling row needs a faster loop, the g1 driver and the
+off-time hold, which come with the dynamic benches.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -143,4 +151,26 @@ once with I(vin) at zero current plus the rise of MS's current (test_static_benc
 Sign-off results
 ----------------
 
-SIGNOFF_RESULTS
+The figures below come from ``signoff run signoff/csense.toml`` on the extracted layout (Magic, parasitic
+capacitance only), run 2026-12-23 00:21 UTC on this machine with 8 cores in 12 minutes. DRC (KLayout deck
+and Magic), LVS and extraction of ``csense`` pass, and the verdict is SIGNOFF OPEN with the open rows in
+``signoff/pending``.
+
+======  ============  ================  ===============  ===============
+corner  gain (V/A)    gain error (%)    offset (mA)      supply (uA)
+======  ============  ================  ===============  ===============
+tt      1.981         -0.95             22.0             163.5
+ff      1.986         -0.70             30.3             171.5
+ss      1.969         -1.55             15.4             156.8
+fs      1.994         -0.28             30.4             172.1
+sf      1.952         -2.39             14.4             155.1
+======  ============  ================  ===============  ===============
+
+Over 40 mismatch samples at tt the untrimmed gain error spans -4.37% to +1.32% (limit 15%), the supply
+current 159.2 to 167.1 uA (limit 300 uA), and the offset has a mean of 22.1 mA and a standard deviation
+of 0.555 mA, so 3 sigma is 1.66 mA against the 1.6 mA design target and the 2 mA limit. The offset row
+stays open because signoff judges the mean plus and minus 3 sigma, and the mean is the pedestal, which the
+calibration of the trim work must return for the converter to subtract.
+
+The DC figures of the extracted netlist equal those of the schematic to the printed digits, because the
+extraction adds only capacitance and the devices keep their drawn sizes.

@@ -182,7 +182,7 @@ def xhigh_po_hand(size):
     leff = size["l"] - 0.0592
     weff = size["w"] - 0.056
     head = 188.2 / (weff + 1.41)
-    return size.get("strips", 1) * (sheet * leff / weff + 2 * head)
+    return size.get("strips", 1) * (sheet * leff / weff + 2 * head) / size.get("parallel", 1)
 
 
 def test_resistor_nominals_match_model_card(rows):

@@ -13,7 +13,7 @@ UNITS = ("ohm", "A", "V", "S", "F", "Hz", "deg", "1")
 # One-point check behind a placeholder, and the mismatch run behind the offset terms
 OP_CHECK = ("ngspice operating point of netlists/csense.spice at tt, 27 C, vin = vdda = 1.2 V, "
             "ibias = 10 uA, 200 fF on out; one-point check, deck not kept")
-CHARZ = "python -m aracs.charz --seeds 40 --out build/f/charz, 2026-12-22 23:27 UTC"
+CHARZ = "python -m aracs.charz --seeds 40 --out build/charz, 2026-12-23 00:36 UTC"
 
 TERMS = {
     # Offset
@@ -32,9 +32,8 @@ TERMS = {
         "value": 192.1e-6, "unit": "S", "run": CHARZ,
         "basis": "doc/charz.rst, pair g_m of one device (96 fingers) at 10 uA"},
     "pedestal_resistance_sigma": {
-        "value": 0.003543, "unit": "1", "run": CHARZ,
-        "basis": "doc/charz.rst, R_P row 0.501% is one 5.73 x 13.8 strip; the drawn R_p is two strips "
-                 "in parallel, so over sqrt(2)"},
+        "value": 0.004054, "unit": "1", "run": CHARZ,
+        "basis": "doc/charz.rst, R_P row, the two 5.73 x 13.8 strips in parallel as drawn"},
     "unit_resistance_sigma": {
         "value": 0.01173, "unit": "1", "run": CHARZ,
         "basis": "doc/charz.rst, one two-finger switch unit at V_SD = 25 mV, V_SG = 1.2 V"},

@@ -63,3 +63,17 @@ The gain is the slope of the best-fit line of `out` against the inductor current
 is the zero-current reading divided by that slope, in mA, so it includes the pedestal. The supply current is
 I(vdda) + I(ibias) + I(vin) minus the inductor current at 100 mA. The bench fails its run when the zero-current
 reading is under a quarter of the designed pedestal, because the loop is then open.
+
+## Results
+
+The last sign-off run on the extracted layout gave these figures at tt (the design notes hold the five
+corners and the 40 mismatch samples, with the run that made them).
+
+| figure | value | limit |
+|---|---|---|
+| untrimmed gain error | -0.95% (-4.4% to +1.3% over 40 samples) | within 15% |
+| offset, 3 sigma over 40 samples | 1.66 mA about a mean of 22.1 mA (the pedestal) | 2 mA |
+| supply current at 100 mA | 163.5 uA | 300 uA |
+| area | 21933 um2 | 20000 um2 (stretch) |
+
+Every row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason.
