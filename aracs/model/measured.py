@@ -13,7 +13,7 @@ UNITS = ("ohm", "A", "V", "S", "F", "Hz", "deg", "1")
 # One-point check behind a placeholder, and the mismatch run behind the offset terms
 OP_CHECK = ("ngspice operating point of netlists/csense.spice at tt, 27 C, vin = vdda = 1.2 V, "
             "ibias = 10 uA, 200 fF on out; one-point check, deck not kept")
-CHARZ = "python -m aracs.charz --seeds 40 --out build/charz, 2026-12-23 00:36 UTC"
+CHARZ = "python -m aracs.charz --seeds 40 --out build/charz, 2026-12-23 00:29 UTC"
 
 TERMS = {
     # Offset
