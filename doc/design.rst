@@ -77,8 +77,8 @@ ladder                 res_xhigh_po    77 units of 5.73 x 0.51                  
 =====================  ==============  =========================================  ===============
 
 The ladder unit is 0.51 um long because Magic's rules need at least 0.35 um of body between the heads and
-it reads the body 0.16 um shorter than the drawn marker. A unit is about 255 Ohm, so the ladder is about
-19.6 kOhm and R_s || ladder is about 2.79 kOhm.
+it reads the body 0.16 um shorter than the drawn marker. A unit is 212 Ohm (``doc/charz.rst``), so the
+ladder is 16.3 kOhm, R_s is 3.24 kOhm and R_s || ladder is 2.70 kOhm.
 
 Layout
 ------

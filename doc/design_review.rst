@@ -30,8 +30,8 @@ Findings of the first review
    * - R2
      - The tap's source resistance makes a 10 to 15 ns output pole.
      - blocker
-     - Partly built. The ladder is 77 units of 5.73 x 0.51 um (about 259 Ohm each, 0.51 um being the
-       shortest unit that Magic's rules pass) in parallel with R_s. The tap tree and the output time
+     - Partly built. The ladder is 77 units of 5.73 x 0.51 um (212 Ohm each, 0.51 um being the shortest
+       unit that Magic's rules pass) in parallel with R_s. The tap tree and the output time
        constant belong to the trim work and are open.
      - pending rows aracs:trim:tap_selector and csense:spec:settling
    * - R3

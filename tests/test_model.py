@@ -147,9 +147,11 @@ def test_tap_resistance_hand_values():
 
 
 def test_kit_card_resistance():
-    assert close(transfer.end_resistance(5.73), 77.0496)
-    assert close(transfer.xhigh_po_resistance({"w": 5.73, "l": 8.47}), 3033.42)
-    assert close(transfer.xhigh_po_resistance({"w": 5.73, "l": 8.47, "strips": 2}), 6066.84)
+    # hand values: 2 x 188.2 / (5.674 + 1.41) and 2000 x 8.4108 / 5.674 plus the heads
+    assert close(transfer.end_resistance(5.73), 53.1338)
+    assert close(transfer.xhigh_po_resistance({"w": 5.73, "l": 8.47}), 3017.81)
+    assert close(transfer.xhigh_po_resistance({"w": 5.73, "l": 8.47, "strips": 2}), 6035.63)
+    assert close(transfer.xhigh_po_resistance({"w": 5.73, "l": 13.8, "parallel": 2}), 2448.28)
 
 
 @pytest.mark.parametrize("size", [{"w": 5.73}, {"w": 0.0, "l": 1.0}, {"w": 5.73, "l": 1.0, "strips": 0},

@@ -56,7 +56,7 @@ def test_supply_matches_zero_current_draw_plus_sense_current(figures):
 
 
 def test_gain_matches_model(figures):
-    # The model takes K = 1000. The simulated K is about 1130, because MS runs V_p further into
+    # The model takes K = 1000. The simulated K is about 1100, because MS runs V_p further into
     # triode than the MP1 units (about 10%) and the loop leaves a 1.8 mV tracking error at 100 mA
     # (about 2%), so the bound is 15%: loose for those terms, tight for a factor of 2 or a swapped tap.
     model = transfer.gain(transfer.nominal(1.0).reset_code, transfer.nominal(1.0))

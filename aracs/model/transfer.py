@@ -10,16 +10,18 @@ TARGET_GAIN = 2.0
 CODES = 32
 PEDESTAL_FLOOR = 2e-6
 
-# res_xhigh_po figures of the kit's model card (sky130_fd_pr__res_xhigh_po__base
-# at tt): rsheet, and rcon for the one end resistance that the card adds per
-# resistor. Widths and lengths are in um.
+# res_xhigh_po figures of the kit's model card (sky130_fd_pr__res_xhigh_po at
+# tt): rsheet, the effective length and width, and rhead0 for each of the two
+# heads. Widths and lengths are in um.
 SHEET_RESISTANCE = 2000.0
+LENGTH_LOSS = 0.0592
+WIDTH_LOSS = 0.056
 
 
 def end_resistance(width):
-    """Return the card's rcon for one res_xhigh_po of this width."""
+    """Return the card's two heads, 2 x 188.2 / (weff + 1.41), of one res_xhigh_po."""
     width = number("width", width, positive=True)
-    return -46.62 / width**2 + 331.73 / width + 20.576
+    return 2 * 188.2 / (width - WIDTH_LOSS + 1.41)
 
 
 def xhigh_po_resistance(size):
@@ -34,7 +36,8 @@ def xhigh_po_resistance(size):
     parallel = size.get("parallel", 1)
     if isinstance(parallel, bool) or not isinstance(parallel, int) or parallel < 1:
         raise InputError(f"parallel: expected a positive integer, got {parallel!r}")
-    return strips * (SHEET_RESISTANCE * length / width + end_resistance(width)) / parallel
+    body = SHEET_RESISTANCE * (length - LENGTH_LOSS) / (width - WIDTH_LOSS)
+    return strips * (body + end_resistance(width)) / parallel
 
 
 @dataclass(frozen=True)
