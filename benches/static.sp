@@ -8,8 +8,8 @@
 
 .param vdd=1.2
 .param ib=10u
-* zero-current reading of the designed pedestal, 13 uA at 2483.9 Ohm and tap 62/77
-.csparam v0_design=26m
+* zero-current reading of the designed pedestal, 16.7 uA at 2.70 kOhm and tap 62/77 (model, tt)
+.csparam v0_design=36m
 
 xdut vin sw q vdda 0 ibias out csense
 vvin vin 0 {vdd}
