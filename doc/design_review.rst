@@ -53,8 +53,10 @@ Findings of the first review
      - Slow and cold at full scale leaves no headroom.
      - major
      - M6 is a pfet_01v8_lvt from B, driven from C through an NMOS inverting stage, so its V_GS is not
-       stacked under C. R_on of MP1 is about 0.92 Ohm at tt.
-     - headroom study at the five corners and at ss and sf, -40 C, 1.14 V (``doc/headroom.rst``)
+       stacked under C. R_on of MP1 is about 0.92 Ohm at tt. Every saturated device keeps at least
+       101 mV over V_DSAT at 100 mA at the five corners. At ss and sf, -40 C, 1.14 V the power switch
+       itself saturates at 100 mA, which no sizing of the sense side can mend. That case is open.
+     - headroom study (``doc/headroom.rst``); pending rows aracs:miss:cold_crossing_ss_cold and _sf_cold
    * - R6
      - The converter loop bench has no slope compensation and a load outside the sensor's range.
      - major
@@ -108,10 +110,12 @@ Cases of the second review
      - The offset row ignores the pedestal, which moves by several mA between corners.
      - Not built. The calibration must return the zero reading at the chosen code for the converter to
        subtract, and the offset left after that subtraction must be reported at every corner and sample.
-     - pending row aracs:trim:calibration
+       The offset row is judged by signoff as the mean plus and minus 3 sigma, so it stays open until then.
+     - pending rows aracs:trim:calibration and csense:spec:offset_3sigma
    * - 4
      - A pedestal made by a pair imbalance falls with temperature and nearly vanishes when slow and cold.
-     - Fixed at the cause. V_p is the drop of I_b on R_p, so it does not fall with absolute temperature,
-       and R_p's card coefficient raises it when cold. The pedestal current is checked at ss and sf,
-       -40 C, 1.14 V before layout.
-     - headroom study (pedestal column)
+     - Still open, listed. V_p is now the drop of I_b on R_p, so it no longer falls with absolute
+       temperature. At ss and sf, -40 C, 1.14 V the pedestal is still lost (1.3 uA and 0 uA against
+       2 uA), because the switch unit's R_on rises to about four times its tt value there, and at 100 mA
+       the power switch saturates (sw falls to 0.29 V and 0.20 V).
+     - test_cold_crossing, pending rows aracs:miss:cold_crossing_ss_cold and _sf_cold

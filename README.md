@@ -66,8 +66,8 @@ reading is under a quarter of the designed pedestal, because the loop is then op
 
 ## Results
 
-The last sign-off run on the extracted layout gave these figures at tt (the design notes hold the five
-corners and the 40 mismatch samples, with the run that made them).
+The sign-off run of 2026-12-23 00:21 UTC (`signoff run signoff/csense.toml` on the extracted layout) gave
+these figures at tt. The design notes hold the five corners and the 40 mismatch samples of the same run.
 
 | figure | value | limit |
 |---|---|---|
