@@ -174,3 +174,13 @@ calibration of the trim work must return for the converter to subtract.
 
 The DC figures of the extracted netlist equal those of the schematic to the printed digits, because the
 extraction adds only capacitance and the devices keep their drawn sizes.
+
+CI time
+-------
+
+A whole ``.ci/run`` on a fresh clone of commit 85157fe, with an empty HOME and pinned to 2 cores
+(``taskset -c 0,1``), took 51 minutes on 2026-12-23 from 01:12 UTC: 47 minutes of ``signoff run`` (45
+extracted static runs of about 110 s each, two at a time) and 4 minutes of pytest. This is within the
+60-minute limit and over the 45-minute target. Every static point needs ngspice's gmin or source stepping,
+which is where the time goes.
+
