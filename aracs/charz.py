@@ -2,57 +2,39 @@
 
 import argparse
 import math
-import os
-import re
 import shlex
-import shutil
 import statistics
-import subprocess
 import sys
+import textwrap
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from datetime import datetime, timezone
+from functools import partial
 from pathlib import Path
 
-from aracs import design
+from scipy.stats import f as f_distribution
 
-MAX_JOBS = 4
+from aracs import design, sim
+from aracs.model import measured
+from aracs.sim import SPICEINIT, ngspice
+
+MAX_JOBS = sim.MAX_JOBS
 RUN_TIMEOUT = 300
 TEMPERATURE = 27
 SUPPLY = 1.2
 BIAS = 10e-6
 SINK_DRAIN = 0.4
 SWITCH_DROP = 0.025
-
-SPICEINIT = (
-    "set num_threads=1\n"
-    "set ng_nomodcheck\n"
-    "set norefvalue\n"
-    "set numdgt=10\n"
-    "set ngbehavior=hsa\n"
-)
-
-MODEL_FILES = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-]
-
 XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
 
+# Comparison of the hsa and the default reading
+SETTINGS = {"hsa": sim.SPICEINIT, "plain": sim.PLAIN_SPICEINIT}
+TEST_LEVEL = 0.01
+NOMINAL_DIGITS = 5
+NOMINAL_FLOOR = 1e-6
 
-class CharzError(Exception):
+
+class CharzError(sim.SimError):
     """A run or its output that cannot give a figure."""
 
 
@@ -86,13 +68,6 @@ FIGURES = [
 STIMULUS = [
     Figure("iref_ua", "Sink reference current", "uA", 9.99, 10.01),
 ]
-
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
-
-
-def model_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-
 
 def run_name(seed):
     return "nominal" if seed is None else f"seed_{seed:02d}"
@@ -143,19 +118,7 @@ def device_sum(name, size, parameter, vector):
 
 
 def header(bench, seed):
-    """Model header as the sign-off tool writes it, mismatch off for the nominal run."""
-    root = model_root()
-    lines = [
-        f"* charz {bench}, {run_name(seed)}, tt, {TEMPERATURE} C",
-        f".param MC_MM_SWITCH={0 if seed is None else 1}",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-    ]
-    lines += [f".include {root / name}" for name in MODEL_FILES]
-    lines += [f".option seed={1 if seed is None else seed}", f".temp {TEMPERATURE}", ""]
-    return lines
+    return sim.header(f"charz {bench}, {run_name(seed)}, tt, {TEMPERATURE} C", "tt", TEMPERATURE, seed)
 
 
 def pair_bench(source_wells):
@@ -243,29 +206,6 @@ def deck(bench, seed):
     return "\n".join(lines) + "\n", names
 
 
-def parse_values(text, names):
-    """Read the name = value lines of the given names, each exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, raw = match.groups()
-        if name in found:
-            raise CharzError(f"{name} is printed twice")
-        try:
-            value = float(raw)
-        except ValueError:
-            raise CharzError(f"{name} has no number: {raw!r}") from None
-        if not math.isfinite(value):
-            raise CharzError(f"{name} is not finite: {raw!r}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CharzError(f"no value for {', '.join(missing)}")
-    return found
-
-
 def check_limits(values, figures):
     for figure in figures:
         value = values[figure.name]
@@ -312,36 +252,13 @@ def summarise(nominal, samples):
     return rows
 
 
-def ngspice():
-    path = shutil.which("ngspice")
-    if path is None:
-        raise CharzError("ngspice is not on PATH")
-    return path
-
-
-def run(seed, out, program):
-    """Write one run folder, simulate its decks in turn and return the checked values."""
-    folder = out / run_name(seed)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+def run(seed, out, program, spiceinit=SPICEINIT):
+    """Simulate the decks of one run folder in turn and return the checked values."""
+    folder = Path(out) / run_name(seed)
     values = {}
     for bench in BENCHES:
         text, names = deck(bench, seed)
-        (folder / f"{bench}.sp").write_text(text)
-        log = folder / f"{bench}.log"
-        try:
-            result = subprocess.run([program, "-b", f"{bench}.sp"], cwd=folder,
-                                    stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                    timeout=RUN_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise CharzError(f"{folder}/{bench}.sp: ngspice ran past {RUN_TIMEOUT} s") from None
-        log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise CharzError(f"{folder}/{bench}.sp: ngspice exited with {result.returncode}, see {log}")
-        try:
-            values.update(parse_values(result.stdout, names))
-        except CharzError as error:
-            raise CharzError(f"{folder}/{bench}.sp: {error} (see {log})") from None
+        values.update(sim.simulate(folder, bench, text, names, RUN_TIMEOUT, spiceinit, program))
     missing = [f.name for f in FIGURES + STIMULUS if f.name not in values]
     if missing:
         raise CharzError(f"{folder}: no bench prints {', '.join(missing)}")
@@ -352,36 +269,102 @@ def run(seed, out, program):
     return values
 
 
-def characterise(seeds, out, jobs=MAX_JOBS):
+def say(text):
+    print(f"charz: {text}", flush=True)
+
+
+def characterise(seeds, out, jobs=MAX_JOBS, spiceinit=SPICEINIT, label=None):
     """Run the nominal deck and one deck per seed, at most jobs at a time."""
     if seeds < 2:
         raise CharzError(f"--seeds must be at least 2, got {seeds}")
     if not 1 <= jobs <= MAX_JOBS:
         raise CharzError(f"--jobs must be 1 to {MAX_JOBS}, got {jobs}")
-    root = model_root()
-    for name in MODEL_FILES:
-        if not (root / name).is_file():
-            raise CharzError(f"model file {root / name} is missing")
+    for bench in BENCHES:
+        deck(bench, None)
     program = ngspice()
-    out = Path(out)
     runs = [None] + list(range(1, seeds + 1))
-    results = {}
-    errors = []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(run, seed, out, program): seed for seed in runs}
-        for done, future in enumerate(as_completed(futures), start=1):
-            seed = futures[future]
-            try:
-                results[seed] = future.result()
-            except CharzError as error:
-                errors.append(str(error))
-                print(f"charz: {run_name(seed)} failed ({done}/{len(runs)})", flush=True)
-                continue
-            print(f"charz: {run_name(seed)} done ({done}/{len(runs)})", flush=True)
-    if errors:
-        raise CharzError("; ".join(sorted(errors)))
-    nominal = results.pop(None)
-    return summarise(nominal, results)
+    tasks = {run_name(seed): partial(run, seed, out, program, spiceinit) for seed in runs}
+    report = say if label is None else (lambda text: say(f"{label} {text}"))
+    results = sim.run_all(tasks, jobs, report)
+    return summarise(results[run_name(None)], {seed: results[run_name(seed)] for seed in runs[1:]})
+
+
+# Comparison of two settings
+def f_bounds(seeds_first, seeds_second, level=TEST_LEVEL):
+    """Return the two-sided F bounds of the variance ratio at the given level."""
+    low = f_distribution.ppf(level / 2, seeds_first - 1, seeds_second - 1)
+    high = f_distribution.ppf(1 - level / 2, seeds_first - 1, seeds_second - 1)
+    return float(low), float(high)
+
+
+def nominals_agree(first, second, digits=NOMINAL_DIGITS, floor=NOMINAL_FLOOR):
+    """Return whether two values agree to the given significant digits, or within floor near zero."""
+    difference = abs(first - second)
+    if difference <= floor:
+        return True
+    largest = max(abs(first), abs(second))
+    return difference <= 0.5 * 10 ** (math.floor(math.log10(largest)) - (digits - 1))
+
+
+def row_field(row, name, key):
+    if not isinstance(row, dict) or key not in row:
+        raise CharzError(f"{name}: row has no {key}")
+    value = row[key]
+    if key == "seeds":
+        if isinstance(value, bool) or not isinstance(value, int) or value < 2:
+            raise CharzError(f"{name}: seeds must be an integer of at least 2, got {value!r}")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CharzError(f"{name}: {key} is not a finite number: {value!r}")
+    if key == "sigma" and value <= 0:
+        raise CharzError(f"{name}: sigma must be positive to compare, got {value!r}")
+    return float(value)
+
+
+def rows_by_name(rows, setting):
+    if not isinstance(rows, list):
+        raise CharzError(f"{setting}: expected a list of rows, got {type(rows).__name__}")
+    found = {}
+    for row in rows:
+        figure = row.get("figure") if isinstance(row, dict) else None
+        if not isinstance(figure, Figure):
+            raise CharzError(f"{setting}: row without a figure: {row!r}")
+        if figure.name in found:
+            raise CharzError(f"{setting}: {figure.name} appears twice")
+        found[figure.name] = row
+    missing = [figure.name for figure in FIGURES if figure.name not in found]
+    if missing:
+        raise CharzError(f"{setting}: no row for {', '.join(missing)}")
+    return found
+
+
+def compare(hsa, plain):
+    """Return one row per figure with both nominals and sigmas, the sigma ratio and the verdicts."""
+    tables = [rows_by_name(rows, setting) for setting, rows in zip(SETTINGS, (hsa, plain))]
+    compared = []
+    for figure in FIGURES:
+        first, second = [{key: row_field(table[figure.name], f"{setting} {figure.name}", key)
+                          for key in ("nominal", "sigma", "seeds")}
+                         for setting, table in zip(SETTINGS, tables)]
+        low, high = f_bounds(first["seeds"], second["seeds"])
+        ratio = first["sigma"] / second["sigma"]
+        compared.append({
+            "figure": figure,
+            "nominals": (first["nominal"], second["nominal"]),
+            "sigmas": (first["sigma"], second["sigma"]),
+            "seeds": (first["seeds"], second["seeds"]),
+            "sigma_unit": "%" if figure.relative else figure.unit,
+            "ratio": ratio,
+            "bounds": (low, high),
+            "within": low <= ratio * ratio <= high,
+            "agrees": nominals_agree(first["nominal"], second["nominal"]),
+        })
+    return compared
+
+
+def comparison_fails(rows):
+    """Return the names of the figures whose sigma or nominal fails the comparison."""
+    return [row["figure"].name for row in rows if not (row["within"] and row["agrees"])]
 
 
 def number(value):
@@ -438,9 +421,107 @@ def bench_table():
     return table(["Bench", "Devices", "Fingers or strips", "W / L (um)", "Operating point"], body)
 
 
-def document(rows, command, started, elapsed):
-    stamp = started.strftime("%Y-%m-%d %H:%M UTC")
+def paragraph(text):
+    return textwrap.fill(" ".join(text.split()), width=80, break_on_hyphens=False)
+
+
+def spiceinit_block(text):
+    return "\n".join(f"   {line}" for line in text.splitlines())
+
+
+def sigma_table(compared):
+    body = [[
+        row["figure"].label,
+        f"{number(row['sigmas'][0])} {row['sigma_unit']}",
+        f"{number(row['sigmas'][1])} {row['sigma_unit']}",
+        f"{row['ratio']:.3f}",
+        "within" if row["within"] else "OUTSIDE",
+    ] for row in compared]
+    return table(["Figure", "Sigma, hsa", "Sigma, default", "Ratio", "Sampling error"], body)
+
+
+def nominal_table(compared):
+    body = [[
+        row["figure"].label,
+        f"{row['nominals'][0]:.7g} {row['figure'].unit}",
+        f"{row['nominals'][1]:.7g} {row['figure'].unit}",
+        "agrees" if row["agrees"] else "DIFFERS",
+    ] for row in compared]
+    return table(["Figure", "Nominal, hsa", "Nominal, default", "Agreement"], body)
+
+
+def verdict_text(compared):
+    outside = [row["figure"].label for row in compared if not row["within"]]
+    differs = [row["figure"].label for row in compared if not row["agrees"]]
+    if not outside and not differs:
+        return "Every sigma lies within sampling error and every nominal agrees."
+    sentences = []
+    if outside:
+        sentences.append(f"These sigmas lie outside sampling error: {', '.join(outside)}.")
+    if differs:
+        sentences.append(f"These nominals differ: {', '.join(differs)}.")
+    return " ".join(sentences)
+
+
+def comparison_sections(plain, compared):
+    low, high = compared[0]["bounds"]
+    first, second = compared[0]["seeds"]
+    criteria = paragraph(f"""
+        A sigma of the hsa setting is within sampling error of the default one when a two-sided
+        F-test of equal variances at the 1% level does not reject it. The test takes
+        F = (sigma_hsa / sigma_default)^2 with ({first - 1}, {second - 1}) degrees of freedom, which
+        must lie between F(0.005) = {low:.4f} and F(0.995) = {high:.4f} (``scipy.stats.f.ppf``), so
+        the ratio of the sigmas (hsa over default) must lie between {math.sqrt(low):.4f} and
+        {math.sqrt(high):.4f}. For the resistances the test takes the sigmas in percent of the mean.""")
+    nominals = paragraph(f"""
+        The nominal runs have the mismatch switch off, so both settings must give the same figures
+        there, to {NOMINAL_DIGITS} significant digits or within {NOMINAL_FLOOR:g} in the figure's unit,
+        whichever is looser. The looser bound matters only for the figures near zero. The command
+        exits with 1 when a sigma lies outside sampling error or a nominal differs.""")
+    return f"""
+
+Results with the default reading
+--------------------------------
+
+These figures come from the same decks with the default setting. They serve
+the comparison only.
+
+{results_table(plain)}
+
+Comparison of the settings
+--------------------------
+
+{criteria}
+
+{nominals}
+
+{paragraph(verdict_text(compared))}
+
+{sigma_table(compared)}
+
+{nominal_table(compared)}
+"""
+
+
+def document(rows, command, started, elapsed, plain=None, compared=None):
     seeds = rows[0]["seeds"]
+    runs = (seeds + 1) * (1 if compared is None else 2)
+    settings = ""
+    folders = ""
+    if compared is not None:
+        settings = "\n" + paragraph("""
+            The default setting is ngspice's own reading of the kit, the same lines without
+            ``set ng_nomodcheck`` and ``set ngbehavior=hsa``. Under hsa the kit's mismatch draws come
+            in another order, so the samples of the two settings differ seed by seed, but their spread
+            must be the same. The comparison at the end of this page runs every deck with both
+            settings.""") + "\n"
+        folders = "The hsa runs are in ``hsa`` and the default runs in ``plain`` below the output folder."
+    made = paragraph(f"""
+        The tables were made by ``{command}`` on {measured.stamp(started)}, and the {runs} runs took
+        {elapsed:.0f} s. To repeat them, you run the same command from the repository root. Each run
+        folder (``nominal``, ``seed_01`` and so on) holds one deck and one log per bench. {folders}
+        The command also writes the budget's terms from the hsa results into section ``charz`` of
+        ``aracs/model/measured.json``.""")
     return f"""Mismatch characterisation
 =========================
 
@@ -451,10 +532,15 @@ The nominal column is one more run with the switch off. Sigma is the sample
 standard deviation over the seeds, and for resistances it is given in percent
 of the mean.
 
-The table was made by ``{command}``
-on {stamp}, and the {seeds + 1} runs took {elapsed:.0f} s. To repeat it, you run the
-same command from the repository root. Each run folder under the output folder
-(``nominal``, ``seed_01`` and so on) holds one deck and one log per bench.
+Every run folder holds a ``.spiceinit`` of its own. The budget's figures come
+from the hsa setting, in which ngspice reads every file in its HSPICE
+compatibility mode and skips its check of the model parameters:
+
+.. code-block:: text
+
+{spiceinit_block(SETTINGS["hsa"])}
+{settings}
+{made}
 
 Benches
 -------
@@ -480,8 +566,54 @@ inversion). The block ties both wells to A, so the offset budget uses that row.
 Results
 -------
 
-{results_table(rows)}
-"""
+These figures come from the hsa setting, and the offset budget takes them.
+
+{results_table(rows)}{"" if compared is None else comparison_sections(plain, compared)}"""
+
+
+# Budget terms
+def budget_terms(rows, run):
+    """Return the offset terms of the budget from the rows of one setting."""
+    found = rows_by_name(rows, "hsa")
+    ratio = design.SENSE_RATIO
+    pair, sink, pedestal, unit = design.PAIR, design.SINK, design.PEDESTAL_RES, design.SWITCH
+    source = "Mismatch characterisation, hsa results"
+
+    def entry(value, unit_name, basis):
+        return {"value": value, "unit": unit_name, "run": run, "basis": f"{source}, {basis}"}
+
+    def sigma(name):
+        return row_field(found[name], name, "sigma")
+
+    def nominal(name):
+        return row_field(found[name], name, "nominal")
+
+    return {
+        "switch_resistance": entry(
+            measured.scaled(nominal("ron_ohm"), ratio), "ohm",
+            f"switch unit R_on {number(nominal('ron_ohm'))} ohm nominal at V_SD = {SWITCH_DROP * 1000:g} mV "
+            f"(the pedestal drop at zero current), over K = {ratio} units"),
+        "pair_offset_sigma": entry(
+            measured.scaled(sigma("vos_pair_mv"), 1e3), "V",
+            f"pair offset V_B - V_A with the wells on A, {fingers(pair)} fingers of "
+            f"{pair['w']:g}/{pair['l']:g} each"),
+        "sink_current_sigma": entry(
+            measured.scaled(sigma("delta_na"), 1e9 * math.sqrt(2)), "A",
+            f"sink mirror current difference {number(sigma('delta_na'))} nA between two sinks of "
+            f"{fingers(sink)} fingers of {sink['w']:g}/{sink['l']:g} at {BIAS * 1e6:g} uA, "
+            f"over sqrt(2) for one sink"),
+        "m1_transconductance": entry(
+            measured.scaled(nominal("gm_pair_us"), 1e6), "S",
+            f"pair g_m of one device ({fingers(pair)} fingers) at {BIAS * 1e6:g} uA"),
+        "pedestal_resistance_sigma": entry(
+            measured.scaled(sigma("r_pedestal_ohm"), 100), "1",
+            f"R_P row, {pedestal['parallel']} strips of {pedestal['w']:g} x {pedestal['l']:g} "
+            f"in parallel as drawn"),
+        "unit_resistance_sigma": entry(
+            measured.scaled(sigma("ron_ohm"), 100), "1",
+            f"one switch unit of {unit['fingers_per_unit']} fingers at V_SD = {SWITCH_DROP * 1000:g} mV, "
+            f"V_SG = {SUPPLY:g} V"),
+    }
 
 
 def main(argv=None):
@@ -490,26 +622,52 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=40, help="seeds 1 to N (default 40)")
     parser.add_argument("--out", default="build/charz", help="run folders (default build/charz)")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel runs, 1 to {MAX_JOBS}")
-    parser.add_argument("--doc", default="doc/charz.rst", help="table written here (default doc/charz.rst)")
+    parser.add_argument("--compare", action="store_true",
+                        help="run again with ngspice's default reading and compare the figures")
+    parser.add_argument("--doc", default="doc/charz.rst", help="tables written here (default doc/charz.rst)")
+    parser.add_argument("--data", default=str(measured.DATA), help="budget terms written here (section charz)")
     args = parser.parse_args(argv)
 
     given = sys.argv[1:] if argv is None else list(argv)
     command = shlex.join(["python", "-m", "aracs.charz"] + given)
     started = datetime.now(timezone.utc)
     clock = time.monotonic()
-    print(f"charz: {args.seeds} seeds and the nominal run into {args.out}", flush=True)
+    plain = compared = None
     try:
-        rows = characterise(args.seeds, args.out, args.jobs)
-    except CharzError as error:
+        if args.compare:
+            say(f"{args.seeds} seeds and the nominal run with each setting into {args.out}")
+            rows = characterise(args.seeds, Path(args.out) / "hsa", args.jobs, SETTINGS["hsa"], "hsa")
+            plain = characterise(args.seeds, Path(args.out) / "plain", args.jobs, SETTINGS["plain"], "plain")
+            compared = compare(rows, plain)
+        else:
+            say(f"{args.seeds} seeds and the nominal run into {args.out}")
+            rows = characterise(args.seeds, args.out, args.jobs)
+        elapsed = time.monotonic() - clock
+        text = document(rows, command, started, elapsed, plain, compared)
+        terms = budget_terms(rows, f"{command}, {measured.stamp(started)}")
+    except sim.SimError as error:
         print(f"charz: error: {error}", file=sys.stderr)
         return 1
-    elapsed = time.monotonic() - clock
 
     print(results_table(rows))
-    doc = Path(args.doc)
-    doc.parent.mkdir(parents=True, exist_ok=True)
-    doc.write_text(document(rows, command, started, elapsed))
-    print(f"charz: wrote {doc} after {elapsed:.1f} s")
+    if compared is not None:
+        print(results_table(plain))
+        print(sigma_table(compared))
+        print(nominal_table(compared))
+
+    try:
+        measured.write_results("charz", {"terms": terms}, command, started, args.data, args.doc, text)
+    except measured.InputError as error:
+        print(f"charz: error: {error}", file=sys.stderr)
+        return 1
+    say(f"wrote {args.doc} and section charz of {args.data} after {elapsed:.1f} s")
+
+    if compared is not None:
+        failed = comparison_fails(compared)
+        if failed:
+            say(f"comparison fails on {', '.join(failed)}")
+            return 1
+        say("comparison: every sigma within sampling error, every nominal agrees")
     return 0
 
 

@@ -8,10 +8,31 @@ The nominal column is one more run with the switch off. Sigma is the sample
 standard deviation over the seeds, and for resistances it is given in percent
 of the mean.
 
-The table was made by ``python -m aracs.charz --seeds 40 --out build/charz``
-on 2026-12-23 00:29 UTC, and the 41 runs took 14 s. To repeat it, you run the
-same command from the repository root. Each run folder under the output folder
-(``nominal``, ``seed_01`` and so on) holds one deck and one log per bench.
+Every run folder holds a ``.spiceinit`` of its own. The budget's figures come
+from the hsa setting, in which ngspice reads every file in its HSPICE
+compatibility mode and skips its check of the model parameters:
+
+.. code-block:: text
+
+   set num_threads=1
+   set ng_nomodcheck
+   set norefvalue
+   set numdgt=10
+   set ngbehavior=hsa
+
+The default setting is ngspice's own reading of the kit, the same lines without
+``set ng_nomodcheck`` and ``set ngbehavior=hsa``. Under hsa the kit's mismatch
+draws come in another order, so the samples of the two settings differ seed by
+seed, but their spread must be the same. The comparison at the end of this page
+runs every deck with both settings.
+
+The tables were made by ``python -m aracs.charz --seeds 40 --compare --jobs 4``
+on 2026-12-23 07:31 UTC, and the 82 runs took 89 s. To repeat them, you run the
+same command from the repository root. Each run folder (``nominal``, ``seed_01``
+and so on) holds one deck and one log per bench. The hsa runs are in ``hsa`` and
+the default runs in ``plain`` below the output folder. The command also writes
+the budget's terms from the hsa results into section ``charz`` of
+``aracs/model/measured.json``.
 
 Benches
 -------
@@ -46,6 +67,8 @@ inversion). The block ties both wells to A, so the offset budget uses that row.
 Results
 -------
 
+These figures come from the hsa setting, and the offset budget takes them.
+
 ======================================  ============  ==========  ============  =====
 Figure                                  Nominal       Mean        Sigma         Seeds
 ======================================  ============  ==========  ============  =====
@@ -61,3 +84,76 @@ Switch unit R_on                        916.5 Ohm     918.6 Ohm   1.173 %       
 Pedestal resistor R_P                   2448 Ohm      2450 Ohm    0.4054 %      40
 Ladder unit                             212 Ohm       212.9 Ohm   2.093 %       40
 ======================================  ============  ==========  ============  =====
+
+Results with the default reading
+--------------------------------
+
+These figures come from the same decks with the default setting. They serve
+the comparison only.
+
+======================================  ============  ===========  =============  =====
+Figure                                  Nominal       Mean         Sigma          Seeds
+======================================  ============  ===========  =============  =====
+Pair V_SG difference, wells on sources  2.138e-08 mV  -0.07285 mV  0.3573 mV      40
+Pair offset V_B - V_A, wells on A       0.0001421 mV  -0.05732 mV  0.2818 mV      40
+Pair g_m of one device                  192.1 uS      192 uS       0.004632 uS    40
+Pair g_m/I of one device                19.21 1/V     19.2 1/V     0.0004632 1/V  40
+Sink mirror current ratio error         0 %           -0.01041 %   0.3701 %       40
+Sink mirror current difference          0 nA          -1.041 nA    37.01 nA       40
+Sink g_m/I                              9.282 1/V     9.283 1/V    0.01547 1/V    40
+Sink V_DSAT                             176.1 mV      176.1 mV     0.3218 mV      40
+Switch unit R_on                        916.5 Ohm     916.6 Ohm    1.037 %        40
+Pedestal resistor R_P                   2448 Ohm      2450 Ohm     0.4054 %       40
+Ladder unit                             212 Ohm       212.9 Ohm    2.093 %        40
+======================================  ============  ===========  =============  =====
+
+Comparison of the settings
+--------------------------
+
+A sigma of the hsa setting is within sampling error of the default one when a
+two-sided F-test of equal variances at the 1% level does not reject it. The test
+takes F = (sigma_hsa / sigma_default)^2 with (39, 39) degrees of freedom, which
+must lie between F(0.005) = 0.4308 and F(0.995) = 2.3213
+(``scipy.stats.f.ppf``), so the ratio of the sigmas (hsa over default) must lie
+between 0.6564 and 1.5236. For the resistances the test takes the sigmas in
+percent of the mean.
+
+The nominal runs have the mismatch switch off, so both settings must give the
+same figures there, to 5 significant digits or within 1e-06 in the figure's
+unit, whichever is looser. The looser bound matters only for the figures near
+zero. The command exits with 1 when a sigma lies outside sampling error or a
+nominal differs.
+
+Every sigma lies within sampling error and every nominal agrees.
+
+======================================  ============  ==============  =====  ==============
+Figure                                  Sigma, hsa    Sigma, default  Ratio  Sampling error
+======================================  ============  ==============  =====  ==============
+Pair V_SG difference, wells on sources  0.3532 mV     0.3573 mV       0.988  within
+Pair offset V_B - V_A, wells on A       0.2785 mV     0.2818 mV       0.988  within
+Pair g_m of one device                  0.00545 uS    0.004632 uS     1.177  within
+Pair g_m/I of one device                0.000545 1/V  0.0004632 1/V   1.177  within
+Sink mirror current ratio error         0.3537 %      0.3701 %        0.956  within
+Sink mirror current difference          35.37 nA      37.01 nA        0.956  within
+Sink g_m/I                              0.01478 1/V   0.01547 1/V     0.956  within
+Sink V_DSAT                             0.3278 mV     0.3218 mV       1.019  within
+Switch unit R_on                        1.173 %       1.037 %         1.131  within
+Pedestal resistor R_P                   0.4054 %      0.4054 %        1.000  within
+Ladder unit                             2.093 %       2.093 %         1.000  within
+======================================  ============  ==============  =====  ==============
+
+======================================  ===============  ================  =========
+Figure                                  Nominal, hsa     Nominal, default  Agreement
+======================================  ===============  ================  =========
+Pair V_SG difference, wells on sources  2.138112e-08 mV  2.138112e-08 mV   agrees
+Pair offset V_B - V_A, wells on A       0.0001421193 mV  0.0001421193 mV   agrees
+Pair g_m of one device                  192.0527 uS      192.0527 uS       agrees
+Pair g_m/I of one device                19.20527 1/V     19.20527 1/V      agrees
+Sink mirror current ratio error         0 %              0 %               agrees
+Sink mirror current difference          0 nA             0 nA              agrees
+Sink g_m/I                              9.282286 1/V     9.282286 1/V      agrees
+Sink V_DSAT                             176.0645 mV      176.0645 mV       agrees
+Switch unit R_on                        916.4641 Ohm     916.4641 Ohm      agrees
+Pedestal resistor R_P                   2448.255 Ohm     2448.255 Ohm      agrees
+Ladder unit                             211.9854 Ohm     211.9854 Ohm      agrees
+======================================  ===============  ================  =========

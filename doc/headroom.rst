@@ -10,18 +10,22 @@ the loop must still hold M6 on with a pedestal of at least 2 uA.
 The figures come from ngspice operating points of the schematic
 ``netlists/csense.spice`` with ``q`` low, ``vin`` and ``vdda`` at the supply of the
 case, ``ibias`` fed 10 uA from an ideal source of its own, 200 fF on ``out`` and
-``sw`` loaded by a DC current. Each case uses the FET models of its process with
-nominal resistors and capacitors. V_DS and V_DSAT are the kit model's ``[vds]``
-and ``[vdsat]`` of the first finger of each device, which ngspice gives as
-magnitudes for the pfets too. The pedestal is the drain current of M6, summed
+``sw`` loaded by a DC current. The solver options and the starting point
+(``.options`` and ``.nodeset``) are read from ``benches/static.sp`` at every
+run. Each case uses the FET models of its process with nominal resistors and
+capacitors. V_DS and V_DSAT are the kit model's ``[vds]`` and ``[vdsat]`` of
+the first finger of each device, which ngspice gives as magnitudes for the
+pfets too. The pedestal is the drain current of M6, summed
 over its fingers, at i_L = 0. The drop V_SD of MP1 at full scale shows whether
 the switch still carries 100 mA in its linear region (about 100 mV at tt).
 Where it has saturated, node A falls far below ``vin`` and the loop cannot
 hold B at A.
 
-The tables were made by ``python -m aracs.study.headroom`` on 2026-12-22 23:41 UTC,
-and the 7 runs took 142 s. Each case has a run folder of its own
-under the output folder with its deck, its log and the sweep data.
+The tables were made by ``python -m aracs.study.headroom --jobs 3`` on 2026-12-23 07:33 UTC,
+and the 7 runs took 89 s. Each case has a run folder of its own
+under the output folder with its deck, its log and the sweep data. The command
+also writes V_DS and V_DSAT of every device at full scale into section
+``headroom`` of ``aracs/model/measured.json``, which the headroom budget reads.
 
 Summary
 -------

@@ -10,8 +10,10 @@ The loop is broken at the gate of M6. A 1e6 H inductor carries the DC
 operating point from the g6 driver to the gate, and 1 F couples an AC source
 of 1 V onto the gate, so T = -v(g6) / v(gate) is the loop gain. The bench is the
 static bench with ``q`` low, ``vin`` and ``vdda`` at 1.2 V, ``ibias`` fed 10 uA and
-200 fF on ``out``, and ``sw`` loaded by the DC current. The wiring capacitance of
-the extracted layout is added to the schematic as lumped capacitors to ``vss``:
+200 fF on ``out``, and ``sw`` loaded by the DC current. Its ``.options`` and
+``.nodeset`` lines are read from ``benches/static.sp`` at every run. The wiring
+capacitance of the extracted layout is added to the schematic as lumped
+capacitors to ``vss``:
 
 ===  ================
 Net  Capacitance (fF)
@@ -34,9 +36,11 @@ read at 100 Hz, the lowest point of the sweep (20 points per decade up to
 R_on is V(vin) - V(sw) over i_L, and each g_m is the kit model's ``[gm]``
 summed over the fingers.
 
-The tables were made by ``python -m aracs.study.loop`` on 2026-12-22 23:27 UTC,
-and the 10 runs took 190 s. Each corner and variant has a run folder of
-its own under the output folder with its netlist, deck, log and AC data.
+The tables were made by ``python -m aracs.study.loop --jobs 4`` on 2026-12-23 07:27 UTC,
+and the 10 runs took 107 s. Each corner and variant has a run folder of
+its own under the output folder with its netlist, deck, log and AC data. The
+command also writes the figures of the loaded variant into section ``loop`` of
+``aracs/model/measured.json``, which the settling budget reads.
 
 Results
 -------

@@ -1,5 +1,6 @@
 """Tests of the mismatch characterisation bench."""
 
+import json
 import math
 import random
 import re
@@ -7,9 +8,8 @@ import stat
 
 import pytest
 
-from aracs import charz, design
-
-NAMES = ["vsg_diff_mv", "gm_pair_us"]
+from aracs import charz, design, sim
+from aracs.model import measured
 
 
 def figure_values(scale=1.0):
@@ -21,29 +21,6 @@ def fake_ngspice(tmp_path, text, code=0):
     script.write_text(f"#!/bin/sh\ncat <<'EOF'\n{text}\nEOF\nexit {code}\n")
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
     return str(script)
-
-
-# Parsing
-
-def test_parse_reads_each_name():
-    text = "Note: banner\nvsg_diff_mv = -4.1e-01\n  gm_pair_us = 1.864e+02  \nother = 3\n"
-    assert charz.parse_values(text, NAMES) == {"vsg_diff_mv": -0.41, "gm_pair_us": 186.4}
-
-
-def test_parse_fails_on_missing_name():
-    with pytest.raises(charz.CharzError, match="no value for gm_pair_us"):
-        charz.parse_values("vsg_diff_mv = 1.0\n", NAMES)
-
-
-@pytest.mark.parametrize("raw", ["", "1.2.3", "abc", "nan", "inf", "-inf"])
-def test_parse_fails_on_garbled_value(raw):
-    with pytest.raises(charz.CharzError):
-        charz.parse_values(f"vsg_diff_mv = {raw}\ngm_pair_us = 1\n", NAMES)
-
-
-def test_parse_fails_on_repeated_name():
-    with pytest.raises(charz.CharzError, match="twice"):
-        charz.parse_values("vsg_diff_mv = 1\nvsg_diff_mv = 1\ngm_pair_us = 1\n", NAMES)
 
 
 # Limits
@@ -131,19 +108,27 @@ def test_benches_print_every_figure():
 
 def test_run_fails_on_output_without_values(tmp_path):
     program = fake_ngspice(tmp_path, "Note: nothing measured")
-    with pytest.raises(charz.CharzError, match="no value for"):
+    with pytest.raises(sim.SimError, match="no value for"):
         charz.run(3, tmp_path / "out", program)
 
 
 def test_run_fails_on_garbled_value(tmp_path):
     program = fake_ngspice(tmp_path, "vos_pair_mv = \ngm_pair_us = 186\ngm_id_pair = 18")
-    with pytest.raises(charz.CharzError, match="vos_pair_mv has no number"):
+    with pytest.raises(sim.SimError, match="vos_pair_mv has no number"):
         charz.run(3, tmp_path / "out", program)
 
 
 def test_run_fails_on_ngspice_exit_code(tmp_path):
     program = fake_ngspice(tmp_path, "vos_pair_mv = 0.1", code=1)
-    with pytest.raises(charz.CharzError, match="exited with 1"):
+    with pytest.raises(sim.SimError, match="exited with 1"):
+        charz.run(3, tmp_path / "out", program)
+
+
+def test_run_fails_on_a_value_past_its_limit(tmp_path):
+    values = figure_values()
+    values["iref_ua"] = 10.02
+    program = fake_ngspice(tmp_path, "\n".join(f"{name} = {value}" for name, value in values.items()))
+    with pytest.raises(charz.CharzError, match="iref_ua = 10.02 uA is outside"):
         charz.run(3, tmp_path / "out", program)
 
 
@@ -155,10 +140,12 @@ def test_bad_arguments_fail(tmp_path, seeds, jobs):
 
 def test_command_fails_on_missing_kit(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    doc = tmp_path / "charz.rst"
-    assert charz.main(["--seeds", "2", "--out", str(tmp_path / "out"), "--doc", str(doc)]) == 1
-    assert "model file" in capsys.readouterr().err
-    assert not doc.exists()
+    doc, data = tmp_path / "charz.rst", tmp_path / "measured.json"
+    for extra in ([], ["--compare"]):
+        argv = ["--seeds", "2", "--out", str(tmp_path / "out"), "--doc", str(doc), "--data", str(data)]
+        assert charz.main(argv + extra) == 1
+        assert "model file" in capsys.readouterr().err
+        assert not doc.exists() and not data.exists()
 
 
 # Whole bench at 40 seeds against hand figures
@@ -170,7 +157,7 @@ def rows(tmp_path_factory):
 
 
 def card_value(relative_path, name):
-    text = (charz.model_root() / relative_path).read_text()
+    text = (sim.model_root() / relative_path).read_text()
     match = re.search(rf"{name}\s*=\s*\{{?\s*([0-9.]+(?:[eE][+-]?[0-9]+)?)", text)
     assert match, f"{name} not in {relative_path}"
     return float(match.group(1))
@@ -220,3 +207,172 @@ def test_document_names_command_and_figures(rows):
     assert "``python -m aracs.charz``" in text
     for figure in charz.FIGURES:
         assert figure.label in text
+
+
+# Comparison of the settings
+LOW, HIGH = charz.f_bounds(40, 40)
+NAMES = [figure.name for figure in charz.FIGURES]
+
+
+def rows_of(sigma=1.0, nominal=1.0, seeds=40):
+    return [{"figure": figure, "nominal": nominal, "mean": nominal, "sigma": sigma,
+             "sigma_unit": "%" if figure.relative else figure.unit, "seeds": seeds}
+            for figure in charz.FIGURES]
+
+
+def test_f_bounds_at_one_percent():
+    assert LOW == pytest.approx(0.430796, rel=1e-5)
+    assert HIGH == pytest.approx(2.321286, rel=1e-5)
+    assert LOW == pytest.approx(1 / HIGH, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge", ["low", "high"])
+def test_ratio_just_inside_and_just_past_each_bound_in_both_orders(edge):
+    bound = math.sqrt(LOW if edge == "low" else HIGH)
+    inward = 1 + 1e-9 if edge == "low" else 1 - 1e-9
+    for ratio, within in ((bound * inward, True), (bound / inward, False)):
+        for hsa, plain in ((ratio, 1.0), (1.0, ratio)):
+            print(f"{edge} bound: sigma {hsa:.12g} against {plain:.12g}, expected within {within}")
+            compared = charz.compare(rows_of(hsa), rows_of(plain))
+            assert all(row["within"] is within for row in compared)
+            assert all(row["agrees"] for row in compared)
+            assert charz.comparison_fails(compared) == ([] if within else NAMES)
+
+
+def test_equal_sigmas_are_within_sampling_error():
+    compared = charz.compare(rows_of(0.3532), rows_of(0.3532))
+    assert all(row["ratio"] == 1.0 and row["within"] for row in compared)
+    assert compared[0]["bounds"] == (LOW, HIGH)
+    assert not charz.comparison_fails(compared)
+
+
+def test_one_figure_outside_is_named_in_both_orders():
+    wide = rows_of()
+    wide[8]["sigma"] = 1.6
+    for hsa, plain in ((wide, rows_of()), (rows_of(), wide)):
+        assert charz.comparison_fails(charz.compare(hsa, plain)) == ["ron_ohm"]
+
+
+def test_nominals_agree_to_five_digits_or_near_zero():
+    cases = [
+        (916.5, 916.504, True), (916.5, 916.506, False),
+        (2448.0, 2448.0, True), (1.0, 1.000049, True), (1.0, 1.000051, False),
+        (2.138e-8, 0.0, True), (0.9999e-6, 0.0, True), (1.0001e-6, 0.0, False),
+        (-0.01459, -0.014591, True), (-0.01459, -0.0145925, False), (0.0, 0.0, True),
+    ]
+    for first, second, agrees in cases:
+        assert charz.nominals_agree(first, second) is agrees, (first, second)
+        assert charz.nominals_agree(second, first) is agrees, (second, first)
+
+
+def test_differing_nominal_fails_the_comparison():
+    shifted = rows_of()
+    shifted[3]["nominal"] = 1.0001
+    for hsa, plain in ((shifted, rows_of()), (rows_of(), shifted)):
+        compared = charz.compare(hsa, plain)
+        assert [row["figure"].name for row in compared if not row["agrees"]] == ["gm_id_pair"]
+        assert charz.comparison_fails(compared) == ["gm_id_pair"]
+
+
+@pytest.mark.parametrize("missing", ["hsa", "plain"])
+def test_comparison_fails_on_missing_figure(missing):
+    rows = {"hsa": rows_of(), "plain": rows_of()}
+    del rows[missing][8]
+    with pytest.raises(charz.CharzError, match=f"{missing}: no row for ron_ohm"):
+        charz.compare(rows["hsa"], rows["plain"])
+
+
+@pytest.mark.parametrize("change", [
+    {"sigma": "0.35"}, {"sigma": math.nan}, {"sigma": math.inf}, {"sigma": 0.0}, {"sigma": -1.0},
+    {"sigma": None}, {"nominal": math.nan}, {"nominal": "1"}, {"seeds": 1}, {"seeds": "40"}, {"seeds": 40.0},
+])
+def test_comparison_fails_on_garbled_rows(change):
+    garbled = rows_of()
+    garbled[0].update(change)
+    for hsa, plain in ((garbled, rows_of()), (rows_of(), garbled)):
+        with pytest.raises(charz.CharzError):
+            charz.compare(hsa, plain)
+
+
+@pytest.mark.parametrize("rows", [None, {}, [None], [{"nominal": 1.0}], rows_of() + rows_of()[:1]])
+def test_comparison_fails_on_garbled_tables(rows):
+    with pytest.raises(charz.CharzError):
+        charz.compare(rows, rows_of())
+    with pytest.raises(charz.CharzError):
+        charz.compare(rows_of(), rows)
+
+
+def test_comparison_fails_on_a_missing_key():
+    rows = rows_of()
+    del rows[2]["sigma"]
+    with pytest.raises(charz.CharzError, match="gm_pair_us: row has no sigma"):
+        charz.compare(rows_of(), rows)
+
+
+# Command with both settings, against a stand-in for ngspice
+def spread_ngspice(tmp_path, hsa_scale):
+    """A stand-in whose figures rise with the seed, hsa_scale times as fast with the hsa lines."""
+    prints = []
+    for figure in charz.FIGURES + charz.STIMULUS:
+        middle = (figure.low + figure.high) / 2
+        step = (figure.high - figure.low) * 1e-4
+        prints.append(f'printf "{figure.name} = %.10g\\n", {middle!r} + {step!r} * seed * scale')
+    script = tmp_path / "spread_ngspice"
+    script.write_text(
+        "#!/bin/sh\n"
+        "seed=$(sed -n 's/^\\.option seed=//p' \"$2\")\n"
+        "grep -q 'MC_MM_SWITCH=0' \"$2\" && seed=0\n"
+        f"scale=1\ngrep -q 'ngbehavior=hsa' .spiceinit && scale={hsa_scale}\n"
+        f"awk -v seed=\"$seed\" -v scale=\"$scale\" 'BEGIN {{ {'; '.join(prints)} }}'\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    return script
+
+
+OTHER_SECTIONS = {"headroom": {"corners": {"tt": "as before"}}, "loop": {"points": {}},
+                  "static": {"terms": {"vdda_current": 1}}}
+
+
+def compare_command(tmp_path, monkeypatch, hsa_scale):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").symlink_to(spread_ngspice(tmp_path, hsa_scale))
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    data = tmp_path / "measured.json"
+    stamp = charz.datetime(2026, 12, 1, tzinfo=charz.timezone.utc)
+    for name, content in OTHER_SECTIONS.items():
+        measured.write_section(name, content, f"python -m {name}", stamp, data)
+    before = json.loads(data.read_text())
+    doc = tmp_path / "charz.rst"
+    code = charz.main(["--seeds", "3", "--compare", "--jobs", "2", "--out", str(tmp_path / "out"),
+                       "--doc", str(doc), "--data", str(data)])
+    after = json.loads(data.read_text())
+    for name in OTHER_SECTIONS:
+        assert after[name] == before[name]
+    assert (tmp_path / "out" / "hsa" / "seed_03" / "pair.log").is_file()
+    assert "ngbehavior" not in (tmp_path / "out" / "plain" / "seed_03" / ".spiceinit").read_text()
+    return code, " ".join(doc.read_text().split()), after["charz"]
+
+
+def test_compare_command_passes_on_equal_spread(tmp_path, monkeypatch, capsys):
+    code, text, section = compare_command(tmp_path, monkeypatch, 1)
+    assert code == 0
+    assert "every sigma within sampling error" in capsys.readouterr().out
+    assert "Results with the default reading" in text and "Comparison of the settings" in text
+    assert "Every sigma lies within sampling error and every nominal agrees." in text
+    assert "OUTSIDE" not in text and "DIFFERS" not in text
+    assert "with (2, 2) degrees of" in text
+    assert section["command"].startswith("python -m aracs.charz --seeds 3 --compare")
+    assert set(section["terms"]) == set(measured.CHARZ_UNITS)
+    for name, unit in measured.CHARZ_UNITS.items():
+        assert measured.check_entry(name, section["terms"][name], unit) > 0
+
+
+def test_compare_command_fails_on_wider_spread(tmp_path, monkeypatch, capsys):
+    # 20 times the sigma is past the F bound of 2 and 2 degrees of freedom (a sigma ratio of 14.1)
+    code, text, section = compare_command(tmp_path, monkeypatch, 20)
+    assert code == 1
+    assert "comparison fails on vsg_diff_mv" in capsys.readouterr().out
+    assert text.count("OUTSIDE") == len(charz.FIGURES)
+    assert "These sigmas lie outside sampling error" in text
+    hsa = section["terms"]["pair_offset_sigma"]["value"]
+    assert hsa == pytest.approx(20 * 40 * 1e-4 * 1e-3, rel=1e-6)

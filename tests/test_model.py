@@ -1,12 +1,15 @@
 """Tests of the sensor model and budgets."""
 
 import copy
+import json
 import math
+import os
+from datetime import datetime, timezone
 
 import numpy as np
 import pytest
 
-from aracs.model import InputError, budgets, kcl, measured, number, show, transfer
+from aracs.model import InputError, budgets, kcl, measured, number, record, show, transfer
 from aracs.model import __main__ as printout
 
 # Hand values of the brief's example: R_s = 3018 ohm, 77 x 182.2 ohm ladder,
@@ -488,77 +491,339 @@ def test_supply_rejects_missing_and_garbled():
         budgets.supply_budget({"vdda": "20u", "ibias": 10e-6, "vin": 1e-4})
 
 
-# Measured terms and the printout
-def test_measured_entries_are_valid():
-    assert set(measured.values(measured.TERMS)) >= {"switch_resistance", "unit_resistance_sigma"}
-    assert "pair_offset_sigma" not in measured.placeholders(measured.TERMS)
-    assert "tree_resistance" in measured.placeholders(measured.TERMS)
-    for name, point in measured.LOOP_POINTS.items():
+# Measured terms and the data file
+STAMP = datetime(2026, 12, 1, 8, 30, tzinfo=timezone.utc)
+CHARZ_VALUES = {"switch_resistance": 0.9165, "pair_offset_sigma": 0.2785e-3, "sink_current_sigma": 25.01e-9,
+                "m1_transconductance": 192.1e-6, "pedestal_resistance_sigma": 0.004054,
+                "unit_resistance_sigma": 0.01173}
+STATIC_VALUES = {"vdda_current": 22.4249e-6, "ibias_current": 10e-6, "supply_current": 163.529e-6}
+
+
+def entry(value, unit, run="test run"):
+    return {"value": value, "unit": unit, "run": run, "basis": "test"}
+
+
+def sample_sections(margin=0.3):
+    return {
+        "charz": {"terms": {name: entry(CHARZ_VALUES[name], unit) for name, unit in measured.CHARZ_UNITS.items()}},
+        "headroom": {"corners": {corner: {"run": f"op at {corner}", "unit": "V", "devices": devices}
+                                 for corner, devices in headroom_points(margin).items()}},
+        "loop": {"points": {"tt, 10 mA": measured.loop_point(300.0, 10e6, 60.0, "test run")}},
+        "static": {"terms": {name: entry(STATIC_VALUES[name], unit) for name, unit in measured.STATIC_UNITS.items()}},
+    }
+
+
+def write_data(path, sections=None):
+    for name, content in (sample_sections() if sections is None else sections).items():
+        measured.write_section(name, content, f"python -m {name}", STAMP, path)
+    return path
+
+
+def edited(tmp_path, change):
+    """Write the sample data, let change edit the parsed JSON, and write it back."""
+    path = write_data(tmp_path / "measured.json")
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_committed_data_is_complete():
+    data = measured.read()
+    assert data["generator"] == measured.GENERATOR
+    for name, command in measured.SECTIONS.items():
+        assert data[name]["command"].startswith(command), name
+    terms = measured.terms(data)
+    assert set(measured.values(terms)) == set(measured.CHARZ_UNITS) | set(measured.STATIC_UNITS) | set(measured.TYPED)
+    assert measured.placeholders(terms) == set(measured.TYPED)
+    points = measured.loop_points(data)
+    assert len(points) == 10
+    for name, point in points.items():
         assert set(measured.values(point)) == set(budgets.LOOP_FIGURES)
         assert not measured.placeholders(point, f"{name}/")
-    points, pending = measured.headroom_points()
-    assert not pending and set(points) == set(budgets.HEADROOM_CORNERS)
-    assert all(set(budgets.HEADROOM_DEVICES) <= set(devices) for devices in points.values())
+    corners = measured.headroom_points(data)
+    assert set(corners) == set(budgets.HEADROOM_CORNERS)
+    assert all(set(budgets.HEADROOM_DEVICES) <= set(devices) for devices in corners.values())
 
 
-@pytest.mark.parametrize("entry", [{"value": 1.0, "unit": "ohm"}, {"value": 1.0, "unit": "mohm", "run": "x"},
-                                   {"value": "1", "unit": "ohm", "run": "x"},
-                                   {"value": 1.0, "unit": "ohm", "run": " "}, 1.0])
-def test_measured_rejects_garbled(entry):
+def test_typed_placeholders_stay_placeholders():
+    assert set(measured.TYPED) == {"g1_capacitance", "g1_transconductance", "tree_resistance", "tree_capacitance"}
+    assert measured.placeholders(measured.TYPED) == set(measured.TYPED)
+
+
+@pytest.mark.parametrize("entry_value", [{"value": 1.0, "unit": "ohm"}, {"value": 1.0, "unit": "mohm", "run": "x"},
+                                         {"value": "1", "unit": "ohm", "run": "x"},
+                                         {"value": 1.0, "unit": "ohm", "run": " "}, 1.0])
+def test_measured_rejects_garbled(entry_value):
     with pytest.raises(InputError):
-        measured.values({"switch_resistance": entry})
+        measured.values({"switch_resistance": entry_value})
 
 
-def test_headroom_table():
-    points, pending = measured.headroom_points({"tt": {"run": measured.PLACEHOLDER, "devices": None},
-                                                "ff": {"run": "op at ff", "devices": {"m6": {}}}})
-    assert pending == ["tt"] and points == {"ff": {"m6": {}}}
-    with pytest.raises(InputError):
-        measured.headroom_points({"ff": {"run": "op at ff", "devices": None}})
-    with pytest.raises(InputError):
-        measured.headroom_points({"ff": {"devices": {}}})
+def test_entry_with_a_wrong_unit_fails():
+    assert measured.check_entry("r", entry(1.0, "ohm"), "ohm") == 1.0
+    with pytest.raises(InputError, match="unit 'V', expected 'ohm'"):
+        measured.check_entry("r", entry(1.0, "V"), "ohm")
 
 
-def test_printout_marks_placeholders(monkeypatch, capsys):
-    monkeypatch.setattr(measured, "HEADROOM", {corner: {"run": measured.PLACEHOLDER, "devices": None}
-                                               for corner in budgets.HEADROOM_CORNERS})
-    assert printout.main() == 0
+def test_read_takes_the_sample(tmp_path):
+    data = measured.read(write_data(tmp_path / "measured.json"))
+    assert measured.values(measured.terms(data))["vdda_current"] == 22.4249e-6
+    assert measured.headroom_points(data)["tt"]["m1a"] == {"vds": -0.5, "vdsat": -0.2}
+    assert measured.values(measured.loop_points(data)["tt, 10 mA"])["crossover_hz"] == 10e6
+
+
+def test_read_fails_on_missing_file(tmp_path):
+    with pytest.raises(InputError, match="missing; written by python -m aracs.charz"):
+        measured.read(tmp_path / "measured.json")
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"charz": }', "[1, 2]", "\"text\"", "\xff\xfe"])
+def test_read_fails_on_garbled_file(tmp_path, text):
+    path = tmp_path / "measured.json"
+    path.write_bytes(text.encode("latin-1"))
+    with pytest.raises(InputError, match="garbled JSON|JSON object"):
+        measured.read(path)
+
+
+@pytest.mark.parametrize("name", list(measured.SECTIONS))
+def test_read_fails_on_missing_section(tmp_path, name):
+    path = edited(tmp_path, lambda data: data.pop(name))
+    with pytest.raises(InputError, match=f"section {name} missing"):
+        measured.read(path)
+
+
+@pytest.mark.parametrize("key", ["command", "time"])
+def test_read_fails_on_section_without_command_or_time(tmp_path, key):
+    path = edited(tmp_path, lambda data: data["loop"].update({key: " "}))
+    with pytest.raises(InputError, match=f"section loop does not name its {key}"):
+        measured.read(path)
+
+
+@pytest.mark.parametrize("section, name", [("charz", term) for term in measured.CHARZ_UNITS]
+                         + [("static", term) for term in measured.STATIC_UNITS])
+def test_terms_fail_on_missing_term(tmp_path, section, name):
+    path = edited(tmp_path, lambda data: data[section]["terms"].pop(name))
+    with pytest.raises(InputError, match=f"{section}: term {name} missing"):
+        measured.terms(measured.read(path))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["charz"]["terms"]["switch_resistance"].update(unit="V"), "unit 'V', expected 'ohm'"),
+    (lambda data: data["static"]["terms"]["vdda_current"].update(unit="1"), "unit '1', expected 'A'"),
+    (lambda data: data["charz"]["terms"]["pair_offset_sigma"].update(run=""), "run must name"),
+    (lambda data: data["static"]["terms"]["ibias_current"].pop("run"), "run missing"),
+    (lambda data: data["charz"]["terms"]["m1_transconductance"].update(value="192u"), "expected a number"),
+    (lambda data: data["charz"].pop("terms"), "charz: no terms"),
+])
+def test_terms_fail_on_bad_entries(tmp_path, change, message):
+    path = edited(tmp_path, change)
+    with pytest.raises(InputError, match=message):
+        measured.values(measured.terms(measured.read(path)))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["loop"]["points"]["tt, 10 mA"].pop("phase_margin"), "term phase_margin missing"),
+    (lambda data: data["loop"]["points"]["tt, 10 mA"]["crossover_hz"].update(unit="MHz"), "not one of"),
+    (lambda data: data["loop"]["points"]["tt, 10 mA"]["dc_gain"].update(unit="deg"), "expected '1'"),
+    (lambda data: data["loop"]["points"]["tt, 10 mA"]["dc_gain"].update(run=None), "run must name"),
+    (lambda data: data["loop"].update(points={}), "loop: no points"),
+])
+def test_loop_points_fail_on_bad_entries(tmp_path, change, message):
+    path = edited(tmp_path, change)
+    with pytest.raises(InputError, match=message):
+        measured.loop_points(measured.read(path))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["headroom"]["corners"]["ff"].update(unit="mV"), "unit 'mV', expected 'V'"),
+    (lambda data: data["headroom"]["corners"]["ff"].update(run=" "), "run must name the run"),
+    (lambda data: data["headroom"]["corners"]["ff"].pop("run"), "run must name the run"),
+    (lambda data: data["headroom"]["corners"]["ff"].update(devices=None), "no devices"),
+    (lambda data: data["headroom"]["corners"].update(ff=[]), "expected a dict"),
+    (lambda data: data["headroom"].pop("corners"), "headroom: no corners"),
+])
+def test_headroom_points_fail_on_bad_entries(tmp_path, change, message):
+    path = edited(tmp_path, change)
+    with pytest.raises(InputError, match=message):
+        measured.headroom_points(measured.read(path))
+
+
+# Writer of the data file
+def test_writer_creates_a_missing_file(tmp_path):
+    path = tmp_path / "model" / "measured.json"
+    measured.write_section("loop", {"points": {}}, "python -m aracs.study.loop", STAMP, path)
+    data = json.loads(path.read_text())
+    assert list(data) == ["generator", "loop"]
+    assert data["generator"] == measured.GENERATOR
+    assert data["loop"] == {"command": "python -m aracs.study.loop", "time": "2026-12-01 08:30 UTC", "points": {}}
+
+
+def test_writer_leaves_other_sections_untouched(tmp_path):
+    path = write_data(tmp_path / "measured.json")
+    before = json.loads(path.read_text())
+    data = dict(before, extra={"kept": True})
+    path.write_text(json.dumps(data))
+    later = datetime(2026, 12, 2, 9, 0, tzinfo=timezone.utc)
+    measured.write_section("static", {"terms": {"vdda_current": entry(1e-6, "A")}}, "python -m record", later, path)
+    after = json.loads(path.read_text())
+    assert list(after) == ["generator", "charz", "headroom", "loop", "static", "extra"]
+    for name in ("charz", "headroom", "loop", "extra"):
+        assert after[name] == data[name]
+    assert after["static"]["time"] == "2026-12-02 09:00 UTC"
+    assert after["static"]["terms"] == {"vdda_current": entry(1e-6, "A")}
+
+
+@pytest.mark.parametrize("text", ["{", "[]", "\xff"])
+def test_writer_leaves_a_garbled_file_as_it_is(tmp_path, text):
+    path = tmp_path / "measured.json"
+    path.write_bytes(text.encode("latin-1"))
+    with pytest.raises(InputError, match="left as it is"):
+        measured.write_section("charz", {"terms": {}}, "python -m aracs.charz", STAMP, path)
+    assert path.read_bytes() == text.encode("latin-1")
+    assert [item.name for item in tmp_path.iterdir()] == ["measured.json"]
+
+
+def test_writer_rejects_an_unknown_section(tmp_path):
+    with pytest.raises(InputError, match="not one of"):
+        measured.write_section("other", {}, "x", STAMP, tmp_path / "measured.json")
+    assert not (tmp_path / "measured.json").exists()
+
+
+# Recorder of the static bench
+STATIC_LOG = """Note: Compatibility modes selected: hs a
+v0_v = 0.0449
+gain_vpa = 1.98105
+supply_ua = 163.529
+vin_zero_ua = 40.0652
+vdda_ua = 22.4249
+ibias_ua = 10
+"""
+
+
+def recorded_log(tmp_path, text=STATIC_LOG):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    moment = datetime(2026, 12, 23, 7, 4, 57, tzinfo=timezone.utc).timestamp()
+    os.utime(log, (moment, moment))
+    return log
+
+
+def test_recorder_writes_the_static_section(tmp_path, capsys):
+    path = write_data(tmp_path / "measured.json")
+    before = json.loads(path.read_text())
+    log = recorded_log(tmp_path)
+    assert record.main(["static", str(log), "--data", str(path)]) == 0
+    assert "vdda_current = 22.4249 uA" in capsys.readouterr().out
+    after = json.loads(path.read_text())
+    for name in ("charz", "headroom", "loop"):
+        assert after[name] == before[name]
+    section = after["static"]
+    run = "signoff run signoff/csense.toml, static bench, tt, extracted, 2026-12-23 07:04 UTC"
+    assert section["run"] == run and section["time"] == "2026-12-23 07:04 UTC"
+    assert section["command"] == f"python -m aracs.model.record static {log} --data {path}"
+    assert {name: term["value"] for name, term in section["terms"].items()} == {
+        "vdda_current": 22.4249e-6, "ibias_current": 10e-6, "supply_current": 163.529e-6}
+    assert all(term["run"] == run for term in section["terms"].values())
+    assert measured.values(measured.terms(measured.read(path)))["ibias_current"] == 10e-6
+
+
+def test_recorder_names_another_run(tmp_path):
+    path = tmp_path / "measured.json"
+    log = recorded_log(tmp_path)
+    assert record.main(["static", str(log), "--run", "static bench on the schematic at tt, ngspice",
+                        "--data", str(path)]) == 0
+    section = json.loads(path.read_text())["static"]
+    assert section["run"] == "static bench on the schematic at tt, ngspice, 2026-12-23 07:04 UTC"
+
+
+def test_recorder_reads_the_signoff_log_by_default(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    path = tmp_path / "measured.json"
+    assert record.main(["static", "--data", str(path)]) == 1
+    assert "build/signoff/csense/spec/static/tt/run.log: no such log" in capsys.readouterr().err
+    log = tmp_path / "build/signoff/csense/spec/static/tt/run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(STATIC_LOG)
+    assert record.main(["static", "--data", str(path)]) == 0
+    assert json.loads(path.read_text())["static"]["terms"]["supply_current"]["value"] == 163.529e-6
+
+
+@pytest.mark.parametrize("text, message", [
+    (STATIC_LOG.replace("vdda_ua = 22.4249\n", ""), "no value for vdda_ua"),
+    (STATIC_LOG.replace("supply_ua = 163.529", "supply_ua = 163.5.29"), "supply_ua has no number"),
+    (STATIC_LOG.replace("ibias_ua = 10", "ibias_ua = nan"), "ibias_ua is not finite"),
+    (STATIC_LOG.replace("ibias_ua = 10", "ibias_ua ="), "ibias_ua has no number"),
+    (STATIC_LOG + "vdda_ua = 22.4\n", "vdda_ua is printed twice"),
+    (STATIC_LOG.replace("vdda_ua = 22.4249", "vdda_ua = -22.4249"), "must not be negative"),
+    ("", "no value for vdda_ua, ibias_ua, supply_ua"),
+])
+def test_recorder_fails_on_missing_or_garbled_lines(tmp_path, capsys, text, message):
+    path = write_data(tmp_path / "measured.json")
+    before = path.read_text()
+    assert record.main(["static", str(recorded_log(tmp_path, text)), "--data", str(path)]) == 1
+    assert message in capsys.readouterr().err
+    assert path.read_text() == before
+
+
+def test_recorder_fails_on_missing_log(tmp_path, capsys):
+    path = tmp_path / "measured.json"
+    assert record.main(["static", str(tmp_path / "none.log"), "--data", str(path)]) == 1
+    assert "no such log" in capsys.readouterr().err
+    assert not path.exists()
+
+
+def test_recorder_fails_on_garbled_data_file(tmp_path, capsys):
+    path = tmp_path / "measured.json"
+    path.write_text("{garbled")
+    assert record.main(["static", str(recorded_log(tmp_path)), "--data", str(path)]) == 1
+    assert "garbled JSON" in capsys.readouterr().err
+    assert path.read_text() == "{garbled"
+
+
+# Printout
+def test_printout_marks_placeholders(tmp_path, capsys):
+    assert printout.main(write_data(tmp_path / "measured.json")) == 0
     text = capsys.readouterr().out
     assert "R_m = 2 V/A" in text
     assert "claimed 600 mA" in text and "gives 60 mA" in text
     assert "(placeholder)" in text
-    assert "headroom: tt, 27 C, 1.2 V: placeholder, not measured" in text
+    assert "measured: static: python -m static, 2026-12-01 08:30 UTC" in text
+    assert "supply: vdda = 22.42 uA\n" in text and "supply: ibias = 10 uA\n" in text
 
 
-def test_printout_runs_on_recorded_tables(capsys):
+def test_printout_runs_on_committed_data(capsys):
     assert printout.main() in (0, 1)
     text = capsys.readouterr().out
     assert "least V_DS - V_DSAT" in text
     assert "B loop phase margin, least at" in text
+    assert "measured: charz: python -m aracs.charz" in text
 
 
-def test_printout_fails_on_measured_miss(monkeypatch, capsys):
-    terms = {name: dict(entry, run="test run") for name, entry in measured.TERMS.items()}
-    terms["pair_offset_sigma"]["value"] = 5e-3
-    monkeypatch.setattr(measured, "TERMS", terms)
-    assert printout.main() == 1
+def test_printout_fails_on_measured_miss(tmp_path, capsys):
+    path = edited(tmp_path, lambda data: data["charz"]["terms"]["pair_offset_sigma"].update(value=5e-3))
+    assert printout.main(path) == 1
     assert "measured inputs miss in offset" in capsys.readouterr().out
 
 
-def test_printout_rejects_garbled_entry(monkeypatch):
-    terms = copy.deepcopy(measured.TERMS)
-    terms["m1_transconductance"]["value"] = "187u"
-    monkeypatch.setattr(measured, "TERMS", terms)
-    with pytest.raises(InputError):
-        printout.main()
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["charz"]["terms"]["m1_transconductance"].update(value="187u"), "expected a number"),
+    (lambda data: data.pop("static"), "section static missing"),
+    (lambda data: data["headroom"]["corners"].pop("sf_cold"), "corner sf_cold missing"),
+])
+def test_printout_fails_clearly_on_bad_data(tmp_path, capsys, change, message):
+    assert printout.main(edited(tmp_path, change)) == 1
+    assert message in capsys.readouterr().err
 
 
-def test_printout_runs_measured_headroom(monkeypatch, capsys):
-    points = headroom_points()
-    table = {corner: {"run": f"op at {corner}", "devices": points[corner]} for corner in points}
-    monkeypatch.setattr(measured, "HEADROOM", table)
-    assert printout.main() == 0
+def test_printout_fails_on_missing_file(tmp_path, capsys):
+    assert printout.main(tmp_path / "measured.json") == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_printout_runs_measured_headroom(tmp_path, capsys):
+    assert printout.main(write_data(tmp_path / "measured.json")) == 0
     assert "least V_DS - V_DSAT, m1a at tt: 300 mV >= 100 mV, meets" in capsys.readouterr().out
-    table["ss_cold"]["devices"]["m2b"] = {"vds": 0.2, "vdsat": 0.15}
-    assert printout.main() == 1
+    sections = sample_sections()
+    sections["headroom"]["corners"]["ss_cold"]["devices"]["m2b"] = {"vds": 0.2, "vdsat": 0.15}
+    assert printout.main(write_data(tmp_path / "other.json", sections)) == 1
     assert "measured inputs miss in headroom" in capsys.readouterr().out

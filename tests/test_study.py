@@ -1,5 +1,6 @@
 """Tests of the headroom and loop studies."""
 
+import json
 import math
 import re
 import stat
@@ -11,6 +12,7 @@ from scipy.optimize import brentq
 
 from aracs import design, study
 from aracs.model import measured
+from aracs.sim import SimError
 from aracs.study import StudyError, headroom, loop
 
 TT = study.SIGNOFF_CASES[0]
@@ -41,14 +43,66 @@ def test_header_swaps_process_files_and_temperature():
 
 
 def test_header_rejects_unknown_process():
-    with pytest.raises(StudyError, match="nokit"):
-        study.header("headroom study", study.Case("x", "nokit", 1.2, 27))
+    with pytest.raises(SimError, match="'xx' is not one of"):
+        study.header("headroom study", study.Case("x", "xx", 1.2, 27))
 
 
 def test_missing_models_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(StudyError, match="model file"):
-        study.check_models(study.header("headroom study", TT))
+    with pytest.raises(SimError, match="model file"):
+        study.header("headroom study", TT)
+    with pytest.raises(SimError, match="model file"):
+        headroom.deck(TT)
+
+
+# Lines of the static bench
+STATIC = """* static bench
+.param vdd=1.2
+.OPTIONS reltol=1e-6 klu
++ vntol=1e-9
+* a comment
+.nodeset v(sw)={vdd} v(xdut.b)={vdd-0.028}
++ v(xdut.ntop)=0.054
+.save v(out)
++ i(vvin)
+.control
+op
+.endc
+"""
+
+
+def test_static_lines_follow_the_bench(tmp_path):
+    bench = tmp_path / "static.sp"
+    bench.write_text(STATIC)
+    assert study.static_lines(bench) == [".OPTIONS reltol=1e-6 klu", "+ vntol=1e-9",
+                                         ".nodeset v(sw)={vdd} v(xdut.b)={vdd-0.028}", "+ v(xdut.ntop)=0.054"]
+    lines = study.bench("csense.spice", 1.14, 0.1, bench)
+    assert lines[:2] == [".param vdd=1.14", ".param ib=1e-05"]
+    assert lines[-4:] == study.static_lines(bench)
+    assert "il sw 0 0.1" in lines
+
+
+def test_static_lines_of_the_committed_bench():
+    text = study.STATIC_BENCH.read_text()
+    lines = study.static_lines()
+    assert any(line.startswith(".options") for line in lines)
+    assert any(line.startswith(".nodeset") for line in lines)
+    assert all(line in text.splitlines() for line in lines)
+    deck, _ = headroom.deck(TT)
+    assert "\n".join(lines) in deck
+
+
+@pytest.mark.parametrize("drop, message", [(".OPTIONS", r"no \.options line"), (".nodeset", r"no \.nodeset line")])
+def test_static_lines_fail_without_options_or_nodeset(tmp_path, drop, message):
+    bench = tmp_path / "static.sp"
+    bench.write_text(STATIC.replace(drop, "* " + drop))
+    with pytest.raises(SimError, match=message):
+        study.static_lines(bench)
+    bench.write_text("* static bench\n.end\n")
+    with pytest.raises(SimError, match=r"no \.options or \.nodeset line"):
+        study.static_lines(bench)
+    with pytest.raises(SimError, match="is missing"):
+        study.static_lines(tmp_path / "none.sp")
 
 
 def test_instance_names_follow_the_schematic():
@@ -189,12 +243,49 @@ def test_sweep_table_needs_the_same_currents_everywhere():
         headroom.sweep_table(results)
 
 
-def test_headroom_literal_loads_into_the_model():
-    namespace = {}
-    exec(headroom.python_literal(results_of(), "run"), namespace)
-    points, pending = measured.headroom_points(namespace["HEADROOM"])
-    assert not pending and set(points) == {case.name for case in headroom.CASES}
-    assert points["tt"]["m1a"] == {"vds": 0.5, "vdsat": 0.2}
+STAMP = datetime(2026, 12, 1, 8, 30, tzinfo=timezone.utc)
+OTHER_SECTIONS = {"charz": {"terms": {"switch_resistance": "as before"}}, "static": {"terms": {}}}
+
+
+def data_with_others(tmp_path):
+    data = tmp_path / "measured.json"
+    for name, content in OTHER_SECTIONS.items():
+        measured.write_section(name, content, f"python -m {name}", STAMP, data)
+    return data
+
+
+def test_headroom_section_loads_into_the_model(tmp_path):
+    data = data_with_others(tmp_path)
+    measured.write_section("headroom", headroom.headroom_section(results_of(), "run"), "python -m h", STAMP, data)
+    points = measured.headroom_points(json.loads(data.read_text()))
+    assert set(points) == {case.name for case in headroom.CASES}
+    assert points["tt"]["m1a"] == {"vds": 0.5, "vdsat": pytest.approx(0.2)}
+    assert set(points["sf_cold"]) == set(headroom.DEVICES)
+
+
+def test_headroom_command_writes_its_section_only(tmp_path, monkeypatch, capsys):
+    data = data_with_others(tmp_path)
+    before = json.loads(data.read_text())
+    monkeypatch.setattr(headroom, "study", lambda out, jobs: results_of())
+    doc = tmp_path / "headroom.rst"
+    assert headroom.main(["--out", str(tmp_path / "out"), "--doc", str(doc), "--data", str(data)]) == 0
+    assert "and section headroom of" in capsys.readouterr().out
+    after = json.loads(data.read_text())
+    assert {name: after[name] for name in OTHER_SECTIONS} == {name: before[name] for name in OTHER_SECTIONS}
+    section = after["headroom"]
+    assert section["command"].startswith("python -m aracs.study.headroom --out")
+    assert section["corners"]["ss_cold"]["run"] == f"{section['command']}, {section['time']}, ss_cold"
+    assert doc.read_text().startswith("Headroom at full scale")
+
+
+def test_headroom_command_leaves_a_garbled_data_file(tmp_path, monkeypatch, capsys):
+    data = tmp_path / "measured.json"
+    data.write_text("{garbled")
+    monkeypatch.setattr(headroom, "study", lambda out, jobs: results_of())
+    doc = tmp_path / "headroom.rst"
+    assert headroom.main(["--out", str(tmp_path / "out"), "--doc", str(doc), "--data", str(data)]) == 1
+    assert "garbled JSON" in capsys.readouterr().err
+    assert data.read_text() == "{garbled" and not doc.exists()
 
 
 def test_headroom_run_reads_values_and_sweep(tmp_path):
@@ -210,25 +301,19 @@ def test_headroom_run_fails_without_sweep_or_on_exit_code(tmp_path):
     text = "\n".join(f"{name} = {value:.6e}" for name, value in operating_values().items())
     with pytest.raises(StudyError, match="wrote no sweep.txt"):
         headroom.run_case(TT, tmp_path / "out", fake_ngspice(tmp_path, text), study.NETLIST)
-    with pytest.raises(StudyError, match="exited with 1"):
+    with pytest.raises(SimError, match="exited with 1"):
         headroom.run_case(TT, tmp_path / "out", fake_ngspice(tmp_path, text, code=1), study.NETLIST)
-    with pytest.raises(StudyError, match="no value for"):
+    with pytest.raises(SimError, match="no value for"):
         headroom.run_case(TT, tmp_path / "out", fake_ngspice(tmp_path, "v_sw = 1.1"), study.NETLIST)
 
 
 def test_study_commands_fail_without_kit(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     for module in (headroom, loop):
-        doc = tmp_path / "study.rst"
-        assert module.main(["--out", str(tmp_path / "out"), "--doc", str(doc)]) == 1
+        doc, data = tmp_path / "study.rst", tmp_path / "measured.json"
+        assert module.main(["--out", str(tmp_path / "out"), "--doc", str(doc), "--data", str(data)]) == 1
         assert "model file" in capsys.readouterr().err
-        assert not doc.exists()
-
-
-def test_run_all_limits_jobs():
-    for jobs in (0, study.MAX_JOBS + 1):
-        with pytest.raises(StudyError, match="--jobs"):
-            study.run_all({}, jobs, print)
+        assert not doc.exists() and not data.exists()
 
 
 # Loop netlist and deck
@@ -382,12 +467,27 @@ def test_loop_document_judges_the_floor():
     assert "59.9 deg (ss at 100 mA), which misses" in text
 
 
-def test_loop_literal_loads_into_the_model():
-    namespace = {"loop_point": measured.loop_point}
-    exec(loop.python_literal(loop_results({("tt", 0.1): 30.4}), "run"), namespace)
-    points = namespace["LOOP_POINTS"]
+def test_loop_section_loads_into_the_model(tmp_path):
+    data = data_with_others(tmp_path)
+    section = loop.loop_section(loop_results({("tt", 0.1): 30.4}), "run")
+    measured.write_section("loop", section, "python -m l", STAMP, data)
+    points = measured.loop_points(json.loads(data.read_text()))
     assert len(points) == len(loop.CASES) * len(loop.CURRENTS)
     assert measured.values(points["tt, 100 mA"]) == {"dc_gain": 300.0, "crossover_hz": 1e7, "phase_margin": 30.4}
+    assert points["sf, 10 mA"]["phase_margin"]["run"] == "run, sf"
+
+
+def test_loop_command_writes_its_section_only(tmp_path, monkeypatch, capsys):
+    data = data_with_others(tmp_path)
+    before = json.loads(data.read_text())
+    monkeypatch.setattr(loop, "study", lambda out, jobs: loop_results({("ss", 0.1): 48.0}))
+    doc = tmp_path / "loop.rst"
+    assert loop.main(["--out", str(tmp_path / "out"), "--doc", str(doc), "--data", str(data)]) == 0
+    assert "least phase margin 48.0 deg at ss" in capsys.readouterr().out
+    after = json.loads(data.read_text())
+    assert {name: after[name] for name in OTHER_SECTIONS} == {name: before[name] for name in OTHER_SECTIONS}
+    assert after["loop"]["points"]["ss, 100 mA"]["phase_margin"]["value"] == 48.0
+    assert after["loop"]["command"].startswith("python -m aracs.study.loop --out")
 
 
 def test_loop_run_reads_values_and_ac_data(tmp_path):

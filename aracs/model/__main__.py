@@ -2,7 +2,7 @@
 
 import sys
 
-from aracs.model import budgets, kcl, measured, show, transfer
+from aracs.model import InputError, budgets, kcl, measured, show, transfer
 
 
 def say(text=""):
@@ -54,7 +54,7 @@ def transfer_results(sensor, tags):
         f"static bench fails under {show(transfer.open_loop_threshold(code, sensor), 'mV')} at zero")
 
 
-def budget_results(sensor, terms, pending):
+def budget_results(sensor, terms, pending, loop_points, headroom):
     """Print every budget and return those that miss on measured inputs only."""
     misses = []
 
@@ -72,19 +72,13 @@ def budget_results(sensor, terms, pending):
 
     say()
     say("Settling budget")
-    loop_points = {name: measured.values(point) for name, point in measured.LOOP_POINTS.items()}
     taps = {code: transfer.tap_resistance(code, sensor) for code in range(transfer.CODES)}
-    report(budgets.settling_budget(loop_points, terms, taps, sensor.ratio))
+    points = {name: measured.values(point) for name, point in loop_points.items()}
+    report(budgets.settling_budget(points, terms, taps, sensor.ratio))
 
     say()
     say("Headroom budget, V_DS - V_DSAT at 100 mA")
-    points, corners = measured.headroom_points()
-    if corners:
-        for corner in corners:
-            say(f"headroom: {budgets.HEADROOM_CORNERS.get(corner, corner)}: placeholder, not measured")
-        say(f"headroom: needs vds and vdsat of {', '.join(budgets.HEADROOM_DEVICES)} at every corner")
-    else:
-        report(budgets.headroom_budget(points))
+    report(budgets.headroom_budget(headroom))
 
     say()
     say("Supply budget, beyond the inductor current at 100 mA")
@@ -94,10 +88,23 @@ def budget_results(sensor, terms, pending):
     return misses
 
 
-def main():
-    terms = measured.values(measured.TERMS)
-    pending = measured.placeholders(measured.TERMS)
-    for name, point in measured.LOOP_POINTS.items():
+def sources(data, path):
+    """Print the run behind every section of the data file."""
+    say(f"Measured terms from {path}")
+    for name in measured.SECTIONS:
+        block = data[name]
+        run = f"; run {block['run']}" if "run" in block else f", {block['time']}"
+        say(f"measured: {name}: {block['command']}{run}")
+
+
+def report(path):
+    data = measured.read(path)
+    entries = measured.terms(data)
+    loop_points = measured.loop_points(data)
+    headroom = measured.headroom_points(data)
+    terms = measured.values(entries)
+    pending = measured.placeholders(entries)
+    for name, point in loop_points.items():
         pending |= measured.placeholders(point, f"{name}/")
     if "vdda_current" in pending:
         pending.add("supply/vdda")
@@ -109,10 +116,12 @@ def main():
     def tags(name):
         return "  (placeholder)" if name in pending else ""
 
+    sources(data, path)
+    say()
     paper_results()
     sensor = transfer.nominal(terms["switch_resistance"])
     transfer_results(sensor, tags)
-    misses = budget_results(sensor, terms, pending)
+    misses = budget_results(sensor, terms, pending, loop_points, headroom)
 
     say()
     if misses:
@@ -120,6 +129,14 @@ def main():
         return 1
     say("model: no budget misses on measured inputs alone; placeholder verdicts are marked")
     return 0
+
+
+def main(path=measured.DATA):
+    try:
+        return report(path)
+    except InputError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -8,10 +8,11 @@ from datetime import datetime, timezone
 from functools import partial
 from pathlib import Path
 
-from aracs.model import InputError, budgets, transfer
+from aracs.model import InputError, budgets, measured, transfer
+from aracs.sim import SimError
 from aracs.study import (COLD_CASES, MAX_JOBS, NETLIST, SIGNOFF_CASES, SIZES, StudyError, bench,
-                         check_instances, check_models, command_line, device_vector, finite, header,
-                         instances, ngspice, node_vector, run_all, simulate, table)
+                         check_instances, command_line, device_vector, finite, header, instances, ngspice,
+                         node_vector, run_all, simulate, table)
 
 FULL_SCALE = 0.1
 SWEEP = (0.1, 0.01, 0.01)
@@ -256,10 +257,12 @@ the loop must still hold M6 on with a pedestal of at least {PEDESTAL_FLOOR * 1e6
 The figures come from ngspice operating points of the schematic
 ``netlists/csense.spice`` with ``q`` low, ``vin`` and ``vdda`` at the supply of the
 case, ``ibias`` fed 10 uA from an ideal source of its own, 200 fF on ``out`` and
-``sw`` loaded by a DC current. Each case uses the FET models of its process with
-nominal resistors and capacitors. V_DS and V_DSAT are the kit model's ``[vds]``
-and ``[vdsat]`` of the first finger of each device, which ngspice gives as
-magnitudes for the pfets too. The pedestal is the drain current of M6, summed
+``sw`` loaded by a DC current. The solver options and the starting point
+(``.options`` and ``.nodeset``) are read from ``benches/static.sp`` at every
+run. Each case uses the FET models of its process with nominal resistors and
+capacitors. V_DS and V_DSAT are the kit model's ``[vds]`` and ``[vdsat]`` of
+the first finger of each device, which ngspice gives as magnitudes for the
+pfets too. The pedestal is the drain current of M6, summed
 over its fingers, at i_L = 0. The drop V_SD of MP1 at full scale shows whether
 the switch still carries 100 mA in its linear region (about 100 mV at tt).
 Where it has saturated, node A falls far below ``vin`` and the loop cannot
@@ -267,7 +270,9 @@ hold B at A.
 
 The tables were made by ``{command}`` on {stamp},
 and the {len(CASES)} runs took {elapsed:.0f} s. Each case has a run folder of its own
-under the output folder with its deck, its log and the sweep data.
+under the output folder with its deck, its log and the sweep data. The command
+also writes V_DS and V_DSAT of every device at full scale into section
+``headroom`` of ``aracs/model/measured.json``, which the headroom budget reads.
 
 Summary
 -------
@@ -313,17 +318,14 @@ least V_DS - V_DSAT in mV and the device that has it.
 """
 
 
-def python_literal(results, run):
-    """Return measured.HEADROOM as Python text, one line per device."""
-    lines = ["HEADROOM = {"]
+def headroom_section(results, run):
+    """Return section headroom of the data file, every device of every case."""
+    corners = {}
     for case in CASES:
-        lines.append(f'    "{case.name}": {{"run": "{run}, {case.name}", "devices": {{')
-        for device in DEVICES:
-            point = results[case.name]["devices"][device]
-            lines.append(f'        "{device}": {{"vds": {point["vds"]:.4g}, "vdsat": {point["vdsat"]:.4g}}},')
-        lines.append("    }},")
-    lines.append("}")
-    return "\n".join(lines)
+        devices = {device: {parameter: results[case.name]["devices"][device][parameter] for parameter in PARAMETERS}
+                   for device in DEVICES}
+        corners[case.name] = {"run": f"{run}, {case.name}", "unit": measured.HEADROOM_UNIT, "devices": devices}
+    return {"corners": corners}
 
 
 # Runs
@@ -349,7 +351,7 @@ def study(out, jobs=MAX_JOBS, netlist=NETLIST):
         raise StudyError(f"netlist {netlist} is missing")
     check_instances(netlist.read_text(), [name for device in DEVICES for name in instances(device, SIZES[device])])
     for case in CASES:
-        check_models(header("headroom study", case))
+        deck(case, netlist)
     program = ngspice()
     tasks = {case.name: partial(run_case, case, out, program, netlist) for case in CASES}
     return run_all(tasks, jobs, say)
@@ -374,6 +376,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/f/headroom", help="run folders (default build/f/headroom)")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel runs, 1 to {MAX_JOBS}")
     parser.add_argument("--doc", default="doc/headroom.rst", help="tables written here (default doc/headroom.rst)")
+    parser.add_argument("--data", default=str(measured.DATA), help="operating points written here (section headroom)")
     args = parser.parse_args(argv)
 
     command = command_line("aracs.study.headroom", sys.argv[1:] if argv is None else argv)
@@ -385,21 +388,22 @@ def main(argv=None):
         rows = summary(results)
         elapsed = time.monotonic() - clock
         text = document(results, command, started, elapsed)
-    except StudyError as error:
+        section = headroom_section(results, f"{command}, {measured.stamp(started)}")
+    except SimError as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
 
     report(results)
     print(summary_table(rows))
     print(sweep_table(results))
-    doc = Path(args.doc)
-    doc.parent.mkdir(parents=True, exist_ok=True)
-    doc.write_text(text)
-    say("entries for aracs/model/measured.py:")
-    print(python_literal(results, f"aracs.study.headroom {started.strftime('%Y-%m-%d')}"))
+    try:
+        measured.write_results("headroom", section, command, started, args.data, args.doc, text)
+    except InputError as error:
+        print(f"headroom: error: {error}", file=sys.stderr)
+        return 1
     misses = [row["case"].name for row in rows if not (row["headroom_meets"] and row["pedestal_meets"])]
     verdicts = f"misses at {', '.join(misses)}" if misses else "every case meets"
-    say(f"wrote {doc} after {elapsed:.1f} s; {verdicts}")
+    say(f"wrote {args.doc} and section headroom of {args.data} after {elapsed:.1f} s; {verdicts}")
     return 0
 
 

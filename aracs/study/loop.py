@@ -10,10 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from aracs.model import budgets
+from aracs.model import InputError, budgets, measured
+from aracs.sim import SimError
 from aracs.study import (MAX_JOBS, NETLIST, SIGNOFF_CASES, SIZES, StudyError, bench, check_instances,
-                         check_models, command_line, device_vector, finite, header, instances, ngspice,
-                         run_all, simulate, table)
+                         command_line, device_vector, finite, header, instances, ngspice, run_all, simulate,
+                         table)
 
 CURRENTS = (0.01, 0.1)
 CASES = SIGNOFF_CASES
@@ -274,8 +275,10 @@ The loop is broken at the gate of M6. A {short(BREAK_INDUCTANCE)} H inductor car
 operating point from the g6 driver to the gate, and {BREAK_CAPACITANCE:g} F couples an AC source
 of 1 V onto the gate, so T = -v(g6) / v(gate) is the loop gain. The bench is the
 static bench with ``q`` low, ``vin`` and ``vdda`` at 1.2 V, ``ibias`` fed 10 uA and
-200 fF on ``out``, and ``sw`` loaded by the DC current. The wiring capacitance of
-the extracted layout is added to the schematic as lumped capacitors to ``vss``:
+200 fF on ``out``, and ``sw`` loaded by the DC current. Its ``.options`` and
+``.nodeset`` lines are read from ``benches/static.sp`` at every run. The wiring
+capacitance of the extracted layout is added to the schematic as lumped
+capacitors to ``vss``:
 
 {wiring_table()}
 
@@ -292,7 +295,9 @@ summed over the fingers.
 
 The tables were made by ``{command}`` on {stamp},
 and the {len(results)} runs took {elapsed:.0f} s. Each corner and variant has a run folder of
-its own under the output folder with its netlist, deck, log and AC data.
+its own under the output folder with its netlist, deck, log and AC data. The
+command also writes the figures of the loaded variant into section ``loop`` of
+``aracs/model/measured.json``, which the settling budget reads.
 
 Results
 -------
@@ -305,18 +310,15 @@ the floor of {PHASE_MARGIN_FLOOR:.0f} deg. The lowest unity-gain frequency is {s
 """
 
 
-def python_literal(results, run):
-    """Return measured.LOOP_POINTS as Python text from the loaded variant."""
-    lines = ["LOOP_POINTS = {"]
+def loop_section(results, run):
+    """Return section loop of the data file from the loaded variant."""
+    points = {}
     for case in CASES:
         for current in CURRENTS:
             point = results[key(case.name, "loaded")][current]
-            source = f"{run}, {case.name}"
-            lines.append(f'    "{case.name}, {current * 1e3:.0f} mA": loop_point('
-                         f'{point["dc_gain"]:.1f}, {point["crossover_hz"]:.4g}, {point["phase_margin"]:.2f}, '
-                         f'"{source}"),')
-    lines.append("}")
-    return "\n".join(lines)
+            points[f"{case.name}, {current * 1e3:.0f} mA"] = measured.loop_point(
+                point["dc_gain"], point["crossover_hz"], point["phase_margin"], f"{run}, {case.name}")
+    return {"points": points}
 
 
 # Runs
@@ -353,7 +355,7 @@ def study(out, jobs=MAX_JOBS, netlist=NETLIST):
     for variant in VARIANTS:
         break_loop(text, variant == "loaded")
     for case in CASES:
-        check_models(header("loop study", case))
+        deck(case, netlist)
     program = ngspice()
     tasks = {key(case.name, variant): partial(run_corner, case, variant, out, program, netlist)
              for case in CASES for variant in VARIANTS}
@@ -366,6 +368,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/f/loop", help="run folders (default build/f/loop)")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel runs, 1 to {MAX_JOBS}")
     parser.add_argument("--doc", default="doc/loop.rst", help="table written here (default doc/loop.rst)")
+    parser.add_argument("--data", default=str(measured.DATA), help="loop figures written here (section loop)")
     args = parser.parse_args(argv)
 
     command = command_line("aracs.study.loop", sys.argv[1:] if argv is None else argv)
@@ -377,18 +380,19 @@ def main(argv=None):
         elapsed = time.monotonic() - clock
         text = document(results, command, started, elapsed)
         corner, current, margin = least_margin(results)
-    except StudyError as error:
+        section = loop_section(results, f"{command}, {measured.stamp(started)}")
+    except SimError as error:
         print(f"loop: error: {error}", file=sys.stderr)
         return 1
 
     print(loop_table(results))
-    doc = Path(args.doc)
-    doc.parent.mkdir(parents=True, exist_ok=True)
-    doc.write_text(text)
-    say("entries for aracs/model/measured.py:")
-    print(python_literal(results, f"aracs.study.loop {started.strftime('%Y-%m-%d')}"))
+    try:
+        measured.write_results("loop", section, command, started, args.data, args.doc, text)
+    except InputError as error:
+        print(f"loop: error: {error}", file=sys.stderr)
+        return 1
     say(f"least phase margin {margin:.1f} deg at {corner}, {current * 1e3:.0f} mA")
-    say(f"wrote {doc} after {elapsed:.1f} s")
+    say(f"wrote {args.doc} and section loop of {args.data} after {elapsed:.1f} s")
     return 0
 
 
