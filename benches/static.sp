@@ -1,13 +1,12 @@
 * csense static transfer at the reset code
 * q low, sw loaded by a DC current from 0 to 100 mA in 10 mA steps.
-* The sweep runs downwards from 100 mA to 10 mA, and the zero-current point is
-* a separate operating point. That point uses source stepping instead of gmin
-* stepping, because gmin stepping can land on a non-physical solution in which
-* ntop sits hundreds of volts below ground, where the res_xhigh_po model
-* carries almost no current.
 
 .param vdd=1.2
 .param ib=10u
+
+* stated pedestal P_typ: zero_ma of the extracted block's nominal tt run (design notes, Sign-off results)
+.csparam stated_pedestal_ma=22.0433
+
 * zero-current reading of the designed pedestal, 16.7 uA at 2.70 kOhm and tap 62/77 (model, tt)
 .csparam v0_design=36m
 
@@ -20,55 +19,68 @@ vq q 0 0
 il sw 0 0
 cload out 0 200f
 
-.options reltol=1e-6 vntol=1e-9
-.nodeset v(xdut.ntop)=0.05 v(out)=0.04
+* Start Newton near the on-time levels of the loop, because from all nodes at zero it does not
+* find the loop's solution. Use KLU, because Sparse 1.3 spends about 16 s reordering the matrix
+* of the 2,000 switch fingers at every operating point.
+.options reltol=1e-6 vntol=1e-9 klu
+.nodeset v(sw)={vdd} v(xdut.sp)={vdd-0.025} v(xdut.b)={vdd-0.028} v(xdut.g1)={vdd-0.39}
++ v(xdut.c)=0.6 v(xdut.g6)=0.72 v(xdut.pb)=0.76 v(xdut.vb)=0.62 v(xdut.ntop)=0.054 v(out)=0.044
 .save v(out) i(vvin) i(vvdda) i(vbias)
 
 .control
-* zero-current point, kept as text because every analysis starts a new plot
-* Repeat the operating point from the source-stepping solution, because that
-* solution leaves a residual of about 11 uA on the 2000 gates of MP1.
-option gminsteps=0
-op
-option gminsteps=10
-op
-let v0_op = v(out)
-let vin_zero_op = -i(vvin) * 1e6
-set v0_text = "$&v0_op"
-set vin_zero_text = "$&vin_zero_op"
+* Newton alone at every point: no gmin or source stepping and no transient operating point,
+* so a point that does not converge voids the run instead of landing on another solution
+optran 1 0 0 0 1u 0
 
-* sweep from 100 mA down to 10 mA
-dc il 0.1 0.01 -0.01
-let il_a = 0.1 - vector(10) * 0.01
-let v0 = $v0_text
-let vin_zero = $vin_zero_text
+* Leave HSPICE mode after reading, so that each point of the sweep starts from the one before.
+* In HSPICE mode ngspice restarts every point from the node set, and ngspice sets the mode
+* again whenever it reads a file, so an empty script does it.
+unset ngbehavior
+echo "*ng_script" > compat.cir
+source compat.cir
+
+* sweep from zero to 100 mA
+dc il 0 0.1 0.01
+let points = length(v(out))
+if points < 11
+  echo "static: the sweep stopped after $&points of 11 points"
+  quit 1
+end
+let il_a = vector(11) * 0.01
+let v0_v = v(out)[0]
+let vin_zero_ua = -i(vvin)[0] * 1e6
 
 * best-fit line over 10 to 100 mA
-let x = il_a
-let y = v(out)
+let x = il_a[1,10]
+let y = v(out)[1,10]
 let xm = mean(x)
 let ym = mean(y)
-let gain = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
+let gain_vpa = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
 
 * an open loop at zero current reads near zero and would pass as a false zero
 let v0_min = 0.25 * v0_design
-if v0 < v0_min
-  echo "static: zero-current reading $&v0 V is under a quarter of the designed pedestal, loop open"
+if v0_v < v0_min
+  echo "static: zero-current reading $&v0_v V is under a quarter of the designed pedestal, loop open"
   quit 1
 end
 
-let gain_error = (gain / 2 - 1) * 100
-let offset = v0 / gain * 1000
-let supply = (-i(vvin)[0] - i(vvdda)[0] - i(vbias)[0] - il_a[0]) * 1e6
-let vdda_full = -i(vvdda)[0] * 1e6
-let ibias_full = -i(vbias)[0] * 1e6
-
-echo "gain_vpa = $&gain"
-echo "gain_error_pct = $&gain_error"
-echo "offset_ma = $&offset"
-echo "supply_ua = $&supply"
-echo "vin_zero_ua = $&vin_zero"
-echo "vdda_ua = $&vdda_full"
-echo "ibias_ua = $&ibias_full"
+* figures, the offset taken about the stated pedestal
+let gain_error_pct = (gain_vpa / 2 - 1) * 100
+let zero_ma = v0_v / gain_vpa * 1000
+let offset_ma = zero_ma - stated_pedestal_ma
+let supply_ua = (-i(vvin)[10] - i(vvdda)[10] - i(vbias)[10] - il_a[10]) * 1e6
+let vdda_ua = -i(vvdda)[10] * 1e6
+let ibias_ua = -i(vbias)[10] * 1e6
+let p_typ_ma = stated_pedestal_ma
+print v0_v
+print gain_vpa
+print gain_error_pct
+print zero_ma
+print p_typ_ma
+print offset_ma
+print supply_ua
+print vin_zero_ua
+print vdda_ua
+print ibias_ua
 .endc
 .end
