@@ -1,13 +1,15 @@
 Design review table
 ===================
 
-The plan of the sensor was reviewed before any design work, and the review's faults R1 to R10 are
-listed below with what the project built for each. A second review of the plan gave four more cases,
-listed after them. Every run named here is described in the design notes (``doc/design.rst``), with the
-command that makes it.
+The plan of the sensor was reviewed in two rounds. The first, before any design work, found R1 to R10,
+and the second, after the first block was signed off, found R11 to R16. An earlier second look at the
+plan, between the two rounds, gave four more cases, which are listed last. Each row gives what the project
+has built for the finding, or the later work it belongs to. The runs named here are described in the
+design notes with the command that makes them, except test_resistor_temperature, which is run by
+``.venv/bin/python -m pytest -q tests/test_resistor_temperature.py``.
 
-Findings of the first review
-----------------------------
+Findings of the first round
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +77,14 @@ Findings of the first review
    * - R9
      - The resistor's temperature coefficient is large and not simulated.
      - minor
-     - Not built. It belongs to the drift study.
-     - pending row csense:spec:gain_drift
+     - Not built. It belongs to the drift study. The finding holds for the kit as installed. With
+       ``.temp`` in each deck, R_s as drawn reads 3238.4, 3239.8 and 3230.7 Ohm at -40, 27 and 125 C
+       (0.99957 and 0.99718 of the 27 C value), because only its two heads follow their card
+       (tc1 = -4.3e-4, tc2 = -1.3e-5 per K). ngspice turns the body, whose value reads the voltage across
+       it, into a B source and drops the body's card, which gives tc1 = -2.47e-3 and tc2 = 2.7e-6 per K
+       at the nominal 2000 Ohm/sq and would put the ratios at 1.1776 and 0.7839. A simulated drift figure
+       therefore reads near zero until the drift study applies the body's coefficients in its own decks.
+     - test_resistor_temperature (run 2026-12-23 07:17 UTC) and the stretch row csense:spec:gain_drift
    * - R10
      - Corners that the sign-off does not run.
      - minor
@@ -84,8 +92,78 @@ Findings of the first review
        open.
      - pending row aracs:study:crossings
 
-Cases of the second review
---------------------------
+Findings of the second round
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - id
+     - failing case
+     - severity
+     - fix as built, or the reason for none
+     - covered by
+   * - R11
+     - Settling at 10 mA does not close with three time constants at 50 MHz, and a smaller pedestal
+       lowers g_m6 and the loop's crossing further.
+     - blocker
+     - Not built. The loop still crosses at 13 MHz at 10 mA (design notes, section Settling). The budget
+       of the series poles, the faster loop and the off-time hold belong to the dynamics work with the
+       ramp and step benches. Sizing the pedestal from the g_m6 floor belongs to the replica pedestal
+       work.
+     - pending row csense:spec:settling
+   * - R12
+     - Wells on node A forward-bias in the off-time and discharge B, sp and C in under 2 ns.
+     - blocker
+     - Not built. The block still ties the N-well of the pair and M6 to ``sw`` (design notes, sections
+       Operation and Layout). Moving the wells to ``vin`` or to each device's source belongs to the
+       replica pedestal and wells work, which adds the off-time test on the extracted netlist.
+     - none yet
+   * - R13
+     - The replica pedestal grows with current and when cold.
+     - major
+     - Not built. The pedestal is still the res_xhigh_po resistor R_p. The replica, its well on sp and
+       the count of its growth as gain and linearity belong to the replica pedestal work.
+     - none yet
+   * - R14
+     - CI does not fit 60 minutes with one process per bench and sample.
+     - major
+     - Built for the static bench. The sign-off runs read the netlist in ngspice's HSPICE mode
+       (``ngbehavior=hsa`` and ``ng_nomodcheck``), which drops the kit's unused binned models. The static
+       bench starts Newton from a set of node voltages (``.nodeset``), uses the KLU solver and leaves the
+       HSPICE mode before its sweep, so each point starts from the one before. It allows no gmin or source
+       stepping and no transient operating point. An extracted static run takes 13 s instead of several
+       minutes. One ngspice process per sample and corner for the trim and the drift belongs to the trim
+       work.
+     - the design notes (sections Static run time and CI time); test_static_bench
+   * - R15
+     - The plan's premise that ngspice ignores the resistor's tc1 was called wrong. The review read R_s
+       at 3605.8, 3254.8 and 2880.0 Ohm at -40, 27 and 125 C with ``.temp`` in each deck, and put the
+       earlier reading down to a temperature changed inside a control loop.
+     - major
+     - Not reproduced, so nothing is built on it. With ``.temp`` in each deck R_s reads 3238.4, 3239.8
+       and 3230.7 Ohm (see R9). A deck at 27 C that runs ``op``, then ``set temp = 125`` and ``op`` again
+       inside ``.control`` reads 3239.8 Ohm and then 3230.7 Ohm, the value of the ``.temp 125`` deck, so
+       a temperature changed there moves the resistors exactly as ``.temp`` does, and neither applies the
+       body's coefficient. Note that -1.47e-3 is only the constant term of the body's tc1, which also
+       carries -5e-7 per Ohm/sq of sheet resistance. The temperature-end misses of R9 stay possible,
+       and the drift study and the crossings must apply the body's coefficients before their figures
+       count.
+     - test_resistor_temperature, run 2026-12-23 07:17 UTC, whose comparison with the card within
+       0.5% at each temperature is kept as an expected failure
+   * - R16
+     - The diode-connected M1B unbalances the pair when fast and hot.
+     - major
+     - Not built. M1B is still diode-connected. At zero current B sits 3.2 mV below sp at tt
+       (V(b) = 1.172356 V, V(sp) = 1.175516 V), in an operating point of the schematic in the static
+       bench at zero current, tt, 27 C and 1.2 V, run 2026-12-23 07:00 UTC with every node printed (deck
+       not kept). Holding M1B's drain at C's level belongs to
+       the balanced pair and g1 driver work, with the crossings study.
+     - pending row aracs:study:crossings
+
+Cases of the second look
+------------------------
 
 .. list-table::
    :header-rows: 1
