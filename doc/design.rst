@@ -97,8 +97,9 @@ R_p. Each generator writes a JSON of its matched groups beside the GDS.
 Budgets
 -------
 
-``python -m aracs.model`` prints every budget term with the run that measured it. The mismatch terms come
-from ``python -m aracs.charz --seeds 40`` (``doc/charz.rst``).
+``python -m aracs.model`` prints every budget term with the run that measured it. The runs write their
+terms into ``aracs/model/measured.json``, which names the command and time of each. The mismatch terms come
+from ``python -m aracs.charz --seeds 40 --compare`` (``doc/charz.rst``).
 
 Offset
 ~~~~~~
@@ -117,9 +118,8 @@ root sum of squares                        0.48 mV               0.52 mA
 =========================================  ====================  =====================
 
 The estimate gives 1.57 mA at 3 sigma against the 1.6 mA design target and the 2 mA limit
-(``python -m aracs.model`` with the terms of ``aracs/model/measured.py``). The sink figure was measured on
-the previous sink size (2 fingers of 8 / 16); the sinks as drawn are twice as large, so the term is an
-upper bound. The 40-sample figure of the extracted layout is in the sign-off results below.
+(``python -m aracs.model`` with the terms of ``aracs/model/measured.json``). The 40-sample figure of the
+extracted layout is in the sign-off results below.
 
 Headroom
 ~~~~~~~~
@@ -144,36 +144,85 @@ off-time hold, which come with the dynamic benches.
 Supply current
 ~~~~~~~~~~~~~~
 
-At 100 mA and tt the block draws 20 uA from ``vdda``, 10 uA from ``ibias`` and 129 uA from ``vin`` beyond
-the inductor current: M1B's bias, the pedestal and the sense current. The static bench's figure was compared
-once with I(vin) at zero current plus the rise of MS's current (test_static_bench).
+At 100 mA and tt the block draws 22.4 uA from ``vdda``, 10 uA from ``ibias`` and 131.1 uA from ``vin``
+beyond the inductor current (M1B's bias, the pedestal and the sense current), 163.5 uA in all, in the
+sign-off run below. The static bench's figure was compared once with I(vin) at zero current plus the rise
+of MS's current (test_static_bench). The model's supply budget takes the ``vdda`` and ``ibias`` figures of
+that run (``python -m aracs.model.record static``) and estimates the ``vin`` part as 136.7 uA, so it gives
+169.1 uA against the 300 uA limit.
 
 Sign-off results
 ----------------
 
 The figures below come from ``signoff run signoff/csense.toml`` on the extracted layout (Magic, parasitic
-capacitance only), run 2026-12-23 00:21 UTC on this machine with 8 cores in 12 minutes. DRC (KLayout deck
+capacitance only), run 2026-12-23 07:27 UTC on this machine with 8 cores in 2.3 minutes. DRC (KLayout deck
 and Magic), LVS and extraction of ``csense`` pass, and the verdict is SIGNOFF OPEN with the open rows in
-``signoff/pending``.
+``signoff/pending``. No run of that sign-off needed gmin stepping, source stepping or the transient
+operating point.
 
-======  ============  ================  ===============  ===============
-corner  gain (V/A)    gain error (%)    offset (mA)      supply (uA)
-======  ============  ================  ===============  ===============
-tt      1.981         -0.95             22.0             163.5
-ff      1.986         -0.70             30.3             171.5
-ss      1.969         -1.55             15.4             156.8
-fs      1.994         -0.28             30.4             172.1
-sf      1.952         -2.39             14.4             155.1
-======  ============  ================  ===============  ===============
+======  ============  ================  ==============  ================  ===============
+corner  gain (V/A)    gain error (%)    zero (mA)       offset (mA)       supply (uA)
+======  ============  ================  ==============  ================  ===============
+tt      1.981         -0.95             22.04           0.00              163.5
+ff      1.986         -0.70             30.34           8.29              171.5
+ss      1.969         -1.55             15.38           -6.66             156.8
+fs      1.994         -0.28             30.40           8.35              172.1
+sf      1.952         -2.39             14.42           -7.63             155.1
+======  ============  ================  ==============  ================  ===============
+
+The offset is the zero reading minus the stated pedestal P_typ = 22.0433 mA, which is the zero reading of
+the tt run above (22.04327 mA) and stands in ``benches/static.sp``. You must renew it whenever the design
+changes. At the corners the offset is the pedestal's own spread, which the converter removes with the
+zero reading of its calibration.
 
 Over 40 mismatch samples at tt the untrimmed gain error spans -4.37% to +1.32% (limit 15%), the supply
-current 159.2 to 167.1 uA (limit 300 uA), and the offset has a mean of 22.1 mA and a standard deviation
-of 0.555 mA, so 3 sigma is 1.66 mA against the 1.6 mA design target and the 2 mA limit. The offset row
-stays open because signoff judges the mean plus and minus 3 sigma, and the mean is the pedestal, which the
-calibration of the trim work must return for the converter to subtract.
+current 159.2 to 167.1 uA (limit 300 uA), and the zero reading 21.18 to 23.32 mA. The offset about P_typ
+has a mean of 0.075 mA and a standard deviation of 0.555 mA, so 3 sigma is 1.66 mA against the 1.6 mA
+design target. signoff judges the mean plus and minus 3 sigma, -1.59 to 1.74 mA, against the 2 mA limit,
+and the row is met. The 40 samples gave the same gain errors and the same offset spread as the sign-off
+run of 2026-12-23 00:21 UTC, which read the kit without the HSPICE mode.
 
-The DC figures of the extracted netlist equal those of the schematic to the printed digits, because the
+The DC figures of the extracted netlist equal those of the schematic to five digits, because the
 extraction adds only capacitance and the devices keep their drawn sizes.
+
+Static run time
+---------------
+
+A static run reads about 2,300 kit instances and then sweeps the inductor current. Two things made it
+slow. ngspice expands every binned model of the kit for each instance unless it reads in HSPICE mode, which
+drops the unused bins. The sign-off runs therefore read with ``set ngbehavior=hsa`` and
+``set ng_nomodcheck`` (the lines of the kit's own spinit), set in the ``[spice] init`` of
+``signoff/csense.toml``. The analysis was slow because Newton's method did not converge from the default
+starting point at any point of the sweep, so each point fell back to gmin stepping, source stepping or the
+transient operating point, and Sparse 1.3 spent about 16 s reordering the matrix each time it started over.
+
+The bench now sets the nodes of the loop near their on-time levels (``.nodeset``), uses the KLU solver
+and sweeps upwards from zero current, and it switches off every fallback (``optran 1 0 0 0 1u 0``), so a
+point that does not converge voids the run. In HSPICE mode ngspice restarts every point of a DC sweep from
+the node set, which did not converge at ss and sf. The bench therefore leaves that mode after reading, by
+unsetting ``ngbehavior`` and sourcing an empty script, because ngspice sets the mode again whenever it
+reads a file. Each point then starts from the one before, and the sweep takes 46 to 57 Newton iterations
+in all at the five corners (schematic runs of 2026-12-23).
+
+The split below is of one run of the extracted block at tt, the deck and netlist of the sign-off run above
+on one ngspice thread, with the sign-off's ``.spiceinit`` lines for the new bench and none for the old
+bench (``git show a300ac4:benches/static.sp``), as signoff ran it before. Both runs were started together
+on 2026-12-23 07:31 UTC while other simulations loaded the machine (load average about 6 on 8 cores), so
+the old run reads slower than on a quiet machine.
+
+=========================  =====================  ====================
+step                       old bench              new bench
+=========================  =====================  ====================
+reading the netlist        221 s                  16.3 s
+zero-current point         64 s                   (in the sweep)
+sweep                      98 s                   1.35 s
+Newton iterations          5487                   49
+whole run (wall clock)     332 s                  13.3 s
+=========================  =====================  ====================
+
+The old bench's zero-current point converged only through the transient operating point, and its
+reading differs from the new one by 0.4 uA of the offset (22.0437 against 22.0433 mA) and by 12 nA in
+I(vin).
 
 CI time
 -------

@@ -47,7 +47,10 @@ and a release is not possible while that list holds a row.
 | `aracs/schematic/` | Hdl21 generator of the schematic, written to `netlists/csense.spice` |
 | `aracs/layout/` | layout generators (tech module, MOS rows, switch array, pair, resistors, guard rings, block) |
 | `aracs/model/` | KCL model of the paper, the design's transfer function and its budgets |
+| `aracs/model/measured.json` | measured budget terms, written by the runs that measure them |
+| `aracs/sim.py` | the simulation runner of the characterisation and the studies (model header, ngspice run, figures) |
 | `aracs/charz.py` | mismatch characterisation of the devices that the offset budget uses |
+| `aracs/study/` | headroom and loop studies of the schematic |
 | `benches/` | ngspice testbenches that signoff runs at every corner and sample |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, review table, characterisation results |
@@ -57,22 +60,31 @@ and a release is not possible while that list holds a row.
 
 | bench | stimulus | figures |
 |---|---|---|
-| static | q low, sw loaded by 0 to 100 mA in 10 mA steps, reset code | gain_vpa, gain_error_pct, offset_ma, supply_ua |
+| static | q low, sw loaded by 0 to 100 mA in 10 mA steps, reset code | v0_v, gain_vpa, gain_error_pct, zero_ma, p_typ_ma, offset_ma, supply_ua |
 
-The gain is the slope of the best-fit line of `out` against the inductor current from 10 to 100 mA. The offset
-is the zero-current reading divided by that slope, in mA, so it includes the pedestal. The supply current is
-I(vdda) + I(ibias) + I(vin) minus the inductor current at 100 mA. The bench fails its run when the zero-current
-reading is under a quarter of the designed pedestal, because the loop is then open.
+The gain is the slope of the best-fit line of `out` against the inductor current from 10 to 100 mA. The
+zero reading zero_ma is the zero-current reading v0_v divided by that slope, in mA, so it contains the
+pedestal. The offset offset_ma is zero_ma minus the stated pedestal P_typ (p_typ_ma), a constant of the
+bench that is the zero reading of the extracted block's nominal tt run. P_typ is never fitted to the
+samples, and you must renew it whenever the design changes. The supply current is I(vdda) + I(ibias) +
+I(vin) minus the inductor current at 100 mA. The bench fails its run when the zero-current reading is
+under a quarter of the designed pedestal, because the loop is then open, and when the sweep stops early.
+
+Every point of the sweep is solved by Newton's method alone, from a set of node voltages near the loop's
+on-time levels, with the KLU solver. No gmin or source stepping and no transient operating point is
+allowed, so a point that does not converge voids the run. The design notes give the time of a run.
 
 ## Results
 
-The sign-off run of 2026-12-23 00:21 UTC (`signoff run signoff/csense.toml` on the extracted layout) gave
-these figures at tt. The design notes hold the five corners and the 40 mismatch samples of the same run.
+The sign-off run of 2026-12-23 07:27 UTC (`signoff run signoff/csense.toml` on the extracted layout,
+SIGNOFF OPEN) gave these figures at tt. The design notes hold the five corners and the 40 mismatch
+samples of the same run.
 
 | figure | value | limit |
 |---|---|---|
-| untrimmed gain error | -0.95% (-4.4% to +1.3% over 40 samples) | within 15% |
-| offset, 3 sigma over 40 samples | 1.66 mA about a mean of 22.1 mA (the pedestal) | 2 mA |
+| untrimmed gain error | -0.95% (-4.37% to +1.32% over 40 samples) | within 15% |
+| offset about P_typ = 22.04 mA, over 40 samples | mean 0.075 mA, 3 sigma 1.66 mA, so at most 1.74 mA | 2 mA at 3 sigma |
+| zero reading at the five corners | 14.4 mA (sf) to 30.4 mA (fs) | none |
 | supply current at 100 mA | 163.5 uA | 300 uA |
 | area | 21933 um2 | 20000 um2 (stretch) |
 
