@@ -26,12 +26,14 @@ views: netlists layout
 
 signoff: views
 	@for config in $(CONFIGS); do \
-		echo "make: signoff run $$config"; \
+		echo "make: signoff run $$config, $$(date -u +%H:%M:%S) UTC"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "make: signoff done, $$(date -u +%H:%M:%S) UTC"
 
 test: signoff
 	$(PY) -m pytest -q tests
+	@echo "make: pytest done, $$(date -u +%H:%M:%S) UTC"
 
 clean:
 	rm -rf build

@@ -227,9 +227,8 @@ I(vin).
 CI time
 -------
 
-A whole ``.ci/run`` on a fresh clone of commit 85157fe, with an empty HOME and pinned to 2 cores
-(``taskset -c 0,1``), took 51 minutes on 2026-12-23 from 01:12 UTC: 47 minutes of ``signoff run`` (45
-extracted static runs of about 110 s each, two at a time) and 4 minutes of pytest. This is within the
-60-minute limit and over the 45-minute target. Every static point needs ngspice's gmin or source stepping,
-which is where the time goes.
-
+A whole ``.ci/run`` on a fresh clone of commit 869ad40, with an empty HOME and pinned to 2 cores
+(``taskset -c 0,1``), took 10 minutes (601 s) on 2026-12-23 from 07:41 UTC and passed. signoff's spec
+stage took 344 s for the 45 extracted static runs, two at a time, and DRC, LVS and extraction took 34, 60
+and 57 s. pytest took 173 s (451 passed, 3 expected failures). The same run of commit 85157fe took 51
+minutes, 47 of them in ``signoff run``.
