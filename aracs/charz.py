@@ -25,6 +25,7 @@ SUPPLY = 1.2
 BIAS = 10e-6
 SINK_DRAIN = 0.4
 SWITCH_DROP = 0.025
+PEDESTAL_DROP = 0.0206    # 2.25 R_u at 10 uA
 XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
 
 # Comparison of the hsa and the default reading
@@ -51,16 +52,18 @@ class Figure:
 # Limits bound what one run may print. A value outside means the bench or its
 # stimulus is broken, so the whole command fails instead of averaging it in.
 FIGURES = [
-    Figure("vsg_diff_mv", "Pair V_SG difference, wells on sources", "mV", -20.0, 20.0),
+    Figure("vos_vin_mv", "Pair offset V_B - V_sp, wells on vin", "mV", -20.0, 20.0),
+    Figure("gm_pair_us", "Pair g_m of one device, wells on vin", "uS", 10.0, 1000.0),
+    Figure("gm_id_pair", "Pair g_m/I of one device, wells on vin", "1/V", 1.0, 40.0),
+    Figure("slope_pair", "Pair slope factor n, wells on vin", "V/V", 1.0, 2.0),
     Figure("vos_pair_mv", "Pair offset V_B - V_A, wells on A", "mV", -20.0, 20.0),
-    Figure("gm_pair_us", "Pair g_m of one device", "uS", 10.0, 1000.0),
-    Figure("gm_id_pair", "Pair g_m/I of one device", "1/V", 1.0, 40.0),
+    Figure("vsg_diff_mv", "Pair V_SG difference, wells on sources", "mV", -20.0, 20.0),
     Figure("ratio_pct", "Sink mirror current ratio error", "%", -10.0, 10.0),
     Figure("delta_na", "Sink mirror current difference", "nA", -1000.0, 1000.0),
     Figure("gm_id_sink", "Sink g_m/I", "1/V", 1.0, 40.0),
     Figure("vdsat_sink_mv", "Sink V_DSAT", "mV", 20.0, 1000.0),
     Figure("ron_ohm", "Switch unit R_on", "Ohm", 100.0, 10000.0, relative=True),
-    Figure("r_pedestal_ohm", "Pedestal resistor R_P", "Ohm", 10.0, 1.0e6, relative=True),
+    Figure("r_replica_ohm", "Replica pedestal R_p", "Ohm", 100.0, 1.0e5, relative=True),
     Figure("r_ladder_ohm", "Ladder unit", "Ohm", 10.0, 1.0e6, relative=True),
 ]
 
@@ -121,23 +124,37 @@ def header(bench, seed):
     return sim.header(f"charz {bench}, {run_name(seed)}, tt, {TEMPERATURE} C", "tt", TEMPERATURE, seed)
 
 
-def pair_bench(source_wells):
-    """M1B diode from the rail, M1A on the common gate fed from its source."""
+def pair_bench(wells):
+    """M1B diode-connected, M1A on the common gate with its drain at the gate and its source fed."""
+    if wells not in ("vin", "a", "sources"):
+        raise CharzError(f"pair wells {wells!r} are not vin, a or sources")
     pair = design.PAIR
-    well = "sa" if source_wells else "top"
     lines = [f"vtop top 0 {SUPPLY}"]
-    lines += mos_lines("m1b", pair, "g1", "g1", "top", "top")
-    lines += mos_lines("m1a", pair, "da", "g1", "sa", well)
+
+    # Hold M1B's source the pedestal drop below the wells
+    if wells == "vin":
+        lines.append(f"vsp top sp {PEDESTAL_DROP}")
+        lines += mos_lines("m1b", pair, "g1", "g1", "sp", "top")
+        lines += mos_lines("m1a", pair, "da", "g1", "sa", "top")
+    else:
+        lines += mos_lines("m1b", pair, "g1", "g1", "top", "top")
+        lines += mos_lines("m1a", pair, "da", "g1", "sa", "sa" if wells == "sources" else "top")
     lines += [f"ibiasb g1 0 {BIAS}", f"ibiasa 0 sa {BIAS}", "eda da 0 g1 0 1"]
     lines += [".control", "op"]
-    if source_wells:
+
+    if wells == "sources":
         lines.append("let vsg_diff_mv = (v(sa) - v(top)) * 1000")
         return lines, ["vsg_diff_mv"]
-    lines.append("let vos_pair_mv = (v(sa) - v(top)) * 1000")
+    if wells == "a":
+        lines.append("let vos_pair_mv = (v(sa) - v(top)) * 1000")
+        return lines, ["vos_pair_mv"]
+    lines.append("let vos_vin_mv = (v(sa) - v(sp)) * 1000")
     lines += device_sum("m1a", pair, "gm", "gm_pair")
+    lines += device_sum("m1a", pair, "gmbs", "gmb_pair")
     lines.append("let gm_pair_us = gm_pair * 1e6")
     lines.append(f"let gm_id_pair = gm_pair / {BIAS}")
-    return lines, ["vos_pair_mv", "gm_pair_us", "gm_id_pair"]
+    lines.append("let slope_pair = (gm_pair + gmb_pair) / gm_pair")
+    return lines, ["vos_vin_mv", "gm_pair_us", "gm_id_pair", "slope_pair"]
 
 
 def mirror_bench():
@@ -174,25 +191,52 @@ def switch_bench():
     return lines, ["ron_ohm"]
 
 
+def replica_lines(top, gate, low):
+    """The replica pedestal as the schematic draws it, chains of single fingers with the well on the low end."""
+    finger = {"model": design.REPLICA["model"], "w": design.REPLICA["w"], "l": design.REPLICA["l"], "fingers": 1}
+    stages = design.REPLICA["series"]
+    chains = design.REPLICA_CHAINS
+    if not isinstance(stages, int) or stages < 1:
+        raise CharzError(f"replica series count {stages!r} is not a positive integer")
+    if not isinstance(chains, int) or chains < 1:
+        raise CharzError(f"replica chain count {chains!r} is not a positive integer")
+    model = f"sky130_fd_pr__{finger['model']}"
+    lines = []
+    for chain in range(chains):
+        joints = [top] + [f"rp{chain}_{stage}" for stage in range(1, stages)] + [low]
+        lines += [
+            f"xmr{chain}_{stage} {joints[stage + 1]} {gate} {joints[stage]} {low} {model} "
+            f"w={finger['w']} l={finger['l']} nf=1 mult=1"
+            for stage in range(stages)
+        ]
+    return lines
+
+
+def replica_bench():
+    """Replica from the rail with the gates low, the bias pulled out of its low end."""
+    lines = [f"vtop top 0 {SUPPLY}", "vq q 0 0", f"isp sp 0 {BIAS}"]
+    lines += replica_lines("top", "q", "sp")
+    lines += [".control", "op", f"let r_replica_ohm = (v(top) - v(sp)) / {BIAS}"]
+    return lines, ["r_replica_ohm"]
+
+
 def resistor_bench():
-    """Bias current into each resistor, low end and substrate at ground."""
-    lines = [f"irp 0 rp {BIAS}"]
-    lines += res_lines("rp", design.PEDESTAL_RES, "rp", "0")
-    lines.append(f"irl 0 rl {BIAS}")
+    """Bias current into the ladder unit, low end and substrate at ground."""
+    lines = [f"irl 0 rl {BIAS}"]
     lines += res_lines("rl", design.LADDER, "rl", "0")
-    lines += [".control", "op",
-              f"let r_pedestal_ohm = v(rp) / {BIAS}",
-              f"let r_ladder_ohm = v(rl) / {BIAS}"]
-    return lines, ["r_pedestal_ohm", "r_ladder_ohm"]
+    lines += [".control", "op", f"let r_ladder_ohm = v(rl) / {BIAS}"]
+    return lines, ["r_ladder_ohm"]
 
 
 # Each structure has its own deck, so its draws for a seed do not move
 # when another structure changes.
 BENCHES = {
-    "pair": lambda: pair_bench(source_wells=False),
-    "pair_wells": lambda: pair_bench(source_wells=True),
+    "pair_vin": lambda: pair_bench("vin"),
+    "pair_a": lambda: pair_bench("a"),
+    "pair_sources": lambda: pair_bench("sources"),
     "mirror": mirror_bench,
     "switch": switch_bench,
+    "replica": replica_bench,
     "resistors": resistor_bench,
 }
 
@@ -397,24 +441,29 @@ def bench_table():
     pair = design.PAIR
     sink = design.SINK
     unit = design.SWITCH
-    pedestal = design.PEDESTAL_RES
+    replica = design.REPLICA
     ladder = design.LADDER
     bias = f"{BIAS * 1e6:g} uA"
+    pair_devices = f"M1A, M1B {pair['model']}"
+    pair_fingers = f"{fingers(pair)} each"
 
     def size(part):
         return f"{part['w']:g} / {part['l']:g}"
 
     body = [
-        ["pair", f"M1A, M1B {pair['model']}", f"{fingers(pair)} each", size(pair),
-         f"{bias} each, wells at {SUPPLY} V"],
-        ["pair_wells", f"M1A, M1B {pair['model']}", f"{fingers(pair)} each", size(pair),
-         f"{bias} each, M1A well on its source"],
+        ["pair_vin", pair_devices, pair_fingers, size(pair),
+         f"{bias} each, wells at {SUPPLY:g} V, M1B source {PEDESTAL_DROP * 1000:g} mV below"],
+        ["pair_a", pair_devices, pair_fingers, size(pair),
+         f"{bias} each, wells and M1B source at {SUPPLY:g} V"],
+        ["pair_sources", pair_devices, pair_fingers, size(pair),
+         f"{bias} each, each well on its own source"],
         ["mirror", f"two sinks {sink['model']}", f"{fingers(sink)} each", size(sink),
          f"{bias}, drains at {SINK_DRAIN} V"],
         ["switch", f"one unit {unit['model']}", str(unit["fingers_per_unit"]), size(unit),
-         f"V_SG {SUPPLY} V, V_SD {SWITCH_DROP * 1000:g} mV"],
-        ["resistors", "R_P res_xhigh_po", str(pedestal.get("strips", 1) * pedestal.get("parallel", 1)), size(pedestal),
-         f"{bias}, low end at ground"],
+         f"V_SG {SUPPLY:g} V, V_SD {SWITCH_DROP * 1000:g} mV"],
+        ["replica", f"R_p {replica['model']}",
+         f"{design.REPLICA_CHAINS} x {replica['series']}", size(replica),
+         f"{bias} out of sp, gates at 0 V, wells on sp"],
         ["resistors", "ladder unit res_xhigh_po", str(ladder.get("strips", 1)), size(ladder),
          f"{bias}, low end at ground"],
     ]
@@ -522,6 +571,32 @@ def document(rows, command, started, elapsed, plain=None, compared=None):
         folder (``nominal``, ``seed_01`` and so on) holds one deck and one log per bench. {folders}
         The command also writes the budget's terms from the hsa results into section ``charz`` of
         ``aracs/model/measured.json``.""")
+    units = design.REPLICA["series"] * design.REPLICA_CHAINS / design.SWITCH["fingers_per_unit"]
+    pair_text = paragraph(f"""
+        In the pair benches M1B is diode-connected with its drain sunk by the bias, and M1A sits on
+        the common gate with its drain held at the gate voltage and its source fed from an ideal
+        current source. The pair_vin bench has the block's connection. Both wells are on the
+        {SUPPLY:g} V rail (vin), and an ideal source holds M1B's source {PEDESTAL_DROP * 1000:g} mV
+        below it, where the replica pedestal puts the pedestal node sp at zero current. Its offset
+        V_B - V_sp is the budget's pair term, and its g_m is the budget's g_m of M1. The pair_a bench
+        has M1B's source and both wells on the rail, as the first block had them on node A, and the
+        pair_sources bench puts each well on its own source. These two are kept for comparison.""")
+    replica_text = paragraph(f"""
+        The replica bench draws the pedestal as the schematic does, {design.REPLICA_CHAINS} parallel
+        chains of {design.REPLICA['series']} single fingers from the {SUPPLY:g} V rail to sp, with the
+        gates at 0 V and the well of every finger on sp, and pulls the bias out of sp. Its figure is
+        ({SUPPLY:g} V - V(sp)) / {BIAS * 1e6:g} uA. The nominal comes out about 1% under
+        {design.REPLICA_RATIO:g} times the unit's R_on, because the unit is measured with its well on
+        its source at a V_SD of {SWITCH_DROP * 1000:g} mV, while the replica's upper fingers have their
+        sources above the well and so a lower threshold. Its relative sigma is near the unit's over
+        the square root of {units:g}, the number of units that its fingers make.""")
+    body_text = paragraph("""
+        With the wells on a fixed rail the pair's offset is smaller than its V_SG difference, because
+        the source of M1A moves against its well and the body effect takes up part of the threshold
+        difference. The offset is the V_SG difference over the slope factor n = (g_m + g_mb) / g_m,
+        so the wells-on-vin and the wells-on-A rows agree, and both sit near 1/n of the
+        wells-on-sources row. The three pair benches have the same instances in the same order, so a
+        seed draws the same thresholds in each of them.""")
     return f"""Mismatch characterisation
 =========================
 
@@ -547,21 +622,20 @@ Benches
 
 {bench_table()}
 
-In the pair benches M1B is diode-connected from the {SUPPLY} V rail, and M1A sits
-on the common gate with its drain held at the gate voltage and its source fed
-from an ideal current source. The reference sink of the mirror has its gate
-servoed until it carries the bias with its drain held, so both sinks see the
-same drain voltage. The resistors have their substrate at ground.
+{pair_text}
+
+{replica_text}
+
+The reference sink of the mirror has its gate servoed until it carries the bias
+with its drain held, so both sinks see the same drain voltage. The ladder unit
+has its substrate at ground.
 
 Every finger is a separate kit instance, so that each finger draws its own
 mismatch. The kit scales its mismatch term by the subcircuit parameter ``mult``
 and not by ``m``, so ``m`` is never used. Each bench is a deck of its own, so the
 draws of one bench for a seed do not change when another bench changes.
 
-The pair's offset between B and A with both wells on A is smaller than its V_SG
-difference, because the source of M1A then moves against its well and the body
-effect takes up part of the threshold difference (by the slope factor n in weak
-inversion). The block ties both wells to A, so the offset budget uses that row.
+{body_text}
 
 Results
 -------
@@ -576,8 +650,10 @@ def budget_terms(rows, run):
     """Return the offset terms of the budget from the rows of one setting."""
     found = rows_by_name(rows, "hsa")
     ratio = design.SENSE_RATIO
-    pair, sink, pedestal, unit = design.PAIR, design.SINK, design.PEDESTAL_RES, design.SWITCH
+    pair, sink, replica, unit = design.PAIR, design.SINK, design.REPLICA, design.SWITCH
     source = "Mismatch characterisation, hsa results"
+    replica_drawn = (f"{design.REPLICA_CHAINS} chains of {replica['series']} single fingers of "
+                     f"{replica['w']:g}/{replica['l']:g} as drawn, wells on sp, at {BIAS * 1e6:g} uA")
 
     def entry(value, unit_name, basis):
         return {"value": value, "unit": unit_name, "run": run, "basis": f"{source}, {basis}"}
@@ -592,11 +668,11 @@ def budget_terms(rows, run):
         "switch_resistance": entry(
             measured.scaled(nominal("ron_ohm"), ratio), "ohm",
             f"switch unit R_on {number(nominal('ron_ohm'))} ohm nominal at V_SD = {SWITCH_DROP * 1000:g} mV "
-            f"(the pedestal drop at zero current), over K = {ratio} units"),
+            f"(near the pedestal drop at zero current), over K = {ratio} units"),
         "pair_offset_sigma": entry(
-            measured.scaled(sigma("vos_pair_mv"), 1e3), "V",
-            f"pair offset V_B - V_A with the wells on A, {fingers(pair)} fingers of "
-            f"{pair['w']:g}/{pair['l']:g} each"),
+            measured.scaled(sigma("vos_vin_mv"), 1e3), "V",
+            f"pair offset V_B - V_sp with both wells on vin and M1B's source {PEDESTAL_DROP * 1000:g} mV "
+            f"below it, {fingers(pair)} fingers of {pair['w']:g}/{pair['l']:g} each"),
         "sink_current_sigma": entry(
             measured.scaled(sigma("delta_na"), 1e9 * math.sqrt(2)), "A",
             f"sink mirror current difference {number(sigma('delta_na'))} nA between two sinks of "
@@ -604,11 +680,13 @@ def budget_terms(rows, run):
             f"over sqrt(2) for one sink"),
         "m1_transconductance": entry(
             measured.scaled(nominal("gm_pair_us"), 1e6), "S",
-            f"pair g_m of one device ({fingers(pair)} fingers) at {BIAS * 1e6:g} uA"),
-        "pedestal_resistance_sigma": entry(
-            measured.scaled(sigma("r_pedestal_ohm"), 100), "1",
-            f"R_P row, {pedestal['parallel']} strips of {pedestal['w']:g} x {pedestal['l']:g} "
-            f"in parallel as drawn"),
+            f"pair g_m of one device ({fingers(pair)} fingers) at {BIAS * 1e6:g} uA, wells on vin"),
+        "replica_resistance": entry(
+            measured.scaled(nominal("r_replica_ohm"), 1), "ohm",
+            f"replica pedestal R_p nominal, {replica_drawn}"),
+        "replica_resistance_sigma": entry(
+            measured.scaled(sigma("r_replica_ohm"), 100), "1",
+            f"replica pedestal R_p relative sigma, {replica_drawn}"),
         "unit_resistance_sigma": entry(
             measured.scaled(sigma("ron_ohm"), 100), "1",
             f"one switch unit of {unit['fingers_per_unit']} fingers at V_SD = {SWITCH_DROP * 1000:g} mV, "

@@ -17,7 +17,20 @@ SWITCH = {
 SWITCH_UNITS = SWITCH["rows"] * SWITCH["columns"] - 1   # MP1 units, 1000
 SENSE_RATIO = SWITCH_UNITS                              # K
 
-# Matched pair M1A (source at B) and M1B (source at the pedestal resistor)
+# Replica pedestal R_p: switch units (pfet_01v8, gate on q) from node A
+# (sw) to the pedestal node sp, "series" units in series and "parallel" in
+# parallel, so R_p = series / parallel R_u and I_p = (series / parallel - 1) I_b.
+# One unit is fingers_per_unit fingers of the switch's w and l. The units are
+# drawn as chains of single fingers, parallel x fingers_per_unit chains of
+# `series` fingers each, with the joints of each chain its own. The N-well
+# sits on sp, the replica's low end.
+REPLICA = {"model": "pfet_01v8", "w": SWITCH["w"], "l": SWITCH["l"], "series": 9, "parallel": 4,
+           "rows": 4}
+REPLICA_CHAINS = REPLICA["parallel"] * SWITCH["fingers_per_unit"]
+REPLICA_RATIO = REPLICA["series"] / REPLICA["parallel"]   # R_p / R_MS, 2.25
+
+# Matched pair M1A (source at B) and M1B (source at the pedestal node sp),
+# one N-well on vin
 PAIR = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 1.2, "fingers": 96}
 
 # Branch sinks M3 and their cascodes M2, the reference and the load bias
@@ -25,6 +38,7 @@ SINK = {"model": "nfet_01v8_lvt", "w": 16.0, "l": 16.0, "fingers": 2}
 CASCODE = {"model": "nfet_01v8_lvt", "w": 10.0, "l": 0.5, "fingers": 1}
 
 # Output stage: PMOS load mirror, inverting NMOS and the output device M6
+# (M6 in its own N-well on its source b)
 LOAD = {"model": "pfet_01v8_lvt", "w": 8.0, "l": 0.5, "fingers": 4}
 INVERTER = {"model": "nfet_01v8_lvt", "w": 6.0, "l": 2.0, "fingers": 1}
 OUTPUT = {"model": "pfet_01v8_lvt", "w": 20.0, "l": 0.5, "fingers": 2}
@@ -36,9 +50,8 @@ COMP_RES = {"w": 0.35, "l": 2.9, "strips": 1, "parallel": 1}
 
 # res_xhigh_po resistors: strip width, strip length, strips in series,
 # strips in parallel
-PEDESTAL_RES = {"w": 5.73, "l": 13.8, "strips": 1, "parallel": 2}
 CASCODE_RES = {"w": 0.35, "l": 3.4, "strips": 1, "parallel": 1}
-SENSE_RES = {"w": 5.73, "l": 9.1, "strips": 1, "parallel": 1}
+SENSE_RES = {"w": 5.73, "l": 8.5, "strips": 1, "parallel": 1}
 LADDER = {"w": 5.73, "l": 0.51, "units": 77, "base": 46, "reset_code": 16}
 
 # Tap of the output at the reset code, counted in units from vss

@@ -5,10 +5,10 @@
 .param ib=10u
 
 * stated pedestal P_typ: zero_ma of the extracted block's nominal tt run (design notes, Sign-off results)
-.csparam stated_pedestal_ma=22.0433
+.csparam stated_pedestal_ma=16.2978
 
-* zero-current reading of the designed pedestal, 16.7 uA at 2.70 kOhm and tap 62/77 (model, tt)
-.csparam v0_design=36m
+* zero-current reading of the designed pedestal, 12.5 uA at 2.55 kOhm and tap 62/77 (model, tt)
+.csparam v0_design=25.7m
 
 xdut vin sw q vdda 0 ibias out csense
 vvin vin 0 {vdd}
@@ -20,11 +20,12 @@ il sw 0 0
 cload out 0 200f
 
 * Start Newton near the on-time levels of the loop, because from all nodes at zero it does not
-* find the loop's solution. Use KLU, because Sparse 1.3 spends about 16 s reordering the matrix
+* find the loop's solution. Keep sp and b a few mV below their tt levels: from tt's own levels
+* Newton fails at sf. Use KLU, because Sparse 1.3 spends about 16 s reordering the matrix
 * of the 2,000 switch fingers at every operating point.
 .options reltol=1e-6 vntol=1e-9 klu
 .nodeset v(sw)={vdd} v(xdut.sp)={vdd-0.025} v(xdut.b)={vdd-0.028} v(xdut.g1)={vdd-0.39}
-+ v(xdut.c)=0.6 v(xdut.g6)=0.72 v(xdut.pb)=0.76 v(xdut.vb)=0.62 v(xdut.ntop)=0.054 v(out)=0.044
++ v(xdut.c)=0.6 v(xdut.g6)=0.74 v(xdut.pb)=0.76 v(xdut.vb)=0.62 v(xdut.ntop)=0.040 v(out)=0.033
 .save v(out) i(vvin) i(vvdda) i(vbias)
 
 .control

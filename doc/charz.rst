@@ -27,7 +27,7 @@ seed, but their spread must be the same. The comparison at the end of this page
 runs every deck with both settings.
 
 The tables were made by ``python -m aracs.charz --seeds 40 --compare --jobs 4``
-on 2026-12-23 07:31 UTC, and the 82 runs took 89 s. To repeat them, you run the
+on 2026-12-23 08:40 UTC, and the 82 runs took 138 s. To repeat them, you run the
 same command from the repository root. Each run folder (``nominal``, ``seed_01``
 and so on) holds one deck and one log per bench. The hsa runs are in ``hsa`` and
 the default runs in ``plain`` below the output folder. The command also writes
@@ -37,53 +37,76 @@ the budget's terms from the hsa results into section ``charz`` of
 Benches
 -------
 
-==========  ========================  =================  ===========  ==================================
-Bench       Devices                   Fingers or strips  W / L (um)   Operating point
-==========  ========================  =================  ===========  ==================================
-pair        M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA each, wells at 1.2 V
-pair_wells  M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA each, M1A well on its source
-mirror      two sinks nfet_01v8_lvt   2 each             16 / 16      10 uA, drains at 0.4 V
-switch      one unit pfet_01v8        2                  4 / 0.15     V_SG 1.2 V, V_SD 25 mV
-resistors   R_P res_xhigh_po          2                  5.73 / 13.8  10 uA, low end at ground
-resistors   ladder unit res_xhigh_po  1                  5.73 / 0.51  10 uA, low end at ground
-==========  ========================  =================  ===========  ==================================
+============  ========================  =================  ===========  ====================================================
+Bench         Devices                   Fingers or strips  W / L (um)   Operating point
+============  ========================  =================  ===========  ====================================================
+pair_vin      M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA each, wells at 1.2 V, M1B source 20.6 mV below
+pair_a        M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA each, wells and M1B source at 1.2 V
+pair_sources  M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA each, each well on its own source
+mirror        two sinks nfet_01v8_lvt   2 each             16 / 16      10 uA, drains at 0.4 V
+switch        one unit pfet_01v8        2                  4 / 0.15     V_SG 1.2 V, V_SD 25 mV
+replica       R_p pfet_01v8             8 x 9              4 / 0.15     10 uA out of sp, gates at 0 V, wells on sp
+resistors     ladder unit res_xhigh_po  1                  5.73 / 0.51  10 uA, low end at ground
+============  ========================  =================  ===========  ====================================================
 
-In the pair benches M1B is diode-connected from the 1.2 V rail, and M1A sits
-on the common gate with its drain held at the gate voltage and its source fed
-from an ideal current source. The reference sink of the mirror has its gate
-servoed until it carries the bias with its drain held, so both sinks see the
-same drain voltage. The resistors have their substrate at ground.
+In the pair benches M1B is diode-connected with its drain sunk by the bias, and
+M1A sits on the common gate with its drain held at the gate voltage and its
+source fed from an ideal current source. The pair_vin bench has the block's
+connection. Both wells are on the 1.2 V rail (vin), and an ideal source holds
+M1B's source 20.6 mV below it, where the replica pedestal puts the pedestal node
+sp at zero current. Its offset V_B - V_sp is the budget's pair term, and its g_m
+is the budget's g_m of M1. The pair_a bench has M1B's source and both wells on
+the rail, as the first block had them on node A, and the pair_sources bench puts
+each well on its own source. These two are kept for comparison.
+
+The replica bench draws the pedestal as the schematic does, 8 parallel chains of
+9 single fingers from the 1.2 V rail to sp, with the gates at 0 V and the well
+of every finger on sp, and pulls the bias out of sp. Its figure is (1.2 V -
+V(sp)) / 10 uA. The nominal comes out about 1% under 2.25 times the unit's R_on,
+because the unit is measured with its well on its source at a V_SD of 25 mV,
+while the replica's upper fingers have their sources above the well and so a
+lower threshold. Its relative sigma is near the unit's over the square root of
+36, the number of units that its fingers make.
+
+The reference sink of the mirror has its gate servoed until it carries the bias
+with its drain held, so both sinks see the same drain voltage. The ladder unit
+has its substrate at ground.
 
 Every finger is a separate kit instance, so that each finger draws its own
 mismatch. The kit scales its mismatch term by the subcircuit parameter ``mult``
 and not by ``m``, so ``m`` is never used. Each bench is a deck of its own, so the
 draws of one bench for a seed do not change when another bench changes.
 
-The pair's offset between B and A with both wells on A is smaller than its V_SG
-difference, because the source of M1A then moves against its well and the body
-effect takes up part of the threshold difference (by the slope factor n in weak
-inversion). The block ties both wells to A, so the offset budget uses that row.
+With the wells on a fixed rail the pair's offset is smaller than its V_SG
+difference, because the source of M1A moves against its well and the body effect
+takes up part of the threshold difference. The offset is the V_SG difference
+over the slope factor n = (g_m + g_mb) / g_m, so the wells-on-vin and the
+wells-on-A rows agree, and both sit near 1/n of the wells-on-sources row. The
+three pair benches have the same instances in the same order, so a seed draws
+the same thresholds in each of them.
 
 Results
 -------
 
 These figures come from the hsa setting, and the offset budget takes them.
 
-======================================  ============  ==========  ============  =====
-Figure                                  Nominal       Mean        Sigma         Seeds
-======================================  ============  ==========  ============  =====
-Pair V_SG difference, wells on sources  2.138e-08 mV  0.06411 mV  0.3532 mV     40
-Pair offset V_B - V_A, wells on A       0.0001421 mV  0.05069 mV  0.2785 mV     40
-Pair g_m of one device                  192.1 uS      192 uS      0.00545 uS    40
-Pair g_m/I of one device                19.21 1/V     19.2 1/V    0.000545 1/V  40
-Sink mirror current ratio error         0 %           -0.01459 %  0.3537 %      40
-Sink mirror current difference          0 nA          -1.459 nA   35.37 nA      40
-Sink g_m/I                              9.282 1/V     9.283 1/V   0.01478 1/V   40
-Sink V_DSAT                             176.1 mV      176.1 mV    0.3278 mV     40
-Switch unit R_on                        916.5 Ohm     918.6 Ohm   1.173 %       40
-Pedestal resistor R_P                   2448 Ohm      2450 Ohm    0.4054 %      40
-Ladder unit                             212 Ohm       212.9 Ohm   2.093 %       40
-======================================  ============  ==========  ============  =====
+======================================  ============  ==========  =============  =====
+Figure                                  Nominal       Mean        Sigma          Seeds
+======================================  ============  ==========  =============  =====
+Pair offset V_B - V_sp, wells on vin    0.0001618 mV  0.05086 mV  0.2793 mV      40
+Pair g_m of one device, wells on vin    192.3 uS      192.3 uS    0.005209 uS    40
+Pair g_m/I of one device, wells on vin  19.23 1/V     19.23 1/V   0.0005209 1/V  40
+Pair slope factor n, wells on vin       1.27 V/V      1.27 V/V    5.3e-05 V/V    40
+Pair offset V_B - V_A, wells on A       0.0001421 mV  0.05069 mV  0.2785 mV      40
+Pair V_SG difference, wells on sources  2.138e-08 mV  0.06411 mV  0.3532 mV      40
+Sink mirror current ratio error         0 %           -0.01459 %  0.3537 %       40
+Sink mirror current difference          0 nA          -1.459 nA   35.37 nA       40
+Sink g_m/I                              9.282 1/V     9.283 1/V   0.01478 1/V    40
+Sink V_DSAT                             176.1 mV      176.1 mV    0.3278 mV      40
+Switch unit R_on                        916.5 Ohm     918.6 Ohm   1.173 %        40
+Replica pedestal R_p                    2037 Ohm      2038 Ohm    0.2015 %       40
+Ladder unit                             212 Ohm       212.7 Ohm   1.809 %        40
+======================================  ============  ==========  =============  =====
 
 Results with the default reading
 --------------------------------
@@ -94,17 +117,19 @@ the comparison only.
 ======================================  ============  ===========  =============  =====
 Figure                                  Nominal       Mean         Sigma          Seeds
 ======================================  ============  ===========  =============  =====
-Pair V_SG difference, wells on sources  2.138e-08 mV  -0.07285 mV  0.3573 mV      40
+Pair offset V_B - V_sp, wells on vin    0.0001618 mV  -0.05747 mV  0.2826 mV      40
+Pair g_m of one device, wells on vin    192.3 uS      192.3 uS     0.004434 uS    40
+Pair g_m/I of one device, wells on vin  19.23 1/V     19.23 1/V    0.0004434 1/V  40
+Pair slope factor n, wells on vin       1.27 V/V      1.27 V/V     5.378e-05 V/V  40
 Pair offset V_B - V_A, wells on A       0.0001421 mV  -0.05732 mV  0.2818 mV      40
-Pair g_m of one device                  192.1 uS      192 uS       0.004632 uS    40
-Pair g_m/I of one device                19.21 1/V     19.2 1/V     0.0004632 1/V  40
+Pair V_SG difference, wells on sources  2.138e-08 mV  -0.07285 mV  0.3573 mV      40
 Sink mirror current ratio error         0 %           -0.01041 %   0.3701 %       40
 Sink mirror current difference          0 nA          -1.041 nA    37.01 nA       40
 Sink g_m/I                              9.282 1/V     9.283 1/V    0.01547 1/V    40
 Sink V_DSAT                             176.1 mV      176.1 mV     0.3218 mV      40
 Switch unit R_on                        916.5 Ohm     916.6 Ohm    1.037 %        40
-Pedestal resistor R_P                   2448 Ohm      2450 Ohm     0.4054 %       40
-Ladder unit                             212 Ohm       212.9 Ohm    2.093 %        40
+Replica pedestal R_p                    2037 Ohm      2037 Ohm     0.1881 %       40
+Ladder unit                             212 Ohm       212.7 Ohm    1.809 %        40
 ======================================  ============  ===========  =============  =====
 
 Comparison of the settings
@@ -126,34 +151,38 @@ nominal differs.
 
 Every sigma lies within sampling error and every nominal agrees.
 
-======================================  ============  ==============  =====  ==============
-Figure                                  Sigma, hsa    Sigma, default  Ratio  Sampling error
-======================================  ============  ==============  =====  ==============
-Pair V_SG difference, wells on sources  0.3532 mV     0.3573 mV       0.988  within
-Pair offset V_B - V_A, wells on A       0.2785 mV     0.2818 mV       0.988  within
-Pair g_m of one device                  0.00545 uS    0.004632 uS     1.177  within
-Pair g_m/I of one device                0.000545 1/V  0.0004632 1/V   1.177  within
-Sink mirror current ratio error         0.3537 %      0.3701 %        0.956  within
-Sink mirror current difference          35.37 nA      37.01 nA        0.956  within
-Sink g_m/I                              0.01478 1/V   0.01547 1/V     0.956  within
-Sink V_DSAT                             0.3278 mV     0.3218 mV       1.019  within
-Switch unit R_on                        1.173 %       1.037 %         1.131  within
-Pedestal resistor R_P                   0.4054 %      0.4054 %        1.000  within
-Ladder unit                             2.093 %       2.093 %         1.000  within
-======================================  ============  ==============  =====  ==============
+======================================  =============  ==============  =====  ==============
+Figure                                  Sigma, hsa     Sigma, default  Ratio  Sampling error
+======================================  =============  ==============  =====  ==============
+Pair offset V_B - V_sp, wells on vin    0.2793 mV      0.2826 mV       0.988  within
+Pair g_m of one device, wells on vin    0.005209 uS    0.004434 uS     1.175  within
+Pair g_m/I of one device, wells on vin  0.0005209 1/V  0.0004434 1/V   1.175  within
+Pair slope factor n, wells on vin       5.3e-05 V/V    5.378e-05 V/V   0.986  within
+Pair offset V_B - V_A, wells on A       0.2785 mV      0.2818 mV       0.988  within
+Pair V_SG difference, wells on sources  0.3532 mV      0.3573 mV       0.988  within
+Sink mirror current ratio error         0.3537 %       0.3701 %        0.956  within
+Sink mirror current difference          35.37 nA       37.01 nA        0.956  within
+Sink g_m/I                              0.01478 1/V    0.01547 1/V     0.956  within
+Sink V_DSAT                             0.3278 mV      0.3218 mV       1.019  within
+Switch unit R_on                        1.173 %        1.037 %         1.131  within
+Replica pedestal R_p                    0.2015 %       0.1881 %        1.071  within
+Ladder unit                             1.809 %        1.809 %         1.000  within
+======================================  =============  ==============  =====  ==============
 
 ======================================  ===============  ================  =========
 Figure                                  Nominal, hsa     Nominal, default  Agreement
 ======================================  ===============  ================  =========
-Pair V_SG difference, wells on sources  2.138112e-08 mV  2.138112e-08 mV   agrees
+Pair offset V_B - V_sp, wells on vin    0.0001618443 mV  0.0001618443 mV   agrees
+Pair g_m of one device, wells on vin    192.3066 uS      192.3066 uS       agrees
+Pair g_m/I of one device, wells on vin  19.23066 1/V     19.23066 1/V      agrees
+Pair slope factor n, wells on vin       1.2698 V/V       1.2698 V/V        agrees
 Pair offset V_B - V_A, wells on A       0.0001421193 mV  0.0001421193 mV   agrees
-Pair g_m of one device                  192.0527 uS      192.0527 uS       agrees
-Pair g_m/I of one device                19.20527 1/V     19.20527 1/V      agrees
+Pair V_SG difference, wells on sources  2.138112e-08 mV  2.138112e-08 mV   agrees
 Sink mirror current ratio error         0 %              0 %               agrees
 Sink mirror current difference          0 nA             0 nA              agrees
 Sink g_m/I                              9.282286 1/V     9.282286 1/V      agrees
 Sink V_DSAT                             176.0645 mV      176.0645 mV       agrees
 Switch unit R_on                        916.4641 Ohm     916.4641 Ohm      agrees
-Pedestal resistor R_P                   2448.255 Ohm     2448.255 Ohm      agrees
+Replica pedestal R_p                    2037.121 Ohm     2037.121 Ohm      agrees
 Ladder unit                             211.9854 Ohm     211.9854 Ohm      agrees
 ======================================  ===============  ================  =========

@@ -24,8 +24,8 @@ Findings of the first round
      - A pedestal source from vdda into node B has no headroom, the loop opens below 9 mA and the
        offset row passes on a false zero.
      - blocker
-     - No source into B. M1B's source is fed from node A through the pedestal resistor R_p, so with a
-       matched pair B sits V_p = I_b R_p (about 25 mV) below A and MS carries I_b plus the pedestal.
+     - No source into B. M1B's source is fed from node A through the replica pedestal R_p, so with a
+       matched pair B sits V_p = I_b R_p (about 20 mV) below A and MS carries I_b plus the pedestal.
        The static bench fails its run when the zero-current reading is under a quarter of the designed
        pedestal.
      - static bench at five corners and 40 samples; pedestal current in the headroom study
@@ -108,24 +108,30 @@ Findings of the second round
      - Settling at 10 mA does not close with three time constants at 50 MHz, and a smaller pedestal
        lowers g_m6 and the loop's crossing further.
      - blocker
-     - Not built. The loop still crosses at 13 MHz at 10 mA (design notes, section Settling). The budget
-       of the series poles, the faster loop and the off-time hold belong to the dynamics work with the
-       ramp and step benches. Sizing the pedestal from the g_m6 floor belongs to the replica pedestal
-       work.
+     - Partly built. The replica pedestal is sized at 12.5 uA, the g_m6 floor that the finding asks for,
+       and the offset budget counts the sense unit's mismatch on I_b + I_p. The loop still crosses at 12
+       to 15 MHz at 10 mA, and its least phase margin at 100 mA fell from 48 to 37 degrees (sf) when M6
+       got a well of its own on B (design notes, section Settling). The budget of the series poles, the
+       faster loop and the off-time hold belong to the dynamics work with the ramp and step benches.
      - pending row csense:spec:settling
    * - R12
      - Wells on node A forward-bias in the off-time and discharge B, sp and C in under 2 ns.
      - blocker
-     - Not built. The block still ties the N-well of the pair and M6 to ``sw`` (design notes, sections
-       Operation and Layout). Moving the wells to ``vin`` or to each device's source belongs to the
-       replica pedestal and wells work, which adds the off-time test on the extracted netlist.
-     - none yet
+     - Built. The pair's well is on ``vin``, M6 has its own well on B and the replica's well is on sp.
+       With sw stepped to -0.05 V for 25 ns and g1 held, B, sp and C end within 3.6 mV of a run without
+       the step on the extracted layout, where the first block's B fell 876 mV further (design notes,
+       section Operation). With the well on ``vin`` the pair keeps its offset of 0.279 mV, so it did not
+       grow.
+     - test_offtime on the extracted netlist of each sign-off run
    * - R13
      - The replica pedestal grows with current and when cold.
      - major
-     - Not built. The pedestal is still the res_xhigh_po resistor R_p. The replica, its well on sp and
-       the count of its growth as gain and linearity belong to the replica pedestal work.
-     - none yet
+     - Built. R_p is 9 by 4 switch units with every well on sp. Its growth nearly cancels the sense
+       unit's falling conductance: with a balanced pair the model gives +0.05% of gain and 0.045% of
+       linearity at tt, +0.73% and 0.15% at sf, and it matches the schematic's growth of R_p (710 and
+       1964 Ohm over 0 to 100 mA) within 0.01%. At ss and sf, -40 C, the replica holds 10.7 to 10.9 uA
+       of pedestal at zero current.
+     - test_replica, which runs the replica study at tt and sf, and test_cold_crossing_static
    * - R14
      - CI does not fit 60 minutes with one process per bench and sample.
      - major
@@ -155,10 +161,10 @@ Findings of the second round
    * - R16
      - The diode-connected M1B unbalances the pair when fast and hot.
      - major
-     - Not built. M1B is still diode-connected. At zero current B sits 3.2 mV below sp at tt
-       (V(b) = 1.172356 V, V(sp) = 1.175516 V), in an operating point of the schematic in the static
-       bench at zero current, tt, 27 C and 1.2 V, run 2026-12-23 07:00 UTC with every node printed (deck
-       not kept). Holding M1B's drain at C's level belongs to
+     - Not built. M1B is still diode-connected. At zero current B sits 3.3 mV below sp at tt
+       (V(b) = 1.1763 V, V(sp) = 1.1796 V), in an operating point of the schematic in the static
+       bench at zero current, tt, 27 C and 1.2 V, run 2026-12-23 near 09:00 UTC with every node printed (deck
+       not kept). It is now the main spread of the zero reading over the corners, 13.68 to 20.10 mA. Holding M1B's drain at C's level belongs to
        the balanced pair and g1 driver work, with the crossings study.
      - pending row aracs:study:crossings
 

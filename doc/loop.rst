@@ -18,11 +18,11 @@ capacitors to ``vss``:
 ===  ================
 Net  Capacitance (fF)
 ===  ================
-b    354
-c    249
-g1   484
-sp   327
-g6   68
+b    360
+c    251
+g1   482
+sp   381
+g6   76
 ===  ================
 
 The break also takes the gate capacitance of M6 off the g6 driver, which makes
@@ -36,8 +36,8 @@ read at 100 Hz, the lowest point of the sweep (20 points per decade up to
 R_on is V(vin) - V(sw) over i_L, and each g_m is the kit model's ``[gm]``
 summed over the fingers.
 
-The tables were made by ``python -m aracs.study.loop --jobs 4`` on 2026-12-23 07:27 UTC,
-and the 10 runs took 107 s. Each corner and variant has a run folder of
+The tables were made by ``python -m aracs.study.loop --jobs 4`` on 2026-12-23 09:12 UTC,
+and the 10 runs took 134 s. Each corner and variant has a run folder of
 its own under the output folder with its netlist, deck, log and AC data. The
 command also writes the figures of the loaded variant into section ``loop`` of
 ``aracs/model/measured.json``, which the settling budget reads.
@@ -45,21 +45,21 @@ command also writes the figures of the loaded variant into section ``loop`` of
 Results
 -------
 
-The least phase margin is 48.1 deg (sf at 100 mA), which misses
-the floor of 60 deg. The lowest unity-gain frequency is 13.2 MHz
-(fs at 10 mA), a loop time constant 1/(2 pi f_u) of 12.1 ns.
+The least phase margin is 36.7 deg (sf at 100 mA), which misses
+the floor of 60 deg. The lowest unity-gain frequency is 11.6 MHz
+(fs at 10 mA), a loop time constant 1/(2 pi f_u) of 13.7 ns.
 
 ======  ========  ==========  ============  ===========  ===========  =======  ==============  =============  =========  ========
 Corner  i_L (mA)  R_on (ohm)  g_m M1A (uS)  g_m M6 (uS)  g_m MN (uS)  DC gain  f_u open (MHz)  PM open (deg)  f_u (MHz)  PM (deg)
 ======  ========  ==========  ============  ===========  ===========  =======  ==============  =============  =========  ========
-tt      10        0.899       192           360          118.1        217      13.7            85.9           13.7       81.4
-tt      100       1.014       192           917          128.7        422      35.0            71.7           35.3       55.2
-ff      10        0.762       190           418          120.3        205      13.6            87.2           13.6       82.5
-ff      100       0.834       190           922          130.6        377      31.1            77.5           31.8       61.4
-ss      10        1.065       194           305          116.2        227      13.6            84.7           13.5       80.5
-ss      100       1.261       194           910          127.0        456      38.8            65.6           38.6       49.2
-fs      10        0.771       189           406          119.4        199      13.2            86.7           13.2       82.0
-fs      100       0.838       189           885          129.7        370      29.8            77.7           30.6       61.5
-sf      10        1.105       195           299          117.1        233      13.9            84.9           13.9       80.9
-sf      100       1.350       195           926          127.9        451      40.6            64.0           40.3       48.1
+tt      10        0.899       192           323          117.1        209      13.0            85.4           13.1       81.2
+tt      100       1.014       193           923          128.7        460      39.3            66.3           40.4       47.6
+ff      10        0.762       190           343          118.3        181      11.8            86.8           11.9       82.9
+ff      100       0.834       191           900          130.0        398      33.4            74.1           34.8       56.4
+ss      10        1.065       194           308          116.0        241      14.4            83.7           14.5       79.1
+ss      100       1.261       196           945          127.5        505      45.2            57.8           46.1       38.8
+fs      10        0.771       188           337          117.5        175      11.6            86.4           11.6       82.4
+fs      100       0.838       190           863          129.1        389      31.9            74.7           33.2       56.9
+sf      10        1.105       196           312          117.1        255      15.3            83.7           15.4       78.9
+sf      100       1.350       197           974          128.3        482      47.5            55.4           48.6       36.7
 ======  ========  ==========  ============  ===========  ===========  =======  ==============  =============  =========  ========

@@ -5,11 +5,15 @@ import math
 import random
 import re
 import stat
+from pathlib import Path
 
 import pytest
 
 from aracs import charz, design, sim
 from aracs.model import measured
+
+NETLIST = Path(__file__).resolve().parents[1] / "netlists" / "csense.spice"
+NAMES = [figure.name for figure in charz.FIGURES]
 
 
 def figure_values(scale=1.0):
@@ -92,11 +96,69 @@ def test_deck_draws_one_instance_per_finger_without_m():
         assert ".option seed=5" in text
         assert ".param MC_MM_SWITCH=1" in text
         assert all(f"print {name}" in text for name in names)
-    text, _ = charz.deck("pair", 5)
+    text, _ = charz.deck("pair_vin", 5)
     assert len(re.findall(r"^xm1a_\d+ ", text, re.M)) == design.PAIR["fingers"]
     assert len(re.findall(r"^xm1b_\d+ ", text, re.M)) == design.PAIR["fingers"]
-    nominal, _ = charz.deck("pair", None)
+    nominal, _ = charz.deck("pair_vin", None)
     assert ".param MC_MM_SWITCH=0" in nominal
+
+
+def instances(text, prefix):
+    return [line.split() for line in text.splitlines() if line.startswith(prefix)]
+
+
+def test_pair_benches_draw_the_same_instances_in_order():
+    # The rows compare seed by seed only while every pair deck lists the same fingers in the same order
+    names = [[fields[0] for fields in instances(charz.deck(bench, 5)[0], "xm1")]
+             for bench in ("pair_vin", "pair_a", "pair_sources")]
+    assert names[0] == names[1] == names[2]
+    assert len(names[0]) == 2 * design.PAIR["fingers"]
+
+
+def test_pair_vin_bench_has_the_wells_on_the_rail_and_m1b_below_it():
+    text, _ = charz.deck("pair_vin", 5)
+    assert f"vsp top sp {charz.PEDESTAL_DROP}" in text
+    for fields in instances(text, "xm1b_"):
+        assert fields[1:5] == ["g1", "g1", "sp", "top"]
+    for fields in instances(text, "xm1a_"):
+        assert fields[1:5] == ["da", "g1", "sa", "top"]
+
+
+@pytest.mark.parametrize("wells", ["b", "", None])
+def test_pair_bench_fails_on_unknown_wells(wells):
+    with pytest.raises(charz.CharzError, match="pair wells"):
+        charz.pair_bench(wells)
+
+
+def test_replica_bench_is_the_replica_as_drawn():
+    """Every finger of the schematic's replica, with sw at the rail and q at 0 V."""
+    def normalise(fields, nodes):
+        # Compare parameters by value, and drop the netlister's m=1
+        parameters = dict(field.split("=") for field in fields[6:])
+        parameters.pop("m", None)
+        return ([nodes.get(node, node) for node in fields[:6]],
+                sorted((key, float(value)) for key, value in parameters.items()))
+
+    print(f"reading the replica from {NETLIST}")
+    drawn = [normalise(fields, {"sw": "top"}) for fields in instances(NETLIST.read_text(), "xmr")]
+    bench = [normalise(fields, {}) for fields in instances(charz.deck("replica", 5)[0], "xmr")]
+    assert len(bench) == design.REPLICA["series"] * design.REPLICA_CHAINS == 72
+    assert sorted(bench) == sorted(drawn)
+    assert all(nodes[2] == "q" and nodes[4] == "sp" for nodes, _ in bench)
+
+
+@pytest.mark.parametrize("change", [{"series": 0}, {"series": 2.5}, {"series": None}])
+def test_replica_bench_fails_on_garbled_size(monkeypatch, change):
+    monkeypatch.setattr(design, "REPLICA", dict(design.REPLICA, **change))
+    with pytest.raises(charz.CharzError, match="replica series count"):
+        charz.deck("replica", 1)
+
+
+@pytest.mark.parametrize("chains", [0, -1, 8.0])
+def test_replica_bench_fails_on_garbled_chain_count(monkeypatch, chains):
+    monkeypatch.setattr(design, "REPLICA_CHAINS", chains)
+    with pytest.raises(charz.CharzError, match="replica chain count"):
+        charz.deck("replica", 1)
 
 
 def test_benches_print_every_figure():
@@ -113,13 +175,13 @@ def test_run_fails_on_output_without_values(tmp_path):
 
 
 def test_run_fails_on_garbled_value(tmp_path):
-    program = fake_ngspice(tmp_path, "vos_pair_mv = \ngm_pair_us = 186\ngm_id_pair = 18")
-    with pytest.raises(sim.SimError, match="vos_pair_mv has no number"):
+    program = fake_ngspice(tmp_path, "vos_vin_mv = \ngm_pair_us = 186\ngm_id_pair = 18\nslope_pair = 1.27")
+    with pytest.raises(sim.SimError, match="vos_vin_mv has no number"):
         charz.run(3, tmp_path / "out", program)
 
 
 def test_run_fails_on_ngspice_exit_code(tmp_path):
-    program = fake_ngspice(tmp_path, "vos_pair_mv = 0.1", code=1)
+    program = fake_ngspice(tmp_path, "vos_vin_mv = 0.1", code=1)
     with pytest.raises(sim.SimError, match="exited with 1"):
         charz.run(3, tmp_path / "out", program)
 
@@ -172,8 +234,7 @@ def xhigh_po_hand(size):
     return size.get("strips", 1) * (sheet * leff / weff + 2 * head) / size.get("parallel", 1)
 
 
-def test_resistor_nominals_match_model_card(rows):
-    assert rows["r_pedestal_ohm"]["nominal"] == pytest.approx(xhigh_po_hand(design.PEDESTAL_RES), rel=1e-3)
+def test_ladder_nominal_matches_model_card(rows):
     assert rows["r_ladder_ohm"]["nominal"] == pytest.approx(xhigh_po_hand(design.LADDER), rel=1e-3)
 
 
@@ -182,17 +243,61 @@ def test_pair_sigma_matches_pelgrom(rows):
     coefficient = card_value("continuous/models_global.spice", "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt")
     pair = design.PAIR
     expected = math.sqrt(2) * coefficient * 1000 / math.sqrt(pair["w"] * pair["l"] * pair["fingers"])
+    print(f"pair V_SG sigma {rows['vsg_diff_mv']['sigma']:.4g} mV, Pelgrom {expected:.4g} mV")
     assert rows["vsg_diff_mv"]["sigma"] == pytest.approx(expected, rel=0.35)
-    assert rows["vos_pair_mv"]["sigma"] < rows["vsg_diff_mv"]["sigma"]
 
 
-def test_mirror_sigma_matches_pelgrom(rows):
-    coefficient = card_value("continuous/models_global.spice", "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt")
-    sink = design.SINK
-    threshold = math.sqrt(2) * coefficient / math.sqrt(sink["w"] * sink["l"] * sink["fingers"])
-    expected = rows["gm_id_sink"]["nominal"] * threshold * 100
-    assert rows["ratio_pct"]["sigma"] == pytest.approx(expected, rel=0.35)
-    assert rows["delta_na"]["sigma"] == pytest.approx(rows["ratio_pct"]["sigma"] * 100, rel=1e-3)
+def test_pair_offset_with_fixed_wells_is_the_threshold_difference_over_n(rows):
+    # The three pair decks draw the same thresholds for a seed, so the ratios are free of sampling error
+    slope = rows["slope_pair"]["nominal"]
+    sources = rows["vsg_diff_mv"]["sigma"]
+    print(f"sigma wells on vin {rows['vos_vin_mv']['sigma']:.4g} mV, on A {rows['vos_pair_mv']['sigma']:.4g} mV, "
+          f"on sources {sources:.4g} mV, n = {slope:.4f}")
+    assert 1.1 < slope < 1.6
+    assert rows["vos_vin_mv"]["sigma"] == pytest.approx(sources / slope, rel=0.03)
+    assert rows["vos_pair_mv"]["sigma"] == pytest.approx(sources / slope, rel=0.03)
+    assert rows["vos_vin_mv"]["sigma"] == pytest.approx(rows["vos_pair_mv"]["sigma"], rel=0.02)
+    assert rows["vos_vin_mv"]["mean"] == pytest.approx(rows["vsg_diff_mv"]["mean"] / slope, rel=0.03)
+
+
+def test_pair_transconductance_lies_in_moderate_inversion(rows):
+    # g_m/I cannot pass the weak-inversion limit 1/(n U_T), and at 10 uA the pair is not far below it
+    thermal = 1.380649e-23 * (273.15 + charz.TEMPERATURE) / 1.602176634e-19
+    limit = 1 / (rows["slope_pair"]["nominal"] * thermal)
+    ratio = rows["gm_id_pair"]["nominal"]
+    print(f"pair g_m/I {ratio:.4g} 1/V against the weak-inversion limit {limit:.4g} 1/V")
+    assert limit / 2 < ratio < limit
+    assert rows["gm_pair_us"]["nominal"] == pytest.approx(ratio * charz.BIAS * 1e6, rel=1e-9)
+
+
+def test_replica_nominal_is_its_ratio_of_switch_units(rows):
+    """2.25 R_u, about 1% lower because of the drop and the wells on sp.
+
+    The unit is read with its well on its source at V_SD = 25 mV, so its channel loses about
+    n x 12.5 mV of overdrive on average. Each replica finger drops 2.3 mV, and the upper
+    fingers have their sources up to 20.6 mV above their well on sp, which lowers their
+    threshold by (n - 1) times that. Over an overdrive near 0.7 V the two give about 1%.
+    """
+    unit = rows["ron_ohm"]["nominal"]
+    expected = design.REPLICA_RATIO * unit
+    replica = rows["r_replica_ohm"]["nominal"]
+    print(f"replica {replica:.5g} Ohm against {design.REPLICA_RATIO:g} x {unit:.5g} = {expected:.5g} Ohm")
+    assert design.REPLICA_RATIO == 2.25
+    assert replica == pytest.approx(expected, rel=0.03)
+    assert replica < expected
+
+
+def test_replica_sigma_is_the_unit_sigma_over_its_unit_count(rows):
+    # 72 fingers make 36 units. Both sigmas come from 40 seeds of unrelated draws, so
+    # their ratio must pass the two-sided F bound at 1% with (39, 39) degrees of freedom.
+    units = design.REPLICA["series"] * design.REPLICA_CHAINS / design.SWITCH["fingers_per_unit"]
+    expected = rows["ron_ohm"]["sigma"] / math.sqrt(units)
+    low, high = charz.f_bounds(40, 40)
+    ratio = rows["r_replica_ohm"]["sigma"] / expected
+    print(f"replica sigma {rows['r_replica_ohm']['sigma']:.4g} % against {expected:.4g} % "
+          f"over {units:g} units, ratio {ratio:.3f}")
+    assert units == 36
+    assert math.sqrt(low) < ratio < math.sqrt(high)
 
 
 def test_switch_unit_matches_recorded_on_resistance(rows):
@@ -211,7 +316,6 @@ def test_document_names_command_and_figures(rows):
 
 # Comparison of the settings
 LOW, HIGH = charz.f_bounds(40, 40)
-NAMES = [figure.name for figure in charz.FIGURES]
 
 
 def rows_of(sigma=1.0, nominal=1.0, seeds=40):
@@ -248,7 +352,7 @@ def test_equal_sigmas_are_within_sampling_error():
 
 def test_one_figure_outside_is_named_in_both_orders():
     wide = rows_of()
-    wide[8]["sigma"] = 1.6
+    wide[NAMES.index("ron_ohm")]["sigma"] = 1.6
     for hsa, plain in ((wide, rows_of()), (rows_of(), wide)):
         assert charz.comparison_fails(charz.compare(hsa, plain)) == ["ron_ohm"]
 
@@ -267,7 +371,7 @@ def test_nominals_agree_to_five_digits_or_near_zero():
 
 def test_differing_nominal_fails_the_comparison():
     shifted = rows_of()
-    shifted[3]["nominal"] = 1.0001
+    shifted[NAMES.index("gm_id_pair")]["nominal"] = 1.0001
     for hsa, plain in ((shifted, rows_of()), (rows_of(), shifted)):
         compared = charz.compare(hsa, plain)
         assert [row["figure"].name for row in compared if not row["agrees"]] == ["gm_id_pair"]
@@ -277,7 +381,7 @@ def test_differing_nominal_fails_the_comparison():
 @pytest.mark.parametrize("missing", ["hsa", "plain"])
 def test_comparison_fails_on_missing_figure(missing):
     rows = {"hsa": rows_of(), "plain": rows_of()}
-    del rows[missing][8]
+    del rows[missing][NAMES.index("ron_ohm")]
     with pytest.raises(charz.CharzError, match=f"{missing}: no row for ron_ohm"):
         charz.compare(rows["hsa"], rows["plain"])
 
@@ -304,9 +408,50 @@ def test_comparison_fails_on_garbled_tables(rows):
 
 def test_comparison_fails_on_a_missing_key():
     rows = rows_of()
-    del rows[2]["sigma"]
+    del rows[NAMES.index("gm_pair_us")]["sigma"]
     with pytest.raises(charz.CharzError, match="gm_pair_us: row has no sigma"):
         charz.compare(rows_of(), rows)
+
+
+# Budget terms
+def budget_rows(**sigmas):
+    rows = rows_of()
+    for name, (nominal, sigma) in sigmas.items():
+        rows[NAMES.index(name)].update(nominal=nominal, mean=nominal, sigma=sigma)
+    return rows
+
+
+@pytest.mark.parametrize("vin, other", [(0.30, 0.20), (0.20, 0.30)])
+def test_budget_takes_the_wells_on_vin_pair_in_both_orders(vin, other):
+    rows = budget_rows(vos_vin_mv=(0.0, vin), vos_pair_mv=(0.0, other), vsg_diff_mv=(0.0, other * 1.3),
+                       gm_pair_us=(192.3, 0.005), r_replica_ohm=(2037.1, 0.21), ron_ohm=(916.5, 1.17))
+    terms = charz.budget_terms(rows, "python -m aracs.charz, 2026-12-23 00:00 UTC")
+    assert set(terms) == set(measured.CHARZ_UNITS)
+    for name, unit in measured.CHARZ_UNITS.items():
+        measured.check_entry(name, terms[name], unit)
+    assert terms["pair_offset_sigma"]["value"] == pytest.approx(vin * 1e-3, rel=1e-12)
+    assert "wells on vin" in terms["pair_offset_sigma"]["basis"]
+    assert terms["m1_transconductance"]["value"] == pytest.approx(192.3e-6, rel=1e-12)
+    assert terms["replica_resistance"]["value"] == pytest.approx(2037.1, rel=1e-12)
+    assert terms["replica_resistance_sigma"]["value"] == pytest.approx(0.0021, rel=1e-12)
+    assert terms["unit_resistance_sigma"]["value"] == pytest.approx(0.0117, rel=1e-12)
+    assert terms["switch_resistance"]["value"] == pytest.approx(916.5 / design.SENSE_RATIO, rel=1e-12)
+    assert "pedestal_resistance_sigma" not in terms
+
+
+@pytest.mark.parametrize("name", ["vos_vin_mv", "gm_pair_us", "r_replica_ohm"])
+def test_budget_fails_without_its_row(name):
+    rows = [row for row in rows_of() if row["figure"].name != name]
+    with pytest.raises(charz.CharzError, match=f"no row for {name}"):
+        charz.budget_terms(rows, "run")
+
+
+@pytest.mark.parametrize("change", [{"nominal": math.nan}, {"sigma": "0.2"}, {"sigma": 0.0}])
+def test_budget_fails_on_a_garbled_replica_row(change):
+    rows = rows_of()
+    rows[NAMES.index("r_replica_ohm")].update(change)
+    with pytest.raises(charz.CharzError, match="r_replica_ohm"):
+        charz.budget_terms(rows, "run")
 
 
 # Command with both settings, against a stand-in for ngspice
@@ -348,7 +493,7 @@ def compare_command(tmp_path, monkeypatch, hsa_scale):
     after = json.loads(data.read_text())
     for name in OTHER_SECTIONS:
         assert after[name] == before[name]
-    assert (tmp_path / "out" / "hsa" / "seed_03" / "pair.log").is_file()
+    assert (tmp_path / "out" / "hsa" / "seed_03" / "pair_vin.log").is_file()
     assert "ngbehavior" not in (tmp_path / "out" / "plain" / "seed_03" / ".spiceinit").read_text()
     return code, " ".join(doc.read_text().split()), after["charz"]
 
@@ -371,7 +516,7 @@ def test_compare_command_fails_on_wider_spread(tmp_path, monkeypatch, capsys):
     # 20 times the sigma is past the F bound of 2 and 2 degrees of freedom (a sigma ratio of 14.1)
     code, text, section = compare_command(tmp_path, monkeypatch, 20)
     assert code == 1
-    assert "comparison fails on vsg_diff_mv" in capsys.readouterr().out
+    assert f"comparison fails on {NAMES[0]}" in capsys.readouterr().out
     assert text.count("OUTSIDE") == len(charz.FIGURES)
     assert "These sigmas lie outside sampling error" in text
     hsa = section["terms"]["pair_offset_sigma"]["value"]

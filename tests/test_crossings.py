@@ -10,8 +10,8 @@ PENDING = "signoff/pending"
 
 @pytest.mark.parametrize("case", COLD_CASES, ids=[case.name for case in COLD_CASES])
 def test_cold_crossing(case, tmp_path):
-    # A listed miss: the power switch saturates at 100 mA and the pedestal is lost at zero current
-    # at ss and sf, -40 C, 1.14 V. The row aracs:miss:cold_crossing_<case> in signoff/pending keeps it.
+    # A listed miss: the power switch saturates at 100 mA at ss and sf, -40 C, 1.14 V. The row
+    # aracs:miss:cold_crossing_<case> in signoff/pending keeps it. The pedestal check still runs here.
     print(f"running the headroom deck at {case.name}")
     result = headroom.run_case(case, tmp_path, ngspice(), NETLIST)
     margins = headroom.margins(result["devices"], case.name)

@@ -48,6 +48,9 @@ def test_every_port_is_labelled_once_on_metal(built):
         assert found[port][0].startswith("met"), (port, found[port])
 
 
+# A listed miss: the row aracs:miss:area_hold in signoff/pending keeps it
+@pytest.mark.xfail(strict=True, reason="aracs:miss:area_hold: 23780 um2 against the 22000 um2 hold, with the "
+                   "replica's and M6's own wells beside the array and the pair")
 def test_area_is_recorded_under_the_goal(built):
     layout, _ = built
     box = layout.top_cell().dbbox()

@@ -9,13 +9,14 @@ from datetime import datetime, timezone
 import numpy as np
 import pytest
 
+from aracs import design
 from aracs.model import InputError, budgets, kcl, measured, number, record, show, transfer
 from aracs.model import __main__ as printout
 
-# Hand values of the brief's example: R_s = 3018 ohm, 77 x 182.2 ohm ladder,
-# R_p = 2460 ohm, R_on = 1 ohm, I_b = 10 uA, K = 1000.
+# Hand values: R_s = 3018 ohm, 77 x 182.2 ohm ladder, R_on = 1 ohm, I_b = 10 uA, K = 1000
+# and a replica of 9 by 4 units, so R_p = 2.25 x 1000 x 1 ohm = 2250 ohm.
 HAND = transfer.Sensor(switch_resistance=1.0, sense_resistance=3018.0, unit_resistance=182.2,
-                       pedestal_resistance=2460.0, bias_current=10e-6, ratio=1000)
+                       bias_current=10e-6, ratio=1000, replica_ratio=9 / 4)
 
 
 def close(value, expected, rel=1e-4):
@@ -112,7 +113,7 @@ def test_tap_above_ladder_fails():
     with pytest.raises(InputError):
         transfer.tap_ratio(31, units=76, base=46)
     with pytest.raises(InputError):
-        transfer.Sensor(1.0, 3018.0, 182.2, 2460.0, base=47)
+        transfer.Sensor(1.0, 3018.0, 182.2, base=47)
 
 
 def test_effective_resistance_and_gains():
@@ -124,14 +125,26 @@ def test_effective_resistance_and_gains():
 
 
 def test_pedestal_and_offset():
-    assert close(transfer.pedestal_voltage(HAND), 24.6e-3)
-    assert close(transfer.sense_unit_current(0.0, HAND), 24.61e-6)
-    assert close(transfer.pedestal_current(HAND), 14.61e-6)
-    assert close(transfer.zero_reading(16, HAND), 29.2181e-3)
-    assert close(transfer.offset(16, HAND), 14.61e-3)
-    assert close(transfer.v_out(0.1, 16, HAND), 0.229205)
-    assert close(transfer.open_loop_threshold(16, HAND), 7.3045e-3)
-    assert close(transfer.vin_excess_current(0.1, HAND), 134.61e-6)
+    assert close(HAND.pedestal_resistance, 2250.0)
+    assert close(transfer.pedestal_voltage(HAND), 22.5e-3)
+    assert close(transfer.sense_unit_current(0.0, HAND), 22.51e-6)
+    assert close(transfer.pedestal_current(HAND), 12.51e-6)
+    assert close(transfer.zero_reading(16, HAND), 25.0184e-3)
+    assert close(transfer.offset(16, HAND), 12.51e-3)
+    assert close(transfer.v_out(0.1, 16, HAND), 0.225005)
+    assert close(transfer.open_loop_threshold(16, HAND), 6.2546e-3)
+    assert close(transfer.vin_excess_current(0.1, HAND), 132.51e-6)
+
+
+def test_pedestal_at_the_designed_ratio():
+    # 9 in series by 4 in parallel: (2.25 - 1) x 10 uA plus I_b / K from equation (4)
+    assert design.REPLICA_RATIO == 2.25
+    for r_on in (0.5, 0.9165, 2.0):
+        sensor = transfer.nominal(r_on)
+        assert close(sensor.pedestal_resistance, 2.25 * 1000 * r_on)
+        assert close(transfer.pedestal_current(sensor), 12.51e-6)
+    assert close(transfer.pedestal_current(transfer.nominal(1.0, replica_ratio=3.0)), 20.01e-6)
+    assert transfer.pedestal_current(transfer.nominal(1.0, replica_ratio=1.0)) < transfer.PEDESTAL_FLOOR
 
 
 def test_offset_matches_static_bench_definition():
@@ -165,10 +178,9 @@ def test_kit_card_resistance_rejects_garbled(size):
 
 
 @pytest.mark.parametrize("field", ["switch_resistance", "sense_resistance", "unit_resistance",
-                                   "pedestal_resistance", "bias_current", "ratio"])
+                                   "bias_current", "ratio", "replica_ratio"])
 def test_sensor_rejects_bad_values(field):
-    values = {"switch_resistance": 1.0, "sense_resistance": 3018.0, "unit_resistance": 182.2,
-              "pedestal_resistance": 2460.0}
+    values = {"switch_resistance": 1.0, "sense_resistance": 3018.0, "unit_resistance": 182.2}
     with pytest.raises(InputError):
         transfer.Sensor(**dict(values, **{field: -1.0}))
     with pytest.raises(InputError):
@@ -177,9 +189,9 @@ def test_sensor_rejects_bad_values(field):
 
 # Offset budget
 OFFSET_TERMS = {
-    "switch_resistance": 1.0, "pedestal_resistance": 2460.0, "bias_current": 10e-6,
+    "switch_resistance": 1.0, "replica_resistance": 2250.0, "bias_current": 10e-6, "pedestal_current": 12.5e-6,
     "m1_transconductance": 200e-6, "pair_offset_sigma": 0.5e-3, "sink_current_sigma": 30e-9,
-    "pedestal_resistance_sigma": 0.005, "unit_resistance_sigma": 0.02,
+    "replica_resistance_sigma": 0.005, "unit_resistance_sigma": 0.02,
 }
 
 
@@ -191,25 +203,42 @@ def test_offset_budget_hand_values():
     budget = budgets.offset_budget(OFFSET_TERMS, 1000)
     values = terms_of(budget)
     assert close(values["pair V_os"], 0.5e-3)
-    assert close(values["M1B sink x (R_p + 1/g_m + R_on)"], 0.22383e-3)
+    # 30 nA x (2250 + 5000 + 1) ohm and 30 nA x (5000 + 1000) ohm
+    assert close(values["M1B sink x (R_p + 1/g_m + R_on)"], 0.21753e-3)
     assert close(values["M1A sink x (1/g_m + K R_on)"], 0.18e-3)
-    assert close(values["R_p mismatch x I_b"], 0.123e-3)
-    assert close(values["MS unit R_on mismatch x K R_on i_MS(0)"], 0.4922e-3)
-    assert close(values["sigma, root-sum-square"], 0.768043e-3)
-    assert close(values["3 sigma at R_on"], 2.30413e-3)
+    # 0.5% x 10 uA x 2250 ohm, and 2% x 22.5 uA x 1000 ohm
+    assert close(values["replica R_p mismatch x I_b"], 0.1125e-3)
+    assert close(values["MS unit mismatch x (I_b + I_p) K R_on"], 0.45e-3)
+    assert close(values["MS unit mismatch x (I_b + I_p) K R_on at R_on"], 0.45e-3)
+    assert close(values["sigma, root-sum-square"], 0.738157e-3)
+    assert close(values["3 sigma at R_on"], 2.21447e-3)
     assert not budget.meets
 
 
+def test_offset_replica_terms_follow_their_inputs():
+    base = dict(OFFSET_TERMS, pair_offset_sigma=0.0, sink_current_sigma=0.0)
+    replica_only = terms_of(budgets.offset_budget(dict(base, unit_resistance_sigma=0.0), 1000))
+    assert close(replica_only["sigma at R_on"], 0.1125e-3)
+    doubled = terms_of(budgets.offset_budget(dict(base, unit_resistance_sigma=0.0, replica_resistance=4500.0), 1000))
+    assert close(doubled["replica R_p mismatch x I_b"], 0.225e-3)
+    unit_only = terms_of(budgets.offset_budget(dict(base, replica_resistance_sigma=0.0, switch_resistance=0.5), 1000))
+    # read as a current at R_on the unit's term does not depend on R_on: 2% x 22.5 uA x 1000
+    assert close(unit_only["MS unit mismatch x (I_b + I_p) K R_on"], 0.225e-3)
+    assert close(unit_only["sigma at R_on"], 0.45e-3)
+    larger = terms_of(budgets.offset_budget(dict(base, replica_resistance_sigma=0.0, pedestal_current=30e-6), 1000))
+    assert close(larger["MS unit mismatch x (I_b + I_p) K R_on"], 0.8e-3)
+
+
 def test_offset_sink_terms_reduce_to_difference_over_gm():
-    terms = dict(OFFSET_TERMS, pedestal_resistance=0.0, switch_resistance=1e-9, pair_offset_sigma=0.0,
-                 pedestal_resistance_sigma=0.0, unit_resistance_sigma=0.0)
+    terms = dict(OFFSET_TERMS, replica_resistance=1e-9, switch_resistance=1e-9, pair_offset_sigma=0.0,
+                 replica_resistance_sigma=0.0, unit_resistance_sigma=0.0)
     values = terms_of(budgets.offset_budget(terms, 1000))
     difference_sigma = math.sqrt(2) * 30e-9
     assert close(values["sigma, root-sum-square"], difference_sigma / 200e-6, 1e-5)
 
 
 def test_offset_budget_limits():
-    only_pair = dict(OFFSET_TERMS, sink_current_sigma=0.0, pedestal_resistance_sigma=0.0,
+    only_pair = dict(OFFSET_TERMS, sink_current_sigma=0.0, replica_resistance_sigma=0.0,
                      unit_resistance_sigma=0.0, switch_resistance=1.0)
     checks = {c.name: c.meets for c in budgets.offset_budget(
         dict(only_pair, pair_offset_sigma=2e-3 / 3 * 0.9999), 1000).checks}
@@ -221,7 +250,9 @@ def test_offset_budget_limits():
 
 @pytest.mark.parametrize("change", [{"pair_offset_sigma": None}, {"m1_transconductance": 0.0},
                                     {"unit_resistance_sigma": "2%"}, {"sink_current_sigma": -1e-9},
-                                    {"switch_resistance": float("nan")}])
+                                    {"switch_resistance": float("nan")}, {"replica_resistance": 0.0},
+                                    {"replica_resistance_sigma": -0.001}, {"pedestal_current": -1e-6},
+                                    {"pedestal_current": "12.5u"}, {"bias_current": None}])
 def test_offset_budget_rejects_garbled(change):
     with pytest.raises(InputError):
         budgets.offset_budget(dict(OFFSET_TERMS, **change))
@@ -235,6 +266,242 @@ def test_offset_budget_rejects_missing():
             budgets.offset_budget(terms)
     with pytest.raises(InputError):
         budgets.offset_budget([("pair_offset_sigma", 1e-3)])
+
+
+# Replica growth on made-up device curves
+BIAS = 10e-6
+K = 1000
+OVERDRIVE = 0.7
+BETA = 1.57e-3
+RATIO = 9 / 4
+
+
+def square_unit(beta=BETA, overdrive=OVERDRIVE):
+    return lambda v_sd: beta * (overdrive * v_sd - v_sd * v_sd / 2)
+
+
+def square_drop(beta=BETA, overdrive=OVERDRIVE, theta=0.0):
+    """Drop of N_s by N_p square-law units at I_b, V_SG lowered by v_a, beta = beta0 / (1 + theta V_GT)."""
+    def drop(v_a):
+        gate = overdrive - v_a
+        replica_beta = beta * (1 + theta * overdrive) / (1 + theta * gate) / RATIO
+        return gate - math.sqrt(gate * gate - 2 * BIAS / replica_beta)
+    return drop
+
+
+def pedestals(growth):
+    return [point.pedestal for point in growth.points]
+
+
+def test_square_law_growth_cancels_exactly():
+    growth = transfer.replica_growth(square_unit(), square_drop(), BIAS, K)
+    print(f"square law: R_p {growth.points[0].pedestal_resistance:.1f} to "
+          f"{growth.points[-1].pedestal_resistance:.1f} ohm")
+    assert growth.points[-1].pedestal_resistance > 1.15 * growth.points[0].pedestal_resistance
+    for value in pedestals(growth):
+        assert value == pytest.approx((RATIO - 1 + 1 / K) * BIAS, rel=1e-9)
+    assert abs(growth.gain) < 1e-8 and growth.linearity < 1e-8
+    assert [point.current for point in growth.points] == list(transfer.GROWTH_CURRENTS)
+
+
+def test_linear_mobility_term_in_closed_form():
+    theta = 0.8
+    unit_beta = BETA
+    growth = transfer.replica_growth(square_unit(unit_beta), square_drop(unit_beta, theta=theta), BIAS, K)
+
+    # V_A from the square law, then I_p = (N_s/N_p) I_b (1 + theta (V_ov - V_A)) / (1 + theta V_ov) - I_b + I_b / K
+    expected = []
+    for current in transfer.GROWTH_CURRENTS:
+        v_a = OVERDRIVE - math.sqrt(OVERDRIVE ** 2 - 2 * (current + BIAS) / (K * unit_beta))
+        expected.append(RATIO * BIAS * (1 + theta * (OVERDRIVE - v_a)) / (1 + theta * OVERDRIVE) - BIAS + BIAS / K)
+    assert pedestals(growth) == pytest.approx(expected, rel=1e-7)
+    currents = np.array(transfer.GROWTH_CURRENTS[1:])
+    slope, intercept = np.polyfit(currents, K * np.array(expected[1:]), 1)
+    deviation = np.max(np.abs(K * np.array(expected[1:]) - slope * currents - intercept))
+    assert growth.gain == pytest.approx(slope, rel=1e-5)
+    assert growth.linearity == pytest.approx(deviation / 0.1, rel=1e-4)
+
+    # The replica at a lower V_GT has relatively more mobility, so the pedestal falls: about -1.4%
+    assert -0.02 < growth.gain < -0.01
+
+
+def test_linear_drop_gives_its_gain_exactly():
+    # I = G V_SD and V_p = V_p0 (1 + alpha V_A): K dI_p/di_L = V_p0 alpha = 22.5 mV x 2 / V = 4.5%
+    conductance = 1 / 916.0
+    growth = transfer.replica_growth(lambda v_sd: conductance * v_sd, lambda v_a: 0.0225 * (1 + 2.0 * v_a), BIAS, K)
+    assert growth.gain == pytest.approx(0.045, rel=1e-7)
+    assert growth.linearity < 1e-9
+    assert growth.at(0.1).pedestal > growth.at(0.0).pedestal
+    falling = transfer.replica_growth(lambda v_sd: conductance * v_sd, lambda v_a: 0.0225 * (1 - 2.0 * v_a), BIAS, K)
+    assert falling.gain == pytest.approx(-0.045, rel=1e-7)
+
+
+def test_quadratic_drop_gives_its_linearity_in_closed_form():
+    # K I_p = V_p0 gamma (i_L + I_b)^2 / (K G) + constant. Over 10 to 100 mA in 10 mA steps the
+    # square departs most at the ends, by 45^2 - 825 = 1200 mA^2, and its best-fit slope is 2 x (55 mA + I_b).
+    conductance = 1 / 916.0
+    gamma = 10.0
+    scale = 0.0225 * gamma / (K * conductance)
+    growth = transfer.replica_growth(lambda v_sd: conductance * v_sd, lambda v_a: 0.0225 * (1 + gamma * v_a ** 2),
+                                     BIAS, K)
+    assert growth.linearity == pytest.approx(scale * 1.2e-3 / 0.1, rel=1e-6)
+    assert growth.gain == pytest.approx(scale * 2 * (0.055 + BIAS), rel=1e-6)
+    print(f"quadratic drop: gain {growth.gain * 100:.3f}%, linearity {growth.linearity * 100:.3f}%")
+
+
+def test_pair_offset_moves_the_sense_unit():
+    # With I = G V_SD, an offset of V_sp - V_B = 1 mV adds G x 1 mV to I_p
+    conductance = 1 / 916.0
+    plain = transfer.replica_growth(lambda v_sd: conductance * v_sd, lambda v_a: 0.0225, BIAS, K)
+    moved = transfer.replica_growth(lambda v_sd: conductance * v_sd, lambda v_a: 0.0225, BIAS, K,
+                                    pair_offset=lambda current: 1e-3 * current / 0.1)
+    assert moved.at(0.0).pedestal == pytest.approx(plain.at(0.0).pedestal, rel=1e-12)
+    assert moved.at(0.1).pedestal - plain.at(0.1).pedestal == pytest.approx(conductance * 1e-3, rel=1e-9)
+    assert moved.gain == pytest.approx(K * conductance * 1e-3 / 0.1, rel=1e-6)
+
+
+def test_fixed_drop_loses_the_sense_unit_conductance():
+    fixed = transfer.replica_growth(square_unit(), transfer.fixed_drop(square_drop()), BIAS, K)
+
+    # Square law: the extra current of MS is beta V_p (V_ov - V_A - V_p / 2), falling as V_A grows,
+    # so the gain term is about -V_p / (V_ov - V_A) = -20.8 mV / 650 mV = -3.2%
+    v_p = square_drop()(0.0)
+    for point in fixed.points:
+        assert point.pedestal == pytest.approx(BETA * v_p * (OVERDRIVE - point.switch_drop - v_p / 2)
+                                               - BIAS + BIAS / K, rel=1e-7)
+    assert fixed.gain == pytest.approx(-v_p / (OVERDRIVE - 0.05), rel=0.02)
+
+
+def test_growth_fails_where_the_switch_cannot_carry_the_current():
+    # 1000 units of 0.2 mS carry 50 mA at 0.25 V, short of 50 mA plus I_b
+    with pytest.raises(InputError, match="cannot carry 50 mA within V_SD = 0.25 V"):
+        transfer.replica_growth(lambda v_sd: 0.2e-3 * v_sd, lambda v_a: 0.0225, BIAS, K)
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"bias_current": -1e-6}, "must be positive"),
+    ({"bias_current": "10u"}, "expected a number"),
+    ({"ratio": 0}, "must be positive"),
+    ({"currents": ()}, "no currents"),
+    ({"currents": (0.0, 0.05)}, "fit needs at least 3"),
+    ({"currents": (0.0, -0.01, 0.05)}, "must not be negative"),
+])
+def test_growth_rejects_garbled(kwargs, message):
+    with pytest.raises(InputError, match=message):
+        transfer.replica_growth(square_unit(), square_drop(), **kwargs)
+
+
+def test_growth_rejects_a_garbled_curve():
+    with pytest.raises(InputError, match="must be positive"):
+        transfer.replica_growth(square_unit(), lambda v_a: -0.02, BIAS, K)
+    with pytest.raises(InputError, match="not finite"):
+        transfer.replica_growth(square_unit(), lambda v_a: float("nan"), BIAS, K)
+    with pytest.raises(InputError, match="pair offset"):
+        transfer.replica_growth(square_unit(), square_drop(), BIAS, K, pair_offset=lambda current: None)
+
+
+GRID = [index * 0.005 for index in range(51)]
+
+
+def test_curve_interpolates_inside_and_refuses_outside():
+    curve = transfer.Curve("unit", GRID, [square_unit()(v) for v in GRID])
+    assert curve(0.0123) == pytest.approx(square_unit()(0.0123), rel=1e-9)
+    assert curve(0.25) == pytest.approx(square_unit()(0.25), rel=1e-12)
+    with pytest.raises(InputError, match="outside the table"):
+        curve(0.2501)
+    with pytest.raises(InputError, match="outside the table"):
+        curve(-0.001)
+
+
+@pytest.mark.parametrize("x, y, message", [
+    (GRID, GRID[:-1], "abscissae against"),
+    (GRID[:3], GRID[:3], "at least 4"),
+    (GRID[::-1], GRID, "do not rise"),
+    ([0.0, 0.1, 0.1, 0.2], [0.0, 1.0, 2.0, 3.0], "do not rise"),
+    ([0.0, 0.1, 0.2, float("nan")], [0.0, 1.0, 2.0, 3.0], "not finite"),
+    ([0.0, 0.1, 0.2, 0.3], [0.0, "1", 2.0, 3.0], "expected a number"),
+    ("0 0.1 0.2 0.3", [0.0, 1.0, 2.0, 3.0], "lists of numbers"),
+])
+def test_curve_rejects_garbled_tables(x, y, message):
+    with pytest.raises(InputError, match=message):
+        transfer.Curve("unit", x, y)
+
+
+def sample_tables(theta=0.0):
+    unit, drop = square_unit(), square_drop(theta=theta)
+    values = {"below_vin": GRID, "unit_current": [unit(v) for v in GRID], "replica_drop": [drop(v) for v in GRID],
+              "replica_drop_wells_on_sources": [drop(v) for v in GRID]}
+    return {name: {"unit": unit_name, "values": values[name]} for name, unit_name in measured.REPLICA_UNITS.items()}
+
+
+def replica_section(corners=("tt", "sf")):
+    return {"bias_current": entry(BIAS, "A"),
+            "corners": {corner: {"run": f"tables at {corner}", "tables": sample_tables()} for corner in corners}}
+
+
+def test_table_curves_read_the_section():
+    unit, drop, plain = transfer.table_curves(sample_tables(), "tt")
+    growth = transfer.replica_growth(unit, drop, BIAS, K)
+    assert pedestals(growth) == pytest.approx([(RATIO - 1 + 1 / K) * BIAS] * 11, rel=1e-6)
+    assert plain(0.1) == drop(0.1)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda tables: tables.pop("replica_drop"), "table replica_drop missing"),
+    (lambda tables: tables["unit_current"].update(unit="mA"), "unit 'mA', expected 'A'"),
+    (lambda tables: tables["below_vin"].update(values="0 0.005"), "table below_vin missing"),
+    (lambda tables: tables["replica_drop"]["values"].pop(), "abscissae against"),
+    (lambda tables: tables["unit_current"]["values"].__setitem__(3, None), "expected a number"),
+])
+def test_table_curves_fail_on_garbled_tables(change, message):
+    tables = copy.deepcopy(sample_tables())
+    change(tables)
+    with pytest.raises(InputError, match=message):
+        transfer.table_curves(tables, "tt")
+    with pytest.raises(InputError, match="no tables"):
+        transfer.table_curves(None, "tt")
+
+
+# Pedestal budget
+def growth_of(least=12.5e-6, linearity=0.001, gain=0.002):
+    points = (transfer.Point(0.0, 0.0, 0.0225, 22.5e-6, least + 1e-6, BIAS),
+              transfer.Point(0.05, 0.05, 0.0245, 72.5e-6, least, BIAS),
+              transfer.Point(0.1, 0.1, 0.0275, 122.5e-6, least + 2e-6, BIAS))
+    return transfer.Growth(points, gain, linearity)
+
+
+def test_pedestal_budget_hand_values():
+    budget = budgets.pedestal_budget({"tt": growth_of()})
+    values = terms_of(budget)
+    assert close(values["tt R_p at 0 mA"], 2250.0)
+    assert close(values["tt R_p rise to 100 mA"], 500.0)
+    assert close(values["tt I_p at 0 mA"], 13.5e-6)
+    assert close(values["tt I_p rise to 100 mA"], 1e-6)
+    assert close(values["tt gain term"], 0.002)
+    assert [check.name for check in budget.checks] == ["least pedestal, tt", "replica linearity term, tt"]
+    assert close(budget.checks[0].value, 12.5e-6)
+    assert budget.meets
+
+
+def test_pedestal_budget_limits():
+    assert budgets.pedestal_budget({"sf": growth_of(least=2.0001e-6)}).meets
+    assert not budgets.pedestal_budget({"sf": growth_of(least=1.9999e-6)}).meets
+    assert budgets.pedestal_budget({"sf": growth_of(linearity=0.0299999)}).meets
+    assert not budgets.pedestal_budget({"sf": growth_of(linearity=0.0300001)}).meets
+
+
+def test_pedestal_budget_picks_worst_in_both_orders():
+    low, high = growth_of(least=3e-6, linearity=0.001), growth_of(least=9e-6, linearity=0.004)
+    for growths in ({"ss": low, "ff": high}, {"ff": high, "ss": low}):
+        checks = budgets.pedestal_budget(growths).checks
+        assert checks[0].name == "least pedestal, ss" and close(checks[0].value, 3e-6)
+        assert checks[1].name == "replica linearity term, ff" and close(checks[1].value, 0.004)
+
+
+@pytest.mark.parametrize("growths", [None, {}, {"tt": None}, {"tt": {"gain": 0.01}}, [growth_of()]])
+def test_pedestal_budget_rejects_garbled(growths):
+    with pytest.raises(InputError):
+        budgets.pedestal_budget(growths)
 
 
 # Settling budget
@@ -494,7 +761,7 @@ def test_supply_rejects_missing_and_garbled():
 # Measured terms and the data file
 STAMP = datetime(2026, 12, 1, 8, 30, tzinfo=timezone.utc)
 CHARZ_VALUES = {"switch_resistance": 0.9165, "pair_offset_sigma": 0.2785e-3, "sink_current_sigma": 25.01e-9,
-                "m1_transconductance": 192.1e-6, "pedestal_resistance_sigma": 0.004054,
+                "m1_transconductance": 192.1e-6, "replica_resistance": 2063.0, "replica_resistance_sigma": 0.002,
                 "unit_resistance_sigma": 0.01173}
 STATIC_VALUES = {"vdda_current": 22.4249e-6, "ibias_current": 10e-6, "supply_current": 163.529e-6}
 
@@ -509,6 +776,7 @@ def sample_sections(margin=0.3):
         "headroom": {"corners": {corner: {"run": f"op at {corner}", "unit": "V", "devices": devices}
                                  for corner, devices in headroom_points(margin).items()}},
         "loop": {"points": {"tt, 10 mA": measured.loop_point(300.0, 10e6, 60.0, "test run")}},
+        "replica": replica_section(),
         "static": {"terms": {name: entry(STATIC_VALUES[name], unit) for name, unit in measured.STATIC_UNITS.items()}},
     }
 
@@ -544,6 +812,10 @@ def test_committed_data_is_complete():
     corners = measured.headroom_points(data)
     assert set(corners) == set(budgets.HEADROOM_CORNERS)
     assert all(set(budgets.HEADROOM_DEVICES) <= set(devices) for devices in corners.values())
+    bias, curves = transfer.replica_curves(data)
+    assert bias == 10e-6 and set(curves) == {"tt", "ff", "ss", "fs", "sf"}
+    verdicts = {name: block["verdict"] for name, block in data["replica"]["schematic"].items()}
+    assert verdicts == {"tt": "meets", "sf": "meets"}
 
 
 def test_typed_placeholders_stay_placeholders():
@@ -648,6 +920,29 @@ def test_headroom_points_fail_on_bad_entries(tmp_path, change, message):
         measured.headroom_points(measured.read(path))
 
 
+def test_replica_curves_read_the_sample(tmp_path):
+    bias, curves = transfer.replica_curves(measured.read(write_data(tmp_path / "measured.json")))
+    assert bias == BIAS and list(curves) == ["tt", "sf"]
+    unit, drop, _ = curves["sf"]
+    assert unit(0.1) == pytest.approx(square_unit()(0.1), rel=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["replica"].pop("corners"), "replica: no corners"),
+    (lambda data: data["replica"].update(corners={}), "replica: no corners"),
+    (lambda data: data["replica"]["corners"]["sf"].pop("run"), "names its run"),
+    (lambda data: data["replica"]["corners"]["sf"].update(run=" "), "names its run"),
+    (lambda data: data["replica"]["bias_current"].update(unit="uA"), "not one of"),
+    (lambda data: data["replica"]["bias_current"].update(value=-1e-5), "must be positive"),
+    (lambda data: data["replica"].pop("bias_current"), "expected a dict"),
+    (lambda data: data["replica"]["corners"]["tt"]["tables"].pop("unit_current"), "unit_current missing"),
+])
+def test_replica_curves_fail_on_bad_entries(tmp_path, change, message):
+    path = edited(tmp_path, change)
+    with pytest.raises(InputError, match=message):
+        transfer.replica_curves(measured.read(path))
+
+
 # Writer of the data file
 def test_writer_creates_a_missing_file(tmp_path):
     path = tmp_path / "model" / "measured.json"
@@ -666,8 +961,8 @@ def test_writer_leaves_other_sections_untouched(tmp_path):
     later = datetime(2026, 12, 2, 9, 0, tzinfo=timezone.utc)
     measured.write_section("static", {"terms": {"vdda_current": entry(1e-6, "A")}}, "python -m record", later, path)
     after = json.loads(path.read_text())
-    assert list(after) == ["generator", "charz", "headroom", "loop", "static", "extra"]
-    for name in ("charz", "headroom", "loop", "extra"):
+    assert list(after) == ["generator", "charz", "headroom", "loop", "replica", "static", "extra"]
+    for name in ("charz", "headroom", "loop", "replica", "extra"):
         assert after[name] == data[name]
     assert after["static"]["time"] == "2026-12-02 09:00 UTC"
     assert after["static"]["terms"] == {"vdda_current": entry(1e-6, "A")}
@@ -789,6 +1084,25 @@ def test_printout_marks_placeholders(tmp_path, capsys):
     assert "(placeholder)" in text
     assert "measured: static: python -m static, 2026-12-01 08:30 UTC" in text
     assert "supply: vdda = 22.42 uA\n" in text and "supply: ibias = 10 uA\n" in text
+    assert "growth: tt  " in text and "growth: sf  " in text
+    assert "pedestal: least pedestal, tt: 12.51 uA >= 2 uA, meets" in text
+    assert "offset: MS unit mismatch x (I_b + I_p) K R_on = 0.242 mV" in text
+
+
+def test_printout_fails_when_the_replica_tables_are_off_bias(tmp_path, capsys):
+    path = edited(tmp_path, lambda data: data["replica"]["bias_current"].update(value=20e-6))
+    assert printout.main(path) == 1
+    assert "tables at I_b = 20 uA" in capsys.readouterr().err
+
+
+def test_printout_runs_the_other_budgets_when_one_cannot_run(tmp_path, capsys):
+    path = edited(tmp_path, lambda data: data["charz"]["terms"]["replica_resistance"].update(value=0.0))
+    assert printout.main(path) == 1
+    captured = capsys.readouterr()
+    assert "Offset budget, one sigma: replica_resistance: must be positive" in captured.err
+    assert "offset: cannot run, replica_resistance: must be positive" in captured.out
+    assert "least V_DS - V_DSAT" in captured.out
+    assert "measured inputs miss in offset" in captured.out
 
 
 def test_printout_runs_on_committed_data(capsys):

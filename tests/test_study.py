@@ -325,7 +325,7 @@ def test_break_loop_renames_only_the_gates_of_m6():
     for device in ("mn", "mpl"):
         assert all(lines[name][1] == "g6" for name in study.instances(device, study.SIZES[device]))
     assert lines["lbreak"][1:] == ["g6", loop.GATE, "1e+06"]
-    assert lines["cwire_g1"][1:] == ["g1", "vss", "4.84e-13"]
+    assert lines["cwire_g1"][1:] == ["g1", "vss", "4.82e-13"]
     assert text.index("vbreak") < text.index(".ENDS")
     assert "_copy" not in text
 
@@ -334,7 +334,7 @@ def test_break_loop_keeps_the_gate_load_when_loaded():
     text = loop.break_loop(NETLIST, loaded=True)
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
     for name in M6:
-        assert lines[f"{name}_copy"][1:5] == ["ntop_copy", "g6", "b_copy", "sw"]
+        assert lines[f"{name}_copy"][1:5] == ["ntop_copy", "g6", "b_copy", "b_copy"]
     assert lines["eb_copy"][1:] == ["b_copy", "vss", "b", "vss", "1"]
 
 

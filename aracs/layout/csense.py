@@ -39,6 +39,36 @@ def branch_pattern(keys, fingers):
     return [keys if index % 2 == 0 else keys[::-1] for index in range(fingers)]
 
 
+def replica_devices():
+    """Fingers of the replica pedestal by chain and stage, with the chains' own joints."""
+    stages = design.REPLICA["series"]
+    devices, joints = {}, []
+    for chain in range(design.REPLICA_CHAINS):
+        nets = ["sw"] + [f"rp{chain}_{k}" for k in range(1, stages)] + ["sp"]
+        joints += nets[1:-1]
+        for stage in range(stages):
+            devices[f"mr{chain}_{stage}"] = {"d": nets[stage + 1], "g": "q", "s": nets[stage], "fingers": 1}
+    return devices, joints
+
+
+def replica_pattern():
+    """Two chains a row, the first from sp to sw and the second back, so sw sits mid-row."""
+    stages = design.REPLICA["series"]
+    rows = design.REPLICA["rows"]
+    chains = design.REPLICA_CHAINS
+    if chains % rows:
+        raise ValueError(f"{chains} replica chains do not split into {rows} rows")
+    per_row = chains // rows
+    if per_row != 2:
+        raise ValueError(f"the replica row holds two chains, not {per_row}")
+    pattern = []
+    for row in range(rows):
+        first, second = 2 * row, 2 * row + 1
+        pattern.append([f"mr{first}_{stage}" for stage in reversed(range(stages))]
+                       + [f"mr{second}_{stage}" for stage in range(stages)])
+    return pattern
+
+
 def group_specs():
     """Every MOS group of the sense side: design size, devices and order."""
     branches = ["r", "a", "b", "p"]
@@ -47,16 +77,21 @@ def group_specs():
     sink_fingers = design.SINK["fingers"]
     output_unit = 2 if design.OUTPUT["fingers"] % 2 == 0 else 1
     load_rows = LOAD_ROWS if design.LOAD["fingers"] % LOAD_ROWS == 0 else 1
+    replica, joints = replica_devices()
     return {
+        "replica": {
+            "size": design.REPLICA, "rows": design.REPLICA["rows"], "unit": 1, "ring": ("n", "sp"),
+            "body": "sp", "devices": replica, "pattern": replica_pattern(), "local": joints,
+        },
         "pair": {
-            "size": design.PAIR, "rows": PAIR_ROWS, "unit": 2, "tap": True, "body": "sw",
+            "size": design.PAIR, "rows": PAIR_ROWS, "unit": 2, "tap": True, "body": "vin",
             "devices": {
                 "m1a": {"d": "c", "g": "g1", "s": "b", "fingers": design.PAIR["fingers"]},
                 "m1b": {"d": "g1", "g": "g1", "s": "sp", "fingers": design.PAIR["fingers"]},
             },
         },
         "output": {
-            "size": design.OUTPUT, "rows": 1, "unit": output_unit, "body": "sw",
+            "size": design.OUTPUT, "rows": 1, "unit": output_unit, "body": "b", "ring": ("n", "b"),
             "devices": {"m6": {"d": "ntop", "g": "g6", "s": "b", "fingers": design.OUTPUT["fingers"]}},
         },
         "load": {
@@ -90,7 +125,8 @@ def draw_group(layout, name, spec, spines=None):
     model, w, l = mos_size(spec["size"])
     return pair.matched_group(layout, name, model, w, l, spec["devices"], rows=spec["rows"],
                               unit=spec["unit"], pattern=spec.get("pattern"), ring=spec.get("ring"),
-                              spines=spines, tap=spec.get("tap", False), dummy_gate=spec["body"])
+                              spines=spines, tap=spec.get("tap", False), dummy_gate=spec["body"],
+                              local=spec.get("local", ()))
 
 
 class Block:
@@ -200,14 +236,15 @@ class Floorplan:
         size = {key: box for key, (_, box) in trial.items()}
 
         # size the upper band: the array (upside down, so the quiet vin bus
-        # faces down) and the sw ring with the pair and the output device
+        # faces down), the replica pedestal in its own well on sp, the pair in
+        # a vin ring and the output device in its own well on b
         flip = kdb.Trans(kdb.Trans.M0)
         array_ring = um_box(array_group["guard_ring"]).transformed(flip)
         array_box = array_cell.bbox().transformed(flip)
-        sw_inner = kdb.Box(0, 0, size["pair"].width() + gap + size["output"].width(),
-                           max(size["pair"].height(), size["output"].height()))
-        sw_outer = sw_inner.enlarged(ring_room, ring_room)
-        upper_w = array_box.width() + dbu(WELL_GAP) + sw_outer.width()
+        pair_outer = size["pair"].enlarged(ring_room, ring_room)
+        replica_w = size["replica"].width() + dbu(WELL_GAP)
+        upper_w = (array_box.width() + dbu(WELL_GAP) + replica_w + pair_outer.width() + dbu(WELL_GAP)
+                   + size["output"].width())
 
         # size the middle band: the NMOS ring (sinks, then cascodes under the
         # inverter) and the pedestal resistor
@@ -215,8 +252,8 @@ class Floorplan:
         column_h = size["cascode"].height() + gap + size["inverter"].height()
         nmos_inner = kdb.Box(0, 0, size["sink"].width() + gap + column_w, max(size["sink"].height(), column_h))
         nmos_outer = nmos_inner.enlarged(ring_room, ring_room)
-        middle_w = nmos_outer.width() + dbu(RING_GAP) + resistors["rp"][0].bbox().width()
-        middle_h = max(nmos_outer.height(), resistors["rp"][0].bbox().height())
+        middle_w = nmos_outer.width()
+        middle_h = nmos_outer.height()
 
         # pick the ladder's rows for the least area: ladder, the other
         # resistors and the load ring in the lower band
@@ -269,12 +306,16 @@ class Floorplan:
         # plan the upper band
         upper = middle + middle_h + dbu(RING_GAP)
         array_y = upper - (array_ring.bottom - array_box.bottom)
-        sw_left = array_box.width() + dbu(WELL_GAP)
-        sw_bottom = upper
-        spots["pair"] = (sw_left + ring_room, sw_bottom + ring_room)
-        spots["output"] = (spots["pair"][0] + size["pair"].width() + gap, spots["pair"][1])
+        replica_left = array_box.width() + dbu(WELL_GAP)
+        pair_left = replica_left + replica_w
+        spots["pair"] = (pair_left + ring_room, upper + ring_room)
+        spots["output"] = (pair_left + pair_outer.width() + dbu(WELL_GAP), upper)
         array = self.place("array", array_cell, array_pins, 0, array_y, mirror=True)
         self.groups.append(shift_group(array_group, array.trans))
+
+        # centre the replica on the sense row, beside the array's b and Kelvin exits
+        sense_y = array.pins("b")[0][1].center().y
+        spots["replica"] = (replica_left, (sense_y - size["replica"].height() // 2) // 5 * 5)
         band = array.cell.bbox_per_layer(route.layer(layout, "met3")).transformed(array.trans)
 
         # give every group's spines their lanes, the narrow groups first and
@@ -288,7 +329,7 @@ class Floorplan:
                   "cascode": (sink_right + clearance, None),
                   "inverter": (sink_right + clearance, None)}
         lanes = {}
-        for key in ("cascode", "inverter", "output", "load", "sink", "pair"):
+        for key in ("replica", "cascode", "inverter", "output", "load", "sink", "pair"):
             nets, box = trial[key]
             left = spots[key][0]
             right = left + box.width()
@@ -314,16 +355,12 @@ class Floorplan:
             nmos_content += self.blocks[key].box()
         nmos_ring, nmos_ring_pins = guard_ring.guard_ring(self.top, nmos_content, "p", "vss",
                                                           clearance=RING_CLEARANCE)
-        # place the pedestal resistor beside the NMOS ring
-        cell, pins, group = resistors["rp"]
-        block = self.place("rp", cell, pins, nmos_ring["outer"].right + dbu(RING_GAP), middle)
-        self.groups.append(shift_group(group, block.trans, "rp"))
-
-        sw_content = self.blocks["pair"].box() + self.blocks["output"].box()
-        sw_ring, sw_ring_pins = guard_ring.guard_ring(self.top, sw_content, "n", "sw",
-                                                      clearance=RING_CLEARANCE)
+        pair_content = self.blocks["pair"].box()
+        pair_ring, pair_ring_pins = guard_ring.guard_ring(self.top, pair_content, "n", "vin",
+                                                          clearance=RING_CLEARANCE)
         for key, ring_box in (("sink", nmos_ring["outer"]), ("cascode", nmos_ring["outer"]),
-                              ("pair", sw_ring["outer"]), ("load", None)):
+                              ("pair", pair_ring["outer"]), ("replica", None),
+                              ("output", None), ("load", None)):
             record = pair.group_json(infos[key], self.blocks[key].trans)
             record["name"] = key
             if ring_box is not None:
@@ -331,24 +368,38 @@ class Floorplan:
             self.groups.append(record)
 
         # record what the router must avoid and the pins it joins
-        self.record(array, nmos_ring, nmos_ring_pins, sw_ring, sw_ring_pins)
+        self.record(array, nmos_ring, nmos_ring_pins, pair_ring, pair_ring_pins)
         return self
 
-    def record(self, array, nmos_ring, nmos_ring_pins, sw_ring, sw_ring_pins):
+    def record(self, array, nmos_ring, nmos_ring_pins, pair_ring, pair_ring_pins):
         router = self.router
 
         # keep out of the array's metal except its pins outside the ring
         ring = um_box(self.array_group["guard_ring"]).transformed(array.trans)
-        for metal in ("met1", "met2", "met3"):
+        self.array_ring = ring
+        for metal in ("met1", "met2"):
             drawn = array.cell.bbox_per_layer(route.layer(self.layout, metal)).transformed(array.trans)
-            router.keep(metal, drawn if metal == "met3" else drawn & ring)
+            router.keep(metal, drawn & ring)
         self.array_pins = {net: array.pins(net) for net in ("b", "sw_kelvin", "vin", "sw", "q")}
+
+        # own the array's met3 by net, so that a vin lane may land on the vin bus
+        buses = {net: self.array_pins[net][0][1] for net in ("vin", "sw")}
+        met3 = array.cell.begin_shapes_rec(route.layer(self.layout, "met3"))
+        while not met3.at_end():
+            box = met3.shape().bbox().transformed(met3.trans()).transformed(array.trans)
+            owner = next((net for net, bus in buses.items() if box.touches(bus)), None)
+            router.keep("met3", box, owner)
+            met3.next()
         for net in ("b", "sw_kelvin", "q"):
             metal, box = self.array_pins[net][0]
             router.keep(metal, box, "sw" if net == "sw_kelvin" else net)
-        for net in ("b", "sw_kelvin"):
+        for net in ("b", "sw_kelvin", "q"):
             metal, box = self.array_pins[net][0]
             self.add_pin("sw" if net == "sw_kelvin" else net, "point", metal, box)
+
+        # take the right end of the vin bus as the pin of the pair's well
+        bus = buses["vin"]
+        self.add_pin("vin", "plate3", "met3", kdb.Box(bus.right - dbu(4.0), bus.bottom, bus.right, bus.top))
 
         # take the capacitor's plates as pins, met3 at the bottom and met4 on top
         block = self.blocks["cc"]
@@ -362,7 +413,7 @@ class Floorplan:
         self.add_pin("cz", "plate4", "met4", top)
 
         # take the groups' spines as pins and keep out of their met1 and met2
-        for key in ("pair", "output", "load", "cascode", "sink", "inverter"):
+        for key in ("replica", "pair", "output", "load", "cascode", "sink", "inverter"):
             block = self.blocks[key]
             for metal in ("met1", "met2"):
                 router.keep(metal, block.box())
@@ -375,14 +426,14 @@ class Floorplan:
                         router.keep(metal, box, net)
 
         # take one horizontal side of each ring as its pin
-        for ring_pins, side in ((nmos_ring_pins, "top"), (sw_ring_pins, "bottom")):
+        for ring_pins, side in ((nmos_ring_pins, "top"), (pair_ring_pins, "bottom")):
             for net, boxes in ring_pins.items():
                 for box in boxes:
                     router.keep("met1", box, net)
                 self.add_pin(net, "pad", "met1", ring_side(boxes, side))
 
         # take each resistor's ring top and its named joints as pins
-        for key in ("ladder", "rs", "rp", "rc", "rz"):
+        for key in ("ladder", "rs", "rc", "rz"):
             block = self.blocks[key]
             named = [(net, box) for net in block.raw_pins for _, box in block.pins(net)]
             shapes = kdb.Region(block.cell.begin_shapes_rec(route.layer(self.layout, "met1")))
@@ -478,7 +529,9 @@ class Floorplan:
                 plan.append(found)
                 taken.append(found[2])
             elif kind == "point":
-                pad = kdb.Box(box.right - LANE, y - TRUNK // 2, box.right, y - TRUNK // 2 + TRUNK)
+                # stack at the pin's free end, away from the array it leaves
+                free_x = box.left if box.right <= self.array_ring.left else box.right - LANE
+                pad = kdb.Box(free_x, y - TRUNK // 2, free_x + LANE, y - TRUNK // 2 + TRUNK)
                 if not router.stack_fits(pad, metal, "met4", net):
                     self.failure = f"point at {box}"
                     return None
@@ -573,7 +626,6 @@ class Floorplan:
 # device, design size, top net, bottom net
 RESISTORS = [
     ("rs", design.SENSE_RES, "ntop", "vss"),
-    ("rp", design.PEDESTAL_RES, "sw", "sp"),
     ("rc", design.CASCODE_RES, "ibias", "vb"),
     ("rz", design.COMP_RES, "c", "cz"),
 ]

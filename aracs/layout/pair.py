@@ -141,8 +141,10 @@ def segments(fingers):
     return runs
 
 
-def draw_row(layout, name, model, w, l, fingers, gap=None):
+def draw_row(layout, name, model, w, l, fingers, gap=None, local=()):
     """Draw the segments of one row side by side and wire it on met1 and met2.
+
+    Strips of a net in local keep only their own straps, with no met2 track.
 
     Returns (cell, pins, tracks, line, gate) where pins maps nets to met1
     boxes, tracks maps nets to their met2 track boxes (the gate's runs
@@ -195,7 +197,7 @@ def draw_row(layout, name, model, w, l, fingers, gap=None):
 
     # run one met2 track per strip net over the diffusion
     strip_nets = sorted({net for net, boxes in pins.items()
-                         if any(box.bottom >= 0 and box.top <= width for box in boxes)})
+                         if net not in local and any(box.bottom >= 0 and box.top <= width for box in boxes)})
     margin = dbu(0.2)
     pitch = (width - 2 * margin) // len(strip_nets) // 10 * 10
     track = min(TRACK_WIDTH, (pitch - rule("m2.2")) // 10 * 10)
@@ -224,7 +226,7 @@ def spine_positions(nets, extent):
 
 
 def matched_group(layout, name, model, w, l, devices, rows=1, unit=2, pattern=None, gap=None,
-                  ring=None, spines=None, tap=False, dummy_gate=None):
+                  ring=None, spines=None, tap=False, dummy_gate=None, local=()):
     """Draw devices of one gate net as a matched group and return (cell, pins, info).
 
     devices maps a key to {"d": net, "g": net, "s": net, "fingers": n}.
@@ -245,8 +247,10 @@ def matched_group(layout, name, model, w, l, devices, rows=1, unit=2, pattern=No
     of the body (n+ under a pfet, p+ under an nfet) after every second row,
     or after every row where w is too wide for two, so that no diffusion
     lies far from a tap (latch-up rules LU.2 and LU.3) where the ring alone
-    is too far. info holds the boxes of the group, its
-    rows and its ring for the matched-group JSON.
+    is too far. Nets in local (the inner joints of a series chain, each
+    within one row) keep to their shared strips and get no track or spine.
+    info holds the boxes of the group, its rows and its ring for the
+    matched-group JSON.
 
     Example, the 2 x 4 finger test pair:
 
@@ -281,7 +285,7 @@ def matched_group(layout, name, model, w, l, devices, rows=1, unit=2, pattern=No
     row_cells = []
     for index, order in enumerate(pattern):
         fingers = row_fingers(devices, order, unit, dummy_gate)
-        row_cells.append((fingers,) + draw_row(layout, f"{name}_r{index}", model, w, l, fingers, gap))
+        row_cells.append((fingers,) + draw_row(layout, f"{name}_r{index}", model, w, l, fingers, gap, local))
 
     # stack the rows, every second one mirrored so gate lines face each other,
     # with a tap strip after every second row (or every row) when asked

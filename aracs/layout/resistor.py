@@ -332,7 +332,6 @@ def ladder_test_cell(layout, name="ladder_test", **options):
 # cell name, design size, top net, bottom net, schematic instance
 SINGLES = [
     ("res_sense", design.SENSE_RES, "ntop", "vss", "rs"),
-    ("res_pedestal", design.PEDESTAL_RES, "sw", "sp", "rp"),
     ("res_cascode", design.CASCODE_RES, "ibias", "vb", "rc"),
 ]
 

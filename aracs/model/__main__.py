@@ -32,14 +32,16 @@ def transfer_results(sensor, tags):
     say("Transfer function, design.py sizes, res_xhigh_po at the kit card's tt values")
     say(f"transfer: K = {sensor.ratio:g}, R_on = {show(sensor.switch_resistance, 'ohm')}{tags('switch_resistance')}")
     say(f"transfer: R_s = {show(sensor.sense_resistance, 'ohm')}, ladder unit = "
-        f"{show(sensor.unit_resistance, 'ohm')}, R_p = {show(sensor.pedestal_resistance, 'ohm')}")
+        f"{show(sensor.unit_resistance, 'ohm')}")
+    say(f"transfer: replica R_p = {sensor.replica_ratio:g} x K R_on = {show(sensor.pedestal_resistance, 'ohm')}"
+        f"{tags('switch_resistance')}")
     r_eff = transfer.effective_resistance(sensor.sense_resistance, sensor.unit_resistance, sensor.units)
     say(f"transfer: R_eff = R_s || {sensor.units} units = {show(r_eff, 'ohm')}")
-    say(f"transfer: V_p = I_b R_p = {show(transfer.pedestal_voltage(sensor), 'mV')}")
+    say(f"transfer: V_p = I_b R_p = {show(transfer.pedestal_voltage(sensor), 'mV')}{tags('switch_resistance')}")
     pedestal = transfer.pedestal_current(sensor)
     verdict = "meets" if pedestal >= transfer.PEDESTAL_FLOOR else "MISSES"
-    say(f"transfer: I_p = {show(pedestal, 'uA')} >= {show(transfer.PEDESTAL_FLOOR, 'uA')}, "
-        f"{verdict}{tags('switch_resistance')}")
+    say(f"transfer: I_p = ({sensor.replica_ratio:g} - 1) I_b + I_b / K = {show(pedestal, 'uA')} >= "
+        f"{show(transfer.PEDESTAL_FLOOR, 'uA')}, {verdict}")
 
     say("transfer: code  ratio   gain V/A  error %  R_tap ohm")
     for code in range(transfer.CODES):
@@ -54,37 +56,62 @@ def transfer_results(sensor, tags):
         f"static bench fails under {show(transfer.open_loop_threshold(code, sensor), 'mV')} at zero")
 
 
-def budget_results(sensor, terms, pending, loop_points, headroom):
-    """Print every budget and return those that miss on measured inputs only."""
+def growth_results(bias, curves, sensor):
+    """Print the replica's growth at every corner of the device tables and return the growths."""
+    say()
+    say("Replica growth, device tables of section replica, balanced pair")
+    if abs(bias - sensor.bias_current) > 1e-6 * sensor.bias_current:
+        raise InputError(f"replica: tables at I_b = {show(bias, 'uA')}, "
+                         f"the sensor runs {show(sensor.bias_current, 'uA')}")
+    growths = {}
+    say("growth: corner  R_p 0 mA  R_p 100 mA  I_p 0 mA  I_p 100 mA  gain %  linearity %  "
+        "wells on sources gain %  fixed V_p gain %")
+    for corner, (unit_current, replica_drop, wells_on_sources) in curves.items():
+        growth = transfer.replica_growth(unit_current, replica_drop, bias, sensor.ratio)
+        plain = transfer.replica_growth(unit_current, wells_on_sources, bias, sensor.ratio)
+        fixed = transfer.replica_growth(unit_current, transfer.fixed_drop(replica_drop), bias, sensor.ratio)
+        first, last = growth.points[0], growth.points[-1]
+        say(f"growth: {corner:6s}  {first.pedestal_resistance:8.1f}  {last.pedestal_resistance:10.1f}  "
+            f"{first.pedestal * 1e6:8.3f}  {last.pedestal * 1e6:10.3f}  {growth.gain * 100:+6.3f}  "
+            f"{growth.linearity * 100:11.3f}  {plain.gain * 100:+23.3f}  {fixed.gain * 100:+16.2f}")
+        growths[corner] = growth
+    return growths
+
+
+def budget_results(sensor, terms, pending, loop_points, headroom, growths):
+    """Print every budget and return those that miss on measured inputs only or cannot run."""
     misses = []
 
-    def report(budget):
+    # Print a budget that cannot run as a miss and go on with the others
+    def report(name, title, make):
+        say()
+        say(title)
+        try:
+            budget = make()
+        except InputError as error:
+            print(f"model: error: {title}: {error}", file=sys.stderr)
+            say(f"{name}: cannot run, {error}")
+            misses.append(name)
+            return
         for line in budget.lines(pending):
             say(line)
         if not budget.meets and not (budget.inputs & pending):
             misses.append(budget.name)
 
-    say()
-    say("Offset budget, one sigma")
-    offset_terms = dict(terms, pedestal_resistance=sensor.pedestal_resistance,
-                        bias_current=sensor.bias_current)
-    report(budgets.offset_budget(offset_terms, sensor.ratio))
+    offset_terms = dict(terms, bias_current=sensor.bias_current, pedestal_current=transfer.pedestal_current(sensor))
+    report("offset", "Offset budget, one sigma", lambda: budgets.offset_budget(offset_terms, sensor.ratio))
 
-    say()
-    say("Settling budget")
+    report("pedestal", "Pedestal budget, replica over 0 to 100 mA", lambda: budgets.pedestal_budget(growths))
+
     taps = {code: transfer.tap_resistance(code, sensor) for code in range(transfer.CODES)}
     points = {name: measured.values(point) for name, point in loop_points.items()}
-    report(budgets.settling_budget(points, terms, taps, sensor.ratio))
+    report("settling", "Settling budget", lambda: budgets.settling_budget(points, terms, taps, sensor.ratio))
 
-    say()
-    say("Headroom budget, V_DS - V_DSAT at 100 mA")
-    report(budgets.headroom_budget(headroom))
+    report("headroom", "Headroom budget, V_DS - V_DSAT at 100 mA", lambda: budgets.headroom_budget(headroom))
 
-    say()
-    say("Supply budget, beyond the inductor current at 100 mA")
-    currents = {"vdda": terms["vdda_current"], "ibias": terms["ibias_current"],
+    currents = {"vdda": terms.get("vdda_current"), "ibias": terms.get("ibias_current"),
                 "vin": transfer.vin_excess_current(0.1, sensor)}
-    report(budgets.supply_budget(currents))
+    report("supply", "Supply budget, beyond the inductor current at 100 mA", lambda: budgets.supply_budget(currents))
     return misses
 
 
@@ -100,6 +127,7 @@ def sources(data, path):
 def report(path):
     data = measured.read(path)
     entries = measured.terms(data)
+    bias, curves = transfer.replica_curves(data)
     loop_points = measured.loop_points(data)
     headroom = measured.headroom_points(data)
     terms = measured.values(entries)
@@ -121,7 +149,8 @@ def report(path):
     paper_results()
     sensor = transfer.nominal(terms["switch_resistance"])
     transfer_results(sensor, tags)
-    misses = budget_results(sensor, terms, pending, loop_points, headroom)
+    growths = growth_results(bias, curves, sensor)
+    misses = budget_results(sensor, terms, pending, loop_points, headroom, growths)
 
     say()
     if misses:

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from scipy.optimize import brentq
 
 from aracs import design
-from aracs.model import InputError, number, pick, show
+from aracs.model import InputError, number, pick, show, transfer
 
 OFFSET_LIMIT = 2e-3
 OFFSET_TARGET = 1.6e-3
@@ -100,14 +100,17 @@ def offset_budget(terms, ratio=design.SENSE_RATIO):
     Sigmas of the two resistances are relative. The sink sigma is that of one
     branch sink's current. M1B's sink moves the pedestal drop and g1, M1A's
     sink moves B and also leaves M6 directly, where K R_on turns it into a voltage.
+    The replica's mismatch moves V_p = I_b R_p, and the sense unit's moves its
+    current I_b + I_p, which reads at B through R_MS = K R_on.
     """
     r_on = pick(terms, "switch_resistance", positive=True)
-    r_p = pick(terms, "pedestal_resistance", nonnegative=True)
+    r_p = pick(terms, "replica_resistance", positive=True)
     i_b = pick(terms, "bias_current", positive=True)
+    i_p = pick(terms, "pedestal_current", nonnegative=True)
     g_m = pick(terms, "m1_transconductance", positive=True)
     pair = pick(terms, "pair_offset_sigma", nonnegative=True)
     sink = pick(terms, "sink_current_sigma", nonnegative=True)
-    r_p_sigma = pick(terms, "pedestal_resistance_sigma", nonnegative=True)
+    r_p_sigma = pick(terms, "replica_resistance_sigma", nonnegative=True)
     unit_sigma = pick(terms, "unit_resistance_sigma", nonnegative=True)
     k = number("ratio", ratio, positive=True)
 
@@ -115,13 +118,13 @@ def offset_budget(terms, ratio=design.SENSE_RATIO):
     parts = [
         Term("pair V_os", pair, "mV", ("pair_offset_sigma",)),
         Term("M1B sink x (R_p + 1/g_m + R_on)", sink * (r_p + 1 / g_m + r_on), "mV",
-             ("sink_current_sigma", "pedestal_resistance", "m1_transconductance", "switch_resistance")),
+             ("sink_current_sigma", "replica_resistance", "m1_transconductance", "switch_resistance")),
         Term("M1A sink x (1/g_m + K R_on)", sink * (1 / g_m + k * r_on), "mV",
              ("sink_current_sigma", "m1_transconductance", "switch_resistance")),
-        Term("R_p mismatch x I_b", r_p_sigma * r_p * i_b, "mV",
-             ("pedestal_resistance_sigma", "pedestal_resistance", "bias_current")),
-        Term("MS unit R_on mismatch x K R_on i_MS(0)", unit_sigma * (i_b * r_p + i_b * r_on), "mV",
-             ("unit_resistance_sigma", "pedestal_resistance", "bias_current", "switch_resistance")),
+        Term("replica R_p mismatch x I_b", r_p_sigma * r_p * i_b, "mV",
+             ("replica_resistance_sigma", "replica_resistance", "bias_current")),
+        Term("MS unit mismatch x (I_b + I_p) K R_on", unit_sigma * (i_b + i_p) * k * r_on, "mV",
+             ("unit_resistance_sigma", "bias_current", "pedestal_current", "switch_resistance")),
     ]
     inputs = tuple(sorted({name for part in parts for name in part.inputs}))
     total = root_sum_square(part.value for part in parts)
@@ -138,6 +141,46 @@ def offset_budget(terms, ratio=design.SENSE_RATIO):
         Check("3 sigma offset (specification)", 3 * total / r_on, OFFSET_LIMIT, "mA", True),
     ]
     return Budget("offset", parts + currents + summary, checks)
+
+
+# Pedestal over the range
+LINEARITY_LIMIT = 0.03
+PEDESTAL_FLOOR = transfer.PEDESTAL_FLOOR
+
+
+def pedestal_budget(growths):
+    """Return the replica's pedestal, gain and linearity terms at each corner and the worst of them.
+
+    growths maps a corner to a transfer.Growth of the replica model.
+    """
+    if not isinstance(growths, dict) or not growths:
+        raise InputError("pedestal: expected a non-empty dict of corner to growth")
+    parts = []
+    lowest = steepest = None
+    for corner, growth in growths.items():
+        if not isinstance(growth, transfer.Growth):
+            raise InputError(f"pedestal: {corner} is not a growth of the replica model")
+        inputs = (f"replica/{corner}",)
+        first, last, least = growth.points[0], growth.points[-1], growth.least
+        parts += [
+            Term(f"{corner} R_p at {first.current * 1e3:g} mA", first.pedestal_resistance, "ohm", inputs),
+            Term(f"{corner} R_p rise to {last.current * 1e3:g} mA",
+                 last.pedestal_resistance - first.pedestal_resistance, "ohm", inputs),
+            Term(f"{corner} I_p at {first.current * 1e3:g} mA", first.pedestal, "uA", inputs),
+            Term(f"{corner} I_p rise to {last.current * 1e3:g} mA", last.pedestal - first.pedestal, "uA", inputs),
+            Term(f"{corner} gain term", growth.gain, "%", inputs),
+            Term(f"{corner} linearity term", growth.linearity, "%", inputs),
+        ]
+        if lowest is None or least.pedestal < lowest[1]:
+            lowest = (corner, least.pedestal)
+        if steepest is None or growth.linearity > steepest[1]:
+            steepest = (corner, growth.linearity)
+    checks = [
+        Check(f"least pedestal, {lowest[0]}", lowest[1], PEDESTAL_FLOOR, "uA", False),
+        Check(f"replica linearity term, {steepest[0]}", steepest[1], LINEARITY_LIMIT, "%", True),
+    ]
+    notes = ["the pair is taken as balanced; its systematic offset and its drift with i_L are not in these terms"]
+    return Budget("pedestal", parts, checks, notes)
 
 
 # Settling

@@ -17,12 +17,13 @@ DATA = Path(__file__).with_name("measured.json")
 PLACEHOLDER = "placeholder"
 UNITS = ("ohm", "A", "V", "S", "F", "Hz", "deg", "1")
 
-GENERATOR = ("written by python -m aracs.charz, python -m aracs.study.headroom, python -m aracs.study.loop "
-             "and python -m aracs.model.record; do not edit")
+GENERATOR = ("written by python -m aracs.charz, python -m aracs.study.headroom, python -m aracs.study.loop, "
+             "python -m aracs.study.replica and python -m aracs.model.record; do not edit")
 SECTIONS = {
     "charz": "python -m aracs.charz",
     "headroom": "python -m aracs.study.headroom",
     "loop": "python -m aracs.study.loop",
+    "replica": "python -m aracs.study.replica",
     "static": "python -m aracs.model.record static",
 }
 
@@ -32,12 +33,16 @@ CHARZ_UNITS = {
     "pair_offset_sigma": "V",
     "sink_current_sigma": "A",
     "m1_transconductance": "S",
-    "pedestal_resistance_sigma": "1",
+    "replica_resistance": "ohm",
+    "replica_resistance_sigma": "1",
     "unit_resistance_sigma": "1",
 }
 STATIC_UNITS = {"vdda_current": "A", "ibias_current": "A", "supply_current": "A"}
 LOOP_UNITS = {"dc_gain": "1", "crossover_hz": "Hz", "phase_margin": "deg"}
 HEADROOM_UNIT = "V"
+
+# Device tables of each corner of the replica section, against the drop below vin
+REPLICA_UNITS = {"below_vin": "V", "unit_current": "A", "replica_drop": "V", "replica_drop_wells_on_sources": "V"}
 
 TYPED = {
     # Settling, g1 node and output node

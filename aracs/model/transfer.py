@@ -1,9 +1,14 @@
 """Transfer function of the sensor as designed."""
 
+import math
 from dataclasses import dataclass
 
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
+
 from aracs import design
-from aracs.model import InputError, kcl, number
+from aracs.model import InputError, kcl, measured, number
 
 BIAS_CURRENT = 10e-6
 TARGET_GAIN = 2.0
@@ -47,16 +52,16 @@ class Sensor:
     switch_resistance: float
     sense_resistance: float
     unit_resistance: float
-    pedestal_resistance: float
     bias_current: float = BIAS_CURRENT
     ratio: float = design.SENSE_RATIO
+    replica_ratio: float = design.REPLICA_RATIO
     units: int = design.LADDER["units"]
     base: int = design.LADDER["base"]
     reset_code: int = design.LADDER["reset_code"]
 
     def __post_init__(self):
         for name in ("switch_resistance", "sense_resistance", "unit_resistance",
-                     "pedestal_resistance", "bias_current", "ratio"):
+                     "bias_current", "ratio", "replica_ratio"):
             number(name, getattr(self, name), positive=True)
         for name in ("units", "base", "reset_code"):
             value = getattr(self, name)
@@ -66,6 +71,11 @@ class Sensor:
             raise InputError(f"tap {self.base + CODES - 1} lies above the {self.units}-unit ladder")
         check_code(self.reset_code)
 
+    @property
+    def pedestal_resistance(self):
+        """Return R_p of the replica, (N_s / N_p) R_MS with R_MS = K R_on."""
+        return self.replica_ratio * self.ratio * self.switch_resistance
+
 
 def nominal(switch_resistance, **overrides):
     """Return the sensor with design.py sizes and the kit card's resistances."""
@@ -73,7 +83,6 @@ def nominal(switch_resistance, **overrides):
         "switch_resistance": switch_resistance,
         "sense_resistance": xhigh_po_resistance(design.SENSE_RES),
         "unit_resistance": xhigh_po_resistance(design.LADDER),
-        "pedestal_resistance": xhigh_po_resistance(design.PEDESTAL_RES),
     }
     values.update(overrides)
     return Sensor(**values)
@@ -139,7 +148,7 @@ def output_current(i_l, sensor):
 
 
 def pedestal_current(sensor):
-    """Return I_p, the current of M6 at zero inductor current."""
+    """Return I_p, the current of M6 at zero current, (N_s / N_p - 1) I_b + I_b / K."""
     return output_current(0.0, sensor)
 
 
@@ -166,3 +175,162 @@ def open_loop_threshold(code, sensor):
 def vin_excess_current(i_l, sensor):
     """Return what vin carries beyond i_L: M1B's bias and the current of MS."""
     return sensor.bias_current + sense_unit_current(i_l, sensor)
+
+
+# Replica growth with the inductor current
+FULL_SCALE = 0.1
+GROWTH_CURRENTS = tuple(step / 100 for step in range(11))
+FIT_RANGE = (0.01, 0.1)
+VOLTAGE_SPAN = 0.25
+
+
+class Curve:
+    """Cubic spline through a device table that refuses to extrapolate."""
+
+    def __init__(self, name, x, y):
+        if not isinstance(x, (list, tuple)) or not isinstance(y, (list, tuple)):
+            raise InputError(f"{name}: expected lists of numbers")
+        if len(x) != len(y):
+            raise InputError(f"{name}: {len(x)} abscissae against {len(y)} values")
+        if len(x) < 4:
+            raise InputError(f"{name}: {len(x)} points, a spline needs at least 4")
+        x = [number(f"{name} abscissa {index}", value) for index, value in enumerate(x)]
+        y = [number(f"{name} value {index}", value) for index, value in enumerate(y)]
+        if any(later <= earlier for earlier, later in zip(x, x[1:])):
+            raise InputError(f"{name}: abscissae do not rise strictly")
+        self.name = name
+        self.low, self.high = x[0], x[-1]
+        self.spline = CubicSpline(x, y)
+
+    def __call__(self, value):
+        value = number(self.name, value)
+        margin = 1e-9 * (self.high - self.low)
+        if not self.low - margin <= value <= self.high + margin:
+            raise InputError(f"{self.name}: {value:g} lies outside the table, {self.low:g} to {self.high:g}")
+        return float(self.spline(value))
+
+
+@dataclass(frozen=True)
+class Point:
+    """Front end at one inductor current, in V and A."""
+
+    current: float
+    switch_drop: float
+    pedestal_drop: float
+    sense_current: float
+    pedestal: float
+    bias_current: float
+
+    @property
+    def pedestal_resistance(self):
+        return self.pedestal_drop / self.bias_current
+
+
+@dataclass(frozen=True)
+class Growth:
+    """Pedestal over the range, read as a gain and a linearity term of the reading."""
+
+    points: tuple
+    gain: float
+    linearity: float
+
+    def at(self, current):
+        for point in self.points:
+            if math.isclose(point.current, current, abs_tol=1e-9):
+                return point
+        raise InputError(f"no point at {current * 1e3:g} mA")
+
+    @property
+    def least(self):
+        return min(self.points, key=lambda point: point.pedestal)
+
+
+def switch_drop(unit_current, current, bias_current, ratio, span=VOLTAGE_SPAN):
+    """Return MP1's V_SD where K units carry i_L and the replica's I_b."""
+    target = number("i_L", current, nonnegative=True) + bias_current
+
+    def excess(v_sd):
+        return ratio * unit_current(v_sd) - target
+
+    if excess(span) <= 0:
+        raise InputError(f"the switch cannot carry {current * 1e3:g} mA within V_SD = {span:g} V")
+    return brentq(excess, 0.0, span, xtol=1e-12, rtol=1e-12)
+
+
+def replica_growth(unit_current, replica_drop, bias_current=BIAS_CURRENT, ratio=design.SENSE_RATIO,
+                   currents=GROWTH_CURRENTS, pair_offset=None, span=VOLTAGE_SPAN):
+    """Return the pedestal I_p = i_MS - i_L / K - I_b at each inductor current.
+
+    unit_current(v_sd) is the drain current of one switch unit at V_SG = vin, and
+    replica_drop(v_a) the drop V_p of the replica carrying I_b with its source v_a
+    below vin. MS sits at V_SD = v_a + V_p, or further by pair_offset(i_L) = V_sp - V_B
+    where the pair is not balanced.
+    """
+    bias_current = number("bias_current", bias_current, positive=True)
+    ratio = number("ratio", ratio, positive=True)
+    if not currents:
+        raise InputError("growth: no currents")
+    points = []
+    for current in currents:
+        v_a = switch_drop(unit_current, current, bias_current, ratio, span)
+        v_p = number("replica drop", replica_drop(v_a), positive=True)
+        offset = 0.0 if pair_offset is None else number("pair offset", pair_offset(current))
+        i_ms = unit_current(v_a + v_p + offset)
+        points.append(Point(current, v_a, v_p, i_ms, i_ms - current / ratio - bias_current, bias_current))
+    return growth_terms(points, ratio)
+
+
+def growth_terms(points, ratio=design.SENSE_RATIO, full_scale=FULL_SCALE):
+    """Return the best-fit slope and the largest deviation of K I_p over 10 to 100 mA.
+
+    Both are input-referred: the slope is the fraction of the transresistance that
+    the pedestal adds, and the deviation is in parts of the full-scale current.
+    """
+    low, high = FIT_RANGE
+    fit = [point for point in points if low - 1e-9 <= point.current <= high + 1e-9]
+    if len(fit) < 3:
+        raise InputError(f"growth: {len(fit)} points from 10 to 100 mA, the fit needs at least 3")
+    x = np.array([point.current for point in fit])
+    y = np.array([number("pedestal", point.pedestal) * ratio for point in fit])
+    slope, intercept = np.polyfit(x, y, 1)
+    deviation = float(np.max(np.abs(y - (slope * x + intercept))))
+    return Growth(tuple(points), float(slope), deviation / number("full_scale", full_scale, positive=True))
+
+
+def fixed_drop(replica_drop):
+    """Return a drop that stays at the replica's zero-current value, as a resistor pedestal does."""
+    value = number("replica drop", replica_drop(0.0), positive=True)
+    return lambda v_a: value
+
+
+# Device tables of the replica section
+def table_curves(tables, where):
+    """Return (unit current, replica drop, drop with the wells on the sources) of one corner."""
+    if not isinstance(tables, dict):
+        raise InputError(f"{where}: no tables")
+    columns = {}
+    for name, unit in measured.REPLICA_UNITS.items():
+        table = tables.get(name)
+        if not isinstance(table, dict) or not isinstance(table.get("values"), list):
+            raise InputError(f"{where}: table {name} missing")
+        if table.get("unit") != unit:
+            raise InputError(f"{where}/{name}: unit {table.get('unit')!r}, expected {unit!r}")
+        columns[name] = table["values"]
+    grid = columns["below_vin"]
+    return tuple(Curve(f"{where}/{name}", grid, columns[name])
+                 for name in ("unit_current", "replica_drop", "replica_drop_wells_on_sources"))
+
+
+def replica_curves(data):
+    """Return the bias current and {corner: curves} of the replica section."""
+    block = measured.section(data, "replica")
+    bias = measured.check_entry("replica/bias_current", block.get("bias_current"), "A")
+    corners = block.get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise InputError("replica: no corners")
+    curves = {}
+    for corner, entry in corners.items():
+        if not isinstance(entry, dict) or not isinstance(entry.get("run"), str) or not entry["run"].strip():
+            raise InputError(f"replica/{corner}: expected a dict that names its run")
+        curves[corner] = table_curves(entry.get("tables"), f"replica/{corner}")
+    return number("replica bias_current", bias, positive=True), curves

@@ -81,10 +81,17 @@ def build():
     cell.mos("mp1", unit, "sw", "q", "vin", "vin", fingers=design.SWITCH_UNITS * unit["fingers"])
     cell.mos("ms", unit, "b", "q", "vin", "vin")
 
-    # pedestal resistor and matched pair, N-well at node A
-    cell.res("rp", design.PEDESTAL_RES, "sw", "sp")
-    cell.mos("m1b", design.PAIR, "g1", "g1", "sp", "sw")
-    cell.mos("m1a", design.PAIR, "c", "g1", "b", "sw")
+    # replica pedestal: chains of single switch fingers from A to sp, N-well on sp
+    finger = dict(design.REPLICA, fingers=1)
+    stages = design.REPLICA["series"]
+    for chain in range(design.REPLICA_CHAINS):
+        joints = ["sw"] + [f"rp{chain}_{k}" for k in range(1, stages)] + ["sp"]
+        for stage in range(stages):
+            cell.mos(f"mr{chain}_{stage}", finger, joints[stage + 1], "q", joints[stage], "sp")
+
+    # matched pair, N-well on vin
+    cell.mos("m1b", design.PAIR, "g1", "g1", "sp", "vin")
+    cell.mos("m1a", design.PAIR, "c", "g1", "b", "vin")
 
     # cascoded sinks and the self-biased reference
     cell.res("rc", design.CASCODE_RES, "ibias", "vb")
@@ -96,7 +103,7 @@ def build():
     cell.mos("mpd", design.LOAD, "pb", "pb", "vdda", "vdda")
     cell.mos("mpl", design.LOAD, "g6", "pb", "vdda", "vdda")
     cell.mos("mn", design.INVERTER, "g6", "c", "vss", "vss")
-    cell.mos("m6", design.OUTPUT, "ntop", "g6", "b", "sw")
+    cell.mos("m6", design.OUTPUT, "ntop", "g6", "b", "b")
 
     # Miller compensation with its nulling resistor
     cell.res("rz", design.COMP_RES, "c", "cz")

@@ -21,8 +21,8 @@ CASES = SIGNOFF_CASES
 VARIANTS = ("open", "loaded")
 PHASE_MARGIN_FLOOR = budgets.PHASE_MARGIN_FLOOR
 
-# Wiring capacitance of the extracted layout, lumped to vss
-WIRING = {"b": 354e-15, "c": 249e-15, "g1": 484e-15, "sp": 327e-15, "g6": 68e-15}
+# Wiring capacitance of the extracted layout, every capacitor on the net summed and lumped to vss
+WIRING = {"b": 360e-15, "c": 251e-15, "g1": 482e-15, "sp": 381e-15, "g6": 76e-15}
 
 BREAK_INDUCTANCE = 1e6
 BREAK_CAPACITANCE = 1.0
@@ -79,7 +79,9 @@ def break_loop(text, loaded):
         if (drain, gate, source) != ("ntop", "g6", "b"):
             raise StudyError(f"netlist: {cells[0]} has d g s {drain} {gate} {source}, expected ntop g6 b")
         found.append(cells[0])
-        copies.append(" ".join([f"{cells[0]}_copy", COPIES["ntop"], "g6", COPIES["b"]] + cells[4:]))
+        # keep the copy's well on its own source when M6's well is on B, so B carries no load of the copy
+        body = COPIES.get(cells[4], cells[4])
+        copies.append(" ".join([f"{cells[0]}_copy", COPIES["ntop"], "g6", COPIES["b"], body] + cells[5:]))
         cells[2] = GATE
         lines[index] = " ".join(cells)
     if sorted(found) != sorted(fingers):

@@ -50,8 +50,9 @@ and a release is not possible while that list holds a row.
 | `aracs/model/measured.json` | measured budget terms, written by the runs that measure them |
 | `aracs/sim.py` | the simulation runner of the characterisation and the studies (model header, ngspice run, figures) |
 | `aracs/charz.py` | mismatch characterisation of the devices that the offset budget uses |
-| `aracs/study/` | headroom and loop studies of the schematic |
-| `benches/` | ngspice testbenches that signoff runs at every corner and sample |
+| `aracs/study/` | headroom, loop, replica and crossing studies of the schematic |
+| `aracs/offtime.py` | off-time test of the wells on the extracted netlist (`benches/offtime.sp`) |
+| `benches/` | ngspice testbenches: the static bench that signoff runs at every corner and sample, and the off-time bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, review table, characterisation results |
 | `tests/` | pytest, with `tests/cases/` for own inputs |
@@ -76,16 +77,16 @@ allowed, so a point that does not converge voids the run. The design notes give 
 
 ## Results
 
-The sign-off run of 2026-12-23 07:27 UTC (`signoff run signoff/csense.toml` on the extracted layout,
+The sign-off run of 2026-12-23 09:16 UTC (`signoff run signoff/csense.toml` on the extracted layout,
 SIGNOFF OPEN) gave these figures at tt. The design notes hold the five corners and the 40 mismatch
 samples of the same run.
 
 | figure | value | limit |
 |---|---|---|
-| untrimmed gain error | -0.95% (-4.37% to +1.32% over 40 samples) | within 15% |
-| offset about P_typ = 22.04 mA, over 40 samples | mean 0.075 mA, 3 sigma 1.66 mA, so at most 1.74 mA | 2 mA at 3 sigma |
-| zero reading at the five corners | 14.4 mA (sf) to 30.4 mA (fs) | none |
-| supply current at 100 mA | 163.5 uA | 300 uA |
-| area | 21933 um2 | 20000 um2 (stretch) |
+| untrimmed gain error | +0.04% (-3.28% to +3.21% over 40 samples) | within 15% |
+| offset about P_typ = 16.30 mA, over 40 samples | mean -0.059 mA, 3 sigma 1.35 mA, so -1.41 to 1.30 mA | 2 mA at 3 sigma |
+| zero reading at the five corners | 13.7 mA (sf) to 20.1 mA (fs) | none |
+| supply current at 100 mA | 165.5 uA | 300 uA |
+| area | 23780 um2 | 20000 um2 (stretch) |
 
 Every row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason.
