@@ -238,6 +238,15 @@ def test_ladder_nominal_matches_model_card(rows):
     assert rows["r_ladder_ohm"]["nominal"] == pytest.approx(xhigh_po_hand(design.LADDER), rel=1e-3)
 
 
+def test_mirror_sigma_matches_pelgrom(rows):
+    coefficient = card_value("continuous/models_global.spice", "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt")
+    sink = design.SINK
+    threshold = math.sqrt(2) * coefficient / math.sqrt(sink["w"] * sink["l"] * sink["fingers"])
+    expected = rows["gm_id_sink"]["nominal"] * threshold * 100
+    assert rows["ratio_pct"]["sigma"] == pytest.approx(expected, rel=0.35)
+    assert rows["delta_na"]["sigma"] == pytest.approx(rows["ratio_pct"]["sigma"] * 100, rel=1e-3)
+
+
 def test_pair_sigma_matches_pelgrom(rows):
     # 40 seeds estimate sigma to about 11%, so 35% still catches a factor of 2
     coefficient = card_value("continuous/models_global.spice", "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt")
