@@ -15,7 +15,7 @@ from pathlib import Path
 from scipy.stats import f as f_distribution
 
 from aracs import design, sim
-from aracs.model import measured
+from aracs.model import measured, transfer
 from aracs.sim import SPICEINIT, ngspice
 
 MAX_JOBS = sim.MAX_JOBS
@@ -26,6 +26,10 @@ BIAS = 10e-6
 SINK_DRAIN = 0.4
 SWITCH_DROP = 0.025
 PEDESTAL_DROP = 0.0206    # 2.25 R_u at 10 uA
+DRIVER_INN = 0.60         # vcc, C's level
+DRIVER_OUT = 0.82         # g1 at tt
+DRIVER_SERVO = 1e4
+RX_CURRENT = 1e-6
 XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
 
 # Comparison of the hsa and the default reading
@@ -65,11 +69,17 @@ FIGURES = [
     Figure("ron_ohm", "Switch unit R_on", "Ohm", 100.0, 10000.0, relative=True),
     Figure("r_replica_ohm", "Replica pedestal R_p", "Ohm", 100.0, 1.0e5, relative=True),
     Figure("r_ladder_ohm", "Ladder unit", "Ohm", 10.0, 1.0e6, relative=True),
+    Figure("r_x_ohm", "Driver resistor R_x", "Ohm", 1.0e3, 1.0e6, relative=True),
+    Figure("vos_driver_mv", "Driver offset V_inp - V_inn", "mV", -20.0, 20.0),
+    Figure("gm_driver_input_us", "Driver g_m of one input", "uS", 1.0, 100.0),
+    Figure("gm_driver_load_us", "Driver g_m of one load", "uS", 1.0, 100.0),
+    Figure("i_driver_ua", "Driver tail current", "uA", 0.2, 5.0),
 ]
 
-# Stimulus read back from each run: the sink reference loop must have settled
+# Stimulus read back from each run: the sink reference loop and the driver's servo must have settled
 STIMULUS = [
     Figure("iref_ua", "Sink reference current", "uA", 9.99, 10.01),
+    Figure("out_driver_v", "Driver output", "V", DRIVER_OUT - 1e-4, DRIVER_OUT + 1e-4),
 ]
 
 def run_name(seed):
@@ -228,6 +238,39 @@ def resistor_bench():
     return lines, ["r_ladder_ohm"]
 
 
+def rx_bench():
+    """A small current into rx, its low end at vcc's level over the grounded substrate as in the block."""
+    lines = [f"vrxl rxl 0 {DRIVER_INN}", f"irx 0 rxh {RX_CURRENT}"]
+    lines += res_lines("rx", design.DRIVER_RES, "rxh", "rxl")
+    lines += [".control", "op", f"let r_x_ohm = (v(rxh) - v(rxl)) / {RX_CURRENT}"]
+    return lines, ["r_x_ohm"]
+
+
+def driver_bench():
+    """The g1 driver alone, out held at g1's level by a servo on inp, inn at vcc's level."""
+    first, load = design.DRIVER_INPUT, design.DRIVER_LOAD
+    lines = [f"vdda vdda 0 {SUPPLY}", f"vinn inn 0 {DRIVER_INN}", f"vset set 0 {DRIVER_OUT}"]
+    lines += mos_lines("mda", first, "oa", "inp", "tail", "0")
+    lines += mos_lines("mdb", first, "out", "inn", "tail", "0")
+    lines += mos_lines("mla", load, "oa", "oa", "vdda", "vdda")
+    lines += mos_lines("mlb", load, "out", "oa", "vdda", "vdda")
+    lines += res_lines("rt", design.DRIVER_TAIL_RES, "tail", "0")
+
+    # Servo inp until out sits at g1's level; out misses it by V_os over the servo gain
+    lines.append(f"einp inp inn set out {DRIVER_SERVO:g}")
+
+    lines += [".control", "op"]
+    lines += [
+        "let vos_driver_mv = (v(inp) - v(inn)) * 1000",
+        "let out_driver_v = v(out)",
+        "let i_driver_ua = -i(vdda) * 1e6",
+    ]
+    lines += device_sum("mda", first, "gm", "gm_input")
+    lines += device_sum("mla", load, "gm", "gm_load")
+    lines += ["let gm_driver_input_us = gm_input * 1e6", "let gm_driver_load_us = gm_load * 1e6"]
+    return lines, ["vos_driver_mv", "gm_driver_input_us", "gm_driver_load_us", "i_driver_ua", "out_driver_v"]
+
+
 # Each structure has its own deck, so its draws for a seed do not move
 # when another structure changes.
 BENCHES = {
@@ -238,6 +281,8 @@ BENCHES = {
     "switch": switch_bench,
     "replica": replica_bench,
     "resistors": resistor_bench,
+    "rx": rx_bench,
+    "driver": driver_bench,
 }
 
 
@@ -443,6 +488,7 @@ def bench_table():
     unit = design.SWITCH
     replica = design.REPLICA
     ladder = design.LADDER
+    first, load, tail, rx = design.DRIVER_INPUT, design.DRIVER_LOAD, design.DRIVER_TAIL_RES, design.DRIVER_RES
     bias = f"{BIAS * 1e6:g} uA"
     pair_devices = f"M1A, M1B {pair['model']}"
     pair_fingers = f"{fingers(pair)} each"
@@ -466,6 +512,12 @@ def bench_table():
          f"{bias} out of sp, gates at 0 V, wells on sp"],
         ["resistors", "ladder unit res_xhigh_po", str(ladder.get("strips", 1)), size(ladder),
          f"{bias}, low end at ground"],
+        ["rx", "R_x res_xhigh_po", str(rx.get("strips", 1)), size(rx),
+         f"{RX_CURRENT * 1e6:g} uA, low end at {DRIVER_INN:g} V, substrate at ground"],
+        ["driver", f"MDA, MDB {first['model']}", f"{fingers(first)} each", size(first),
+         f"inn at {DRIVER_INN:g} V, out held at {DRIVER_OUT:g} V"],
+        ["", f"MLA, MLB {load['model']}", f"{fingers(load)} each", size(load), f"sources at {SUPPLY:g} V"],
+        ["", "tail rt res_xhigh_po", str(tail.get("strips", 1)), size(tail), "tail to ground"],
     ]
     return table(["Bench", "Devices", "Fingers or strips", "W / L (um)", "Operating point"], body)
 
@@ -572,6 +624,8 @@ def document(rows, command, started, elapsed, plain=None, compared=None):
         The command also writes the budget's terms from the hsa results into section ``charz`` of
         ``aracs/model/measured.json``.""")
     units = design.REPLICA["series"] * design.REPLICA_CHAINS / design.SWITCH["fingers_per_unit"]
+    rx_nominal = row_field(rows_by_name(rows, "hsa")["r_x_ohm"], "r_x_ohm", "nominal")
+    rx_model = transfer.xhigh_po_resistance(design.DRIVER_RES)
     pair_text = paragraph(f"""
         In the pair benches M1B is diode-connected with its drain sunk by the bias, and M1A sits on
         the common gate with its drain held at the gate voltage and its source fed from an ideal
@@ -590,6 +644,17 @@ def document(rows, command, started, elapsed, plain=None, compared=None):
         its source at a V_SD of {SWITCH_DROP * 1000:g} mV, while the replica's upper fingers have their
         sources above the well and so a lower threshold. Its relative sigma is near the unit's over
         the square root of {units:g}, the number of units that its fingers make.""")
+    driver_text = paragraph(f"""
+        The driver bench holds the g1 driver alone at the block's levels. MDB's gate (inn) sits at
+        {DRIVER_INN:g} V, the level of vcc, and an ideal servo of gain {DRIVER_SERVO:g} moves MDA's gate
+        (inp) until the output sits at {DRIVER_OUT:g} V, the level of g1 at tt. The figure V_inp - V_inn
+        is the driver's input-referred offset V_os,d. Its nominal is the systematic part, which the block
+        shows as x sitting above vcc, and its sigma is the budget's driver term. In the block V_os,d
+        drives a current V_os,d / R_x through rx, which M1B carries on top of I_b, so it reads at B as
+        V_os,d / (R_x g_m). The rx bench gives R_x with its low end at vcc's level. Its nominal of
+        {rx_nominal / 1e3:.1f} kOhm lies {(rx_nominal / rx_model - 1) * 100:.1f}% above the
+        {rx_model / 1e3:.1f} kOhm of the model's res_xhigh_po, because the kit's card narrows strips under
+        0.69 um and the model leaves that out, so the budget takes R_x from this bench.""")
     body_text = paragraph("""
         With the wells on a fixed rail the pair's offset is smaller than its V_SG difference, because
         the source of M1A moves against its well and the body effect takes up part of the threshold
@@ -630,6 +695,8 @@ The reference sink of the mirror has its gate servoed until it carries the bias
 with its drain held, so both sinks see the same drain voltage. The ladder unit
 has its substrate at ground.
 
+{driver_text}
+
 Every finger is a separate kit instance, so that each finger draws its own
 mismatch. The kit scales its mismatch term by the subcircuit parameter ``mult``
 and not by ``m``, so ``m`` is never used. Each bench is a deck of its own, so the
@@ -651,6 +718,7 @@ def budget_terms(rows, run):
     found = rows_by_name(rows, "hsa")
     ratio = design.SENSE_RATIO
     pair, sink, replica, unit = design.PAIR, design.SINK, design.REPLICA, design.SWITCH
+    first, load, rx = design.DRIVER_INPUT, design.DRIVER_LOAD, design.DRIVER_RES
     source = "Mismatch characterisation, hsa results"
     replica_drawn = (f"{design.REPLICA_CHAINS} chains of {replica['series']} single fingers of "
                      f"{replica['w']:g}/{replica['l']:g} as drawn, wells on sp, at {BIAS * 1e6:g} uA")
@@ -691,6 +759,15 @@ def budget_terms(rows, run):
             measured.scaled(sigma("ron_ohm"), 100), "1",
             f"one switch unit of {unit['fingers_per_unit']} fingers at V_SD = {SWITCH_DROP * 1000:g} mV, "
             f"V_SG = {SUPPLY:g} V"),
+        "driver_offset_sigma": entry(
+            measured.scaled(sigma("vos_driver_mv"), 1e3), "V",
+            f"g1 driver input offset V_inp - V_inn with inn at {DRIVER_INN:g} V and out at {DRIVER_OUT:g} V, "
+            f"inputs {fingers(first)} fingers of {first['w']:g}/{first['l']:g}, loads {fingers(load)} fingers "
+            f"of {load['w']:g}/{load['l']:g}"),
+        "driver_resistance": entry(
+            measured.scaled(nominal("r_x_ohm"), 1), "ohm",
+            f"rx nominal, res_xhigh_po {rx['w']:g}/{rx['l']:g} at {RX_CURRENT * 1e6:g} uA, "
+            f"low end at {DRIVER_INN:g} V"),
     }
 
 

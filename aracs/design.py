@@ -30,8 +30,21 @@ REPLICA_CHAINS = REPLICA["parallel"] * SWITCH["fingers_per_unit"]
 REPLICA_RATIO = REPLICA["series"] / REPLICA["parallel"]   # R_p / R_MS, 2.25
 
 # Matched pair M1A (source at B) and M1B (source at the pedestal node sp),
-# one N-well on vin
+# one N-well on vin. M1B's drain is node x, held at vcc by the g1 driver.
 PAIR = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 1.2, "fingers": 96}
+
+# g1 driver: an NMOS-input amplifier from x (M1B's drain) against vcc to g1.
+# vcc is a copy of C's level: MNC, a diode of MN's length, fed by MPC, a leg
+# of the load mirror of MPL's size. MNC is wider than MN because MPC's V_SD
+# exceeds MPL's and MPC carries more current; at MN's width vcc sat 12 to 20 mV
+# above C. DRIVER_RES from x to vcc sets x's impedance, so that the pair's gate
+# capacitance on g1 is the driver loop's dominant pole. DRIVER_TAIL_RES from
+# the inputs' sources to vss sets the amplifier's current, about 0.5 uA. A sink
+# from vb in its place kept only 11 to 29 mV over V_DSAT, because the tail sits
+# only about 0.19 V above vss.
+DRIVER_INPUT = {"model": "nfet_01v8_lvt", "w": 5.0, "l": 2.0, "fingers": 4}
+DRIVER_LOAD = {"model": "pfet_01v8_lvt", "w": 4.0, "l": 2.0, "fingers": 2}
+DRIVER_COPY = {"model": "nfet_01v8_lvt", "w": 7.0, "l": 2.0, "fingers": 1}
 
 # Branch sinks M3 and their cascodes M2, the reference and the load bias
 SINK = {"model": "nfet_01v8_lvt", "w": 16.0, "l": 16.0, "fingers": 2}
@@ -47,11 +60,13 @@ OUTPUT = {"model": "pfet_01v8_lvt", "w": 20.0, "l": 0.5, "fingers": 2}
 # resistor side) in series with a res_xhigh_po nulling resistor
 COMP_CAP = {"model": "cap_mim_m3_1", "w": 15.8, "l": 15.8}
 COMP_RES = {"w": 0.35, "l": 2.9, "strips": 1, "parallel": 1}
+DRIVER_RES = {"w": 0.35, "l": 7.38, "strips": 1, "parallel": 1}
+DRIVER_TAIL_RES = {"w": 0.35, "l": 8.7, "strips": 6, "parallel": 1}
 
 # res_xhigh_po resistors: strip width, strip length, strips in series,
 # strips in parallel
 CASCODE_RES = {"w": 0.35, "l": 3.4, "strips": 1, "parallel": 1}
-SENSE_RES = {"w": 5.73, "l": 8.5, "strips": 1, "parallel": 1}
+SENSE_RES = {"w": 5.73, "l": 8.27, "strips": 1, "parallel": 1}
 LADDER = {"w": 5.73, "l": 0.51, "units": 77, "base": 46, "reset_code": 16}
 
 # Tap of the output at the reset code, counted in units from vss

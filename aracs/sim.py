@@ -43,6 +43,15 @@ MODEL_FILES = [
     "rescap/res_typical__cap_typical__lin.spice",
 ]
 
+# Resistor corners. The res_xhigh_po sheet and head values sit in the
+# continuous parameter files. The rescap files of the same corner hold only
+# diffusion, contact and metal values and the capacitor corner, so they stay.
+RESISTORS = {
+    "typical": "continuous/parameters_res_nom.spice",
+    "high": "continuous/parameters_res_high.spice",
+    "low": "continuous/parameters_res_low.spice",
+}
+
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
 
@@ -55,22 +64,25 @@ def model_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 
-def process_files(process):
-    """Return MODEL_FILES with the FET files of the tt process swapped for another."""
+def process_files(process, resistors="typical"):
+    """Return MODEL_FILES with the FET files of the tt process and the resistor corner swapped."""
     if process not in PROCESSES:
         raise SimError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    if resistors not in RESISTORS:
+        raise SimError(f"resistor corner {resistors!r} is not one of {', '.join(RESISTORS)}")
     swaps = {
         "continuous/parameters_fet_tt.spice": f"continuous/parameters_fet_{process}.spice",
         "corners/tt.spice": f"corners/{process}.spice",
         "corners/tt/specialized_cells.spice": f"corners/{process}/specialized_cells.spice",
+        RESISTORS["typical"]: RESISTORS[resistors],
     }
     return [swaps.get(name, name) for name in MODEL_FILES]
 
 
-def header(title, process="tt", temperature=27, seed=None):
+def header(title, process="tt", temperature=27, seed=None, resistors="typical"):
     """Return the model header as the sign-off tool writes it, mismatch off for the nominal run."""
     root = model_root()
-    paths = [root / name for name in process_files(process)]
+    paths = [root / name for name in process_files(process, resistors)]
     for path in paths:
         if not path.is_file():
             raise SimError(f"model file {path} is missing")

@@ -5,10 +5,10 @@
 .param ib=10u
 
 * stated pedestal P_typ: zero_ma of the extracted block's nominal tt run (design notes, Sign-off results)
-.csparam stated_pedestal_ma=16.2978
+.csparam stated_pedestal_ma=12.5027
 
-* zero-current reading of the designed pedestal, 12.5 uA at 2.55 kOhm and tap 62/77 (model, tt)
-.csparam v0_design=25.7m
+* zero-current reading of the designed pedestal, 12.5 uA at 2.50 kOhm and tap 62/77 (model, tt)
+.csparam v0_design=25.2m
 
 xdut vin sw q vdda 0 ibias out csense
 vvin vin 0 {vdd}
@@ -24,9 +24,10 @@ cload out 0 200f
 * Newton fails at sf. Use KLU, because Sparse 1.3 spends about 16 s reordering the matrix
 * of the 2,000 switch fingers at every operating point.
 .options reltol=1e-6 vntol=1e-9 klu
-.nodeset v(sw)={vdd} v(xdut.sp)={vdd-0.025} v(xdut.b)={vdd-0.028} v(xdut.g1)={vdd-0.39}
-+ v(xdut.c)=0.6 v(xdut.g6)=0.74 v(xdut.pb)=0.76 v(xdut.vb)=0.62 v(xdut.ntop)=0.040 v(out)=0.033
-.save v(out) i(vvin) i(vvdda) i(vbias)
+.nodeset v(sw)={vdd} v(xdut.sp)={vdd-0.025} v(xdut.b)={vdd-0.028} v(xdut.g1)={vdd-0.45}
++ v(xdut.x)=0.61 v(xdut.vcc)=0.61 v(xdut.oa)=0.70 v(xdut.tail)=0.2 v(xdut.c)=0.6 v(xdut.g6)=0.72
++ v(xdut.pb)=0.72 v(xdut.vb)=0.62 v(xdut.ntop)=0.040 v(out)=0.033
+.save v(out) v(xdut.sp) v(xdut.b) i(vvin) i(vvdda) i(vbias)
 
 .control
 * Newton alone at every point: no gmin or source stepping and no transient operating point,
@@ -73,6 +74,10 @@ let supply_ua = (-i(vvin)[10] - i(vvdda)[10] - i(vbias)[10] - il_a[10]) * 1e6
 let vdda_ua = -i(vvdda)[10] * 1e6
 let ibias_ua = -i(vbias)[10] * 1e6
 let p_typ_ma = stated_pedestal_ma
+
+* pair's systematic offset V(sp) - V(b) at zero and full scale (diagnostic)
+let pair_offset_mv = (v(xdut.sp)[0] - v(xdut.b)[0]) * 1000
+let pair_offset_fs_mv = (v(xdut.sp)[10] - v(xdut.b)[10]) * 1000
 print v0_v
 print gain_vpa
 print gain_error_pct
@@ -83,5 +88,7 @@ print supply_ua
 print vin_zero_ua
 print vdda_ua
 print ibias_ua
+print pair_offset_mv
+print pair_offset_fs_mv
 .endc
 .end

@@ -26,8 +26,8 @@ draws come in another order, so the samples of the two settings differ seed by
 seed, but their spread must be the same. The comparison at the end of this page
 runs every deck with both settings.
 
-The tables were made by ``python -m aracs.charz --seeds 40 --compare --jobs 4``
-on 2026-12-23 08:40 UTC, and the 82 runs took 138 s. To repeat them, you run the
+The tables were made by ``python -m aracs.charz --seeds 40 --compare --jobs 2``
+on 2026-12-23 15:08 UTC, and the 82 runs took 306 s. To repeat them, you run the
 same command from the repository root. Each run folder (``nominal``, ``seed_01``
 and so on) holds one deck and one log per bench. The hsa runs are in ``hsa`` and
 the default runs in ``plain`` below the output folder. The command also writes
@@ -47,6 +47,10 @@ mirror        two sinks nfet_01v8_lvt   2 each             16 / 16      10 uA, d
 switch        one unit pfet_01v8        2                  4 / 0.15     V_SG 1.2 V, V_SD 25 mV
 replica       R_p pfet_01v8             8 x 9              4 / 0.15     10 uA out of sp, gates at 0 V, wells on sp
 resistors     ladder unit res_xhigh_po  1                  5.73 / 0.51  10 uA, low end at ground
+rx            R_x res_xhigh_po          1                  0.35 / 7.38  1 uA, low end at 0.6 V, substrate at ground
+driver        MDA, MDB nfet_01v8_lvt    4 each             5 / 2        inn at 0.6 V, out held at 0.82 V
+              MLA, MLB pfet_01v8_lvt    2 each             4 / 2        sources at 1.2 V
+              tail rt res_xhigh_po      6                  0.35 / 8.7   tail to ground
 ============  ========================  =================  ===========  ====================================================
 
 In the pair benches M1B is diode-connected with its drain sunk by the bias, and
@@ -72,6 +76,18 @@ The reference sink of the mirror has its gate servoed until it carries the bias
 with its drain held, so both sinks see the same drain voltage. The ladder unit
 has its substrate at ground.
 
+The driver bench holds the g1 driver alone at the block's levels. MDB's gate
+(inn) sits at 0.6 V, the level of vcc, and an ideal servo of gain 10000 moves
+MDA's gate (inp) until the output sits at 0.82 V, the level of g1 at tt. The
+figure V_inp - V_inn is the driver's input-referred offset V_os,d. Its nominal
+is the systematic part, which the block shows as x sitting above vcc, and its
+sigma is the budget's driver term. In the block V_os,d drives a current V_os,d /
+R_x through rx, which M1B carries on top of I_b, so it reads at B as V_os,d /
+(R_x g_m). The rx bench gives R_x with its low end at vcc's level. Its nominal
+of 54.2 kOhm lies 8.4% above the 50.0 kOhm of the model's res_xhigh_po, because
+the kit's card narrows strips under 0.69 um and the model leaves that out, so
+the budget takes R_x from this bench.
+
 Every finger is a separate kit instance, so that each finger draws its own
 mismatch. The kit scales its mismatch term by the subcircuit parameter ``mult``
 and not by ``m``, so ``m`` is never used. Each bench is a deck of its own, so the
@@ -90,23 +106,28 @@ Results
 
 These figures come from the hsa setting, and the offset budget takes them.
 
-======================================  ============  ==========  =============  =====
-Figure                                  Nominal       Mean        Sigma          Seeds
-======================================  ============  ==========  =============  =====
-Pair offset V_B - V_sp, wells on vin    0.0001618 mV  0.05086 mV  0.2793 mV      40
-Pair g_m of one device, wells on vin    192.3 uS      192.3 uS    0.005209 uS    40
-Pair g_m/I of one device, wells on vin  19.23 1/V     19.23 1/V   0.0005209 1/V  40
-Pair slope factor n, wells on vin       1.27 V/V      1.27 V/V    5.3e-05 V/V    40
-Pair offset V_B - V_A, wells on A       0.0001421 mV  0.05069 mV  0.2785 mV      40
-Pair V_SG difference, wells on sources  2.138e-08 mV  0.06411 mV  0.3532 mV      40
-Sink mirror current ratio error         0 %           -0.01459 %  0.3537 %       40
-Sink mirror current difference          0 nA          -1.459 nA   35.37 nA       40
-Sink g_m/I                              9.282 1/V     9.283 1/V   0.01478 1/V    40
-Sink V_DSAT                             176.1 mV      176.1 mV    0.3278 mV      40
-Switch unit R_on                        916.5 Ohm     918.6 Ohm   1.173 %        40
-Replica pedestal R_p                    2037 Ohm      2038 Ohm    0.2015 %       40
-Ladder unit                             212 Ohm       212.7 Ohm   1.809 %        40
-======================================  ============  ==========  =============  =====
+======================================  ============  =============  =============  =====
+Figure                                  Nominal       Mean           Sigma          Seeds
+======================================  ============  =============  =============  =====
+Pair offset V_B - V_sp, wells on vin    0.0001618 mV  0.05086 mV     0.2793 mV      40
+Pair g_m of one device, wells on vin    192.3 uS      192.3 uS       0.005209 uS    40
+Pair g_m/I of one device, wells on vin  19.23 1/V     19.23 1/V      0.0005209 1/V  40
+Pair slope factor n, wells on vin       1.27 V/V      1.27 V/V       5.3e-05 V/V    40
+Pair offset V_B - V_A, wells on A       0.0001421 mV  0.05069 mV     0.2785 mV      40
+Pair V_SG difference, wells on sources  2.138e-08 mV  0.06411 mV     0.3532 mV      40
+Sink mirror current ratio error         0 %           -0.01459 %     0.3537 %       40
+Sink mirror current difference          0 nA          -1.459 nA      35.37 nA       40
+Sink g_m/I                              9.282 1/V     9.283 1/V      0.01478 1/V    40
+Sink V_DSAT                             176.1 mV      176.1 mV       0.3278 mV      40
+Switch unit R_on                        916.5 Ohm     918.6 Ohm      1.173 %        40
+Replica pedestal R_p                    2037 Ohm      2038 Ohm       0.2015 %       40
+Ladder unit                             212 Ohm       212.7 Ohm      1.809 %        40
+Driver resistor R_x                     5.42e+04 Ohm  5.447e+04 Ohm  2.542 %        40
+Driver offset V_inp - V_inn             0.8856 mV     1.363 mV       2.146 mV       40
+Driver g_m of one input                 7.081 uS      7.123 uS       0.2097 uS      40
+Driver g_m of one load                  4.398 uS      4.421 uS       0.1198 uS      40
+Driver tail current                     0.5247 uA     0.5258 uA      0.005456 uA    40
+======================================  ============  =============  =============  =====
 
 Results with the default reading
 --------------------------------
@@ -114,23 +135,28 @@ Results with the default reading
 These figures come from the same decks with the default setting. They serve
 the comparison only.
 
-======================================  ============  ===========  =============  =====
-Figure                                  Nominal       Mean         Sigma          Seeds
-======================================  ============  ===========  =============  =====
-Pair offset V_B - V_sp, wells on vin    0.0001618 mV  -0.05747 mV  0.2826 mV      40
-Pair g_m of one device, wells on vin    192.3 uS      192.3 uS     0.004434 uS    40
-Pair g_m/I of one device, wells on vin  19.23 1/V     19.23 1/V    0.0004434 1/V  40
-Pair slope factor n, wells on vin       1.27 V/V      1.27 V/V     5.378e-05 V/V  40
-Pair offset V_B - V_A, wells on A       0.0001421 mV  -0.05732 mV  0.2818 mV      40
-Pair V_SG difference, wells on sources  2.138e-08 mV  -0.07285 mV  0.3573 mV      40
-Sink mirror current ratio error         0 %           -0.01041 %   0.3701 %       40
-Sink mirror current difference          0 nA          -1.041 nA    37.01 nA       40
-Sink g_m/I                              9.282 1/V     9.283 1/V    0.01547 1/V    40
-Sink V_DSAT                             176.1 mV      176.1 mV     0.3218 mV      40
-Switch unit R_on                        916.5 Ohm     916.6 Ohm    1.037 %        40
-Replica pedestal R_p                    2037 Ohm      2037 Ohm     0.1881 %       40
-Ladder unit                             212 Ohm       212.7 Ohm    1.809 %        40
-======================================  ============  ===========  =============  =====
+======================================  ============  =============  =============  =====
+Figure                                  Nominal       Mean           Sigma          Seeds
+======================================  ============  =============  =============  =====
+Pair offset V_B - V_sp, wells on vin    0.0001618 mV  -0.05747 mV    0.2826 mV      40
+Pair g_m of one device, wells on vin    192.3 uS      192.3 uS       0.004434 uS    40
+Pair g_m/I of one device, wells on vin  19.23 1/V     19.23 1/V      0.0004434 1/V  40
+Pair slope factor n, wells on vin       1.27 V/V      1.27 V/V       5.378e-05 V/V  40
+Pair offset V_B - V_A, wells on A       0.0001421 mV  -0.05732 mV    0.2818 mV      40
+Pair V_SG difference, wells on sources  2.138e-08 mV  -0.07285 mV    0.3573 mV      40
+Sink mirror current ratio error         0 %           -0.01041 %     0.3701 %       40
+Sink mirror current difference          0 nA          -1.041 nA      37.01 nA       40
+Sink g_m/I                              9.282 1/V     9.283 1/V      0.01547 1/V    40
+Sink V_DSAT                             176.1 mV      176.1 mV       0.3218 mV      40
+Switch unit R_on                        916.5 Ohm     916.6 Ohm      1.037 %        40
+Replica pedestal R_p                    2037 Ohm      2037 Ohm       0.1881 %       40
+Ladder unit                             212 Ohm       212.7 Ohm      1.809 %        40
+Driver resistor R_x                     5.42e+04 Ohm  5.447e+04 Ohm  2.542 %        40
+Driver offset V_inp - V_inn             0.8856 mV     0.7578 mV      2.19 mV        40
+Driver g_m of one input                 7.081 uS      7.092 uS       0.1998 uS      40
+Driver g_m of one load                  4.398 uS      4.404 uS       0.1136 uS      40
+Driver tail current                     0.5247 uA     0.5242 uA      0.005335 uA    40
+======================================  ============  =============  =============  =====
 
 Comparison of the settings
 --------------------------
@@ -167,6 +193,11 @@ Sink V_DSAT                             0.3278 mV      0.3218 mV       1.019  wi
 Switch unit R_on                        1.173 %        1.037 %         1.131  within
 Replica pedestal R_p                    0.2015 %       0.1881 %        1.071  within
 Ladder unit                             1.809 %        1.809 %         1.000  within
+Driver resistor R_x                     2.542 %        2.542 %         1.000  within
+Driver offset V_inp - V_inn             2.146 mV       2.19 mV         0.980  within
+Driver g_m of one input                 0.2097 uS      0.1998 uS       1.050  within
+Driver g_m of one load                  0.1198 uS      0.1136 uS       1.054  within
+Driver tail current                     0.005456 uA    0.005335 uA     1.023  within
 ======================================  =============  ==============  =====  ==============
 
 ======================================  ===============  ================  =========
@@ -185,4 +216,9 @@ Sink V_DSAT                             176.0645 mV      176.0645 mV       agree
 Switch unit R_on                        916.4641 Ohm     916.4641 Ohm      agrees
 Replica pedestal R_p                    2037.121 Ohm     2037.121 Ohm      agrees
 Ladder unit                             211.9854 Ohm     211.9854 Ohm      agrees
+Driver resistor R_x                     54204.29 Ohm     54204.29 Ohm      agrees
+Driver offset V_inp - V_inn             0.8856202 mV     0.8856202 mV      agrees
+Driver g_m of one input                 7.08084 uS       7.08084 uS        agrees
+Driver g_m of one load                  4.398271 uS      4.398271 uS       agrees
+Driver tail current                     0.5247425 uA     0.5247425 uA      agrees
 ======================================  ===============  ================  =========

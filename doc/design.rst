@@ -11,13 +11,22 @@ ladder's tap 62 of 77 (the reset code 16 of the later trim), where the transresi
 Operation
 ---------
 
-The matched pair M1A and M1B (pfet_01v8_lvt, common gate g1) compares B with A. M1B is diode-connected and
-takes its source from A through the replica pedestal R_p, whose low end is the node sp. M1A has its source
-at B and its drain at node C. Each branch is biased by one cascoded sink (M3 with cascode M2) mirrored from
-the reference branch, which is fed from ``ibias`` and biased by the self-biased cascode resistor R_c. When
-B rises, M1A pushes more current into C, the NMOS inverter MN pulls g6 down, M6 draws more current out of B
-and B falls again. The PMOS load MPL of the inverter mirrors MPD, which is biased by a fourth sink. A MIM
-capacitor C_c with a nulling resistor R_z from g6 to C sets the loop's dominant pole at C.
+The matched pair M1A and M1B (pfet_01v8_lvt, common gate g1) compares B with A. M1B takes its source from
+A through the replica pedestal R_p, whose low end is the node sp, and M1A has its source at B and its drain
+at node C. Each branch is biased by one cascoded sink (M3 with cascode M2) mirrored from the reference
+branch, which is fed from ``ibias`` and biased by the self-biased cascode resistor R_c. When B rises, M1A
+pushes more current into C, the NMOS inverter MN pulls g6 down, M6 draws more current out of B and B falls
+again. The PMOS load MPL of the inverter mirrors MPD, which is biased by a fourth sink. A MIM capacitor C_c
+with a nulling resistor R_z from g6 to C sets the loop's dominant pole at C.
+
+The g1 driver sets the pair's gate. M1B's drain is node x, which its sink pulls with I_b. An NMOS-input
+amplifier (MDA on x, MDB on vcc, PMOS mirror MLA and MLB, tail resistor R_t) drives g1 until x sits at
+vcc, a copy of C's level made by MNC, a diode in MN's length, fed by MPC from the load mirror. M1B's V_SD
+then equals M1A's, so the pair is balanced and M1B stays saturated wherever M1A is. R_x (54.2 kOhm in
+``doc/charz.rst``) from x to vcc sets x's impedance, so that the pair's gate capacitance on g1 is the
+driver loop's dominant pole. The tail is a resistor (about 0.5 uA), because a sink from ``vb`` kept only
+11 to 29 mV over V_DSAT with the tail node about 0.19 V above ``vss``. MNC is 7 um wide against MN's 6 um, because MPC's V_SD exceeds MPL's and it carries more current.
+At MN's width vcc sat 12 to 20 mV above C, and the pair's offset reached 0.48 mV at fs.
 
 No N-well sits on node A. During the off-time A falls to about -0.05 V while B, sp and C stay near their
 on-time levels, so a well on A would forward-bias their p+ junctions and discharge them within a few
@@ -30,18 +39,19 @@ MN kept only 70 mV over V_DSAT at sf and 100 mA.
 You check the wells with ``python -m aracs.offtime``, which ``tests/test_offtime.py`` runs on the extracted
 netlist of the sign-off run. It holds g1 at its on-time level, switches ``q`` high and steps ``sw`` to
 -0.05 V for 25 ns, and compares B, sp and C at the end with a second run in which ``sw`` keeps its on-time
-level. The bias currents discharge these nodes in both runs, because nothing holds them yet.
+level. The bias currents discharge these nodes in both runs, because nothing holds them yet. With g1 held,
+the driver's loop is open during the test.
 
 =====  ===============  ================  ================
 node   move, step run   move, level run   difference
 =====  ===============  ================  ================
-B      -118.1 mV        -115.0 mV         -3.1 mV
-sp     -67.5 mV         -67.0 mV          -0.5 mV
-C      -179.8 mV        -176.2 mV         -3.6 mV
+B      -118.2 mV        -115.9 mV         -2.3 mV
+sp     -75.7 mV         -75.0 mV          -0.7 mV
+C      -183.9 mV        -179.9 mV         -4.0 mV
 =====  ===============  ================  ================
 
-These figures come from the extracted layout of the sign-off run of 2026-12-23 09:04 UTC (``python -m
-aracs.offtime`` at 09:07 UTC), against a limit of 20 mV. The first block, with its wells on A, read
+These figures come from the extracted layout of the sign-off run of 2026-12-23 15:02 UTC (``python -m
+aracs.offtime`` at 15:16 UTC), against a limit of 20 mV. The first block, with its wells on A, read
 -876 mV at B and -1212 mV at sp in the same test. Its sp followed ``sw`` through the pedestal resistor as
 well as through the junctions.
 
@@ -55,10 +65,13 @@ of each chain kept apart. With a matched pair, B sits V_p = I_b R_p below A, 20.
 M6 carries the rest, i_L / K + I_p with I_p = (2.25 - 1) I_b = 12.5 uA. At zero current A equals ``vin``,
 so the replica and MS see the same V_SG and the pedestal is a ratio of units times the reference current.
 
-The zero readings of the sign-off spread from 13.68 mA (sf) to 20.10 mA (fs), where the resistor pedestal
-of the first block spread from 14.42 to 30.40 mA. The spread that remains is the pair's own systematic
-offset. M1B is diode-connected, so at zero current B sits 3.3 mV below sp at tt and adds 3.6 uA to the
-pedestal. Holding M1B's drain at C's level removes that term.
+The zero readings of the sign-off spread from 12.21 mA (sf) to 12.83 mA (fs), within 2.6% of tt's 12.50 mA.
+With M1B diode-connected they spread from 13.68 to 20.10 mA, because B sat 3.3 mV below sp at tt and the
+pair's systematic offset added to the pedestal. With the g1 driver the pair's offset V(sp) - V(b) at zero
+current is -0.10 to +0.21 mV at the five corners (static bench, ``pair_offset_mv``). ``python -m
+aracs.model`` gives it as the sum of three terms: the driver's input error through R_x as extra current in
+M1B, the small difference of the pair's V_SD, and the body effect that takes back about a fifth of both
+(``doc/headroom.rst``, Pair at zero current).
 
 As the current rises, the replica's V_SG falls with A and R_p grows, by 710 Ohm at tt and 1964 Ohm at sf
 over 0 to 100 mA. MS runs further into the linear region at the same time, and its incremental
@@ -66,10 +79,12 @@ conductance falls. The two nearly cancel. With a balanced pair the model gives +
 of full scale of linearity at tt, and +0.73% and 0.15% at sf (``doc/replica.rst``). The resistor pedestal
 held V_p fixed and so kept only the falling conductance, -6.7% of gain at tt in the same model.
 
-The gain at the reset code therefore rose from -0.95% to +5.86% at tt when the replica replaced the
-resistor, and R_s was shortened from 9.1 to 8.5 um to bring it back to +0.04%. Of what remains, the output
-stage gives +2.83% and the pedestal term -2.71%, most of it the drift of the pair's offset from -3.27 to
--0.88 mV over the range (``doc/replica.rst``).
+The gain at the reset code rose from -0.95% to +5.86% at tt when the replica replaced the resistor, and
+R_s was shortened from 9.1 to 8.5 um. With the g1 driver the gain rose again to +2.3%, and R_s is now
+8.27 um, which gives +0.04% at tt. Of what remains, the output stage gives +0.50% and the pedestal term
+-0.46%, of which the drift of the pair's offset over the range gives -0.41% and the replica +0.05%
+(``doc/replica.rst``, run 2026-12-23 15:26 UTC). The pair's offset drifts from +0.04 to -0.54 mV over 0 to
+100 mA at tt, because the driver's gain is finite and g1 follows A down by about 100 mV.
 
 Pins
 ----
@@ -101,19 +116,25 @@ R_p (replica)          pfet_01v8       8 chains of 9 fingers, 4 / 0.15          
 M1A, M1B               pfet_01v8_lvt   96 fingers of 10 / 1.2 each                 10 uA
 M3A, M3B, M3R, M3P     nfet_01v8_lvt   2 fingers of 16 / 16 each                   10 uA
 M2A, M2B, M2R, M2P     nfet_01v8_lvt   10 / 0.5                                    10 uA
-MPD, MPL               pfet_01v8_lvt   4 fingers of 8 / 0.5                        10 uA
+MPD, MPL, MPC          pfet_01v8_lvt   4 fingers of 8 / 0.5                        10 uA
 MN                     nfet_01v8_lvt   6 / 2                                       10 uA
 M6                     pfet_01v8_lvt   2 fingers of 20 / 0.5                       16 to 116 uA
+MNC                    nfet_01v8_lvt   7 / 2                                       10 uA
+MDA, MDB               nfet_01v8_lvt   4 fingers of 5 / 2 each                     0.25 uA
+MLA, MLB               pfet_01v8_lvt   2 fingers of 4 / 2 each                     0.25 uA
+R_x                    res_xhigh_po    0.35 x 7.38                                 under 50 nA
+R_t                    res_xhigh_po    6 strips of 0.35 x 8.7 in series            0.5 uA
 R_c                    res_xhigh_po    0.35 x 3.4                                  10 uA
 R_z                    res_xhigh_po    0.35 x 2.9                                  none
 C_c                    cap_mim_m3_1    15.8 x 15.8                                 none
-R_s                    res_xhigh_po    5.73 x 8.5                                  up to 100 uA
+R_s                    res_xhigh_po    5.73 x 8.27                                 up to 100 uA
 ladder                 res_xhigh_po    77 units of 5.73 x 0.51                     up to 20 uA
 =====================  ==============  =========================================  ===============
 
 The ladder unit is 0.51 um long because Magic's rules need at least 0.35 um of body between the heads and
 it reads the body 0.16 um shorter than the drawn marker. A unit is 212 Ohm (``doc/charz.rst``), so the
-ladder is 16.3 kOhm, R_s is 3.03 kOhm and R_s || ladder is 2.55 kOhm.
+ladder is 16.3 kOhm, R_s is 2.95 kOhm and R_s || ladder is 2.50 kOhm. R_s was shortened from 8.5 to
+8.27 um when the g1 driver removed the pair's systematic offset, which had moved the gain at tt to +2.3%.
 
 Layout
 ------
@@ -131,7 +152,11 @@ finger on sp beyond each end. Its centre lies 44 um from MS, because its well ca
 ``vin``. A separate Kelvin wire runs from the array's drain bus next to MS to the replica's top. The pair
 sits to the right in an N-well ring on ``vin``, in common-centroid rows (ABBA, BAAB) with a dummy at both
 ends of every row, and M6 beside it in its own N-well ring on B. The sinks, cascodes and MN sit below in a
-p+ ring, and the ladder, R_s, R_c, R_z, the loads and the MIM capacitor at the bottom. Each generator
+p+ ring, with the driver's inputs and MNC beside them in the same ring. The inputs stack in four rows of
+one device each (MDA, MDB, MDB, MDA), because a row of the group generator shares one gate net, and tap
+strips sit between the rows. The driver's mirror has its own N-well ring on ``vdda`` right of the p+ ring,
+under R_x and R_t. The ladder, R_s, R_c, R_z, the loads (MPD, MPL, MPC) and the MIM capacitor sit at the
+bottom. The driver fits in the free space of the middle band, so the block keeps its area. Each generator
 writes a JSON of its matched groups beside the GDS.
 
 Budgets
@@ -155,82 +180,132 @@ M1B's sink (25 nA) through R_p + 1/g_m + R_on  0.181 mV              0.198 mA
 M1A's sink (25 nA) through 1/g_m + K R_on      0.153 mV              0.167 mA
 replica R_p (0.20%) times I_b                  0.041 mV              0.045 mA
 MS unit R_on (1.17%) times I_b + I_p           0.242 mV              0.264 mA
-root sum of squares                            0.441 mV              0.481 mA
+g1 driver V_os,d (2.15 mV) over R_x g_m        0.206 mV              0.225 mA
+root sum of squares                            0.487 mV              0.531 mA
 =============================================  ====================  =====================
 
-The estimate gives 1.44 mA at 3 sigma against the 1.6 mA design target and the 2 mA limit
-(``python -m aracs.model`` with the terms of ``aracs/model/measured.json``). The 40 samples of the
-extracted layout give 0.452 mA at 1 sigma (sign-off results below), within the 11% to which 40 samples
-estimate a sigma. The pair did not need to grow, because with its well on ``vin`` its offset keeps the
-figure of the well on A.
+The driver's offset holds x off vcc, so M1B carries V_os,d / R_x on top of I_b and B moves by
+V_os,d / (R_x g_m), with R_x = 54.2 kOhm from the rx bench and g_m = 192 uS of one pair device (Mismatch
+characterisation, Results). The estimate gives 1.59 mA at 3 sigma against the 1.6 mA design target and
+the 2 mA limit (``python -m aracs.model`` on the terms of ``python -m aracs.charz --seeds 40 --compare
+--jobs 2`` at 2026-12-23 15:08 UTC). The 40 samples of the extracted layout give 0.518 mA at 1 sigma
+(sign-off run of 2026-12-23 15:02 UTC), 2% under the estimate and within the 11% to which 40 samples
+estimate a sigma. Without the driver's term the estimate was 0.481 mA. The driver's term leaves out M1A's
+body effect, which takes back g_mb / (g_m + g_mb) of it at n = 1.27. The pair did not need to grow,
+because with its well on ``vin`` its offset keeps the figure of the well on A. Note that the margin to
+the design target is small. The driver's loads dominate its offset, and longer loads are the first
+remedy if the offset must fall.
 
 Headroom
 ~~~~~~~~
 
-``python -m aracs.study.headroom`` (``doc/headroom.rst``) gives V_DS - V_DSAT of every saturated device at
-100 mA. At the five sign-off corners the sizes as drawn keep at least 101 mV (M3B at ss, M3R at fs), and the
-pedestal at zero current is 13.50 uA (sf) to 19.40 uA (fs). At ss and sf, -40 C and 1.14 V, the power
-switch itself saturates: one unit cannot carry 100 uA there, ``sw`` falls to 0.29 and 0.20 V at 100 mA and
-the sensor stops working. The replica still holds 10.9 and 10.7 uA of pedestal at zero current there,
-where the resistor pedestal had fallen to 1.3 and 0 uA. The headroom misses stay listed.
+``python -m aracs.study.headroom`` (``doc/headroom.rst``, run 2026-12-23 15:07 UTC) gives V_DS - V_DSAT
+of every saturated device at 100 mA, the g1 driver's included. At the five sign-off corners the sizes as
+drawn keep at least 100.5 mV (M3B at fs), M1B keeps at least 377 mV, and the pedestal at zero current is
+12.31 uA (sf) to 12.85 uA (fs). At ss and sf, -40 C and 1.14 V, the power switch itself saturates: one
+unit cannot carry 100 uA there, ``sw`` falls to 0.29 and 0.20 V at 100 mA and the sensor stops working.
+The replica still holds 11.8 and 11.3 uA of pedestal at zero current there, and M1B keeps 246 and 297 mV.
+The headroom misses stay listed.
 
-``python -m aracs.study.crossings`` (``doc/crossings.rst``) runs the static bench itself at ss and sf,
--40 C, at 1.2 and 1.14 V. The zero-current output stays between 22.0 and 23.5 mV in all four cases. The
-gain error at the reset code is -6.4% at ss and 1.2 V, and -36.6% to -86.4% in the three cases where the
-switch cannot carry full scale, which stay listed as misses.
+``python -m aracs.study.crossings`` (``doc/crossings.rst``, run 2026-12-23 15:07 UTC) runs the static bench
+itself on the schematic at 17 cases: tt, the four slow and cold cases, ff and fs at 125 C and 1.14 V, and
+every FET corner against high and low resistors. M1B is saturated at zero current and at 100 mA in every
+case.
+
+====================  =================  =============  =================  ===================
+case                  zero_ma            against tt     gain error         pair offset
+====================  =================  =============  =================  ===================
+tt                    12.50 mA           +0.0%          +0.04%             +0.036 mV
+ss_cold_1v2           13.30 mA           +6.4%          -9.39%             -0.310 mV
+ss_cold               34.53 mA           +176.2%        -65.78%            -0.436 mV
+sf_cold_1v2           19.65 mA           +57.2%         -38.96%            -0.326 mV
+sf_cold               88.28 mA           +606.1%        -87.17%            -0.491 mV
+ff_hot                14.84 mA           +18.7%         -2.74%             +1.270 mV
+fs_hot                19.77 mA           +58.1%         -6.03%             +3.774 mV
+five corners, high R  12.19 to 12.78 mA  -2.5 to +2.2%  +14.56 to +15.86%  -0.115 to +0.183 mV
+five corners, low R   12.25 to 12.90 mA  -2.1 to +3.2%  -15.17 to -14.20%  -0.077 to +0.245 mV
+====================  =================  =============  =================  ===================
+
+Where the switch saturates (the cold cases at full scale) zero_ma and the gain error describe the switch
+and not the pedestal. The output at zero current, read at 2 V/A, stays between 11.32 and 12.05 mA there.
+One switch unit carries 34 to 76 uA at 150 mV, 38 to 87 uA at 200 mV and 46 to 101 uA at 300 mV in those
+cases, so 100 mA would need 1145 to 2610 units at 200 mV against the 1000 drawn. The sensor meets its rows
+there up to 85 mA (ss, 1.2 V), 45 mA (ss, 1.14 V), 50 mA (sf, 1.2 V) and 25 mA (sf, 1.14 V).
+
+The resistor corners move the gain by the sheet resistance of res_xhigh_po (+-15%), so four of the ten
+cases land 0.13 to 0.86 points outside the 15% row. The trim is meant to remove that spread. At the low
+resistors the sinks keep only 69 to 82 mV over V_DSAT, because R_c sets the cascodes' bias.
+
+When fast and hot the pair's V_SG falls to about 50 mV, so g1 must sit within about 40 mV of the supply.
+The driver's load MLB then leaves saturation, the driver loses its gain and x drifts above vcc, which puts
++1.27 mV (ff) and +3.77 mV (fs) of offset on the pair. The zero reading rises by 19% and 58%, where M1B's
+diode connection had more than doubled it. These cases stay listed as misses. A driver whose output can
+reach the supply (a second stage) or a pair with a higher threshold when hot would mend them. A swap to
+pfet_01v8 was tried on the schematic and moved g1 down to 0.28 V at tt, too far for the driver's inputs.
 
 Settling
 ~~~~~~~~
 
-``python -m aracs.study.loop`` (``doc/loop.rst``) gives the B loop's gain on the schematic with the extracted
-wiring capacitance lumped onto it (b 360 fF, c 251 fF, g1 482 fF, sp 381 fF, g6 76 fF, every capacitor on
-the net in the extraction of 2026-12-23 09:04 UTC). With M6's gate load kept on the driver, the DC loop gain
-is 175 to 505, the unity-gain frequency 11.6 to 15.4 MHz at 10 mA and 33 to 49 MHz at 100 mA, and the phase
-margin 79 to 83 degrees at 10 mA and 37 to 57 degrees at 100 mA (least at sf). With M6's well on ``vin``
-the same study gave a least margin of 47.9 degrees at 100 mA (ss, run 2026-12-23 09:01 UTC), so M6's own
-well costs about 11 degrees there, which fits the loss of M6's body transconductance at node B, where the
-loop's second pole sits. A 13 MHz loop has a 12 ns time constant, so the settling row needs a faster loop
-with 60 degrees at 100 mA, the g1 driver and the off-time hold, which come with the dynamic benches.
+``python -m aracs.study.loop`` (``doc/loop.rst``, run 2026-12-23 15:15 UTC) gives the B loop's gain on the
+schematic with the extracted wiring capacitance lumped onto it (b 361 fF, c 253 fF, g1 425 fF, sp 381 fF,
+g6 82 fF, x 259 fF, vcc 50 fF, oa 32 fF, tail 18 fF, every capacitor on the net in the extraction of
+2026-12-23 13:52 UTC). With M6's gate load kept on the driver, the DC loop gain is 145 to 505, the
+unity-gain frequency 9.5 to 14.7 MHz at 10 mA and 32 to 48 MHz at 100 mA, and the phase margin 80 to 85
+degrees at 10 mA and 37 to 58 degrees at 100 mA (least at sf). A 13 MHz loop has a 12 ns time constant,
+so the settling row needs a faster loop with 60 degrees at 100 mA and the off-time hold, which come with
+the dynamic benches.
+
+The same study breaks the g1 driver's own loop at M1B's gates, with copies of those gates kept on g1 so
+that the driver sees the pair's whole gate capacitance. Its DC gain is 254 to 355, its unity-gain
+frequency 0.97 to 1.34 MHz and its phase margin 65 to 71 degrees at every corner and both currents. With
+the tail at 1 uA and the wiring of x counted, the margin fell to 55 degrees, so the tail was halved. The
+driver is slow, a time constant of about 120 ns, and the settling budget's g1 term still reads C_g1 over
+M1B's g_m. The dynamic benches must speed the driver up and count it.
 
 Supply current
 ~~~~~~~~~~~~~~
 
-At 100 mA and tt the block draws 22.4 uA from ``vdda``, 10 uA from ``ibias`` and 133.1 uA from ``vin``
-beyond the inductor current (M1B's bias, the pedestal and the sense current), 165.5 uA in all, in the
-sign-off run below. The static bench's figure was compared once with I(vin) at zero current plus the rise
-of MS's current (test_static_bench). The model's supply budget takes the ``vdda`` and ``ibias`` figures of
-that run (``python -m aracs.model.record static``) and estimates the ``vin`` part as 132.5 uA, so it gives
-164.9 uA against the 300 uA limit.
+At 100 mA and tt the block draws 34.2 uA from ``vdda`` (the sinks and the reference, the output stage,
+MPC's 10 uA copy of C and the driver's 0.5 uA), 10 uA from ``ibias`` and 131.9 uA from ``vin`` beyond the
+inductor current (M1B's bias, the pedestal and the sense current), 176.1 uA in all, in the sign-off run
+below. The static bench's figure was compared once with I(vin) at zero current plus the rise of MS's
+current (test_static_bench). The model's supply budget takes the ``vdda`` and ``ibias`` figures of that run
+(``python -m aracs.model.record static``) and estimates the ``vin`` part as 132.5 uA, so it gives
+176.7 uA against the 300 uA limit.
 
 Sign-off results
 ----------------
 
 The figures below come from ``signoff run signoff/csense.toml`` on the extracted layout (Magic, parasitic
-capacitance only), run 2026-12-23 09:16 UTC on this machine with 8 cores in 2.1 minutes. DRC (KLayout deck
+capacitance only), run 2026-12-23 15:02 UTC on this machine with 8 cores in 2.4 minutes. DRC (KLayout deck
 and Magic), LVS and extraction of ``csense`` pass, and the verdict is SIGNOFF OPEN with the open rows in
 ``signoff/pending``. No run of that sign-off needed gmin stepping, source stepping or the transient
 operating point.
 
-======  ============  ================  ==============  ================  ===============
-corner  gain (V/A)    gain error (%)    zero (mA)       offset (mA)       supply (uA)
-======  ============  ================  ==============  ================  ===============
-tt      2.001         +0.04             16.30           0.00              165.5
-ff      1.986         -0.68             19.58           3.28              167.9
-ss      2.016         +0.80             13.95           -2.35             164.1
-fs      1.985         -0.78             20.10           3.80              168.3
-sf      2.030         +1.48             13.68           -2.62             164.7
-======  ============  ================  ==============  ================  ===============
+======  ============  ================  ==============  ================  ===============  =================
+corner  gain (V/A)    gain error (%)    zero (mA)       offset (mA)       supply (uA)      pair offset (mV)
+======  ============  ================  ==============  ================  ===============  =================
+tt      2.001         +0.04             12.50           0.00              176.1            +0.036
+ff      1.995         -0.27             12.77           +0.27             176.9            +0.184
+ss      2.005         +0.25             12.29           -0.21             175.3            -0.099
+fs      1.994         -0.30             12.83           +0.33             177.0            +0.208
+sf      2.017         +0.83             12.21           -0.29             176.0            -0.097
+======  ============  ================  ==============  ================  ===============  =================
 
-The offset is the zero reading minus the stated pedestal P_typ = 16.2978 mA, which is the zero reading of
-the extracted tt run of 2026-12-23 09:04 UTC (16.29778 mA) and stands in ``benches/static.sp``. The run
-above reads the same figure. You must renew it whenever the design changes. At the corners the offset is
-the pedestal's own spread, which the converter removes with the zero reading of its calibration.
+The pair offset is the static bench's diagnostic V(sp) - V(b) at zero current. At 100 mA it reads -0.35
+to -0.83 mV, because the driver's input error and the pair's V_SD move with A, and that change is part of
+the gain error above.
 
-Over 40 mismatch samples at tt the untrimmed gain error spans -3.28% to +3.21% (limit 15%), the supply
-current 162.0 to 168.9 uA (limit 300 uA), and the zero reading 14.90 to 16.85 mA. The offset about P_typ
-has a mean of -0.059 mA and a standard deviation of 0.452 mA, so 3 sigma is 1.35 mA against the 1.6 mA
-design target. signoff judges the mean plus and minus 3 sigma, -1.41 to 1.30 mA, against the 2 mA limit,
-and the row is met.
+The offset is the zero reading minus the stated pedestal P_typ = 12.5027 mA, which is the zero reading of
+the extracted tt run of 2026-12-23 15:02 UTC (12.50265 mA) and stands in ``benches/static.sp``. You must
+renew it whenever the design changes. At the corners the offset is the pedestal's own spread, which the
+converter removes with the zero reading of its calibration. The zero readings stay within 2.6% of tt's.
+
+Over 40 mismatch samples at tt the untrimmed gain error spans -2.20% to +2.76% (limit 15%), the supply
+current 171.9 to 180.6 uA (limit 300 uA), the zero reading 11.01 to 13.36 mA and the pair offset -0.90 to
++0.57 mV. The offset about P_typ has a mean of -0.023 mA and a standard deviation of 0.518 mA, so 3 sigma
+is 1.55 mA against the 1.6 mA design target. signoff judges the mean plus and minus 3 sigma, -1.58 to
+1.53 mA, against the 2 mA limit, and the row is met.
 
 The DC figures of the extracted netlist equal those of the schematic to five digits, because the
 extraction adds only capacitance and the devices keep their drawn sizes.

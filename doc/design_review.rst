@@ -39,11 +39,13 @@ Findings of the first round
    * - R3
      - The gate node g1 of the pair is a 20 ns pole outside the loop.
      - blocker
-     - Partly built. The pair's N-well is tied to node A, so the gate-source and gate-bulk capacitance
-       of both devices carry g1 along with A and only the overlap and sink capacitance load it. M1B
-       stays diode-connected, and there is no separate g1 amplifier and no off-time hold yet. The B loop
-       itself has a Miller capacitor with a nulling resistor.
-     - loop study (``doc/loop.rst``); dynamic rows pending
+     - Partly built. The g1 driver, an NMOS-input amplifier from M1B's drain x against a copy of C's
+       level, now drives g1, so the pair's gate capacitance (with its wiring, 425 fF) is the dominant
+       pole of a loop of its own. That loop crosses at 0.97 to 1.34 MHz with 65 to 71 degrees at every
+       sign-off corner and both currents (loop study, run 2026-12-23 15:15 UTC), far too slow for the
+       settling row. Speeding it up, counting it in the settling budget and the off-time hold belong to
+       the dynamic benches. The B loop itself has a Miller capacitor with a nulling resistor.
+     - loop study (``doc/loop.rst``, B loop and driver loop); pending row csense:spec:settling
    * - R4
      - The offset budget under-counts the bias network.
      - blocker
@@ -55,8 +57,9 @@ Findings of the first round
      - Slow and cold at full scale leaves no headroom.
      - major
      - M6 is a pfet_01v8_lvt from B, driven from C through an NMOS inverting stage, so its V_GS is not
-       stacked under C. R_on of MP1 is about 0.92 Ohm at tt. Every saturated device keeps at least
-       101 mV over V_DSAT at 100 mA at the five corners. At ss and sf, -40 C, 1.14 V the power switch
+       stacked under C. R_on of MP1 is about 0.92 Ohm at tt. Every saturated device, the g1 driver's
+       included, keeps at least 100.5 mV over V_DSAT at 100 mA at the five corners (headroom study, run
+       2026-12-23 15:07 UTC). At ss and sf, -40 C, 1.14 V the power switch
        itself saturates at 100 mA, which no sizing of the sense side can mend. That case is open.
      - headroom study (``doc/headroom.rst``); pending rows aracs:miss:cold_crossing_ss_cold and _sf_cold
    * - R6
@@ -161,12 +164,19 @@ Findings of the second round
    * - R16
      - The diode-connected M1B unbalances the pair when fast and hot.
      - major
-     - Not built. M1B is still diode-connected. At zero current B sits 3.3 mV below sp at tt
-       (V(b) = 1.1763 V, V(sp) = 1.1796 V), in an operating point of the schematic in the static
-       bench at zero current, tt, 27 C and 1.2 V, run 2026-12-23 near 09:00 UTC with every node printed (deck
-       not kept). It is now the main spread of the zero reading over the corners, 13.68 to 20.10 mA. Holding M1B's drain at C's level belongs to
-       the balanced pair and g1 driver work, with the crossings study.
-     - pending row aracs:study:crossings
+     - Built. M1B's drain is node x, and the g1 driver holds x at vcc, a copy of C's level (MNC fed by
+       MPC), so both halves of the pair work at nearly the same V_SD. M1B keeps at least 246 mV over
+       V_DSAT at every case of the headroom study and of the crossing study, the fast and hot cases
+       included. The pair's offset V(sp) - V(b) at zero current is -0.10 to +0.21 mV at the five corners
+       (sign-off run 2026-12-23 15:02 UTC, where the diode-connected M1B gave 3.3 mV at tt) and -0.49 to
+       +0.25 mV at the slow, cold and resistor crossings. The zero reading spreads 12.21 to 12.83 mA over
+       the corners (13.68 to 20.10 mA before). Fast and hot at 1.14 V the pair's V_SG falls to about
+       50 mV, g1 must sit about 40 mV under the supply, and the driver's load leaves saturation. The
+       pair's offset is then +1.27 mV (ff) and +3.77 mV (fs), and the zero reading rises by 19% and 58%
+       on tt, where it more than doubled before. Those two cases are listed misses.
+     - static bench (``pair_offset_mv``) at five corners and 40 samples; crossing study
+       (``doc/crossings.rst``, run 2026-12-23 15:07 UTC); pending rows aracs:miss:pair_offset_ff_hot and
+       aracs:miss:pair_offset_fs_hot
 
 Cases of the second look
 ------------------------

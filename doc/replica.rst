@@ -22,7 +22,7 @@ gain term is the best-fit slope of K I_p against i_L over 10 to 100 mA (a part
 of 2 V/A). The linearity term is the largest deviation of K I_p from that line
 at the same points, in percent of the 100 mA full scale.
 
-You run the study with ``python -m aracs.study.replica``. It writes this page and section ``replica`` of ``aracs/model/measured.json``, which ``python -m aracs.model`` reads. The figures below were made by ``python -m aracs.study.replica`` on 2026-12-23 09:10 UTC, and the 7 runs took 13 s. Each run keeps its deck, log and data in a folder of its own under the output folder.
+You run the study with ``python -m aracs.study.replica``. It writes this page and section ``replica`` of ``aracs/model/measured.json``, which ``python -m aracs.model`` reads. The figures below were made by ``python -m aracs.study.replica`` on 2026-12-23 15:26 UTC, and the 7 runs took 17 s. Each run keeps its deck, log and data in a folder of its own under the output folder.
 
 Device curves
 -------------
@@ -55,32 +55,34 @@ Schematic against the model
 The static bench's sweep (``q`` low, ``sw`` loaded by 0 to 100 mA in 10 mA
 steps, the ``.options`` and ``.nodeset`` of ``benches/static.sp``) runs on the
 schematic at tt and sf, 27 C and 1.2 V. At each point R_p is the drop from
-``sw`` to ``sp`` over I(M1B), with I(M1B) read as the current of its sink
-cascode M2B, and I_p is the current of M6 (its fingers summed) less i_L / K. A
-sweep fails when the current of MS differs by more than 5 nA from that of M1A
-and M6 together, or from what ``vin`` supplies beyond MP1's i_L + I_b.
+``sw`` to ``sp`` over I(M1B), with I(M1B) summed over its fingers, and I_p is
+the current of M6 (its fingers summed) less i_L / K. A sweep fails when the
+current of MS differs by more than 5 nA from that of M1A and M6 together, or
+from what ``vin`` supplies beyond MP1's i_L + I_b.
 
-The pair is not balanced (the diode-connected M1B of review finding R16), and
-its offset V_B - V_sp moves MS along its curve. The model is therefore compared
-with that offset added to the V_SD of MS. The rise of R_p from 0 to 100 mA must
-agree within 2% of the schematic's rise, and the rise of I_p within 0.05 uA,
-which is 0.05% of full scale input-referred.
+The g1 driver balances the pair only to within its own input error, which R_x
+turns into a drift of M1B's current from I_b over the range. The pair's offset
+V_B - V_sp then moves MS along its curve, and the drift of M1B's current moves
+V_p by its change times R_p. The model is therefore compared with both added to
+the V_SD of MS. The rise of R_p from 0 to 100 mA must agree within 2% of the
+schematic's rise, and the rise of I_p within 0.05 uA, which is 0.05% of full
+scale input-referred.
 
 ====  ==============  ======  =====  =============  ======  ====================  =====
 Case  R_p rise (ohm)  Model   R_p    I_p rise (uA)  Model   Model, balanced pair  I_p
 ====  ==============  ======  =====  =============  ======  ====================  =====
-tt    710.0           710.0   meets  -2.773         -2.768  +0.028                meets
-sf    1963.7          1963.8  meets  -1.404         -1.394  +0.689                meets
+tt    709.7           710.0   meets  -0.525         -0.522  +0.028                meets
+sf    1961.7          1963.8  meets  +0.254         +0.265  +0.689                meets
 ====  ==============  ======  =====  =============  ======  ====================  =====
 
 ====  ==========================  =============  ==================
 Case  Source                      Gain term (%)  Linearity term (%)
 ====  ==========================  =============  ==================
-tt    schematic                   -2.707         0.081
-tt    model with the pair offset  -2.702         0.081
+tt    schematic                   -0.458         0.065
+tt    model with the pair offset  -0.455         0.065
 tt    model, balanced pair        +0.047         0.045
-sf    schematic                   -1.309         0.232
-sf    model with the pair offset  -1.300         0.232
+sf    schematic                   +0.333         0.170
+sf    model with the pair offset  +0.344         0.172
 sf    model, balanced pair        +0.730         0.148
 ====  ==========================  =============  ==================
 
@@ -93,17 +95,17 @@ against i_M6, over K) times one plus the pedestal's gain term. The pedestal term
 splits into the pair's offset drift (the model with the offset less the balanced
 model) and the replica's own part (the balanced model).
 
-At tt the reading's gain is 2.0009 V/A (+0.04%). The output stage gives 2.0566
-V/A (+2.83%) and the pedestal -2.71%, of which the pair's offset drift
-gives -2.75% and the replica +0.05%. At sf the reading's gain is 2.0297 V/A (+1.48%).
-The output stage gives 2.0566 V/A (+2.83%) and the pedestal -1.31%, of which the
-pair's offset drift gives -2.03% and the replica +0.73%.
+At tt the reading's gain is 2.0007 V/A (+0.04%). The output stage gives 2.0099
+V/A (+0.50%) and the pedestal -0.46%, of which the pair's offset drift
+gives -0.50% and the replica +0.05%. At sf the reading's gain is 2.0166 V/A (+0.83%).
+The output stage gives 2.0099 V/A (+0.50%) and the pedestal +0.33%, of which the
+pair's offset drift gives -0.39% and the replica +0.73%.
 
 ====  ==========  ==============  ======================  =================  ===============  ===========
 Case  Gain (V/A)  Gain error (%)  v_out / i_M6 / K (V/A)  Pedestal term (%)  Pair offset (%)  Replica (%)
 ====  ==========  ==============  ======================  =================  ===============  ===========
-tt    2.0009      +0.04           2.0566                  -2.71              -2.75            +0.05
-sf    2.0297      +1.48           2.0566                  -1.31              -2.03            +0.73
+tt    2.0007      +0.04           2.0099                  -0.46              -0.50            +0.05
+sf    2.0166      +0.83           2.0099                  +0.33              -0.39            +0.73
 ====  ==========  ==============  ======================  =================  ===============  ===========
 
 Points at tt
@@ -112,17 +114,17 @@ Points at tt
 ========  =============  =========  ==========  ========  ===============  ===============
 i_L (mA)  MP1 V_SD (mV)  R_p (ohm)  R_p, model  I_p (uA)  I_p, model (uA)  V_B - V_sp (mV)
 ========  =============  =========  ==========  ========  ===============  ===============
-0         0.01           2037.2     2037.2      15.855    15.847           -3.267
-10        8.99           2084.0     2084.0      15.514    15.507           -3.041
-20        18.18          2134.4     2134.4      15.192    15.186           -2.821
-30        27.59          2188.9     2188.8      14.884    14.878           -2.600
-40        37.25          2247.9     2247.9      14.589    14.583           -2.376
-50        47.16          2312.3     2312.3      14.305    14.299           -2.146
-60        57.35          2382.6     2382.6      14.032    14.028           -1.910
-70        67.83          2460.0     2460.0      13.773    13.769           -1.667
-80        78.64          2545.5     2545.5      13.527    13.523           -1.414
-90        89.81          2640.7     2640.7      13.296    13.293           -1.152
-100       101.36         2747.2     2747.2      13.082    13.080           -0.877
+0         0.01           2037.2     2037.2      12.444    12.443           -0.036
+10        8.99           2084.0     2084.0      12.331    12.330           +0.042
+20        18.18          2134.4     2134.4      12.240    12.240           +0.106
+30        27.59          2188.9     2188.8      12.164    12.163           +0.164
+40        37.25          2247.9     2247.9      12.098    12.098           +0.218
+50        47.16          2312.2     2312.3      12.042    12.042           +0.271
+60        57.35          2382.6     2382.6      11.996    11.996           +0.324
+70        67.83          2459.9     2460.0      11.959    11.960           +0.376
+80        78.64          2545.4     2545.5      11.934    11.935           +0.429
+90        89.81          2640.5     2640.7      11.920    11.921           +0.483
+100       101.36         2746.9     2747.2      11.919    11.921           +0.539
 ========  =============  =========  ==========  ========  ===============  ===============
 
 Points at sf
@@ -131,15 +133,15 @@ Points at sf
 ========  =============  =========  ==========  ========  ===============  ===============
 i_L (mA)  MP1 V_SD (mV)  R_p (ohm)  R_p, model  I_p (uA)  I_p, model (uA)  V_B - V_sp (mV)
 ========  =============  =========  ==========  ========  ===============  ===============
-0         0.01           2514.9     2514.9      13.502    13.499           -1.402
-10        11.05          2606.6     2606.6      13.231    13.228           -1.130
-20        22.48          2709.5     2709.5      12.987    12.985           -0.858
-30        34.33          2825.8     2825.9      12.765    12.764           -0.580
-40        46.66          2958.6     2958.6      12.567    12.566           -0.290
-50        59.53          3111.7     3111.7      12.394    12.394           +0.014
-60        72.99          3290.6     3290.7      12.250    12.251           +0.337
-70        87.14          3502.9     3502.9      12.141    12.143           +0.682
-80        102.09         3759.2     3759.3      12.073    12.076           +1.056
-90        117.97         4076.0     4076.1      12.054    12.059           +1.467
-100       134.96         4478.5     4478.7      12.098    12.104           +1.928
+0         0.01           2515.0     2514.9      12.250    12.249           +0.097
+10        11.05          2606.7     2606.6      12.173    12.173           +0.179
+20        22.48          2709.6     2709.5      12.121    12.120           +0.248
+30        34.33          2825.8     2825.9      12.087    12.087           +0.314
+40        46.66          2958.5     2958.6      12.070    12.071           +0.378
+50        59.53          3111.6     3111.7      12.074    12.075           +0.442
+60        72.99          3290.3     3290.7      12.098    12.100           +0.509
+70        87.14          3502.4     3502.9      12.148    12.151           +0.578
+80        102.09         3758.5     3759.3      12.228    12.232           +0.653
+90        117.97         4074.8     4076.1      12.343    12.350           +0.735
+100       134.96         4476.7     4478.7      12.504    12.514           +0.829
 ========  =============  =========  ==========  ========  ===============  ===============

@@ -10,14 +10,14 @@ from pathlib import Path
 import pytest
 
 from aracs import charz, design, sim
-from aracs.model import measured
+from aracs.model import measured, transfer
 
 NETLIST = Path(__file__).resolve().parents[1] / "netlists" / "csense.spice"
 NAMES = [figure.name for figure in charz.FIGURES]
 
 
 def figure_values(scale=1.0):
-    return {figure.name: (figure.low + figure.high) / 2 * scale for figure in charz.FIGURES}
+    return {figure.name: (figure.low + figure.high) / 2 * scale for figure in charz.FIGURES + charz.STIMULUS}
 
 
 def fake_ngspice(tmp_path, text, code=0):
@@ -161,6 +161,56 @@ def test_replica_bench_fails_on_garbled_chain_count(monkeypatch, chains):
         charz.deck("replica", 1)
 
 
+def drawn_parts(fields, nodes):
+    """Nodes, kit model and sizes of one instance line, with the width of a fixed-width resistor spelt out."""
+    position = next(index for index, field in enumerate(fields) if field.startswith("sky130_fd_pr__"))
+    parameters = dict(field.split("=") for field in fields[position + 1:])
+    parameters.pop("m", None)
+    model = fields[position]
+    fixed = re.fullmatch(r"(sky130_fd_pr__res_xhigh_po)_(\d+)p(\d+)", model)
+    if fixed:
+        model = fixed.group(1)
+        parameters["w"] = f"{fixed.group(2)}.{fixed.group(3)}"
+    return ([nodes.get(node, node) for node in fields[1:position]], model,
+            tuple(sorted((key, float(value)) for key, value in parameters.items())))
+
+
+def test_driver_bench_is_the_driver_as_drawn():
+    """Every transistor of the schematic's driver with x on inp, vcc on inn and g1 on out."""
+    print(f"reading the g1 driver from {NETLIST}")
+    netlist = NETLIST.read_text()
+    text, _ = charz.deck("driver", 5)
+    nodes = {"x": "inp", "vcc": "inn", "g1": "out", "vss": "0"}
+    for prefix in ("xmda_", "xmdb_", "xmla_", "xmlb_"):
+        drawn = sorted(drawn_parts(fields, nodes) for fields in instances(netlist, prefix))
+        bench = sorted(drawn_parts(fields, {}) for fields in instances(text, prefix))
+        assert drawn and bench == drawn, prefix
+    assert len(instances(text, "xmda_")) == design.DRIVER_INPUT["fingers"] == 4
+    assert len(instances(text, "xmla_")) == design.DRIVER_LOAD["fingers"] == 2
+
+    # Compare the tail strips by size, since the joints have other names
+    drawn = [drawn_parts(fields, nodes) for fields in instances(netlist, "xrt_")]
+    bench = [drawn_parts(fields, {}) for fields in instances(text, "xrt_")]
+    assert len(bench) == len(drawn) == design.DRIVER_TAIL_RES["strips"] == 6
+    assert {(model, size) for _, model, size in bench} == {(model, size) for _, model, size in drawn}
+    assert bench[0][0][0] == "tail" and bench[-1][0][1:] == ["0", "0"]
+
+
+def test_rx_bench_is_rx_as_drawn():
+    drawn = [drawn_parts(fields, {}) for fields in instances(NETLIST.read_text(), "xrx ")]
+    bench = [drawn_parts(fields, {}) for fields in instances(charz.deck("rx", 5)[0], "xrx_")]
+    assert len(drawn) == len(bench) == 1
+    assert bench[0][1:] == drawn[0][1:]
+    assert bench[0][0] == ["rxh", "rxl", "0"]
+
+
+def test_driver_servo_closes_around_the_output():
+    # inp must rise when out sits below the set level, the sign that makes the loop negative
+    text, _ = charz.deck("driver", 5)
+    assert f"einp inp inn set out {charz.DRIVER_SERVO:g}" in text
+    assert f"vinn inn 0 {charz.DRIVER_INN}" in text and f"vset set 0 {charz.DRIVER_OUT}" in text
+
+
 def test_benches_print_every_figure():
     printed = [name for bench in charz.BENCHES for name in charz.deck(bench, 1)[1]]
     assert sorted(printed) == sorted(f.name for f in charz.FIGURES + charz.STIMULUS)
@@ -215,7 +265,7 @@ def test_command_fails_on_missing_kit(tmp_path, monkeypatch, capsys):
 @pytest.fixture(scope="module")
 def rows(tmp_path_factory):
     out = tmp_path_factory.mktemp("charz")
-    return {row["figure"].name: row for row in charz.characterise(40, out)}
+    return {row["figure"].name: row for row in charz.characterise(40, out, jobs=3)}
 
 
 def card_value(relative_path, name):
@@ -277,6 +327,42 @@ def test_pair_transconductance_lies_in_moderate_inversion(rows):
     print(f"pair g_m/I {ratio:.4g} 1/V against the weak-inversion limit {limit:.4g} 1/V")
     assert limit / 2 < ratio < limit
     assert rows["gm_pair_us"]["nominal"] == pytest.approx(ratio * charz.BIAS * 1e6, rel=1e-9)
+
+
+def test_driver_sigma_matches_pelgrom(rows):
+    # Thresholds of both inputs, and of both loads over the inputs' g_m; 35% still catches a factor of 2
+    first, load = design.DRIVER_INPUT, design.DRIVER_LOAD
+    coefficients = [card_value("continuous/models_global.spice", f"sw_mm_vth0_sky130_fd_pr__{size['model']}")
+                    for size in (first, load)]
+    inputs = math.sqrt(2) * coefficients[0] * 1000 / math.sqrt(first["w"] * first["l"] * first["fingers"])
+    loads = math.sqrt(2) * coefficients[1] * 1000 / math.sqrt(load["w"] * load["l"] * load["fingers"])
+    ratio = rows["gm_driver_load_us"]["nominal"] / rows["gm_driver_input_us"]["nominal"]
+    expected = math.hypot(inputs, ratio * loads)
+    print(f"driver V_os sigma {rows['vos_driver_mv']['sigma']:.4g} mV, Pelgrom {expected:.4g} mV "
+          f"(inputs {inputs:.4g} mV, loads {loads:.4g} mV x g_m ratio {ratio:.3f})")
+    assert 0.3 < ratio < 1.0
+    assert rows["vos_driver_mv"]["sigma"] == pytest.approx(expected, rel=0.35)
+
+
+def test_driver_runs_at_the_block_current(rows):
+    # rt sets about 0.5 uA; the inputs' g_m/I stays under the weak-inversion limit
+    current = rows["i_driver_ua"]["nominal"]
+    ratio = rows["gm_driver_input_us"]["nominal"] / (current / 2)
+    print(f"driver tail {current:.4g} uA, input g_m/I {ratio:.4g} 1/V")
+    assert 0.35 < current < 0.65
+    assert 10 < ratio < 1 / 0.0259
+
+
+def test_rx_nominal_matches_model_card_with_narrow_strip(rows):
+    # The card narrows strips under 0.69 um by 0.0672 um per um, which the transfer model leaves out
+    size = design.DRIVER_RES
+    sheet = card_value("continuous/parameters_res_nom.spice", "sw_sky130_fd_pr__res_xhigh_po_rs")
+    width = size["w"] - 0.056 - 0.0672 * (0.69 - size["w"])
+    expected = sheet * (size["l"] - 0.0592) / width + 2 * 188.2 / (width + 1.41)
+    model = transfer.xhigh_po_resistance(size)
+    print(f"rx {rows['r_x_ohm']['nominal']:.5g} Ohm, card {expected:.5g} Ohm, transfer model {model:.5g} Ohm")
+    assert rows["r_x_ohm"]["nominal"] == pytest.approx(expected, rel=1e-3)
+    assert 0.90 < model / rows["r_x_ohm"]["nominal"] < 0.95
 
 
 def test_replica_nominal_is_its_ratio_of_switch_units(rows):
@@ -448,7 +534,19 @@ def test_budget_takes_the_wells_on_vin_pair_in_both_orders(vin, other):
     assert "pedestal_resistance_sigma" not in terms
 
 
-@pytest.mark.parametrize("name", ["vos_vin_mv", "gm_pair_us", "r_replica_ohm"])
+@pytest.mark.parametrize("sigma, resistance", [(2.6, 54204.3), (1.3, 27102.15)])
+def test_budget_takes_the_driver_offset_and_rx(sigma, resistance):
+    rows = budget_rows(vos_driver_mv=(1.435, sigma), r_x_ohm=(resistance, 3.1), vos_vin_mv=(0.0, 0.28))
+    terms = charz.budget_terms(rows, "python -m aracs.charz, 2026-12-23 00:00 UTC")
+    print(f"driver_offset_sigma {terms['driver_offset_sigma']['value']:.4g} V, "
+          f"driver_resistance {terms['driver_resistance']['value']:.6g} ohm")
+    assert terms["driver_offset_sigma"]["value"] == pytest.approx(sigma * 1e-3, rel=1e-12)
+    assert terms["driver_resistance"]["value"] == pytest.approx(resistance, rel=1e-12)
+    assert measured.check_entry("driver_offset_sigma", terms["driver_offset_sigma"], "V") > 0
+    assert measured.check_entry("driver_resistance", terms["driver_resistance"], "ohm") > 0
+
+
+@pytest.mark.parametrize("name", ["vos_vin_mv", "gm_pair_us", "r_replica_ohm", "vos_driver_mv", "r_x_ohm"])
 def test_budget_fails_without_its_row(name):
     rows = [row for row in rows_of() if row["figure"].name != name]
     with pytest.raises(charz.CharzError, match=f"no row for {name}"):
@@ -460,6 +558,17 @@ def test_budget_fails_on_a_garbled_replica_row(change):
     rows = rows_of()
     rows[NAMES.index("r_replica_ohm")].update(change)
     with pytest.raises(charz.CharzError, match="r_replica_ohm"):
+        charz.budget_terms(rows, "run")
+
+
+@pytest.mark.parametrize("name, change", [
+    ("vos_driver_mv", {"sigma": "2.6"}), ("vos_driver_mv", {"sigma": math.nan}), ("vos_driver_mv", {"sigma": 0.0}),
+    ("vos_driver_mv", {"sigma": None}), ("r_x_ohm", {"nominal": math.inf}), ("r_x_ohm", {"nominal": "54k"}),
+])
+def test_budget_fails_on_a_garbled_driver_row(name, change):
+    rows = rows_of()
+    rows[NAMES.index(name)].update(change)
+    with pytest.raises(charz.CharzError, match=name):
         charz.budget_terms(rows, "run")
 
 

@@ -63,7 +63,7 @@ def test_groups_have_rings_and_dummies(built):
     _, record = built
     assert record["cell"] == "csense"
     names = {group["name"] for group in record["groups"]}
-    assert {"pair", "sink", "cascode", "load", "switch"} <= names
+    assert {"pair", "sink", "cascode", "load", "switch", "driver", "mirror"} <= names
     for group in record["groups"]:
         ring, box = group["guard_ring"], group["bbox"]
         assert ring is not None, group["name"]
@@ -72,10 +72,12 @@ def test_groups_have_rings_and_dummies(built):
             assert row["dummy_left"] and row["dummy_right"], (group["name"], row)
 
 
-def test_pair_is_common_centroid(built):
+@pytest.mark.parametrize("name,devices", [("pair", ("m1a", "m1b")), ("driver", ("mda", "mdb")),
+                                          ("mirror", ("mla", "mlb"))])
+def test_matched_pairs_are_common_centroid(built, name, devices):
     _, record = built
-    pair_group = next(group for group in record["groups"] if group["name"] == "pair")
-    places = {"m1a": [], "m1b": []}
+    pair_group = next(group for group in record["groups"] if group["name"] == name)
+    places = {key: [] for key in devices}
     for y, row in enumerate(pair_group["rows"]):
         for x, key in enumerate(row["order"]):
             if key in places:

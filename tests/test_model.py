@@ -192,6 +192,7 @@ OFFSET_TERMS = {
     "switch_resistance": 1.0, "replica_resistance": 2250.0, "bias_current": 10e-6, "pedestal_current": 12.5e-6,
     "m1_transconductance": 200e-6, "pair_offset_sigma": 0.5e-3, "sink_current_sigma": 30e-9,
     "replica_resistance_sigma": 0.005, "unit_resistance_sigma": 0.02,
+    "driver_offset_sigma": 0.0, "driver_resistance": 50e3,
 }
 
 
@@ -246,6 +247,44 @@ def test_offset_budget_limits():
     assert not budgets.offset_budget(dict(only_pair, pair_offset_sigma=2e-3 / 3 * 1.0001), 1000).meets
     assert budgets.offset_budget(dict(only_pair, pair_offset_sigma=1.6e-3 / 3 * 0.9999), 1000).meets
     assert not budgets.offset_budget(dict(only_pair, pair_offset_sigma=1.6e-3 / 3 * 1.0001), 1000).meets
+
+
+def test_offset_driver_term_hand_values():
+    # 2.5 mV over 50 kohm x 200 uS is 0.25 mV, read at R_on = 1 ohm as 0.25 mA
+    budget = budgets.offset_budget(dict(OFFSET_TERMS, driver_offset_sigma=2.5e-3), 1000)
+    values = terms_of(budget)
+    print(f"model: driver term {values['driver V_os / (R_x g_m)'] * 1e3:.5g} mV, "
+          f"sigma {values['sigma, root-sum-square'] * 1e3:.6g} mV")
+    assert close(values["driver V_os / (R_x g_m)"], 0.25e-3)
+    assert close(values["driver V_os / (R_x g_m) at R_on"], 0.25e-3)
+    assert close(values["sigma, root-sum-square"], math.hypot(0.738157e-3, 0.25e-3))
+    assert "driver_resistance" in budget.inputs and "driver_offset_sigma" in budget.inputs
+
+    # Halve R_x and the term doubles
+    halved = terms_of(budgets.offset_budget(dict(OFFSET_TERMS, driver_offset_sigma=2.5e-3,
+                                                 driver_resistance=25e3), 1000))
+    assert close(halved["driver V_os / (R_x g_m)"], 0.5e-3)
+
+
+def test_offset_driver_term_alone_at_the_limits():
+    # With R_on = 1 ohm, R_x g_m = 10, so a 3 sigma of 1.6 mA needs 16/3 mV of driver offset
+    alone = dict(OFFSET_TERMS, pair_offset_sigma=0.0, sink_current_sigma=0.0, replica_resistance_sigma=0.0,
+                 unit_resistance_sigma=0.0)
+    for edge, limit in ((16e-3 / 3, 1.6e-3), (20e-3 / 3, 2e-3)):
+        inside = budgets.offset_budget(dict(alone, driver_offset_sigma=edge * 0.9999), 1000)
+        past = budgets.offset_budget(dict(alone, driver_offset_sigma=edge * 1.0001), 1000)
+        verdicts = [{check.limit: check.meets for check in budget.checks}[limit] for budget in (inside, past)]
+        print(f"model: driver alone at {limit * 1e3:g} mA: {verdicts}")
+        assert verdicts == [True, False]
+
+
+@pytest.mark.parametrize("change", [{"driver_offset_sigma": None}, {"driver_offset_sigma": "2.6m"},
+                                    {"driver_offset_sigma": -1e-3}, {"driver_offset_sigma": float("nan")},
+                                    {"driver_offset_sigma": True}, {"driver_resistance": 0.0},
+                                    {"driver_resistance": None}, {"driver_resistance": float("inf")}])
+def test_offset_budget_rejects_garbled_driver_terms(change):
+    with pytest.raises(InputError, match=next(iter(change))):
+        budgets.offset_budget(dict(OFFSET_TERMS, **change))
 
 
 @pytest.mark.parametrize("change", [{"pair_offset_sigma": None}, {"m1_transconductance": 0.0},
@@ -740,6 +779,164 @@ def test_headroom_rejects_missing_and_garbled():
         budgets.headroom_budget(None)
 
 
+# Pair offset at zero current
+# Hand point: R_x = 50 kohm and 1 mV across it give 20 nA, over g_m = 200 uS 0.1 mV.
+# V_SD is 0.5791 V for M1B and 0.5780 V for M1A, and 1.1 mV x g_ds / g_m = 0.02 gives
+# -0.022 mV. g_mb / g_m = 0.25 takes back 0.2 of the 0.078 mV, so the sum is 0.0624 mV.
+R_X = 50e3
+
+
+def pair_point(sp=1.1801, b=1.1800, x=0.6010, vcc=0.6000, c=0.6020, gm=200e-6, gds=4e-6, gmbs=50e-6):
+    half = {"gm": gm, "gds": gds, "gmbs": gmbs, "id": 10e-6}
+    return {"nodes": {"sp": sp, "b": b, "x": x, "vcc": vcc, "c": c}, "m1a": dict(half), "m1b": dict(half)}
+
+
+def pair_points(**changes):
+    return {corner: pair_point(**changes) for corner in budgets.HEADROOM_CORNERS}
+
+
+def test_pair_terms_hand_values():
+    found = budgets.pair_terms("tt", pair_point(), R_X)
+    assert close(found["rx"], 0.1e-3)
+    assert close(found["drain"], -0.022e-3)
+    assert close(found["body"], -0.0156e-3)
+    assert close(found["sum"], 0.0624e-3)
+    assert close(found["run"], 0.1e-3)
+
+
+def test_pair_terms_one_at_a_time():
+    alone = budgets.pair_terms("tt", pair_point(x=0.6, c=0.6001, gmbs=0.0), R_X)
+    assert alone["rx"] == 0.0 and alone["body"] == 0.0
+    assert close(alone["drain"], -0.02 * 0.0002)
+    alone = budgets.pair_terms("tt", pair_point(sp=1.18, b=1.18, x=0.599, vcc=0.6, c=0.599, gmbs=0.0), R_X)
+    assert close(alone["rx"], -0.1e-3) and alone["drain"] == 0.0
+    assert close(budgets.pair_terms("tt", pair_point(gmbs=200e-6), R_X)["body"], -0.078e-3 / 2)
+
+
+def test_pair_terms_average_the_halves_in_both_orders():
+    for first, second in ((3.8e-6, 4.4e-6), (4.4e-6, 3.8e-6)):
+        point = pair_point(gmbs=0.0)
+        point["m1a"].update(gds=first)
+        point["m1b"].update(gds=second)
+        assert close(budgets.pair_terms("tt", point, R_X)["drain"], -0.0205 * 0.0011)
+    point = pair_point(gmbs=0.0)
+    point["m1a"].update(gm=100e-6)
+    assert close(budgets.pair_terms("tt", point, R_X)["rx"], 0.1e-3)
+
+
+def test_pair_budget_hand_values():
+    budget = budgets.pair_offset_budget(pair_points(), R_X)
+    values = terms_of(budget)
+    assert close(values["tt sum"], 0.0624e-3)
+    assert close(values["sf_cold V(sp) - V(b) of the headroom run"], 0.1e-3)
+    assert budget.meets
+    assert "R_x = 50 kohm" in budget.notes[0]
+
+
+def test_pair_budget_target():
+    # 5.001 mV across R_x over g_m = 200 uS is 0.5001 mV, with the drains level and no body effect
+    for sign in (1, -1):
+        just = pair_points(sp=1.18, b=1.18, x=0.6 + sign * 0.004999, vcc=0.6, c=0.6 + sign * 0.004999, gmbs=0.0)
+        assert budgets.pair_offset_budget(just, R_X).meets
+        past = pair_points(sp=1.18, b=1.18, x=0.6 + sign * 0.005001, vcc=0.6, c=0.6 + sign * 0.005001, gmbs=0.0)
+        assert not budgets.pair_offset_budget(past, R_X).meets
+
+
+def test_pair_budget_picks_the_largest_in_both_orders():
+    for first, second in (("ss", "fs"), ("fs", "ss")):
+        points = pair_points(gmbs=0.0)
+        points[first] = pair_point(sp=1.18, b=1.18, x=0.603, vcc=0.6, c=0.603, gmbs=0.0)
+        points[second] = pair_point(sp=1.18, b=1.18, x=0.596, vcc=0.6, c=0.596, gmbs=0.0)
+        check = budgets.pair_offset_budget(points, R_X).checks[0]
+        assert check.name == f"largest |sum|, {second} (-0.4 mV)"
+        assert close(check.value, 0.4e-3)
+
+
+@pytest.mark.parametrize("change", [
+    lambda points: points.pop("sf_cold"),
+    lambda points: points["tt"]["nodes"].pop("vcc"),
+    lambda points: points["tt"].pop("m1b"),
+    lambda points: points["tt"]["m1a"].pop("gds"),
+    lambda points: points["tt"]["m1b"].update(gm=0.0),
+    lambda points: points["tt"]["m1b"].update(gm="200u"),
+    lambda points: points["tt"]["m1a"].update(gds=-1e-6),
+    lambda points: points["tt"]["m1a"].update(gmbs=float("nan")),
+    lambda points: points["ff"]["nodes"].update(x=None),
+    lambda points: points.update(ff=None),
+])
+def test_pair_budget_rejects_missing_and_garbled(change):
+    points = pair_points()
+    change(points)
+    with pytest.raises(InputError):
+        budgets.pair_offset_budget(points, R_X)
+
+
+def test_pair_budget_rejects_a_garbled_resistance_or_target():
+    for bad in (0.0, -50e3, "50k", None):
+        with pytest.raises(InputError):
+            budgets.pair_offset_budget(pair_points(), bad)
+    with pytest.raises(InputError):
+        budgets.pair_offset_budget(pair_points(), R_X, target=0.0)
+    with pytest.raises(InputError):
+        budgets.pair_offset_budget({}, R_X)
+
+
+# R_x is the rx bench's figure of the mismatch characterisation (54.2 kohm), not the transfer
+# model's, which leaves out the kit card's narrowing of strips under 0.69 um and reads it about
+# 8% low. 5 uV is under a seventh of the smallest |V(sp) - V(b)|, 36 uV at tt, so a factor of 2
+# or a swapped sign at any corner still fails.
+PAIR_TOLERANCE = 5e-6
+
+
+def test_pair_model_follows_the_headroom_run():
+    data = measured.read()
+    points = measured.pair_points(data)
+    resistance = measured.values(measured.terms(data))["driver_resistance"]
+    for corner, point in points.items():
+        found = budgets.pair_terms(corner, point, resistance)
+        print(f"model: pair {corner}: sum {found['sum'] * 1e3:+.4f} mV, run {found['run'] * 1e3:+.4f} mV")
+        assert abs(found["run"]) > 2 * PAIR_TOLERANCE, corner
+        assert abs(found["sum"] - found["run"]) <= PAIR_TOLERANCE, corner
+
+
+def test_pair_model_closes_with_the_narrow_strip_of_the_kit():
+    # Body width less 0.0672 x (0.69 - w), the card's tc1 over 2 K and its two heads
+    width = design.DRIVER_RES["w"] - transfer.WIDTH_LOSS - 0.0672 * (0.69 - design.DRIVER_RES["w"])
+    body = transfer.SHEET_RESISTANCE * (design.DRIVER_RES["l"] - transfer.LENGTH_LOSS) / width
+    resistance = body * (1 - 2.47e-3 * 2) + 2 * 188.2 / (width + 1.41)
+    assert resistance == pytest.approx(53.9e3, rel=2e-3)
+    for corner, point in measured.pair_points(measured.read()).items():
+        found = budgets.pair_terms(corner, point, resistance)
+        print(f"model: pair {corner} at R_x {resistance / 1e3:.2f} kohm: "
+              f"sum - run {(found['sum'] - found['run']) * 1e6:+.2f} uV")
+        assert abs(found["sum"] - found["run"]) <= 3e-6, corner
+
+
+# Headroom of the pair and the g1 driver in the committed data
+DRIVER = ("mda", "mdb", "mla", "mlb", "mnc", "mpc")
+SIGNOFF_CORNERS = ("tt", "ff", "ss", "fs", "sf")
+
+
+def committed_margin(corners, corner, device):
+    margin = budgets.device_margin(corner, device, corners[corner][device])
+    print(f"model: {device} at {corner} keeps {margin * 1e3:.0f} mV")
+    return margin
+
+
+def test_m1b_keeps_headroom_in_every_case():
+    corners = measured.headroom_points(measured.read())
+    assert set(budgets.HEADROOM_CORNERS) <= set(corners)
+    for corner in budgets.HEADROOM_CORNERS:
+        assert committed_margin(corners, corner, "m1b") >= budgets.HEADROOM_FLOOR, corner
+
+
+def test_driver_keeps_headroom_at_the_signoff_corners():
+    corners = measured.headroom_points(measured.read())
+    for corner in SIGNOFF_CORNERS:
+        for device in DRIVER:
+            assert committed_margin(corners, corner, device) >= budgets.HEADROOM_FLOOR, f"{device} at {corner}"
+
+
 # Supply budget
 def test_supply_hand_values_and_limit():
     budget = budgets.supply_budget({"vdda": 20e-6, "ibias": 10e-6, "vin": 134.61e-6})
@@ -762,7 +959,7 @@ def test_supply_rejects_missing_and_garbled():
 STAMP = datetime(2026, 12, 1, 8, 30, tzinfo=timezone.utc)
 CHARZ_VALUES = {"switch_resistance": 0.9165, "pair_offset_sigma": 0.2785e-3, "sink_current_sigma": 25.01e-9,
                 "m1_transconductance": 192.1e-6, "replica_resistance": 2063.0, "replica_resistance_sigma": 0.002,
-                "unit_resistance_sigma": 0.01173}
+                "unit_resistance_sigma": 0.01173, "driver_offset_sigma": 1.0e-3, "driver_resistance": 54.2e3}
 STATIC_VALUES = {"vdda_current": 22.4249e-6, "ibias_current": 10e-6, "supply_current": 163.529e-6}
 
 
@@ -773,12 +970,18 @@ def entry(value, unit, run="test run"):
 def sample_sections(margin=0.3):
     return {
         "charz": {"terms": {name: entry(CHARZ_VALUES[name], unit) for name, unit in measured.CHARZ_UNITS.items()}},
-        "headroom": {"corners": {corner: {"run": f"op at {corner}", "unit": "V", "devices": devices}
+        "headroom": {"corners": {corner: {"run": f"op at {corner}", "unit": "V", "devices": devices,
+                                          "zero": zero_block(pair_point())}
                                  for corner, devices in headroom_points(margin).items()}},
         "loop": {"points": {"tt, 10 mA": measured.loop_point(300.0, 10e6, 60.0, "test run")}},
         "replica": replica_section(),
         "static": {"terms": {name: entry(STATIC_VALUES[name], unit) for name, unit in measured.STATIC_UNITS.items()}},
     }
+
+
+def zero_block(point):
+    return {"units": dict(measured.ZERO_UNITS), "nodes": point["nodes"],
+            "pair": {device: point[device] for device in measured.PAIR_DEVICES}}
 
 
 def write_data(path, sections=None):
@@ -812,6 +1015,7 @@ def test_committed_data_is_complete():
     corners = measured.headroom_points(data)
     assert set(corners) == set(budgets.HEADROOM_CORNERS)
     assert all(set(budgets.HEADROOM_DEVICES) <= set(devices) for devices in corners.values())
+    assert set(measured.pair_points(data)) == set(budgets.HEADROOM_CORNERS)
     bias, curves = transfer.replica_curves(data)
     assert bias == 10e-6 and set(curves) == {"tt", "ff", "ss", "fs", "sf"}
     verdicts = {name: block["verdict"] for name, block in data["replica"]["schematic"].items()}
@@ -918,6 +1122,32 @@ def test_headroom_points_fail_on_bad_entries(tmp_path, change, message):
     path = edited(tmp_path, change)
     with pytest.raises(InputError, match=message):
         measured.headroom_points(measured.read(path))
+
+
+def test_pair_points_read_the_sample(tmp_path):
+    points = measured.pair_points(measured.read(write_data(tmp_path / "measured.json")))
+    assert set(points) == set(budgets.HEADROOM_CORNERS)
+    assert points["sf"] == pair_point()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["headroom"]["corners"]["ff"].pop("zero"), "headroom/ff/zero: missing"),
+    (lambda data: data["headroom"]["corners"]["ff"]["zero"]["units"].update(gm="uS"), "units"),
+    (lambda data: data["headroom"]["corners"]["ff"]["zero"].pop("units"), "units"),
+    (lambda data: data["headroom"]["corners"]["ff"]["zero"]["nodes"].pop("sp"), "node sp missing"),
+    (lambda data: data["headroom"]["corners"]["ff"]["zero"].pop("nodes"), "no nodes"),
+    (lambda data: data["headroom"]["corners"]["ff"]["zero"]["pair"].pop("m1a"), "device m1a missing"),
+    (lambda data: data["headroom"]["corners"]["ff"]["zero"]["pair"]["m1b"].pop("id"), "id missing"),
+    (lambda data: data["headroom"]["corners"]["ff"]["zero"]["pair"]["m1b"].update(gm="192u"), "expected a number"),
+    (lambda data: data["headroom"]["corners"]["ff"]["zero"]["nodes"].update(x=None), "expected a number"),
+    (lambda data: data["headroom"]["corners"]["ff"]["zero"].pop("pair"), "no pair"),
+    (lambda data: data["headroom"]["corners"].update(ff=[]), "headroom/ff/zero: missing"),
+    (lambda data: data["headroom"].update(corners={}), "headroom: no corners"),
+])
+def test_pair_points_fail_on_bad_entries(tmp_path, change, message):
+    path = edited(tmp_path, change)
+    with pytest.raises(InputError, match=message):
+        measured.pair_points(measured.read(path))
 
 
 def test_replica_curves_read_the_sample(tmp_path):
@@ -1087,6 +1317,11 @@ def test_printout_marks_placeholders(tmp_path, capsys):
     assert "growth: tt  " in text and "growth: sf  " in text
     assert "pedestal: least pedestal, tt: 12.51 uA >= 2 uA, meets" in text
     assert "offset: MS unit mismatch x (I_b + I_p) K R_on = 0.242 mV" in text
+    assert "Pair offset, balanced pair with the g1 driver" in text
+    # 1 mV over the sample's R_x of 54.2 kohm, over g_m of 200 uS: 0.09225 mV
+    assert "pair: tt current from x into rx / g_m(M1B) = 0.09225 mV" in text
+    # less 0.022 mV of drain term, times 1 / (1 + 0.25) for the body effect
+    assert "pair: tt sum = 0.0562 mV" in text
 
 
 def test_printout_fails_when_the_replica_tables_are_off_bias(tmp_path, capsys):
@@ -1127,6 +1362,23 @@ def test_printout_fails_on_measured_miss(tmp_path, capsys):
 def test_printout_fails_clearly_on_bad_data(tmp_path, capsys, change, message):
     assert printout.main(edited(tmp_path, change)) == 1
     assert message in capsys.readouterr().err
+
+
+def test_printout_runs_the_pair_offset(tmp_path, capsys):
+    sections = sample_sections()
+    # 0.5001 mV through the sample's R_x over g_m, with the drains level and no body effect
+    step = 0.5001e-3 * CHARZ_VALUES["driver_resistance"] * 200e-6
+    point = pair_point(sp=1.18, b=1.18, x=0.6 + step, vcc=0.6, c=0.6 + step, gmbs=0.0)
+    sections["headroom"]["corners"]["fs"]["zero"] = zero_block(point)
+    assert printout.main(write_data(tmp_path / "measured.json", sections)) == 1
+    text = capsys.readouterr().out
+    assert "pair: largest |sum|, fs" in text and "MISSES" in text
+    assert "measured inputs miss in pair" in text
+    sections["headroom"]["corners"]["fs"].pop("zero")
+    assert printout.main(write_data(tmp_path / "other.json", sections)) == 1
+    captured = capsys.readouterr()
+    assert "pair: cannot run, headroom/fs/zero: missing" in captured.out
+    assert "least V_DS - V_DSAT" in captured.out
 
 
 def test_printout_fails_on_missing_file(tmp_path, capsys):

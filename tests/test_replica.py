@@ -91,7 +91,7 @@ def test_sweep_deck_follows_the_static_bench():
     assert text.index("optran 1 0 0 0 1u 0") < text.index("unset ngbehavior") < text.index("dc il")
     assert "@m.xdut.xm6_1.msky130_fd_pr__pfet_01v8_lvt[id]" in text
     assert "@m.xdut.xms_1.msky130_fd_pr__pfet_01v8[id]" in text
-    assert "@m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[id]" in text
+    assert "@m.xdut.xm1b_95.msky130_fd_pr__pfet_01v8_lvt[id]" in text
     assert "wrdata sweep.txt " + " ".join(replica.sweep_vectors()) in text
 
 
@@ -107,7 +107,8 @@ def test_sweep_deck_takes_another_bench(tmp_path):
 
 def test_sweep_devices_are_in_the_schematic():
     names = [instance for parts in replica.SWEEP_DEVICES.values() for instance, _ in parts]
-    assert names == ["xm6_0", "xm6_1", "xms_0", "xms_1", "xm2b", "xm2a"]
+    fingers = [f"xm1b_{index}" for index in range(design.PAIR["fingers"])]
+    assert names == ["xm6_0", "xm6_1", "xms_0", "xms_1"] + fingers + ["xm2a"]
     study.check_instances(study.NETLIST.read_text(), names)
 
 
@@ -302,3 +303,13 @@ def test_schematic_growth_matches_the_model(tmp_path):
         assert result["resistance_meets"], name
         assert result["pedestal_meets"], name
     assert set(comparisons) == {"tt", "sf"}
+
+
+def test_measured_shift_adds_the_pair_offset_and_the_bias_drift():
+    print("replica: shift of MS's V_SD from the pair offset and M1B's current", flush=True)
+    point = {"pair_offset": -0.1e-3, "bias_current": replica.BIAS + 20e-9, "pedestal_resistance": 2000.0}
+    assert replica.measured_shift(point) == pytest.approx(0.1e-3 + 40e-6)
+    point = {"pair_offset": 0.1e-3, "bias_current": replica.BIAS - 20e-9, "pedestal_resistance": 2000.0}
+    assert replica.measured_shift(point) == pytest.approx(-0.1e-3 - 40e-6)
+    with pytest.raises(KeyError):
+        replica.measured_shift({"pair_offset": 0.0, "pedestal_resistance": 2000.0})

@@ -142,6 +142,27 @@ def test_header_rejects_unknown_process(process):
         sim.header("study", process)
 
 
+@pytest.mark.parametrize("corner", ["high", "low"])
+def test_header_swaps_the_resistor_corner(corner):
+    includes = [line for line in sim.header("study", "ss", 27, resistors=corner) if line.startswith(".include ")]
+    assert len(includes) == len(sim.MODEL_FILES)
+    assert sum(line.endswith(f"continuous/parameters_res_{corner}.spice") for line in includes) == 1
+    assert not any("parameters_res_nom" in line for line in includes)
+    assert sum(line.endswith("rescap/res_typical__cap_typical.spice") for line in includes) == 1
+    assert sum(line.endswith("continuous/parameters_fet_ss.spice") for line in includes) == 1
+
+
+def test_header_keeps_typical_resistors_by_default():
+    assert sim.header("study", "sf", -40) == sim.header("study", "sf", -40, resistors="typical")
+    assert sim.process_files("tt") == sim.MODEL_FILES
+
+
+@pytest.mark.parametrize("corner", ["nokit", "High", ""])
+def test_header_rejects_unknown_resistor_corner(corner):
+    with pytest.raises(SimError, match="resistor corner .* is not one of typical, high, low"):
+        sim.header("study", "tt", resistors=corner)
+
+
 def test_header_fails_on_missing_model_root(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(SimError, match="model file .*nokit.* is missing"):

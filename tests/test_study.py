@@ -126,6 +126,22 @@ def test_headroom_deck_prints_every_name():
     assert "dc il 0.1 0.01 -0.01" in text and "wrdata sweep.txt" in text
 
 
+PAIR_VALUES = {f"zero_{device}_{name}": value for device in headroom.PAIR
+               for name, value in (("gm", 190e-6), ("gds", 3.6e-6), ("gmbs", 52e-6), ("id", 10e-6))}
+
+
+def test_headroom_deck_reads_the_driver_and_the_pair():
+    text, names = headroom.deck(TT, "/tmp/csense.spice")
+    assert "let mda_vds = @m.xdut.xmda_0.msky130_fd_pr__nfet_01v8_lvt[vds]" in text
+    assert "let mnc_vdsat = @m.xdut.xmnc.msky130_fd_pr__nfet_01v8_lvt[vdsat]" in text
+    assert "let zero_m1b_gm = 96 * @m.xdut.xm1b_0.msky130_fd_pr__pfet_01v8_lvt[gm]" in text
+    saved = next(line for line in text.splitlines() if line.startswith(".save all"))
+    assert " + " not in saved and "xm1a_0.msky130_fd_pr__pfet_01v8_lvt[gmbs]" in saved
+    assert "xmda_0.msky130_fd_pr__nfet_01v8_lvt[vds]" in saved
+    assert text.index("alter il dc=0") < text.index("let zero_m1a_id")
+    assert {"zero_v_sp", "zero_v_x", "zero_v_vcc", "zero_m1a_gds", "zero_m1b_id"} <= set(names)
+
+
 def operating_values(case=TT, margin=0.3):
     values = {f"v_{node}": 0.5 for node in headroom.NODES}
     values["v_sw"] = case.vdd - 0.1
@@ -136,6 +152,7 @@ def operating_values(case=TT, margin=0.3):
     values.update({f"zero_v_{node}": 0.5 for node in headroom.NODES})
     values["zero_v_sw"] = case.vdd
     values["zero_v_ntop"] = 0.04
+    values.update(PAIR_VALUES)
     return values
 
 
@@ -176,6 +193,18 @@ def test_read_case_fails_on_missing_or_garbled_values():
         headroom.read_case(dict(operating_values(), m6_vds=float("inf")), sweep, TT)
 
 
+def test_headroom_read_case_fails_without_the_pair():
+    sweep = headroom.parse_sweep(sweep_text())
+    values = operating_values()
+    del values["zero_m1b_gds"]
+    with pytest.raises(StudyError, match="no value for zero_m1b_gds"):
+        headroom.read_case(values, sweep, TT)
+    with pytest.raises(StudyError, match="finite"):
+        headroom.read_case(dict(operating_values(), zero_m1a_gm=float("nan")), sweep, TT)
+    result = headroom.read_case(operating_values(), sweep, TT)
+    assert result["zero_pair"]["m1b"] == {"gm": 190e-6, "gds": 3.6e-6, "gmbs": 52e-6, "id": 10e-6}
+
+
 def test_read_case_fails_on_a_far_off_zero_point():
     sweep = headroom.parse_sweep(sweep_text())
     with pytest.raises(StudyError, match="far-off"):
@@ -202,7 +231,7 @@ def test_headroom_limits_just_past_the_floor():
     assert not headroom.summary(results_of(pedestal=1.999e-6))[0]["pedestal_meets"]
 
 
-def test_least_margin_in_both_orders():
+def test_headroom_least_margin_in_both_orders():
     assert headroom.least({"m3p": 0.08, "m1a": 0.2}) == ("m3p", 0.08)
     assert headroom.least({"m1a": 0.2, "m3p": 0.08}) == ("m3p", 0.08)
     results = results_of()
@@ -261,6 +290,41 @@ def test_headroom_section_loads_into_the_model(tmp_path):
     assert set(points) == {case.name for case in headroom.CASES}
     assert points["tt"]["m1a"] == {"vds": 0.5, "vdsat": pytest.approx(0.2)}
     assert set(points["sf_cold"]) == set(headroom.DEVICES)
+
+
+def test_headroom_section_holds_the_pair_at_zero(tmp_path):
+    results = results_of()
+    results["fs"]["zero_nodes"].update(sp=1.1802, b=1.18, x=0.601, vcc=0.6, c=0.602)
+    data = data_with_others(tmp_path)
+    measured.write_section("headroom", headroom.headroom_section(results, "run"), "python -m h", STAMP, data)
+    points = measured.pair_points(json.loads(data.read_text()))
+    assert set(points) == {case.name for case in headroom.CASES}
+    assert points["fs"]["nodes"] == {"sp": 1.1802, "b": 1.18, "x": 0.601, "vcc": 0.6, "c": 0.602}
+    assert points["tt"]["m1a"] == {"gm": 190e-6, "gds": 3.6e-6, "gmbs": 52e-6, "id": 10e-6}
+
+
+def test_headroom_document_gives_the_pair():
+    results = results_of()
+    results["fs"]["zero_nodes"].update(sp=1.1802, b=1.18, x=0.601, vcc=0.6, c=0.602)
+    results["fs"]["zero_pair"]["m1b"]["id"] = 10.02e-6
+    text = headroom.document(results, "python -m aracs.study.headroom", datetime.now(timezone.utc), 60.0)
+    assert "Pair at zero current\n--------------------" in text
+    # 1 mV over 50.02 kOhm and 190 uS, less 1.2 mV x 3.6 / 190, over 1 + 52 / 190
+    assert re.search(r"fs +\+0\.2000 +\+0\.0648 +\+1\.000 +578\.0 +579\.2 +10\.0000 / 10\.0200 +190\.0 / 190\.0",
+                     text)
+    words = " ".join(text.split())
+    assert "M1B keeps at least 300 mV at full scale (tt)" in words
+    results["ss"]["zero_pair"]["m1a"]["gm"] = 0.0
+    with pytest.raises(StudyError, match="gm: must be positive"):
+        headroom.document(results, "python -m aracs.study.headroom", datetime.now(timezone.utc), 60.0)
+
+
+def test_headroom_least_of_a_device_in_both_orders():
+    for first, second in (("ss", "sf_cold"), ("sf_cold", "ss")):
+        results = results_of()
+        results[first]["devices"]["m1b"] = {"vds": 0.3, "vdsat": 0.1}
+        results[second]["devices"]["m1b"] = {"vds": 0.3, "vdsat": 0.15}
+        assert headroom.least_of(results, "m1b") == (second, pytest.approx(0.15))
 
 
 def test_headroom_command_writes_its_section_only(tmp_path, monkeypatch, capsys):
@@ -325,7 +389,7 @@ def test_break_loop_renames_only_the_gates_of_m6():
     for device in ("mn", "mpl"):
         assert all(lines[name][1] == "g6" for name in study.instances(device, study.SIZES[device]))
     assert lines["lbreak"][1:] == ["g6", loop.GATE, "1e+06"]
-    assert lines["cwire_g1"][1:] == ["g1", "vss", "4.82e-13"]
+    assert lines["cwire_g1"][1:] == ["g1", "vss", "4.25e-13"]
     assert text.index("vbreak") < text.index(".ENDS")
     assert "_copy" not in text
 

@@ -72,12 +72,16 @@ def replica_pattern():
 def group_specs():
     """Every MOS group of the sense side: design size, devices and order."""
     branches = ["r", "a", "b", "p"]
-    tops = {"a": "c", "b": "g1", "r": "vb", "p": "pb"}
+    tops = {"a": "c", "b": "x", "r": "vb", "p": "pb"}
     cascode_fingers = design.CASCODE["fingers"]
     sink_fingers = design.SINK["fingers"]
     output_unit = 2 if design.OUTPUT["fingers"] % 2 == 0 else 1
     load_rows = LOAD_ROWS if design.LOAD["fingers"] % LOAD_ROWS == 0 else 1
     replica, joints = replica_devices()
+    driver_fingers = design.DRIVER_INPUT["fingers"]
+    if driver_fingers % 2:
+        raise ValueError(f"the driver's inputs need an even finger count, not {driver_fingers}")
+    half = driver_fingers // 2
     return {
         "replica": {
             "size": design.REPLICA, "rows": design.REPLICA["rows"], "unit": 1, "ring": ("n", "sp"),
@@ -87,7 +91,7 @@ def group_specs():
             "size": design.PAIR, "rows": PAIR_ROWS, "unit": 2, "tap": True, "body": "vin",
             "devices": {
                 "m1a": {"d": "c", "g": "g1", "s": "b", "fingers": design.PAIR["fingers"]},
-                "m1b": {"d": "g1", "g": "g1", "s": "sp", "fingers": design.PAIR["fingers"]},
+                "m1b": {"d": "x", "g": "g1", "s": "sp", "fingers": design.PAIR["fingers"]},
             },
         },
         "output": {
@@ -100,7 +104,29 @@ def group_specs():
             "devices": {
                 "mpd": {"d": "pb", "g": "pb", "s": "vdda", "fingers": design.LOAD["fingers"]},
                 "mpl": {"d": "g6", "g": "pb", "s": "vdda", "fingers": design.LOAD["fingers"]},
+                "mpc": {"d": "vcc", "g": "pb", "s": "vdda", "fingers": design.LOAD["fingers"]},
             },
+        },
+        "driver": {
+            "size": design.DRIVER_INPUT, "rows": 4, "unit": 1, "tap": True, "body": "vss",
+            "devices": {
+                "mda": {"d": "oa", "g": "x", "s": "tail", "fingers": driver_fingers},
+                "mdb": {"d": "g1", "g": "vcc", "s": "tail", "fingers": driver_fingers},
+            },
+            # one gate net a row, so the inputs stack ABBA in rows
+            "pattern": [["mda"] * half, ["mdb"] * half, ["mdb"] * half, ["mda"] * half],
+        },
+        "mirror": {
+            "size": design.DRIVER_LOAD, "rows": 2, "unit": 1, "ring": ("n", "vdda"), "body": "vdda",
+            "devices": {
+                "mla": {"d": "oa", "g": "oa", "s": "vdda", "fingers": design.DRIVER_LOAD["fingers"]},
+                "mlb": {"d": "g1", "g": "oa", "s": "vdda", "fingers": design.DRIVER_LOAD["fingers"]},
+            },
+            "pattern": branch_pattern(["mla", "mlb"], design.DRIVER_LOAD["fingers"]),
+        },
+        "copy": {
+            "size": design.DRIVER_COPY, "rows": 1, "unit": 1, "body": "vss",
+            "devices": {"mnc": {"d": "vcc", "g": "vcc", "s": "vss", "fingers": design.DRIVER_COPY["fingers"]}},
         },
         "cascode": {
             "size": design.CASCODE, "rows": cascode_fingers, "unit": 1, "body": "vss",
@@ -246,14 +272,24 @@ class Floorplan:
         upper_w = (array_box.width() + dbu(WELL_GAP) + replica_w + pair_outer.width() + dbu(WELL_GAP)
                    + size["output"].width())
 
-        # size the middle band: the NMOS ring (sinks, then cascodes under the
-        # inverter) and the pedestal resistor
-        column_w = max(size["cascode"].width(), size["inverter"].width())
+        # size the middle band: the NMOS ring (sinks, cascodes under the
+        # inverter, the driver's inputs and the copy of C) and beside it the
+        # driver's mirror in its own well under the driver's two resistors
+        # keep the column wide enough for the lanes of both its groups, because a lane's x is taken
+        # over the whole block
+        lanes_needed = len(trial["cascode"][0]) + len(trial["inverter"][0]) + 1
+        column_w = max(size["cascode"].width(), size["inverter"].width(), lanes_needed * LANE_PITCH)
         column_h = size["cascode"].height() + gap + size["inverter"].height()
-        nmos_inner = kdb.Box(0, 0, size["sink"].width() + gap + column_w, max(size["sink"].height(), column_h))
+        columns_w = column_w + gap + size["driver"].width() + gap + size["copy"].width()
+        columns_h = max(column_h, size["driver"].height(), size["copy"].height())
+        nmos_inner = kdb.Box(0, 0, size["sink"].width() + gap + columns_w, max(size["sink"].height(), columns_h))
         nmos_outer = nmos_inner.enlarged(ring_room, ring_room)
-        middle_w = nmos_outer.width()
-        middle_h = nmos_outer.height()
+        rx_box = resistors["rx"][0].bbox()
+        rt_box = resistors["rt"][0].bbox()
+        side_w = max(size["mirror"].width(), rx_box.width() + dbu(RING_GAP) + rt_box.width())
+        side_h = size["mirror"].height() + dbu(RING_GAP) + max(rx_box.height(), rt_box.height())
+        middle_w = nmos_outer.width() + dbu(WELL_GAP) + side_w
+        middle_h = max(nmos_outer.height(), side_h)
 
         # pick the ladder's rows for the least area: ladder, the other
         # resistors and the load ring in the lower band
@@ -302,6 +338,16 @@ class Floorplan:
         spots["sink"] = (inner.left, inner.bottom)
         spots["cascode"] = (inner.left + size["sink"].width() + gap, inner.bottom)
         spots["inverter"] = (spots["cascode"][0], inner.bottom + size["cascode"].height() + gap)
+        spots["driver"] = (spots["cascode"][0] + column_w + gap, inner.bottom)
+        spots["copy"] = (spots["driver"][0] + size["driver"].width() + gap, inner.bottom)
+        side_x = nmos_inner.width() + 2 * ring_room + dbu(WELL_GAP)
+        spots["mirror"] = (side_x, middle)
+        x = side_x
+        for key in ("rx", "rt"):
+            cell, pins, group = resistors[key]
+            block = self.place(key, cell, pins, x, middle + size["mirror"].height() + dbu(RING_GAP))
+            self.groups.append(shift_group(group, block.trans, key))
+            x += cell.bbox().width() + dbu(RING_GAP)
 
         # plan the upper band
         upper = middle + middle_h + dbu(RING_GAP)
@@ -324,12 +370,18 @@ class Floorplan:
         # neighbouring group across the gap between sinks and column
         sink_right = spots["sink"][0] + size["sink"].width()
         column_left = spots["cascode"][0]
+        driver_left = spots["driver"][0]
+        driver_right = driver_left + size["driver"].width()
+        copy_left = spots["copy"][0]
         clearance = rule("m2.2") + LANE // 2
         bounds = {"sink": (None, column_left - clearance),
-                  "cascode": (sink_right + clearance, None),
-                  "inverter": (sink_right + clearance, None)}
+                  "cascode": (sink_right + clearance, driver_left - clearance),
+                  "inverter": (sink_right + clearance, driver_left - clearance),
+                  "driver": (column_left + column_w + clearance, copy_left - clearance),
+                  "copy": (driver_right + clearance, None)}
         lanes = {}
-        for key in ("replica", "cascode", "inverter", "output", "load", "sink", "pair"):
+        for key in ("replica", "copy", "driver", "cascode", "inverter", "mirror", "output", "load", "sink",
+                    "pair"):
             nets, box = trial[key]
             left = spots[key][0]
             right = left + box.width()
@@ -351,7 +403,7 @@ class Floorplan:
 
         # draw the guard rings of the sense side
         nmos_content = kdb.Box()
-        for key in ("sink", "cascode", "inverter"):
+        for key in ("sink", "cascode", "inverter", "driver", "copy"):
             nmos_content += self.blocks[key].box()
         nmos_ring, nmos_ring_pins = guard_ring.guard_ring(self.top, nmos_content, "p", "vss",
                                                           clearance=RING_CLEARANCE)
@@ -359,8 +411,8 @@ class Floorplan:
         pair_ring, pair_ring_pins = guard_ring.guard_ring(self.top, pair_content, "n", "vin",
                                                           clearance=RING_CLEARANCE)
         for key, ring_box in (("sink", nmos_ring["outer"]), ("cascode", nmos_ring["outer"]),
-                              ("pair", pair_ring["outer"]), ("replica", None),
-                              ("output", None), ("load", None)):
+                              ("driver", nmos_ring["outer"]), ("pair", pair_ring["outer"]),
+                              ("replica", None), ("output", None), ("load", None), ("mirror", None)):
             record = pair.group_json(infos[key], self.blocks[key].trans)
             record["name"] = key
             if ring_box is not None:
@@ -413,7 +465,8 @@ class Floorplan:
         self.add_pin("cz", "plate4", "met4", top)
 
         # take the groups' spines as pins and keep out of their met1 and met2
-        for key in ("replica", "pair", "output", "load", "cascode", "sink", "inverter"):
+        for key in ("replica", "pair", "output", "load", "cascode", "sink", "inverter", "driver", "mirror",
+                    "copy"):
             block = self.blocks[key]
             for metal in ("met1", "met2"):
                 router.keep(metal, block.box())
@@ -433,7 +486,7 @@ class Floorplan:
                 self.add_pin(net, "pad", "met1", ring_side(boxes, side))
 
         # take each resistor's ring top and its named joints as pins
-        for key in ("ladder", "rs", "rc", "rz"):
+        for key in ("ladder", "rs", "rc", "rz", "rx", "rt"):
             block = self.blocks[key]
             named = [(net, box) for net in block.raw_pins for _, box in block.pins(net)]
             shapes = kdb.Region(block.cell.begin_shapes_rec(route.layer(self.layout, "met1")))
@@ -628,6 +681,8 @@ RESISTORS = [
     ("rs", design.SENSE_RES, "ntop", "vss"),
     ("rc", design.CASCODE_RES, "ibias", "vb"),
     ("rz", design.COMP_RES, "c", "cz"),
+    ("rx", design.DRIVER_RES, "x", "vcc"),
+    ("rt", design.DRIVER_TAIL_RES, "tail", "vss"),
 ]
 
 # room kept free of other met3 around the capacitor: Magic's deck keeps

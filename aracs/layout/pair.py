@@ -23,6 +23,8 @@ ROW_SPACING = {
     ("licon", "tap"): "licon.14",
     ("tap", "licon"): "licon.14",
     ("licon", "licon"): "licon.2",
+    ("licon", "psdm"): "licon.9",
+    ("psdm", "licon"): "licon.9",
     ("li", "li"): "li.3",
     ("met1", "met1"): "m1.2",
     ("met2", "met2"): "m2.2",

@@ -2,6 +2,7 @@
 
 import sys
 
+from aracs import design
 from aracs.model import InputError, budgets, kcl, measured, show, transfer
 
 
@@ -78,7 +79,7 @@ def growth_results(bias, curves, sensor):
     return growths
 
 
-def budget_results(sensor, terms, pending, loop_points, headroom, growths):
+def budget_results(sensor, terms, pending, loop_points, headroom, growths, data):
     """Print every budget and return those that miss on measured inputs only or cannot run."""
     misses = []
 
@@ -108,6 +109,9 @@ def budget_results(sensor, terms, pending, loop_points, headroom, growths):
     report("settling", "Settling budget", lambda: budgets.settling_budget(points, terms, taps, sensor.ratio))
 
     report("headroom", "Headroom budget, V_DS - V_DSAT at 100 mA", lambda: budgets.headroom_budget(headroom))
+
+    report("pair", "Pair offset, balanced pair with the g1 driver, V(sp) - V(b) at zero current",
+           lambda: budgets.pair_offset_budget(measured.pair_points(data), terms.get("driver_resistance")))
 
     currents = {"vdda": terms.get("vdda_current"), "ibias": terms.get("ibias_current"),
                 "vin": transfer.vin_excess_current(0.1, sensor)}
@@ -150,7 +154,7 @@ def report(path):
     sensor = transfer.nominal(terms["switch_resistance"])
     transfer_results(sensor, tags)
     growths = growth_results(bias, curves, sensor)
-    misses = budget_results(sensor, terms, pending, loop_points, headroom, growths)
+    misses = budget_results(sensor, terms, pending, loop_points, headroom, growths, data)
 
     say()
     if misses:

@@ -18,6 +18,7 @@ PHASE_MARGIN_FLOOR = 60.0
 LOAD_CAPACITANCE = 200e-15
 HEADROOM_FLOOR = 0.1
 SUPPLY_LIMIT = 300e-6
+PAIR_OFFSET_TARGET = 0.5e-3
 
 HEADROOM_CORNERS = {
     "tt": "tt, 27 C, 1.2 V",
@@ -101,7 +102,8 @@ def offset_budget(terms, ratio=design.SENSE_RATIO):
     branch sink's current. M1B's sink moves the pedestal drop and g1, M1A's
     sink moves B and also leaves M6 directly, where K R_on turns it into a voltage.
     The replica's mismatch moves V_p = I_b R_p, and the sense unit's moves its
-    current I_b + I_p, which reads at B through R_MS = K R_on.
+    current I_b + I_p, which reads at B through R_MS = K R_on. The g1 driver's
+    offset holds x off vcc, so M1B carries V_os,d / R_x beyond I_b.
     """
     r_on = pick(terms, "switch_resistance", positive=True)
     r_p = pick(terms, "replica_resistance", positive=True)
@@ -112,6 +114,8 @@ def offset_budget(terms, ratio=design.SENSE_RATIO):
     sink = pick(terms, "sink_current_sigma", nonnegative=True)
     r_p_sigma = pick(terms, "replica_resistance_sigma", nonnegative=True)
     unit_sigma = pick(terms, "unit_resistance_sigma", nonnegative=True)
+    driver = pick(terms, "driver_offset_sigma", nonnegative=True)
+    r_x = pick(terms, "driver_resistance", positive=True)
     k = number("ratio", ratio, positive=True)
 
     # Voltage terms at node B
@@ -125,6 +129,11 @@ def offset_budget(terms, ratio=design.SENSE_RATIO):
              ("replica_resistance_sigma", "replica_resistance", "bias_current")),
         Term("MS unit mismatch x (I_b + I_p) K R_on", unit_sigma * (i_b + i_p) * k * r_on, "mV",
              ("unit_resistance_sigma", "bias_current", "pedestal_current", "switch_resistance")),
+
+        # Leave out M1A's body effect, which takes back g_mb / (g_m + g_mb) of this term
+        # (about a fifth with the wells on vin), so the term errs high.
+        Term("driver V_os / (R_x g_m)", driver / (r_x * g_m), "mV",
+             ("driver_offset_sigma", "driver_resistance", "m1_transconductance")),
     ]
     inputs = tuple(sorted({name for part in parts for name in part.inputs}))
     total = root_sum_square(part.value for part in parts)
@@ -373,6 +382,70 @@ def headroom_budget(points, corners=HEADROOM_CORNERS, devices=HEADROOM_DEVICES):
     corner, device, margin = worst
     check = Check(f"least V_DS - V_DSAT, {device} at {corner}", margin, HEADROOM_FLOOR, "mV", False)
     return Budget("headroom", parts, [check])
+
+
+# Pair offset at zero current
+def pair_terms(corner, point, r_x):
+    """Return the terms of V(sp) - V(b) at zero current and the run's own value, in V.
+
+    M1B carries I(M2B) plus the current that flows from x into rx, and V_SG of
+    a pfet rises with its current, so that current lifts sp. The half with the
+    larger V_SD needs less V_SG for the same current. Both N-wells are on vin,
+    so the half whose source sits higher has less body bias, which takes back
+    g_mb / (g_m + g_mb) of the other two terms.
+    """
+    if not isinstance(point, dict):
+        raise InputError(f"pair/{corner}: expected a dict of nodes, m1a and m1b, got {point!r}")
+    for key in ("nodes", "m1a", "m1b"):
+        if not isinstance(point.get(key), dict):
+            raise InputError(f"pair/{corner}: no {key}")
+    nodes, first, second = point["nodes"], point["m1a"], point["m1b"]
+    v_sp, v_b, v_x, v_vcc, v_c = (pick(nodes, node) for node in ("sp", "b", "x", "vcc", "c"))
+    resistance = number("R_x", r_x, positive=True)
+    g_m = {name: pick(half, "gm", positive=True) for name, half in (("m1a", first), ("m1b", second))}
+    g_ds = {name: pick(half, "gds", nonnegative=True) for name, half in (("m1a", first), ("m1b", second))}
+    g_mb = {name: pick(half, "gmbs", nonnegative=True) for name, half in (("m1a", first), ("m1b", second))}
+
+    # Add the driver's input error through rx
+    rx = (v_x - v_vcc) / resistance / g_m["m1b"]
+
+    # Weigh the drain levels of the halves
+    ratio = (g_ds["m1a"] / g_m["m1a"] + g_ds["m1b"] / g_m["m1b"]) / 2
+    drain = -ratio * ((v_sp - v_x) - (v_b - v_c))
+
+    # Give back the body effect
+    body_ratio = (g_mb["m1a"] / g_m["m1a"] + g_mb["m1b"] / g_m["m1b"]) / 2
+    body = -(rx + drain) * body_ratio / (1 + body_ratio)
+    return {"rx": rx, "drain": drain, "body": body, "sum": rx + drain + body, "run": v_sp - v_b}
+
+
+def pair_offset_budget(points, r_x, target=PAIR_OFFSET_TARGET, corners=HEADROOM_CORNERS):
+    """Return the pair's systematic offset terms at each corner and the largest sum against the target."""
+    if not isinstance(points, dict) or not points:
+        raise InputError("pair: expected a non-empty dict of corner to the pair at zero current")
+    limit = number("target", target, positive=True)
+    resistance = number("R_x", r_x, positive=True)
+    names = list(corners) + [corner for corner in points if corner not in corners]
+    parts = []
+    worst = None
+    for corner in names:
+        if corner not in points:
+            raise InputError(f"pair: corner {corner} missing")
+        found = pair_terms(corner, points[corner], resistance)
+        inputs = (f"headroom/{corner}",)
+        parts += [
+            Term(f"{corner} current from x into rx / g_m(M1B)", found["rx"], "mV", inputs),
+            Term(f"{corner} -(V_SD(M1B) - V_SD(M1A)) g_ds / g_m", found["drain"], "mV", inputs),
+            Term(f"{corner} body effect, -g_mb / (g_m + g_mb) of both", found["body"], "mV", inputs),
+            Term(f"{corner} sum", found["sum"], "mV", inputs),
+            Term(f"{corner} V(sp) - V(b) of the headroom run", found["run"], "mV", inputs),
+        ]
+        if worst is None or abs(found["sum"]) > abs(worst[1]):
+            worst = (corner, found["sum"])
+    corner, largest = worst
+    check = Check(f"largest |sum|, {corner} ({show(largest, 'mV')})", abs(largest), limit, "mV", True)
+    notes = [f"R_x = {show(resistance, 'kohm')}, the rx bench of the mismatch characterisation"]
+    return Budget("pair", parts, [check], notes)
 
 
 # Supply current

@@ -36,10 +36,18 @@ CHARZ_UNITS = {
     "replica_resistance": "ohm",
     "replica_resistance_sigma": "1",
     "unit_resistance_sigma": "1",
+    "driver_offset_sigma": "V",
+    "driver_resistance": "ohm",
 }
 STATIC_UNITS = {"vdda_current": "A", "ibias_current": "A", "supply_current": "A"}
 LOOP_UNITS = {"dc_gain": "1", "crossover_hz": "Hz", "phase_margin": "deg"}
 HEADROOM_UNIT = "V"
+
+# Pair at zero current in each corner of the headroom section
+PAIR_DEVICES = ("m1a", "m1b")
+PAIR_NODES = ("sp", "b", "x", "vcc", "c")
+PAIR_UNITS = {"gm": "S", "gds": "S", "gmbs": "S", "id": "A"}
+ZERO_UNITS = {"nodes": HEADROOM_UNIT, **PAIR_UNITS}
 
 # Device tables of each corner of the replica section, against the drop below vin
 REPLICA_UNITS = {"below_vin": "V", "unit_current": "A", "replica_drop": "V", "replica_drop_wells_on_sources": "V"}
@@ -193,6 +201,41 @@ def headroom_points(data):
         if not isinstance(entry["devices"], dict) or not entry["devices"]:
             raise InputError(f"headroom/{corner}: no devices")
         points[corner] = entry["devices"]
+    return points
+
+
+def pair_points(data):
+    """Return {corner: {nodes, m1a, m1b}} of the pair at zero current in the headroom section."""
+    corners = section(data, "headroom").get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise InputError("headroom: no corners")
+    points = {}
+    for corner, entry in corners.items():
+        where = f"headroom/{corner}/zero"
+        zero = entry.get("zero") if isinstance(entry, dict) else None
+        if not isinstance(zero, dict):
+            raise InputError(f"{where}: missing; python -m aracs.study.headroom writes it")
+        if zero.get("units") != ZERO_UNITS:
+            raise InputError(f"{where}: units {zero.get('units')!r}, expected {ZERO_UNITS!r}")
+        nodes = zero.get("nodes")
+        if not isinstance(nodes, dict):
+            raise InputError(f"{where}: no nodes")
+        missing = [node for node in PAIR_NODES if node not in nodes]
+        if missing:
+            raise InputError(f"{where}: node {', '.join(missing)} missing")
+        point = {"nodes": {node: number(f"{where}/{node}", nodes[node]) for node in PAIR_NODES}}
+        pair = zero.get("pair")
+        if not isinstance(pair, dict):
+            raise InputError(f"{where}: no pair")
+        for device in PAIR_DEVICES:
+            terms = pair.get(device)
+            if not isinstance(terms, dict):
+                raise InputError(f"{where}: device {device} missing")
+            missing = [name for name in PAIR_UNITS if name not in terms]
+            if missing:
+                raise InputError(f"{where}/{device}: {', '.join(missing)} missing")
+            point[device] = {name: number(f"{where}/{device}/{name}", terms[name]) for name in PAIR_UNITS}
+        points[corner] = point
     return points
 
 

@@ -89,13 +89,13 @@ def build():
         for stage in range(stages):
             cell.mos(f"mr{chain}_{stage}", finger, joints[stage + 1], "q", joints[stage], "sp")
 
-    # matched pair, N-well on vin
-    cell.mos("m1b", design.PAIR, "g1", "g1", "sp", "vin")
+    # matched pair, N-well on vin, M1B's drain on x
+    cell.mos("m1b", design.PAIR, "x", "g1", "sp", "vin")
     cell.mos("m1a", design.PAIR, "c", "g1", "b", "vin")
 
     # cascoded sinks and the self-biased reference
     cell.res("rc", design.CASCODE_RES, "ibias", "vb")
-    for branch, top in (("a", "c"), ("b", "g1"), ("r", "vb"), ("p", "pb")):
+    for branch, top in (("a", "c"), ("b", "x"), ("r", "vb"), ("p", "pb")):
         cell.mos(f"m2{branch}", design.CASCODE, top, "ibias", f"n3{branch}", "vss")
         cell.mos(f"m3{branch}", design.SINK, f"n3{branch}", "vb", "vss", "vss")
 
@@ -104,6 +104,16 @@ def build():
     cell.mos("mpl", design.LOAD, "g6", "pb", "vdda", "vdda")
     cell.mos("mn", design.INVERTER, "g6", "c", "vss", "vss")
     cell.mos("m6", design.OUTPUT, "ntop", "g6", "b", "b")
+
+    # g1 driver: copy of C's level, amplifier from x against it to g1, its tail, and x's load to vcc
+    cell.mos("mpc", design.LOAD, "vcc", "pb", "vdda", "vdda")
+    cell.mos("mnc", design.DRIVER_COPY, "vcc", "vcc", "vss", "vss")
+    cell.mos("mda", design.DRIVER_INPUT, "oa", "x", "tail", "vss")
+    cell.mos("mdb", design.DRIVER_INPUT, "g1", "vcc", "tail", "vss")
+    cell.mos("mla", design.DRIVER_LOAD, "oa", "oa", "vdda", "vdda")
+    cell.mos("mlb", design.DRIVER_LOAD, "g1", "oa", "vdda", "vdda")
+    cell.res("rt", design.DRIVER_TAIL_RES, "tail", "vss")
+    cell.res("rx", design.DRIVER_RES, "x", "vcc")
 
     # Miller compensation with its nulling resistor
     cell.res("rz", design.COMP_RES, "c", "cz")

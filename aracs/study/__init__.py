@@ -23,6 +23,9 @@ SIZES = {
     "m2r": design.CASCODE, "m3r": design.SINK,
     "m2p": design.CASCODE, "m3p": design.SINK,
     "m6": design.OUTPUT, "mn": design.INVERTER, "mpl": design.LOAD,
+    "mda": design.DRIVER_INPUT, "mdb": design.DRIVER_INPUT,
+    "mla": design.DRIVER_LOAD, "mlb": design.DRIVER_LOAD,
+    "mnc": design.DRIVER_COPY, "mpc": design.LOAD,
 }
 
 
@@ -36,10 +39,12 @@ class Case:
     process: str
     vdd: float
     temperature: float
+    resistors: str = "typical"
 
     @property
     def label(self):
-        return f"{self.process}, {self.temperature:g} C, {self.vdd:g} V"
+        text = f"{self.process}, {self.temperature:g} C, {self.vdd:g} V"
+        return text if self.resistors == "typical" else f"{text}, {self.resistors} resistors"
 
 
 SIGNOFF_CASES = [Case(process, process, 1.2, 27) for process in PROCESSES]

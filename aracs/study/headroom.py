@@ -8,6 +8,7 @@ from datetime import datetime, timezone
 from functools import partial
 from pathlib import Path
 
+from aracs import design
 from aracs.model import InputError, budgets, measured, transfer
 from aracs.sim import SimError
 from aracs.study import (COLD_CASES, MAX_JOBS, NETLIST, SIGNOFF_CASES, SIZES, StudyError, bench,
@@ -20,9 +21,13 @@ SWEEP_FILE = "sweep.txt"
 FLOOR = budgets.HEADROOM_FLOOR
 PEDESTAL_FLOOR = transfer.PEDESTAL_FLOOR
 CASES = SIGNOFF_CASES + COLD_CASES
-DEVICES = ("m1a", "m1b", "m2a", "m3a", "m2b", "m3b", "m2r", "m3r", "m2p", "m3p", "m6", "mn", "mpl")
-NODES = ("sw", "b", "g1", "c", "g6", "ntop")
+DEVICES = ("m1a", "m1b", "m2a", "m3a", "m2b", "m3b", "m2r", "m3r", "m2p", "m3p", "m6", "mn", "mpl",
+           "mda", "mdb", "mla", "mlb", "mnc", "mpc")
+NODES = ("sw", "b", "g1", "c", "g6", "ntop", "sp", "x", "vcc", "oa")
 PARAMETERS = ("vds", "vdsat")
+
+PAIR = measured.PAIR_DEVICES
+PAIR_PARAMETERS = tuple(measured.PAIR_UNITS)
 
 
 def say(text):
@@ -39,27 +44,45 @@ def point_names():
     return [f"v_{node}" for node in NODES] + device_names()
 
 
+def pair_names():
+    return [f"zero_{device}_{parameter}" for device in PAIR for parameter in PAIR_PARAMETERS]
+
+
 def zero_names():
     """Return the names that the zero-current point prints."""
-    return ["i_pedestal"] + [f"zero_v_{node}" for node in NODES]
+    return ["i_pedestal"] + [f"zero_v_{node}" for node in NODES] + pair_names()
 
 
 def device_vectors():
-    """Return {name: vector} of V_DS and V_DSAT of the first finger of each device."""
-    vectors = {}
+    """Return {name: expression} of V_DS and V_DSAT of the first finger of each device and the vectors to save."""
+    vectors, saved = {}, []
     for device in DEVICES:
-        first = instances(device, SIZES[device])[0]
+        size = SIZES[device]
+        first = instances(device, size)[0]
         for parameter in PARAMETERS:
-            vectors[f"{device}_{parameter}"] = device_vector(first, SIZES[device], parameter)
+            vectors[f"{device}_{parameter}"] = device_vector(first, size, parameter)
+            saved.append(vectors[f"{device}_{parameter}"])
+    return vectors, saved
+
+
+def pair_vectors():
+    """Return {name: (finger count, vector of the first finger)} of the pair's terms."""
+    vectors = {}
+    for device in PAIR:
+        size = SIZES[device]
+        names = instances(device, size)
+        for parameter in PAIR_PARAMETERS:
+            vectors[f"zero_{device}_{parameter}"] = (len(names), device_vector(names[0], size, parameter))
     return vectors
 
 
 def deck(case, netlist=NETLIST):
     """Return the deck of one case: full scale, a sweep of the load, then zero current."""
-    vectors = device_vectors()
+    vectors, saved = device_vectors()
+    pair = pair_vectors()
     lines = header("headroom study", case)
     lines += bench(netlist, case.vdd, FULL_SCALE)
-    lines.append(".save all " + " ".join(vectors.values()))
+    lines.append(".save all " + " ".join(saved + [vector for _, vector in pair.values()]))
     lines += [".control", "op"]
     lines += [f"let v_{node} = {node_vector(node)}" for node in NODES]
     lines += [f"let {name} = {vector}" for name, vector in vectors.items()]
@@ -80,6 +103,7 @@ def deck(case, netlist=NETLIST):
         f"let i_pedestal = {currents}",
     ]
     lines += [f"let zero_v_{node} = {node_vector(node)}" for node in NODES]
+    lines += [f"let {name} = {count} * {vector}" for name, (count, vector) in pair.items()]
     lines += [f"print {name}" for name in zero_names()]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", point_names() + zero_names()
@@ -129,6 +153,8 @@ def read_case(values, sweep, case):
     return {
         "nodes": {node: values[f"v_{node}"] for node in NODES},
         "zero_nodes": {node: values[f"zero_v_{node}"] for node in NODES},
+        "zero_pair": {device: {parameter: values[f"zero_{device}_{parameter}"] for parameter in PAIR_PARAMETERS}
+                      for device in PAIR},
         "devices": {device: {parameter: values[f"{device}_{parameter}"] for parameter in PARAMETERS}
                     for device in DEVICES},
         "pedestal": values["i_pedestal"],
@@ -236,6 +262,44 @@ def under_table(results):
     return table(["Case", f"Under {FLOOR * 1e3:.0f} mV"], body)
 
 
+def least_of(results, device):
+    """Return (case name, margin) of the case where one device keeps the least margin."""
+    found = {case.name: margins(results[case.name]["devices"], case.name)[device] for case in CASES}
+    name = min(found, key=found.get)
+    return name, found[name]
+
+
+def pair_model(result, case_name="case"):
+    """Return the model's sum of the pair offset terms at one case's zero-current point, in V."""
+    point = {"nodes": result["zero_nodes"], **result["zero_pair"]}
+    try:
+        return budgets.pair_terms(case_name, point, transfer.xhigh_po_resistance(design.DRIVER_RES))["sum"]
+    except InputError as error:
+        raise StudyError(str(error)) from None
+
+
+def pair_table(results):
+    """The pair at zero current: offset, model, driver error, drain levels and small-signal terms."""
+    body = []
+    for case in CASES:
+        nodes, pair = results[case.name]["zero_nodes"], results[case.name]["zero_pair"]
+        first, second = (pair[device] for device in PAIR)
+        body.append([
+            case.name,
+            f"{(nodes['sp'] - nodes['b']) * 1e3:+.4f}",
+            f"{pair_model(results[case.name], case.name) * 1e3:+.4f}",
+            f"{(nodes['x'] - nodes['vcc']) * 1e3:+.3f}",
+            f"{(nodes['b'] - nodes['c']) * 1e3:.1f}",
+            f"{(nodes['sp'] - nodes['x']) * 1e3:.1f}",
+            f"{first['id'] * 1e6:.4f} / {second['id'] * 1e6:.4f}",
+            f"{first['gm'] * 1e6:.1f} / {second['gm'] * 1e6:.1f}",
+            f"{first['gds'] * 1e6:.3f} / {second['gds'] * 1e6:.3f}",
+            f"{first['gmbs'] * 1e6:.1f} / {second['gmbs'] * 1e6:.1f}",
+        ])
+    return table(["Case", "V(sp) - V(b) (mV)", "Model (mV)", "V(x) - V(vcc) (mV)", "M1A V_SD (mV)", "M1B V_SD (mV)",
+                  "I_D (uA)", "g_m (uS)", "g_ds (uS)", "g_mb (uS)"], body)
+
+
 def paragraph(text):
     return textwrap.fill(text, width=80)
 
@@ -245,6 +309,7 @@ def document(results, command, started, elapsed):
     stamp = started.strftime("%Y-%m-%d %H:%M UTC")
     worst = min(rows, key=lambda row: row["margin"])
     lowest = min(rows, key=lambda row: row["pedestal"])
+    pair_case, pair_margin = least_of(results, "m1b")
     return f"""Headroom at full scale
 ======================
 
@@ -253,6 +318,12 @@ V_DS at least {FLOOR * 1e3:.0f} mV over V_DSAT. The hardest point is full scale
 (i_L = {FULL_SCALE * 1e3:.0f} mA), where node A (``sw``) falls by the drop of the switch
 and the pair, M6 and the sinks share what is left of the supply. At zero current
 the loop must still hold M6 on with a pedestal of at least {PEDESTAL_FLOOR * 1e6:.0f} uA.
+
+M1B has its drain on ``x``, where the sink M2B/M3B pulls I_b. The g1 driver
+(MDA, MDB, MLA, MLB and the tail resistor rt) holds ``x`` at ``vcc``, which MPC and
+the diode MNC set to a copy of the level of C, so M1B and M1A work at nearly the
+same V_SD. The resistor rx from ``x`` to ``vcc`` carries the driver's input
+error as extra current in M1B, which shows as a systematic offset of the pair.
 
 The figures come from ngspice operating points of the schematic
 ``netlists/csense.spice`` with ``q`` low, ``vin`` and ``vdda`` at the supply of the
@@ -271,15 +342,18 @@ hold B at A.
 The tables were made by ``{command}`` on {stamp},
 and the {len(CASES)} runs took {elapsed:.0f} s. Each case has a run folder of its own
 under the output folder with its deck, its log and the sweep data. The command
-also writes V_DS and V_DSAT of every device at full scale into section
-``headroom`` of ``aracs/model/measured.json``, which the headroom budget reads.
+also writes V_DS and V_DSAT of every device at full scale, and the pair's node
+voltages and small-signal terms at zero current, into section ``headroom`` of
+``aracs/model/measured.json``. The headroom budget and the pair offset of
+``python -m aracs.model`` read them.
 
 Summary
 -------
 
 {paragraph(f"The least margin over all cases is {worst['margin'] * 1e3:.0f} mV ({worst['device'].upper()} "
             f"at {worst['case'].name}). The smallest pedestal is {lowest['pedestal'] * 1e6:.2f} uA at "
-            f"{lowest['case'].name}.")}
+            f"{lowest['case'].name}. M1B keeps at least {pair_margin * 1e3:.0f} mV at full scale "
+            f"({pair_case}).")}
 
 {summary_table(rows)}
 
@@ -308,6 +382,20 @@ Zero current
 
 {node_table(results, "zero_nodes")}
 
+Pair at zero current
+--------------------
+
+{paragraph("The table gives the pair's systematic offset V(sp) - V(b), the driver's input error "
+           "V(x) - V(vcc) and the V_SD of both halves. A positive offset means that sp sits above b. "
+           "I_D, g_m, g_ds and g_mb are the kit model's ``[id]``, ``[gm]``, ``[gds]`` and ``[gmbs]`` "
+           "of the first finger times the finger count, for M1A / M1B. The model column is the sum of "
+           "the pair offset terms that ``python -m aracs.model`` prints from these figures, with R_x "
+           f"at {transfer.xhigh_po_resistance(design.DRIVER_RES) / 1e3:.2f} kOhm. Note that the kit "
+           "card narrows res_xhigh_po strips under 0.69 um, which puts rx nearer 54 kOhm at 27 C, so "
+           "you can expect the model to read about 10 uV high where the rx term is large.")}
+
+{pair_table(results)}
+
 Margin against the load
 -----------------------
 
@@ -319,12 +407,15 @@ least V_DS - V_DSAT in mV and the device that has it.
 
 
 def headroom_section(results, run):
-    """Return section headroom of the data file, every device of every case."""
+    """Return section headroom of the data file: every device at full scale and the pair at zero current."""
     corners = {}
     for case in CASES:
         devices = {device: {parameter: results[case.name]["devices"][device][parameter] for parameter in PARAMETERS}
                    for device in DEVICES}
-        corners[case.name] = {"run": f"{run}, {case.name}", "unit": measured.HEADROOM_UNIT, "devices": devices}
+        zero = {"units": measured.ZERO_UNITS, "nodes": dict(results[case.name]["zero_nodes"]),
+                "pair": {device: dict(results[case.name]["zero_pair"][device]) for device in PAIR}}
+        corners[case.name] = {"run": f"{run}, {case.name}", "unit": measured.HEADROOM_UNIT, "devices": devices,
+                              "zero": zero}
     return {"corners": corners}
 
 
@@ -368,6 +459,9 @@ def report(results):
                 f"margin {margin * 1e3:7.1f} mV")
         say("  " + "  ".join(f"{node} {value:.4f} V" for node, value in result["nodes"].items()))
         say(f"  pedestal at zero current {result['pedestal'] * 1e6:.3f} uA")
+        offset = result["zero_nodes"]["sp"] - result["zero_nodes"]["b"]
+        model = pair_model(result, case.name)
+        say(f"  V(sp) - V(b) at zero current {offset * 1e3:+.4f} mV, model {model * 1e3:+.4f} mV")
 
 
 def main(argv=None):

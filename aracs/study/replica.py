@@ -37,7 +37,8 @@ SENSE = {"model": "pfet_01v8", "fingers": design.SWITCH["fingers_per_unit"]}
 SWEEP_DEVICES = {
     "i_m6": [(name, OUTPUT) for name in instances("m6", OUTPUT)],
     "i_ms": [(name, SENSE) for name in instances("ms", SENSE)],
-    "i_m1b": [("xm2b", SIZES["m2b"])],
+    # sum M1B's fingers, because R_x adds the driver's input error to its sink's current
+    "i_m1b": [(name, SIZES["m1b"]) for name in instances("m1b", SIZES["m1b"])],
     "i_m1a": [("xm2a", SIZES["m2a"])],
 }
 SWEEP_NODES = {"v_sw": "v(sw)", "v_sp": "v(xdut.sp)", "v_b": "v(xdut.b)", "v_out": "v(out)"}
@@ -256,6 +257,16 @@ def best_fit(x, y):
             / sum((a - mean_x) ** 2 for a, _ in pairs))
 
 
+def measured_shift(point):
+    """Return the schematic's shift of MS's V_SD beyond the balanced model at one point.
+
+    The pair's offset V_sp - V_B adds to MS's V_SD, and so does the drift of
+    M1B's current from I_b through R_p, which the driver's input error on R_x
+    causes.
+    """
+    return -point["pair_offset"] + (point["bias_current"] - BIAS) * point["pedestal_resistance"]
+
+
 def rise(growth, figure):
     return getattr(growth.points[-1], figure) - getattr(growth.points[0], figure)
 
@@ -264,7 +275,7 @@ def compare(tables, points):
     """Return the growths of R_p and I_p from 0 to 100 mA, the verdicts and the split of the gain."""
     try:
         balanced = model_growth(tables)
-        offset = model_growth(tables, {point["current"]: -point["pair_offset"] for point in points})
+        offset = model_growth(tables, {point["current"]: measured_shift(point) for point in points})
         schematic = schematic_growth(points)
     except InputError as error:
         raise StudyError(str(error)) from None
@@ -427,12 +438,14 @@ def document(curves, comparisons, points, command, started, elapsed, static=STAT
         f"The static bench's sweep (``q`` low, ``sw`` loaded by 0 to 100 mA in 10 mA steps, the "
         f"``.options`` and ``.nodeset`` of ``{shown(static)}``) runs on the schematic at {cases}, 27 C and "
         f"1.2 V. At each point "
-        f"R_p is the drop from ``sw`` to ``sp`` over I(M1B), with I(M1B) read as the current of its sink cascode "
-        f"M2B, and I_p is the current of M6 (its fingers summed) less i_L / K. A sweep fails when the current of MS "
+        f"R_p is the drop from ``sw`` to ``sp`` over I(M1B), with I(M1B) summed over its fingers, "
+        f"and I_p is the current of M6 (its fingers summed) less i_L / K. A sweep fails when the current of MS "
         f"differs by more than {KCL_TOLERANCE * 1e9:g} nA from that of M1A and M6 together, or from what "
         f"``vin`` supplies beyond MP1's i_L + I_b.",
-        f"The pair is not balanced (the diode-connected M1B of review finding R16), and its offset V_B - V_sp "
-        f"moves MS along its curve. The model is therefore compared with that offset added to the V_SD of MS. "
+        f"The g1 driver balances the pair only to within its own input error, which R_x turns into a drift "
+        f"of M1B's current from I_b over the range. The pair's offset V_B - V_sp then moves MS along its "
+        f"curve, and the drift of M1B's current moves V_p by its change times R_p. The model is therefore "
+        f"compared with both added to the V_SD of MS. "
         f"The rise of R_p from 0 to 100 mA must agree within {RESISTANCE_TOLERANCE * 100:g}% of the "
         f"schematic's rise, and the rise of I_p within {PEDESTAL_TOLERANCE * 1e6:g} uA, which is "
         f"{PEDESTAL_TOLERANCE * design.SENSE_RATIO / transfer.FULL_SCALE * 100:g}% of full scale "

@@ -61,7 +61,7 @@ and a release is not possible while that list holds a row.
 
 | bench | stimulus | figures |
 |---|---|---|
-| static | q low, sw loaded by 0 to 100 mA in 10 mA steps, reset code | v0_v, gain_vpa, gain_error_pct, zero_ma, p_typ_ma, offset_ma, supply_ua |
+| static | q low, sw loaded by 0 to 100 mA in 10 mA steps, reset code | v0_v, gain_vpa, gain_error_pct, zero_ma, p_typ_ma, offset_ma, supply_ua, pair_offset_mv, pair_offset_fs_mv |
 
 The gain is the slope of the best-fit line of `out` against the inductor current from 10 to 100 mA. The
 zero reading zero_ma is the zero-current reading v0_v divided by that slope, in mA, so it contains the
@@ -70,6 +70,8 @@ bench that is the zero reading of the extracted block's nominal tt run. P_typ is
 samples, and you must renew it whenever the design changes. The supply current is I(vdda) + I(ibias) +
 I(vin) minus the inductor current at 100 mA. The bench fails its run when the zero-current reading is
 under a quarter of the designed pedestal, because the loop is then open, and when the sweep stops early.
+The pair's offset V(sp) - V(b) is printed at zero current (pair_offset_mv) and at 100 mA
+(pair_offset_fs_mv) as a diagnostic, which no row judges.
 
 Every point of the sweep is solved by Newton's method alone, from a set of node voltages near the loop's
 on-time levels, with the KLU solver. No gmin or source stepping and no transient operating point is
@@ -77,16 +79,17 @@ allowed, so a point that does not converge voids the run. The design notes give 
 
 ## Results
 
-The sign-off run of 2026-12-23 09:16 UTC (`signoff run signoff/csense.toml` on the extracted layout,
+The sign-off run of 2026-12-23 15:02 UTC (`signoff run signoff/csense.toml` on the extracted layout,
 SIGNOFF OPEN) gave these figures at tt. The design notes hold the five corners and the 40 mismatch
 samples of the same run.
 
 | figure | value | limit |
 |---|---|---|
-| untrimmed gain error | +0.04% (-3.28% to +3.21% over 40 samples) | within 15% |
-| offset about P_typ = 16.30 mA, over 40 samples | mean -0.059 mA, 3 sigma 1.35 mA, so -1.41 to 1.30 mA | 2 mA at 3 sigma |
-| zero reading at the five corners | 13.7 mA (sf) to 20.1 mA (fs) | none |
-| supply current at 100 mA | 165.5 uA | 300 uA |
+| untrimmed gain error | +0.04% (-2.20% to +2.76% over 40 samples) | within 15% |
+| offset about P_typ = 12.50 mA, over 40 samples | mean -0.023 mA, 3 sigma 1.55 mA, so -1.58 to 1.53 mA | 2 mA at 3 sigma |
+| zero reading at the five corners | 12.21 mA (sf) to 12.83 mA (fs) | none |
+| pair offset V(sp) - V(b) at zero current, five corners | -0.10 to +0.21 mV | none (0.5 mV design target) |
+| supply current at 100 mA | 176.1 uA | 300 uA |
 | area | 23780 um2 | 20000 um2 (stretch) |
 
 Every row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason.
