@@ -352,8 +352,9 @@ I(vin).
 CI time
 -------
 
-A whole ``.ci/run`` on a fresh clone of commit 869ad40, with an empty HOME and pinned to 2 cores
-(``taskset -c 0,1``), took 10 minutes (601 s) on 2026-12-23 from 07:41 UTC and passed. signoff's spec
-stage took 344 s for the 45 extracted static runs, two at a time, and DRC, LVS and extraction took 34, 60
-and 57 s. pytest took 173 s (451 passed, 3 expected failures). The same run of commit 85157fe took 51
-minutes, 47 of them in ``signoff run``.
+A whole ``.ci/run`` on a fresh clone of commit 3c83eb9, with an empty HOME and pinned to 2 cores
+(``taskset -c 0,1``), took 15 minutes on 2026-12-23 from 15:46 UTC and passed. Building the venv and the
+views took 82 s, ``signoff run`` 6.5 minutes (DRC 45 s, LVS and extraction 78 s, the 45 extracted static
+runs 386 s, two at a time) and pytest 7.9 minutes (796 passed, 13 expected failures). The crossing study's
+17 static runs are part of pytest. The earlier run of commit 869ad40 took 10 minutes, and that of commit
+85157fe 51 minutes, 47 of them in ``signoff run``.

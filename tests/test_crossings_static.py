@@ -344,7 +344,8 @@ def check_case(case, runs):
           f"pair offset {figures['pair_offset_mv']:+.3f} mV, M1B {row['m1b']['zero'] * 1e3:.0f} mV at 0 mA",
           flush=True)
 
-    # Compare the zero-current output with the designed pedestal, 12.5 uA through 2.55 kOhm at tap 62/77
+    # Compare the zero-current output with 25.7 mV, the designed pedestal of 12.5 uA through 2.55 kOhm at
+    # tap 62/77 before R_s was shortened (25.2 mV since), so a quarter to twice that
     assert 0.25 * 0.0257 < figures["v0_v"] < 2.0 * 0.0257
 
     # Check the cold cases' fine sweep and switch unit
