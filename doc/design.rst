@@ -199,7 +199,7 @@ remedy if the offset must fall.
 Headroom
 ~~~~~~~~
 
-``python -m aracs.study.headroom`` (``doc/headroom.rst``, run 2026-12-23 15:07 UTC) gives V_DS - V_DSAT
+``python -m aracs.study.headroom`` (``doc/headroom.rst``, run 2026-12-23 16:20 UTC) gives V_DS - V_DSAT
 of every saturated device at 100 mA, the g1 driver's included. At the five sign-off corners the sizes as
 drawn keep at least 100.5 mV (M3B at fs), M1B keeps at least 377 mV, and the pedestal at zero current is
 12.31 uA (sf) to 12.85 uA (fs). At ss and sf, -40 C and 1.14 V, the power switch itself saturates: one

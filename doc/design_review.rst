@@ -59,7 +59,7 @@ Findings of the first round
      - M6 is a pfet_01v8_lvt from B, driven from C through an NMOS inverting stage, so its V_GS is not
        stacked under C. R_on of MP1 is about 0.92 Ohm at tt. Every saturated device, the g1 driver's
        included, keeps at least 100.5 mV over V_DSAT at 100 mA at the five corners (headroom study, run
-       2026-12-23 15:07 UTC). At ss and sf, -40 C, 1.14 V the power switch
+       2026-12-23 16:20 UTC). At ss and sf, -40 C, 1.14 V the power switch
        itself saturates at 100 mA, which no sizing of the sense side can mend. That case is open.
      - headroom study (``doc/headroom.rst``); pending rows aracs:miss:cold_crossing_ss_cold and _sf_cold
    * - R6

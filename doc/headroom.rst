@@ -27,8 +27,8 @@ the switch still carries 100 mA in its linear region (about 100 mV at tt).
 Where it has saturated, node A falls far below ``vin`` and the loop cannot
 hold B at A.
 
-The tables were made by ``python -m aracs.study.headroom --jobs 3`` on 2026-12-23 15:07 UTC,
-and the 7 runs took 101 s. Each case has a run folder of its own
+The tables were made by ``python -m aracs.study.headroom --jobs 3`` on 2026-12-23 16:20 UTC,
+and the 7 runs took 89 s. Each case has a run folder of its own
 under the output folder with its deck, its log and the sweep data. The command
 also writes V_DS and V_DSAT of every device at full scale, and the pair's node
 voltages and small-signal terms at zero current, into section ``headroom`` of
@@ -146,21 +146,19 @@ error V(x) - V(vcc) and the V_SD of both halves. A positive offset means that sp
 sits above b. I_D, g_m, g_ds and g_mb are the kit model's ``[id]``, ``[gm]``,
 ``[gds]`` and ``[gmbs]`` of the first finger times the finger count, for M1A /
 M1B. The model column is the sum of the pair offset terms that ``python -m
-aracs.model`` prints from these figures, with R_x at 50.02 kOhm. Note that the
-kit card narrows res_xhigh_po strips under 0.69 um, which puts rx nearer 54 kOhm
-at 27 C, so you can expect the model to read about 10 uV high where the rx term
-is large.
+aracs.model`` prints from these figures, with R_x at 54.20 kOhm from the rx
+bench of the mismatch characterisation, as the model takes it.
 
 =======  =================  ==========  ==================  =============  =============  ================  =============  =============  ===========
 Case     V(sp) - V(b) (mV)  Model (mV)  V(x) - V(vcc) (mV)  M1A V_SD (mV)  M1B V_SD (mV)  I_D (uA)          g_m (uS)       g_ds (uS)      g_mb (uS)
 =======  =================  ==========  ==================  =============  =============  ================  =============  =============  ===========
-tt       +0.0362            +0.0419     +0.887              577.4          579.5          9.9996 / 10.0159  191.9 / 192.2  3.569 / 3.571  51.8 / 51.8
-ff       +0.1837            +0.1902     +1.131              603.0          596.4          9.9995 / 10.0205  189.7 / 190.1  3.510 / 3.526  51.2 / 51.3
-ss       -0.0990            -0.0938     +0.710              551.1          561.5          9.9997 / 10.0126  194.1 / 194.3  3.628 / 3.615  52.4 / 52.4
-fs       +0.2085            +0.2164     +1.344              553.1          546.0          9.9996 / 10.0246  188.3 / 188.7  3.513 / 3.532  50.8 / 50.9
-sf       -0.0973            -0.0922     +0.685              599.8          610.0          9.9996 / 10.0120  195.4 / 195.7  3.609 / 3.597  52.9 / 53.0
-ss_cold  -0.4361            -0.4354     -0.156              440.8          465.3          9.9999 / 9.9966   211.1 / 210.9  4.648 / 4.575  55.5 / 55.4
-sf_cold  -0.4911            -0.4930     -0.601              469.9          495.8          9.9998 / 9.9883   212.0 / 211.7  4.652 / 4.577  55.2 / 55.1
+tt       +0.0362            +0.0363     +0.887              577.4          579.5          9.9996 / 10.0159  191.9 / 192.2  3.569 / 3.571  51.8 / 51.8
+ff       +0.1837            +0.1830     +1.131              603.0          596.4          9.9995 / 10.0205  189.7 / 190.1  3.510 / 3.526  51.2 / 51.3
+ss       -0.0990            -0.0982     +0.710              551.1          561.5          9.9997 / 10.0126  194.1 / 194.3  3.628 / 3.615  52.4 / 52.4
+fs       +0.2085            +0.2077     +1.344              553.1          546.0          9.9996 / 10.0246  188.3 / 188.7  3.513 / 3.532  50.8 / 50.9
+sf       -0.0973            -0.0965     +0.685              599.8          610.0          9.9996 / 10.0120  195.4 / 195.7  3.609 / 3.597  52.9 / 53.0
+ss_cold  -0.4361            -0.4345     -0.156              440.8          465.3          9.9999 / 9.9966   211.1 / 210.9  4.648 / 4.575  55.5 / 55.4
+sf_cold  -0.4911            -0.4895     -0.601              469.9          495.8          9.9998 / 9.9883   212.0 / 211.7  4.652 / 4.577  55.2 / 55.1
 =======  =================  ==========  ==================  =============  =============  ================  =============  =============  ===========
 
 Margin against the load

@@ -307,8 +307,9 @@ def test_headroom_document_gives_the_pair():
     results = results_of()
     results["fs"]["zero_nodes"].update(sp=1.1802, b=1.18, x=0.601, vcc=0.6, c=0.602)
     results["fs"]["zero_pair"]["m1b"]["id"] = 10.02e-6
-    text = headroom.document(results, "python -m aracs.study.headroom", datetime.now(timezone.utc), 60.0)
+    text = headroom.document(results, "python -m aracs.study.headroom", datetime.now(timezone.utc), 60.0, 50.02e3)
     assert "Pair at zero current\n--------------------" in text
+    assert "R_x at 50.02 kOhm" in " ".join(text.split())
     # 1 mV over 50.02 kOhm and 190 uS, less 1.2 mV x 3.6 / 190, over 1 + 52 / 190
     assert re.search(r"fs +\+0\.2000 +\+0\.0648 +\+1\.000 +578\.0 +579\.2 +10\.0000 / 10\.0200 +190\.0 / 190\.0",
                      text)
@@ -316,7 +317,16 @@ def test_headroom_document_gives_the_pair():
     assert "M1B keeps at least 300 mV at full scale (tt)" in words
     results["ss"]["zero_pair"]["m1a"]["gm"] = 0.0
     with pytest.raises(StudyError, match="gm: must be positive"):
-        headroom.document(results, "python -m aracs.study.headroom", datetime.now(timezone.utc), 60.0)
+        headroom.document(results, "python -m aracs.study.headroom", datetime.now(timezone.utc), 60.0, 50.02e3)
+
+
+def test_headroom_takes_r_x_of_the_mismatch_characterisation(tmp_path):
+    print("headroom: R_x from section charz", flush=True)
+    assert headroom.driver_resistance() == pytest.approx(54.2e3, rel=0.01)
+    with pytest.raises(StudyError, match="no driver resistance"):
+        headroom.driver_resistance(data_with_others(tmp_path))
+    with pytest.raises(StudyError, match="no driver resistance"):
+        headroom.driver_resistance(tmp_path / "none.json")
 
 
 def test_headroom_least_of_a_device_in_both_orders():
@@ -331,6 +341,7 @@ def test_headroom_command_writes_its_section_only(tmp_path, monkeypatch, capsys)
     data = data_with_others(tmp_path)
     before = json.loads(data.read_text())
     monkeypatch.setattr(headroom, "study", lambda out, jobs: results_of())
+    monkeypatch.setattr(headroom, "driver_resistance", lambda path: 54.2e3)
     doc = tmp_path / "headroom.rst"
     assert headroom.main(["--out", str(tmp_path / "out"), "--doc", str(doc), "--data", str(data)]) == 0
     assert "and section headroom of" in capsys.readouterr().out

@@ -7,11 +7,11 @@ import textwrap
 import time
 from pathlib import Path
 
-from aracs import design, sim
+from aracs import design, sim, study
 from aracs.model import budgets
 from aracs.model.budgets import InputError
 from aracs.study import (NETLIST, SIZES, STATIC_BENCH, Case, StudyError, check_instances, command_line,
-                         device_vector, instances)
+                         device_vector, finite, instances)
 
 RUN_TIMEOUT = 600
 FIGURES = ["v0_v", "gain_vpa", "gain_error_pct", "zero_ma", "offset_ma", "supply_ua", "pair_offset_mv",
@@ -50,7 +50,7 @@ DEVICES = ("m1a", "m1b", "m2a", "m3a", "m2b", "m3b", "m6", "mn", "mda", "mdb", "
 PARAMETERS = ("vds", "vdsat")
 POINTS = {"zero": ZERO_INDEX, "full": FULL_INDEX}
 LINEAR_DROP = 0.2
-OFFSET_LIMIT_MV = 0.5
+OFFSET_LIMIT_MV = budgets.PAIR_OFFSET_TARGET * 1e3
 
 # Switch unit and the rows at a reduced full scale
 SWITCH_DROPS = (0.15, 0.2, 0.3)
@@ -59,8 +59,8 @@ FINE_POINTS = 21
 FIT_START_MA = 10
 CANDIDATES_MA = range(20, 101, FINE_STEP_MA)
 GAIN_LIMIT_PCT = 15.0
-LINEARITY_LIMIT_PCT = 3.0
-SUPPLY_LIMIT_UA = 300.0
+LINEARITY_LIMIT_PCT = budgets.LINEARITY_LIMIT * 100
+SUPPLY_LIMIT_UA = budgets.SUPPLY_LIMIT * 1e6
 
 
 def say(text):
@@ -212,12 +212,6 @@ def read_static(values, fine):
 
 
 # Headroom
-def finite(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise StudyError(f"{name}: expected a finite number, got {value!r}")
-    return float(value)
-
-
 def margins(devices, where="case"):
     """Return V_DS - V_DSAT of every device in V, positive when saturated."""
     missing = [device for device in DEVICES if device not in devices]
@@ -347,11 +341,7 @@ def largest_full_scale(points, candidates=CANDIDATES_MA):
 
 # Tables and document
 def rst_table(header, rows):
-    widths = [max(len(str(row[index])) for row in rows + [header]) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(name.ljust(width) for name, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
+    return study.table([str(cell) for cell in header], [[str(cell) for cell in row] for row in rows])
 
 
 def saturation(m1b):

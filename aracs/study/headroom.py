@@ -8,7 +8,6 @@ from datetime import datetime, timezone
 from functools import partial
 from pathlib import Path
 
-from aracs import design
 from aracs.model import InputError, budgets, measured, transfer
 from aracs.sim import SimError
 from aracs.study import (COLD_CASES, MAX_JOBS, NETLIST, SIGNOFF_CASES, SIZES, StudyError, bench,
@@ -269,16 +268,24 @@ def least_of(results, device):
     return name, found[name]
 
 
-def pair_model(result, case_name="case"):
+def driver_resistance(path=measured.DATA):
+    """Return R_x of the rx bench in section charz of the data file, which the model also takes."""
+    try:
+        return measured.values(measured.terms(measured.read(path)))["driver_resistance"]
+    except (InputError, KeyError) as error:
+        raise StudyError(f"{path}: no driver resistance of the mismatch characterisation: {error}") from None
+
+
+def pair_model(result, resistance, case_name="case"):
     """Return the model's sum of the pair offset terms at one case's zero-current point, in V."""
     point = {"nodes": result["zero_nodes"], **result["zero_pair"]}
     try:
-        return budgets.pair_terms(case_name, point, transfer.xhigh_po_resistance(design.DRIVER_RES))["sum"]
+        return budgets.pair_terms(case_name, point, resistance)["sum"]
     except InputError as error:
         raise StudyError(str(error)) from None
 
 
-def pair_table(results):
+def pair_table(results, resistance):
     """The pair at zero current: offset, model, driver error, drain levels and small-signal terms."""
     body = []
     for case in CASES:
@@ -287,7 +294,7 @@ def pair_table(results):
         body.append([
             case.name,
             f"{(nodes['sp'] - nodes['b']) * 1e3:+.4f}",
-            f"{pair_model(results[case.name], case.name) * 1e3:+.4f}",
+            f"{pair_model(results[case.name], resistance, case.name) * 1e3:+.4f}",
             f"{(nodes['x'] - nodes['vcc']) * 1e3:+.3f}",
             f"{(nodes['b'] - nodes['c']) * 1e3:.1f}",
             f"{(nodes['sp'] - nodes['x']) * 1e3:.1f}",
@@ -304,7 +311,8 @@ def paragraph(text):
     return textwrap.fill(text, width=80)
 
 
-def document(results, command, started, elapsed):
+def document(results, command, started, elapsed, resistance=None):
+    resistance = driver_resistance() if resistance is None else resistance
     rows = summary(results)
     stamp = started.strftime("%Y-%m-%d %H:%M UTC")
     worst = min(rows, key=lambda row: row["margin"])
@@ -390,11 +398,10 @@ Pair at zero current
            "I_D, g_m, g_ds and g_mb are the kit model's ``[id]``, ``[gm]``, ``[gds]`` and ``[gmbs]`` "
            "of the first finger times the finger count, for M1A / M1B. The model column is the sum of "
            "the pair offset terms that ``python -m aracs.model`` prints from these figures, with R_x "
-           f"at {transfer.xhigh_po_resistance(design.DRIVER_RES) / 1e3:.2f} kOhm. Note that the kit "
-           "card narrows res_xhigh_po strips under 0.69 um, which puts rx nearer 54 kOhm at 27 C, so "
-           "you can expect the model to read about 10 uV high where the rx term is large.")}
+           f"at {resistance / 1e3:.2f} kOhm from the rx bench of the mismatch characterisation, as "
+           "the model takes it.")}
 
-{pair_table(results)}
+{pair_table(results, resistance)}
 
 Margin against the load
 -----------------------
@@ -448,7 +455,7 @@ def study(out, jobs=MAX_JOBS, netlist=NETLIST):
     return run_all(tasks, jobs, say)
 
 
-def report(results):
+def report(results, resistance):
     """Print every case's devices, nodes and pedestal."""
     for case in CASES:
         result = results[case.name]
@@ -460,7 +467,7 @@ def report(results):
         say("  " + "  ".join(f"{node} {value:.4f} V" for node, value in result["nodes"].items()))
         say(f"  pedestal at zero current {result['pedestal'] * 1e6:.3f} uA")
         offset = result["zero_nodes"]["sp"] - result["zero_nodes"]["b"]
-        model = pair_model(result, case.name)
+        model = pair_model(result, resistance, case.name)
         say(f"  V(sp) - V(b) at zero current {offset * 1e3:+.4f} mV, model {model * 1e3:+.4f} mV")
 
 
@@ -479,15 +486,16 @@ def main(argv=None):
     say(f"{len(CASES)} cases into {args.out}")
     try:
         results = study(args.out, args.jobs)
+        resistance = driver_resistance(args.data)
         rows = summary(results)
         elapsed = time.monotonic() - clock
-        text = document(results, command, started, elapsed)
+        text = document(results, command, started, elapsed, resistance)
         section = headroom_section(results, f"{command}, {measured.stamp(started)}")
     except SimError as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
 
-    report(results)
+    report(results, resistance)
     print(summary_table(rows))
     print(sweep_table(results))
     try:
