@@ -259,8 +259,17 @@ The same study breaks the g1 driver's own loop at M1B's gates, with copies of th
 that the driver sees the pair's whole gate capacitance. Its DC gain is 254 to 355, its unity-gain
 frequency 0.97 to 1.34 MHz and its phase margin 65 to 71 degrees at every corner and both currents. With
 the tail at 1 uA and the wiring of x counted, the margin fell to 55 degrees, so the tail was halved. The
-driver is slow, a time constant of about 120 ns, and the settling budget's g1 term still reads C_g1 over
-M1B's g_m. The dynamic benches must speed the driver up and count it.
+driver is slow, a time constant of about 120 ns, and it slews g1 at only 0.10 mV/ns (0.52 uA on
+5.2 pF).
+
+``python -m aracs.model`` gives the settling budget as the four stages in series of a step of A: sp
+through R_p (2.4 to 3.2 ns), the transfer from sp to g1 (7% at once through M1B's gate-source
+capacitance, the rest by the driver's slew), the B loop (13.6 ns at 10 mA, 4.0 ns at 100 mA at tt) and
+the output node (1.45 ns with the code-0 stand-in), with the slew of g6 for the held and relaxed
+off-time states. Its terms come from ``python -m aracs.study.settling`` (run 2026-12-23 19:51 UTC).
+The g1 stage alone needs 115 ns to 1.3 us, so the model predicts that no step settles within the
+on-time. Settling model, section Comparison with the step bench, compares it with the step bench,
+and section Dynamics below gives the benches' figures.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -309,6 +318,59 @@ is 1.55 mA against the 1.6 mA design target. signoff judges the mean plus and mi
 
 The DC figures of the extracted netlist equal those of the schematic to five digits, because the
 extraction adds only capacitance and the devices keep their drawn sizes.
+
+Dynamics
+--------
+
+The step and ramp benches run the block in the switching environment of the converter: ``q`` at 10 MHz
+with a 75 ns on-time, an ideal 1 uH inductor from ``sw`` whose voltage the bench sets, and an ideal
+low-side switch that holds ``sw`` near ground while ``q`` is high. The step bench keeps the current flat
+in each on-time and moves it by 90 mA in each off-time, so the on-times run at 10, 100 and 10 mA. The
+ramp bench raises the current from 10 to 100 mA in each on-time and measures the third period. Each
+deck reads its own static output at 10 and 100 mA before the transient, and ``out`` is loaded through a
+stand-in for the code-0 path (1.45 ns). Aracs, section Testbenches, defines each figure.
+
+The figures below come from ``signoff run signoff/csense.toml`` on the extracted layout, run
+2026-12-23 19:53 UTC. Errors are in mA of input current, 10 ns after turn-on and 1 ns before turn-off.
+
+======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========  =========
+corner  settle (ns)  B - sw (mV)   rise at 10  rise at 74  fall at 10  fall at 74  linearity  ramp gain  ramp gain
+        both steps   rise, fall    ns (mA)     ns (mA)     ns (mA)     ns (mA)     (% of FS)  (V/A)      error (%)
+======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========  =========
+tt      75 (bound)   +87.7, -5.4   -112.3      -81.2       -22.2       +3.9        6.88       1.235      -38.3
+ff      75 (bound)   +72.3, -4.1   -112.5      -82.3       -22.4       +3.7        6.18       1.345      -32.6
+ss      75 (bound)   +109.0, -7.4  -112.1      -80.9       -22.1       +3.6        7.03       1.102      -45.0
+fs      75 (bound)   +72.3, -4.2   -112.4      -82.4       -22.3       +3.8        5.99       1.335      -33.0
+sf      75 (bound)   +116.9, -8.0  -112.0      -80.8       -22.0       +3.5        7.03       1.059      -47.5
+======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========  =========
+
+Settling misses 10 ns by at least 65 ns at every corner, linearity misses 3% by 3.0 to 4.0 points and
+the ramp's gain misses 1% by 31.6 to 46.5 points. All three stand in ``signoff/pending``. Two effects
+add up. Nothing holds the loop in the off-time: ``out`` falls to about 0 V within 15 ns of turn-off,
+B stays near 1.03 V while ``sw`` sits at -0.05 V, and at turn-on ``out`` stays near 0 V for about
+20 ns before it climbs (tt, extracted). And g1 follows A only through its 1 MHz driver, so B sits
+73 to 117 mV above A 10 ns into the rise step, and the ramp's B lags A by a growing amount, which the
+ramp reads as a lower slope.
+
+The g1 path study (g1 path settling split, ``python -m aracs.study.g1path``, run 2026-12-23 20:45 UTC)
+splits the two at tt on the schematic with a study copy in which a controlled source forces g1 to follow
+sp along the drawn block's static relation. With g1 forced, the rise step reads 0.12 mA from its answer
+1 ns before turn-off instead of 87 mA, so the g1 path accounts for nearly all of the error that is left
+late in the on-time, and half of the ramp's gain error (-39.9% to -19.4%). settle_ns is still 69.2 ns
+(fall) and 34.3 ns (rise), of which the output node takes 0.6 ns. What is left is the recovery at
+turn-on from the off-time collapse: ``out`` overshoots to 373 mV 5.5 ns after turn-on in the forced
+ramp, which also drives its linearity to 39.8%. An earlier run of the study that held V(sp) - V(g1)
+constant (2026-12-23 20:19 UTC) gave 46.0 and 34.6 ns, with the copy's static gain moved to 1.418 V/A
+by the pair's body effect. g1 riding on sp alone therefore leaves 34 to 69 ns, and the off-time hold
+must come with it. The hold alone was not simulated.
+
+The settling model (Settling model, section Comparison with the step bench) agrees with the bench at tt within 30% on the rise step,
+where the driver's slew decides the figure. It differs by more than 30% on the fall step, because the
+bench's g1 never reaches its 100 mA level in the preceding on-time and because the off-time collapse
+of ``out`` and g6 lies outside a model that starts from a settled operating point.
+
+Each switching run takes about 75 s on the extracted netlist (about 45 s on the schematic), most of it
+in the 276 ns transient with a 0.2 ns largest step.
 
 Static run time
 ---------------

@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-The plan of the sensor was reviewed in two rounds. The first, before any design work, found R1 to R10,
-and the second, after the first block was signed off, found R11 to R16. An earlier second look at the
-plan, between the two rounds, gave four more cases, which are listed last. Each row gives what the project
+The plan of the sensor was reviewed in three rounds. The first, before any design work, found R1 to R10,
+the second, after the first block was signed off, found R11 to R16, and the third, after the block with
+the g1 driver was signed off, found R17 to R21 in the dynamic part of the plan. An earlier second look
+at the plan, between the first two rounds, gave four more cases, which are listed last. Each row gives what the project
 has built for the finding, or the later work it belongs to. The runs named here are described in the
 design notes with the command that makes them, except test_resistor_temperature, which is run by
 ``.venv/bin/python -m pytest -q tests/test_resistor_temperature.py``.
@@ -33,9 +34,10 @@ Findings of the first round
      - The tap's source resistance makes a 10 to 15 ns output pole.
      - blocker
      - Partly built. The ladder is 77 units of 5.73 x 0.51 um (212 Ohm each, 0.51 um being the shortest
-       unit that Magic's rules pass) in parallel with R_s. The tap tree and the output time
-       constant belong to the trim work and are open.
-     - pending rows aracs:trim:tap_selector and csense:spec:settling
+       unit that Magic's rules pass) in parallel with R_s. The tap tree belongs to the trim work and is
+       open. Until it exists, the step and ramp benches load ``out`` through a stand-in for the code-0
+       path whose output time constant is 1.45 ns (see R21).
+     - pending rows aracs:trim:tap_selector and csense:spec:settling; test_switching_benches
    * - R3
      - The gate node g1 of the pair is a 20 ns pole outside the loop.
      - blocker
@@ -75,8 +77,11 @@ Findings of the first round
    * - R8
      - The step bench drives the inductor current negative.
      - major
-     - Not built. It belongs to the dynamic benches.
-     - pending row csense:spec:settling
+     - Built. The step bench sets the inductor voltage to zero in every on-time and to plus or minus
+       3.6 V in every off-time, so the current alternates between 10 and 100 mA. Its measurement fails
+       the run when the current 60 ns after turn-on is more than 1 mA from its nominal value. At the
+       five corners of the sign-off it reads 9.986 to 9.991 mA and 99.990 mA there.
+     - step bench at five corners; test_measure (test_step_current_check at 0.99 and 1.01 mA)
    * - R9
      - The resistor's temperature coefficient is large and not simulated.
      - minor
@@ -114,9 +119,10 @@ Findings of the second round
      - Partly built. The replica pedestal is sized at 12.5 uA, the g_m6 floor that the finding asks for,
        and the offset budget counts the sense unit's mismatch on I_b + I_p. The loop still crosses at 12
        to 15 MHz at 10 mA, and its least phase margin at 100 mA fell from 48 to 37 degrees (sf) when M6
-       got a well of its own on B (design notes, section Settling). The budget of the series poles, the
-       faster loop and the off-time hold belong to the dynamics work with the ramp and step benches.
-     - pending row csense:spec:settling
+       got a well of its own on B (design notes, section Settling). The settling model now adds the
+       stages as the 5% time of poles in series, from measured terms. The faster loop and the off-time
+       hold belong to the front-end work that follows the step bench's measurement.
+     - settling model (``python -m aracs.model``); step bench; pending row csense:spec:settling
    * - R12
      - Wells on node A forward-bias in the off-time and discharge B, sp and C in under 2 ns.
      - blocker
@@ -178,6 +184,65 @@ Findings of the second round
        (``doc/crossings.rst``, run 2026-12-23 15:07 UTC); pending rows aracs:miss:pair_offset_ff_hot and
        aracs:miss:pair_offset_fs_hot
 
+Findings of the third round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 37 25
+
+   * - id
+     - failing case
+     - severity
+     - fix as built, or the reason for none
+     - covered by
+   * - R17
+     - The g1 path is in series with the B loop and about 100 times too slow, and a ramp hides it
+       because a lagging B gives a straight line of lower slope.
+     - blocker
+     - Measured, not mended. The step bench reads 75 ns at every corner, a lower bound, and the rise
+       step is still 81 to 82 mA low 1 ns before turn-off. The ramp's slope is 1.06 to 1.34 V/A against
+       the static 1.99 to 2.02 V/A (sign-off run 2026-12-23 19:53 UTC). The project's own row
+       ramp_gain_error holds the ramp's slope to the static gain within 1%. In the g1 path study
+       (tt, schematic), a copy with g1 forced onto sp ends the rise step 0.12 mA from its answer
+       instead of 87 mA, and its ramp gain error is -19.4% instead of -39.9%. The settling model puts the driver's slew at 0.10 mV/ns (0.52 uA
+       on 5.2 pF), slower than the 0.5 mV/ns of the finding. Moving g1 onto sp belongs to the
+       front-end work.
+     - step and ramp benches at five corners; g1 path study (g1 path settling split); settling model
+       (Settling model); pending rows csense:spec:settling, csense:spec:linearity and
+       csense:spec:ramp_gain_error
+   * - R18
+     - Gating the branch sinks does not hold B, sp, C or x in the off-time.
+     - major
+     - Not built, and the block as drawn holds nothing. In the step bench at tt ``out`` falls to about
+       0 V within 15 ns of turn-off, B stays near 1.03 V while ``sw`` sits at -0.05 V, and ``out`` stays
+       near 0 V for about 20 ns after turn-on before it climbs. The steered bias currents and the gated
+       driver belong to the front-end work, which must run the step bench on the schematic first.
+     - step bench; pending row csense:spec:settling
+   * - R19
+     - The replica pedestal adds a pole at sp that the settling budget leaves out.
+     - major
+     - Built in the model. The settling model's first stage is R_p C_sp, 2.44 ns at 10 mA and 3.18 ns
+       at 100 mA at tt, with C_sp measured at 1.15 pF (wiring included), about twice the finding's
+       0.55 pF.
+     - settling model (``python -m aracs.study.settling``, run 2026-12-23 19:51 UTC)
+   * - R20
+     - The held-state option is limited by slew at g6.
+     - major
+     - Built in the model. It prints both off-time states with the slew of g6 on MPL's current
+       (15.8 to 18.0 mV/ns): 16.9 ns of slew for the held fall step, and a preset in the off-time of
+       17.8 ns before the fall step and 3.4 ns before the rise step in the relaxed state. Only the
+       relaxed state is checked.
+     - settling model (``python -m aracs.model``)
+   * - R21
+     - Dynamics before the trim measure an output pole that the trim will slow.
+     - minor
+     - Built. Both switching benches load ``out`` through a stand-in for the code-0 path, 638 Ohm from
+       the reset tap to tap 46 and the tree's budget of 1 kOhm and 50 fF, with the 200 fF load, so
+       (4818 + 1000) Ohm x 250 fF = 1.45 ns. The band is 5% of each deck's own static gain times the
+       current. The stand-in belongs to the benches, never to the block.
+     - test_switching_benches (the stand-in against the model's tap resistances)
+
 Cases of the second look
 ------------------------
 
@@ -192,14 +257,17 @@ Cases of the second look
    * - 1
      - The step bench starts every on-time with the answer already held, so it cannot see slow
        settling from a 100 mA on-time into a 10 mA one.
-     - Not built. The step bench must precede each measured on-time with one at the other current and
-       measure the 5% band against the static reading.
-     - pending row csense:spec:settling
+     - Fixed. The step bench runs on-times at 10, 100 and 10 mA, moving the current in the off-time,
+       so each measured on-time follows one at the other current. Its measurement fails the run when
+       it does not, and it takes the band around the deck's own static reading.
+     - step bench; test_measure (test_step_needs_the_other_current_before_each_step)
    * - 2
      - Holding C during the off-time leaves M6 on and discharges node B, so the hold is lost at turn-on.
-     - Not built. The off-time hold must also interrupt M6's path and enable C's sink only after B has
-       recovered, and the step bench must run on the schematic before layout.
-     - pending row csense:spec:settling
+     - Still open, listed. Nothing is held yet, so the step bench shows the general case: ``out``
+       collapses to about 0 V in the off-time and recovers only some 20 ns after turn-on. The off-time
+       hold must also interrupt M6's path and enable C's sink only after B has recovered, and the step
+       bench now exists to run it on the schematic before layout.
+     - step bench; pending row csense:spec:settling
    * - 3
      - The offset row ignores the pedestal, which moves by several mA between corners.
      - Not built. The calibration must return the zero reading at the chosen code for the converter to

@@ -549,8 +549,36 @@ LOOP = {
     "inverter_transconductance": 1e-3, "c_node_resistance": 1e6, "c_node_capacitance": 1.591549e-12,
     "g6_node_resistance": 8e3, "g6_node_capacitance": 10e-15, "b_node_capacitance": 10e-15,
 }
-SETTLING_TERMS = {"g1_capacitance": 0.2e-12, "g1_transconductance": 200e-6,
-                  "tree_resistance": 1000.0, "tree_capacitance": 50e-15}
+LEVELS = {"0ma": (1.2, 1.18, 0.82, 1.18, 0.77), "10ma": (1.19, 1.17, 0.81, 1.17, 0.72),
+          "100ma": (1.1, 1.07, 0.68, 1.07, 0.45)}
+STAGE_TERMS = {"pedestal_resistance": 2000.0, "sp_capacitance": 1e-12, "g1_capacitance": 5e-12,
+               "g1_sp_capacitance": 0.35e-12, "driver_tail_current": 0.5e-6, "driver_crossover": 1.25e6,
+               "g6_capacitance": 0.65e-12, "g6_charge_current": 10e-6, "tap_resistance": 4180.0}
+SETTLING_TERMS = {"extra_tap_resistance": 638.0, "tree_resistance": 1000.0, "tree_capacitance": 50e-15,
+                  "load_capacitance": 200e-15,
+                  **{f"{node}_level_{point}": level for point, levels in LEVELS.items()
+                     for node, level in zip(("sw", "sp", "g1", "b", "g6"), levels)},
+                  **{f"{name}_{point}": value for point in ("10ma", "100ma") for name, value in STAGE_TERMS.items()}}
+
+# Every stage but the output node made fast, so the time to 5% is ln(20) times the output's time constant
+FAST_LOOP = {"dc_gain": 1000.0, "crossover_hz": 1e15, "phase_margin": 90.0}
+FAST_POINTS = {"tt, 10 mA": FAST_LOOP, "tt, 100 mA": FAST_LOOP}
+
+
+def fast_terms(output_tau):
+    terms = dict(SETTLING_TERMS, extra_tap_resistance=0.0, tree_resistance=0.0, tree_capacitance=0.0)
+    for point in ("10ma", "100ma"):
+        terms.update({f"pedestal_resistance_{point}": 1.0, f"sp_capacitance_{point}": 1e-15,
+                      f"g1_sp_capacitance_{point}": terms[f"g1_capacitance_{point}"],
+                      f"driver_crossover_{point}": 1e15, f"g6_charge_current_{point}": 1.0,
+                      f"tap_resistance_{point}": output_tau / 200e-15})
+    for point in ("0ma", "10ma", "100ma"):
+        terms[f"g1_level_{point}"] = terms[f"sp_level_{point}"]
+    return terms
+
+
+def settling_points(low, high):
+    return {"tt, 10 mA": low, "tt, 100 mA": high}
 
 
 def test_b_loop_hand_values():
@@ -573,8 +601,9 @@ def test_b_loop_without_gain_has_no_crossover():
     loop = budgets.b_loop(dict(LOOP, c_node_resistance=1e3), 1000)
     assert loop["crossover_hz"] is None
     assert loop["tau"] == math.inf
-    budget = budgets.settling_budget({"weak": dict(LOOP, c_node_resistance=1e3)}, SETTLING_TERMS, {0: 4000.0})
-    assert not budget.meets
+    with pytest.raises(InputError, match="no gain to cross over"):
+        budgets.settling_budget(settling_points(dict(LOOP, c_node_resistance=1e3), LOOP), SETTLING_TERMS,
+                                {0: 4000.0})
 
 
 @pytest.mark.parametrize("change", [{"b_node_capacitance": 0.0}, {"c_node_resistance": None},
@@ -606,52 +635,60 @@ def test_worst_output_rejects_garbled(taps):
 
 
 def settling_checks(budget):
-    return {check.name.split(",")[0].split(" at ")[0]: check.meets for check in budget.checks}
+    return {check.name.split(",")[0].split(" at ")[0].split(" before ")[0]: check.meets for check in budget.checks}
 
 
 def test_settling_budget_hand_values():
-    budget = budgets.settling_budget({"10 mA": LOOP}, SETTLING_TERMS, {0: 4000.0, 31: 2500.0}, 1000)
+    budget = budgets.settling_budget(settling_points(LOOP, LOOP), SETTLING_TERMS, {0: 4000.0, 31: 2500.0}, 1000)
     values = terms_of(budget)
     tau_loop = budgets.b_loop(LOOP, 1000)["tau"]
-    assert close(values["g1 node C_g1 / g_m"], 1e-9)
-    assert close(values["output node at code 0, (R_tap + R_tree)(C_tree + 200 fF)"], 1.25e-9)
-    assert close(values["time to 5%, ln(20) x sum"], math.log(20) * (tau_loop + 2.25e-9))
+    assert close(values["sp at 10 mA: R_p C_sp"], 2e-9)
+    assert close(values["g1 at 100 mA: C(g1, sp) / C_g1, the share that follows sp at once"], 0.07)
+    assert close(values["g1 at 10 mA: driver 1/(2 pi f_c)"], 1 / (2 * math.pi * 1.25e6))
+    assert close(values["B loop at tt, 10 mA: 1/(2 pi f_c)"], tau_loop)
+    assert close(values["output at 10 mA: (R_tap + R_extra + R_tree)(C_tree + C_load)"], 5818 * 250e-15)
+    # 130 mV of g1 less 7% of 100 mV at 0.5 uA on 5 pF
+    assert close(values["fall step, held from 100 mA: g1 driver slew beyond the coupled share, at 0.1 mV/ns"],
+                 0.123 / 1e5)
+    assert close(values["fall step, held from 100 mA: g6 slew on MPL"], 0.27 * 0.65e-12 / 10e-6)
     assert budget.meets is False
+
+    fast = budgets.settling_budget(FAST_POINTS, fast_terms(1e-9), {0: 4000.0})
+    assert close(terms_of(fast)["rise step, relaxed from 0 mA: time to 5% (band 5 mA)"], math.log(20) * 1e-9)
+    assert close(terms_of(fast)["fall step, held from 100 mA: time to 5% (band 0.5 mA)"], math.log(180) * 1e-9)
 
 
 def test_settling_budget_output_limit():
-    fast = dict(LOOP, c_node_capacitance=0.1e-12)
-    near = budgets.settling_budget({"p": fast}, dict(SETTLING_TERMS, tree_resistance=999.0,
-                                                     g1_capacitance=1e-15), {0: 5000.0})
-    past = budgets.settling_budget({"p": fast}, dict(SETTLING_TERMS, tree_resistance=1001.0,
-                                                     g1_capacitance=1e-15), {0: 5000.0})
+    near = budgets.settling_budget(FAST_POINTS, dict(fast_terms(1e-9), tree_resistance=999.0,
+                                                     tree_capacitance=50e-15), {0: 5000.0})
+    past = budgets.settling_budget(FAST_POINTS, dict(fast_terms(1e-9), tree_resistance=1001.0,
+                                                     tree_capacitance=50e-15), {0: 5000.0})
     assert settling_checks(near)["output time constant"] is True
     assert settling_checks(past)["output time constant"] is False
 
 
-@pytest.mark.parametrize("limit, name", [(7e-9, "time to 5% (design target)"),
-                                         (10e-9, "time to 5% (specification)")])
+@pytest.mark.parametrize("limit, name", [(7e-9, "time to 5%, relaxed state, slowest step (fall) (design target)"),
+                                         (10e-9, "time to 5%, relaxed state, slowest step (fall) (specification)")])
 def test_settling_budget_time_limits(limit, name):
-    tau_loop = budgets.b_loop(LOOP, 1000)["tau"]
-    tau_out = (100.0 + 0.0) * (0.0 + 200e-15)
-    spare = limit / math.log(20) - tau_loop - tau_out
     for scale, expected in ((0.999, True), (1.001, False)):
-        terms = dict(SETTLING_TERMS, tree_resistance=0.0, tree_capacitance=0.0,
-                     g1_capacitance=spare * scale * 1e-3, g1_transconductance=1e-3)
-        budget = budgets.settling_budget({"p": LOOP}, terms, {0: 100.0}, 1000)
+        budget = budgets.settling_budget(FAST_POINTS, fast_terms(limit / math.log(20) * scale), {0: 100.0})
         assert {c.name: c.meets for c in budget.checks}[name] is expected
 
 
 def test_settling_budget_picks_worst_point_in_both_orders():
-    slow = dict(LOOP, c_node_capacitance=3.2e-12)
-    for points in ({"a": LOOP, "b": slow}, {"b": slow, "a": LOOP}):
-        values = terms_of(budgets.settling_budget(points, SETTLING_TERMS, {0: 100.0}, 1000))
-        assert close(values["B loop, slowest point (b)"], budgets.b_loop(slow, 1000)["tau"])
     poor = dict(LOOP, g6_node_resistance=0.5e6, g6_node_capacitance=0.2e-12, inverter_transconductance=64e-6)
-    for points in ({"good": LOOP, "poor": poor}, {"poor": poor, "good": LOOP}):
+    for points in ({"good": LOOP, "poor": poor, **settling_points(LOOP, LOOP)},
+                   {"poor": poor, "good": LOOP, **settling_points(LOOP, LOOP)}):
         budget = budgets.settling_budget(points, SETTLING_TERMS, {0: 100.0}, 1000)
         assert "least at poor" in budget.checks[0].name
         assert not budget.checks[0].meets
+
+    # A slower output at either final point makes that step the slowest
+    for point, step in (("10ma", "fall"), ("100ma", "rise")):
+        terms = fast_terms(1e-9)
+        terms[f"tap_resistance_{point}"] *= 2
+        names = [check.name for check in budgets.settling_budget(FAST_POINTS, terms, {0: 100.0}).checks]
+        assert f"time to 5%, relaxed state, slowest step ({step}) (design target)" in names
 
 
 def test_phase_margin_check_edge():
@@ -664,22 +701,25 @@ MEASURED_LOOP = {"dc_gain": 300.0, "crossover_hz": 10e6, "phase_margin": 60.0}
 
 
 def test_settling_budget_takes_measured_loop():
-    values = terms_of(budgets.settling_budget({"tt, 10 mA": MEASURED_LOOP}, SETTLING_TERMS, {0: 100.0}))
-    assert close(values["B loop at tt, 10 mA: crossover"], 10e6)
-    assert close(values["B loop, slowest point (tt, 10 mA)"], 1 / (2 * math.pi * 10e6))
+    values = terms_of(budgets.settling_budget(settling_points(MEASURED_LOOP, MEASURED_LOOP), SETTLING_TERMS,
+                                              {0: 100.0}))
+    assert close(values["B loop at tt, 10 mA: 1/(2 pi f_c)"], 1 / (2 * math.pi * 10e6))
     assert not any("R_B" in name for name in values)
-    edge = budgets.settling_budget({"p": MEASURED_LOOP}, SETTLING_TERMS, {0: 100.0})
+    edge = budgets.settling_budget(settling_points(MEASURED_LOOP, MEASURED_LOOP), SETTLING_TERMS, {0: 100.0})
     assert edge.checks[0].meets
-    short = budgets.settling_budget({"p": dict(MEASURED_LOOP, phase_margin=59.99)}, SETTLING_TERMS, {0: 100.0})
+    short = budgets.settling_budget(settling_points(MEASURED_LOOP, dict(MEASURED_LOOP, phase_margin=59.99)),
+                                    SETTLING_TERMS, {0: 100.0})
     assert not short.checks[0].meets
 
 
 def test_settling_budget_mixes_measured_and_hand_points_in_both_orders():
     poor = dict(MEASURED_LOOP, phase_margin=27.0, crossover_hz=1e6)
-    for points in ({"hand": LOOP, "ac": poor}, {"ac": poor, "hand": LOOP}):
+    for points in ({"tt, 10 mA": LOOP, "tt, 100 mA": poor}, {"tt, 100 mA": poor, "tt, 10 mA": LOOP}):
         budget = budgets.settling_budget(points, SETTLING_TERMS, {0: 100.0}, 1000)
-        assert "least at ac" in budget.checks[0].name
-        assert "B loop, slowest point (ac)" in terms_of(budget)
+        assert "least at tt, 100 mA" in budget.checks[0].name
+        values = terms_of(budget)
+        assert close(values["B loop at tt, 100 mA: 1/(2 pi f_c)"], 1 / (2 * math.pi * 1e6))
+        assert close(values["B loop at tt, 10 mA: 1/(2 pi f_c)"], budgets.b_loop(LOOP, 1000)["tau"])
 
 
 @pytest.mark.parametrize("change", [{"phase_margin": None}, {"crossover_hz": 0.0}, {"dc_gain": 1.0},
@@ -688,7 +728,8 @@ def test_measured_loop_rejects_garbled(change):
     with pytest.raises(InputError):
         budgets.measured_loop(dict(MEASURED_LOOP, **change))
     with pytest.raises(InputError):
-        budgets.settling_budget({"p": dict(MEASURED_LOOP, **change)}, SETTLING_TERMS, {0: 100.0})
+        budgets.settling_budget(settling_points(MEASURED_LOOP, dict(MEASURED_LOOP, **change)), SETTLING_TERMS,
+                                {0: 100.0})
 
 
 def test_measured_loop_rejects_missing():
@@ -699,21 +740,25 @@ def test_measured_loop_rejects_missing():
             budgets.loop_of(point)
 
 
-@pytest.mark.parametrize("change", [{"g1_capacitance": None}, {"tree_resistance": -1.0},
-                                    {"g1_transconductance": 0.0}])
+@pytest.mark.parametrize("change", [{"g1_capacitance_10ma": None}, {"tree_resistance": -1.0},
+                                    {"driver_crossover_100ma": 0.0}, {"sp_level_0ma": "1.18"}])
 def test_settling_budget_rejects_garbled(change):
     with pytest.raises(InputError):
-        budgets.settling_budget({"p": LOOP}, dict(SETTLING_TERMS, **change), {0: 100.0})
+        budgets.settling_budget(settling_points(LOOP, LOOP), dict(SETTLING_TERMS, **change), {0: 100.0})
 
 
 def test_settling_budget_rejects_missing():
     for name in SETTLING_TERMS:
+        if name.startswith(("sw_level", "b_level")):
+            continue
         terms = dict(SETTLING_TERMS)
         del terms[name]
-        with pytest.raises(InputError):
-            budgets.settling_budget({"p": LOOP}, terms, {0: 100.0})
+        with pytest.raises(InputError, match=name):
+            budgets.settling_budget(settling_points(LOOP, LOOP), terms, {0: 100.0})
     with pytest.raises(InputError):
         budgets.settling_budget({}, SETTLING_TERMS, {0: 100.0})
+    with pytest.raises(InputError, match="loop point tt, 100 mA missing"):
+        budgets.settling_budget({"tt, 10 mA": LOOP}, SETTLING_TERMS, {0: 100.0})
 
 
 # Headroom budget
@@ -973,8 +1018,11 @@ def sample_sections(margin=0.3):
         "headroom": {"corners": {corner: {"run": f"op at {corner}", "unit": "V", "devices": devices,
                                           "zero": zero_block(pair_point())}
                                  for corner, devices in headroom_points(margin).items()}},
-        "loop": {"points": {"tt, 10 mA": measured.loop_point(300.0, 10e6, 60.0, "test run")}},
+        "loop": {"points": {"tt, 10 mA": measured.loop_point(300.0, 10e6, 60.0, "test run"),
+                            "tt, 100 mA": measured.loop_point(400.0, 40e6, 60.0, "test run")}},
         "replica": replica_section(),
+        "settling": {"terms": {name: entry(SETTLING_TERMS[name], unit, measured.PLACEHOLDER)
+                               for name, unit in measured.SETTLING_UNITS.items()}},
         "static": {"terms": {name: entry(STATIC_VALUES[name], unit) for name, unit in measured.STATIC_UNITS.items()}},
     }
 
@@ -1005,8 +1053,11 @@ def test_committed_data_is_complete():
     for name, command in measured.SECTIONS.items():
         assert data[name]["command"].startswith(command), name
     terms = measured.terms(data)
-    assert set(measured.values(terms)) == set(measured.CHARZ_UNITS) | set(measured.STATIC_UNITS) | set(measured.TYPED)
-    assert measured.placeholders(terms) == set(measured.TYPED)
+    assert set(measured.values(terms)) == set(measured.CHARZ_UNITS) | set(measured.STATIC_UNITS)
+    assert not measured.placeholders(terms)
+    settling = measured.settling_terms(data)
+    assert set(measured.values(settling)) == set(measured.SETTLING_UNITS)
+    assert not measured.placeholders(settling)
     points = measured.loop_points(data)
     assert len(points) == 10
     for name, point in points.items():
@@ -1022,9 +1073,11 @@ def test_committed_data_is_complete():
     assert verdicts == {"tt": "meets", "sf": "meets"}
 
 
-def test_typed_placeholders_stay_placeholders():
-    assert set(measured.TYPED) == {"g1_capacitance", "g1_transconductance", "tree_resistance", "tree_capacitance"}
-    assert measured.placeholders(measured.TYPED) == set(measured.TYPED)
+def test_placeholders_are_the_entries_not_measured():
+    assert not hasattr(measured, "TYPED")
+    entries = {"tree_resistance": entry(1000.0, "ohm", measured.PLACEHOLDER), "load_capacitance": entry(2e-13, "F")}
+    assert measured.placeholders(entries) == {"tree_resistance"}
+    assert measured.placeholders(entries, "settling/") == {"settling/tree_resistance"}
 
 
 @pytest.mark.parametrize("entry_value", [{"value": 1.0, "unit": "ohm"}, {"value": 1.0, "unit": "mohm", "run": "x"},
@@ -1191,7 +1244,7 @@ def test_writer_leaves_other_sections_untouched(tmp_path):
     later = datetime(2026, 12, 2, 9, 0, tzinfo=timezone.utc)
     measured.write_section("static", {"terms": {"vdda_current": entry(1e-6, "A")}}, "python -m record", later, path)
     after = json.loads(path.read_text())
-    assert list(after) == ["generator", "charz", "headroom", "loop", "replica", "static", "extra"]
+    assert list(after) == ["generator", "charz", "headroom", "loop", "replica", "settling", "static", "extra"]
     for name in ("charz", "headroom", "loop", "replica", "extra"):
         assert after[name] == data[name]
     assert after["static"]["time"] == "2026-12-02 09:00 UTC"

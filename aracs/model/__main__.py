@@ -2,7 +2,6 @@
 
 import sys
 
-from aracs import design
 from aracs.model import InputError, budgets, kcl, measured, show, transfer
 
 
@@ -106,7 +105,9 @@ def budget_results(sensor, terms, pending, loop_points, headroom, growths, data)
 
     taps = {code: transfer.tap_resistance(code, sensor) for code in range(transfer.CODES)}
     points = {name: measured.values(point) for name, point in loop_points.items()}
-    report("settling", "Settling budget", lambda: budgets.settling_budget(points, terms, taps, sensor.ratio))
+    report("settling", "Settling budget, step bench at tt, four series stages and the slew of g6",
+           lambda: budgets.settling_budget(points, measured.values(measured.settling_terms(data)), taps,
+                                           sensor.ratio))
 
     report("headroom", "Headroom budget, V_DS - V_DSAT at 100 mA", lambda: budgets.headroom_budget(headroom))
 
@@ -138,6 +139,11 @@ def report(path):
     pending = measured.placeholders(entries)
     for name, point in loop_points.items():
         pending |= measured.placeholders(point, f"{name}/")
+    # Tag the settling terms not measured yet, and leave a garbled section to its budget
+    try:
+        pending |= measured.placeholders(measured.settling_terms(data))
+    except InputError:
+        pass
     if "vdda_current" in pending:
         pending.add("supply/vdda")
     if "ibias_current" in pending:

@@ -39,6 +39,10 @@ class Term:
     value: float
     unit: str
     inputs: tuple = ()
+    text: str = None
+
+    def shown(self):
+        return self.text if self.text is not None else show(self.value, self.unit)
 
 
 @dataclass
@@ -48,6 +52,7 @@ class Check:
     limit: float
     unit: str
     upper: bool
+    text: str = None
 
     @property
     def meets(self):
@@ -58,7 +63,8 @@ class Check:
     def line(self):
         sign = "<=" if self.upper else ">="
         verdict = "meets" if self.meets else "MISSES"
-        return f"{self.name}: {show(self.value, self.unit)} {sign} {show(self.limit, self.unit)}, {verdict}"
+        value = self.text if self.text is not None else show(self.value, self.unit)
+        return f"{self.name}: {value} {sign} {show(self.limit, self.unit)}, {verdict}"
 
 
 @dataclass
@@ -81,7 +87,7 @@ class Budget:
         lines = []
         for term in self.terms:
             tag = "  (placeholder)" if set(term.inputs) & set(placeholders) else ""
-            lines.append(f"{self.name}: {term.name} = {show(term.value, term.unit)}{tag}")
+            lines.append(f"{self.name}: {term.name} = {term.shown()}{tag}")
         for note in self.notes:
             lines.append(f"{self.name}: {note}")
         tag = "  (placeholder inputs)" if self.inputs & set(placeholders) else ""
@@ -283,64 +289,282 @@ def worst_output(tap_resistances, tree_resistance, tree_capacitance, load=LOAD_C
     return worst
 
 
-def settling_budget(loop_points, terms, tap_resistances, ratio=design.SENSE_RATIO):
-    """Return the three settling time constants and the time to 5% that they give.
+# Settling model of the step bench
+ON_TIME = 75e-9
+OFF_TIME = 25e-9
+EARLY_PROBE = 10e-9
+END_GUARD = 1e-9
+TIME_STEP = 5e-12
+STEPS = {"fall": (0.1, 0.01), "rise": (0.01, 0.1)}
+STATES = ("held", "relaxed")
+POINTS = {0.0: "0ma", 0.01: "10ma", 0.1: "100ma"}
+OUTPUT_TERMS = ("extra_tap_resistance", "tree_resistance", "tree_capacitance", "load_capacitance")
 
-    A loop point holds either the AC figures of a loop-gain run (LOOP_FIGURES)
-    or the small-signal terms of b_loop. The time constants add as an Elmore
-    sum. The g1 term counts only the capacitance of g1 to nodes that do not
-    follow A, because the part to A moves g1 with A and takes nothing from the
-    driver.
+
+@dataclass
+class Stages:
+    """Four series stages and the g6 slew of one step, moves in V and times in s.
+
+    error is the reading error at turn-on and band the 5% band, both in A of
+    input current. g1_share is the part of a step of sp that g1 takes at once.
+    """
+    error: float
+    band: float
+    sp_tau: float
+    sp_move: float
+    g1_share: float
+    g1_move: float
+    driver_tau: float
+    driver_slew: float
+    loop_tau: float
+    g6_move: float
+    g6_slew: float
+    output_tau: float
+
+    @property
+    def driver_time(self):
+        """Return the time the driver's tail needs for the part of g1's move that coupling leaves."""
+        rest = abs(self.g1_move - self.g1_share * self.sp_move)
+        return rest / self.driver_slew
+
+    @property
+    def g6_time(self):
+        """Return the time MPL needs to charge g6 through its move, none when MN pulls g6 down."""
+        return self.g6_move / self.g6_slew if self.g6_move > 0 else 0.0
+
+
+def limited(gap, decay, most):
+    """Return one time step of a first-order lag toward gap, at most most in size."""
+    move = gap * (1 - decay)
+    return max(-most, min(most, move))
+
+
+def reading_errors(stages, on_time=ON_TIME, step=TIME_STEP):
+    """Return the reading error at every time step of the on-time, starting at turn-on.
+
+    Each stage is tracked as the fraction of its own move that it has made.
+    sp follows A, g1 takes its coupled share of sp at once and its driver
+    moves the rest toward sp, slewing on its tail current. The B loop follows
+    g1 and slews on MPL's current while g6 must rise, and the output node
+    follows the B loop.
+    """
+    for name in ("sp_tau", "driver_tau", "loop_tau", "output_tau", "driver_slew", "g6_slew"):
+        number(name, getattr(stages, name), positive=True)
+    for name in ("sp_move", "g1_move"):
+        if number(name, getattr(stages, name)) == 0:
+            raise InputError(f"{name}: the node does not move between the two points, so the stage has no scale")
+    error = number("error", stages.error)
+    number("g1_share", stages.g1_share, nonnegative=True)
+    number("g6_move", stages.g6_move)
+    count = int(round(number("on_time", on_time, positive=True) / number("step", step, positive=True)))
+
+    sp_decay, driver_decay, loop_decay, output_decay = (
+        math.exp(-step / tau) for tau in (stages.sp_tau, stages.driver_tau, stages.loop_tau, stages.output_tau))
+    coupled = stages.g1_share * stages.sp_move / stages.g1_move
+    driver_most = stages.driver_slew * step / abs(stages.g1_move)
+    loop_most = stages.g6_slew * step / abs(stages.g6_move) if stages.g6_move > 0 else math.inf
+
+    # Step the stages in series
+    sp = driver = loop = output = 0.0
+    errors = [error]
+    for _ in range(count):
+        sp = 1 - (1 - sp) * sp_decay
+        driver += limited(sp - coupled * sp - driver, driver_decay, driver_most)
+        g1 = coupled * sp + driver
+        gap = g1 - loop
+        loop += min(gap * (1 - loop_decay), loop_most) if gap > 0 else gap * (1 - loop_decay)
+        output += (loop - output) * (1 - output_decay)
+        errors.append(error * (1 - output))
+    return [index * step for index in range(count + 1)], errors
+
+
+def error_at(times, errors, moment):
+    step = times[1] - times[0]
+    index = int(round(moment / step))
+    if not 0 <= index < len(times) or abs(times[index] - moment) > 1e-3 * step:
+        raise InputError(f"no reading at {moment * 1e9:g} ns in an on-time of {times[-1] * 1e9:g} ns")
+    return errors[index]
+
+
+def band_time(times, errors, band):
+    """Return the time after which the error stays within the band, inf if it is outside at the end."""
+    number("band", band, positive=True)
+    outside = [index for index, error in enumerate(errors) if abs(error) > band]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if last == len(errors) - 1:
+        return math.inf
+
+    # Interpolate the crossing of the band edge after the last step outside
+    before, after = abs(errors[last]), abs(errors[last + 1])
+    share = (before - band) / (before - after)
+    return times[last] + share * (times[last + 1] - times[last])
+
+
+def settle(stages, on_time=ON_TIME, step=TIME_STEP):
+    """Return the reading errors 10 ns after turn-on and 1 ns before turn-off, and the time to 5%."""
+    times, errors = reading_errors(stages, on_time, step)
+    return {
+        "early": error_at(times, errors, EARLY_PROBE),
+        "end": error_at(times, errors, on_time - END_GUARD),
+        "time": band_time(times, errors, stages.band),
+    }
+
+
+def step_stages(terms, loop_tau, name, state):
+    """Return the stages of a step from the held or the relaxed state, each at the step's final point."""
+    if name not in STEPS:
+        raise InputError(f"step {name!r} is not one of {', '.join(STEPS)}")
+    if state not in STATES:
+        raise InputError(f"state {state!r} is not one of {', '.join(STATES)}")
+    before, final = STEPS[name]
+    start = before if state == "held" else 0.0
+    at, origin = POINTS[final], POINTS[start]
+
+    def move(node):
+        return pick(terms, f"{node}_level_{at}") - pick(terms, f"{node}_level_{origin}")
+
+    c_g1 = pick(terms, f"g1_capacitance_{at}", positive=True)
+    coupling = pick(terms, f"g1_sp_capacitance_{at}", nonnegative=True)
+    if coupling > c_g1:
+        raise InputError(f"g1_sp_capacitance_{at}: {coupling} F is more than the whole capacitance on g1, {c_g1} F")
+    output_resistance = (pick(terms, f"tap_resistance_{at}", positive=True)
+                         + pick(terms, "extra_tap_resistance", nonnegative=True)
+                         + pick(terms, "tree_resistance", nonnegative=True))
+    output_capacitance = (pick(terms, "tree_capacitance", nonnegative=True)
+                          + pick(terms, "load_capacitance", positive=True))
+    return Stages(
+        error=start - final,
+        band=SETTLING_BAND * final,
+        sp_tau=pick(terms, f"pedestal_resistance_{at}", positive=True) * pick(terms, f"sp_capacitance_{at}",
+                                                                              positive=True),
+        sp_move=move("sp"),
+        g1_share=coupling / c_g1,
+        g1_move=move("g1"),
+        driver_tau=1 / (2 * math.pi * pick(terms, f"driver_crossover_{at}", positive=True)),
+        driver_slew=pick(terms, f"driver_tail_current_{at}", positive=True) / c_g1,
+        loop_tau=number("loop_tau", loop_tau, positive=True),
+        g6_move=move("g6"),
+        g6_slew=pick(terms, f"g6_charge_current_{at}", positive=True) / pick(terms, f"g6_capacitance_{at}",
+                                                                              positive=True),
+        output_tau=output_resistance * output_capacitance,
+    )
+
+
+def preset_time(terms, name):
+    """Return the off-time that MPL needs to raise g6 from the last on-time's level to the zero-current one."""
+    before, _ = STEPS[name]
+    at = POINTS[before]
+    rise = pick(terms, f"g6_level_{POINTS[0.0]}") - pick(terms, f"g6_level_{at}")
+    slew = pick(terms, f"g6_charge_current_{at}", positive=True) / pick(terms, f"g6_capacitance_{at}", positive=True)
+    return max(rise, 0.0) / slew
+
+
+def step_inputs(name, state):
+    """Return the names of the settling terms that a step reads."""
+    before, final = STEPS[name]
+    points = {POINTS[final], POINTS[before if state == "held" else 0.0]}
+    names = {f"{node}_level_{point}" for node in ("sp", "g1", "g6") for point in points}
+    at = POINTS[final]
+    names |= {f"{term}_{at}" for term in ("pedestal_resistance", "sp_capacitance", "g1_capacitance",
+                                          "g1_sp_capacitance", "driver_crossover", "driver_tail_current",
+                                          "g6_charge_current", "g6_capacitance", "tap_resistance")}
+    return tuple(sorted(names | set(OUTPUT_TERMS)))
+
+
+def settling_budget(loop_points, terms, tap_resistances, ratio=design.SENSE_RATIO, corner="tt"):
+    """Return the four series stages, the g6 slew and the predicted step figures at one corner.
+
+    loop_points maps a point named "corner, current mA" to the AC figures of a
+    loop-gain run (LOOP_FIGURES) or to the small-signal terms of b_loop. terms
+    holds section settling. The held state starts each on-time from the last
+    one's operating point, the relaxed state from the zero-current one.
     """
     if not isinstance(loop_points, dict) or not loop_points:
         raise InputError("loop points: expected a non-empty dict of operating points")
+    if not isinstance(terms, dict):
+        raise InputError("settling terms: expected a dict of terms")
 
-    # B loop at each operating point
+    # B loop at every point and at the step currents of the corner
     loops = {name: loop_of(point, ratio) for name, point in loop_points.items()}
-    slowest = max(loops, key=lambda name: loops[name]["tau"])
     least_margin = min(loops, key=lambda name: loops[name]["phase_margin"])
-    parts = []
-    for name, loop in loops.items():
-        inputs = tuple(f"{name}/{key}" for key in loop_points[name])
-        if "r_b" in loop:
-            parts.append(Term(f"B loop at {name}: R_B", loop["r_b"], "ohm", inputs))
-        parts.append(Term(f"B loop at {name}: DC loop gain", loop["dc_gain"], "1", inputs))
-        for pole, frequency in loop["poles_hz"].items():
-            parts.append(Term(f"B loop at {name}: pole at {pole}", frequency, "MHz", inputs))
-        if loop["crossover_hz"] is not None:
-            parts.append(Term(f"B loop at {name}: crossover", loop["crossover_hz"], "MHz", inputs))
-        parts.append(Term(f"B loop at {name}: phase margin", loop["phase_margin"], "deg", inputs))
-        parts.append(Term(f"B loop at {name}: 1/crossover", loop["tau"], "ns", inputs))
-    loop_inputs = tuple(f"{slowest}/{key}" for key in loop_points[slowest])
+    taus = {}
+    for current in (0.01, 0.1):
+        name = f"{corner}, {current * 1e3:.0f} mA"
+        if name not in loops:
+            raise InputError(f"loop point {name} missing")
+        if loops[name]["crossover_hz"] is None:
+            raise InputError(f"loop point {name}: the loop has no gain to cross over with")
+        taus[current] = (loops[name]["tau"], tuple(f"{name}/{key}" for key in loop_points[name]))
 
-    # g1 node
-    c_g1 = pick(terms, "g1_capacitance", positive=True)
-    g_g1 = pick(terms, "g1_transconductance", positive=True)
-    tau_g1 = c_g1 / g_g1
+    # Stages at each step's final point
+    parts, results = [], {}
+    for name, (_, final) in STEPS.items():
+        stages = step_stages(terms, taus[final][0], name, "held")
+        at, label = POINTS[final], f"{final * 1e3:.0f} mA"
+        parts += [
+            Term(f"sp at {label}: R_p", pick(terms, f"pedestal_resistance_{at}"), "ohm",
+                 (f"pedestal_resistance_{at}",)),
+            Term(f"sp at {label}: C_sp", pick(terms, f"sp_capacitance_{at}"), "fF", (f"sp_capacitance_{at}",)),
+            Term(f"sp at {label}: R_p C_sp", stages.sp_tau, "ns",
+                 (f"pedestal_resistance_{at}", f"sp_capacitance_{at}")),
+            Term(f"g1 at {label}: C(g1, sp) / C_g1, the share that follows sp at once", stages.g1_share, "%",
+                 (f"g1_sp_capacitance_{at}", f"g1_capacitance_{at}")),
+            Term(f"g1 at {label}: driver 1/(2 pi f_c)", stages.driver_tau, "ns", (f"driver_crossover_{at}",)),
+            Term(f"g1 at {label}: driver tail current", pick(terms, f"driver_tail_current_{at}"), "uA",
+                 (f"driver_tail_current_{at}",)),
+            Term(f"g1 at {label}: C_g1", pick(terms, f"g1_capacitance_{at}"), "pF", (f"g1_capacitance_{at}",)),
+            Term(f"B loop at {corner}, {label}: 1/(2 pi f_c)", stages.loop_tau, "ns", taus[final][1]),
+            Term(f"output at {label}: (R_tap + R_extra + R_tree)(C_tree + C_load)", stages.output_tau, "ns",
+                 (f"tap_resistance_{at}",) + OUTPUT_TERMS),
+        ]
 
-    # Output node at the slowest code
+    # Each step from each state
+    for name, (before, final) in STEPS.items():
+        for state in STATES:
+            stages = step_stages(terms, taus[final][0], name, state)
+            inputs = step_inputs(name, state) + taus[final][1]
+            figures = settle(stages)
+            results[name, state] = figures
+            start = before if state == "held" else 0.0
+            title = f"{name} step, {state} from {start * 1e3:.0f} mA"
+            parts += [
+                Term(f"{title}: sp move", stages.sp_move, "mV", inputs),
+                Term(f"{title}: g1 move", stages.g1_move, "mV", inputs),
+                Term(f"{title}: g1 driver slew beyond the coupled share, at {show(stages.driver_slew * 1e-9, 'mV')}"
+                     f"/ns", stages.driver_time, "ns", inputs),
+                Term(f"{title}: g6 move", stages.g6_move, "mV", inputs),
+                Term(f"{title}: g6 slew on MPL", stages.g6_time, "ns", inputs,
+                     None if stages.g6_move > 0 else "none, MN pulls g6 down"),
+                Term(f"{title}: reading error at 10 ns", figures["early"], "mA", inputs),
+                Term(f"{title}: reading error at 74 ns", figures["end"], "mA", inputs),
+                Term(f"{title}: time to 5% (band {show(stages.band, 'mA')})", figures["time"], "ns", inputs,
+                     f"beyond {ON_TIME * 1e9:g} ns" if math.isinf(figures["time"]) else None),
+            ]
+
+    # Checks on the relaxed state, which the architecture keeps
+    checks = [Check(f"B loop phase margin, least at {least_margin}", loops[least_margin]["phase_margin"],
+                    PHASE_MARGIN_FLOOR, "deg", False)]
     code, tau_out = worst_output(tap_resistances, pick(terms, "tree_resistance", nonnegative=True),
-                                 pick(terms, "tree_capacitance", nonnegative=True))
-    total = loops[slowest]["tau"] + tau_g1 + tau_out
-    settle = math.log(1 / SETTLING_BAND) * total
-    everything = tuple(sorted(set(loop_inputs) | {"g1_capacitance", "g1_transconductance",
-                                                  "tree_resistance", "tree_capacitance"}))
-    parts += [
-        Term(f"B loop, slowest point ({slowest})", loops[slowest]["tau"], "ns", loop_inputs),
-        Term("g1 node C_g1 / g_m", tau_g1, "ns", ("g1_capacitance", "g1_transconductance")),
-        Term(f"output node at code {code}, (R_tap + R_tree)(C_tree + 200 fF)", tau_out, "ns",
-             ("tree_resistance", "tree_capacitance")),
-        Term("sum of time constants", total, "ns", everything),
-        Term("time to 5%, ln(20) x sum", settle, "ns", everything),
+                                 pick(terms, "tree_capacitance", nonnegative=True),
+                                 pick(terms, "load_capacitance", positive=True))
+    checks.append(Check(f"output time constant at code {code}", tau_out, OUTPUT_TAU_LIMIT, "ns", True))
+    for name in STEPS:
+        checks.append(Check(f"g6 preset in the off-time before the {name} step", preset_time(terms, name),
+                            OFF_TIME, "ns", True))
+    slowest = max(STEPS, key=lambda name: results[name, "relaxed"]["time"])
+    settle_time = results[slowest, "relaxed"]["time"]
+    beyond = f"beyond {ON_TIME * 1e9:g} ns" if math.isinf(settle_time) else None
+    checks += [
+        Check(f"time to 5%, relaxed state, slowest step ({slowest}) (design target)", settle_time, SETTLING_TARGET,
+              "ns", True, beyond),
+        Check(f"time to 5%, relaxed state, slowest step ({slowest}) (specification)", settle_time,
+              SETTLING_LIMIT, "ns", True, beyond),
     ]
-    checks = [
-        Check(f"B loop phase margin, least at {least_margin}",
-              loops[least_margin]["phase_margin"], PHASE_MARGIN_FLOOR, "deg", False),
-        Check(f"output time constant at code {code}", tau_out, OUTPUT_TAU_LIMIT, "ns", True),
-        Check("time to 5% (design target)", settle, SETTLING_TARGET, "ns", True),
-        Check("time to 5% (specification)", settle, SETTLING_LIMIT, "ns", True),
-    ]
-    notes = ["the first-order estimate holds only above the phase margin floor"]
+    notes = ["each stage is taken at the step's final operating point; the B loop as one pole at its crossover "
+             "holds only above the phase margin floor",
+             "the held state is the dropped option of the architecture and is printed without a check"]
     return Budget("settling", parts, checks, notes)
 
 

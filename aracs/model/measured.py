@@ -2,8 +2,8 @@
 
 # Every entry holds a value in SI units, its unit, the run that produced it
 # and the basis of the figure. The runs write their entries into measured.json,
-# one section per generator. The entries that no run measures yet are typed in
-# below with run PLACEHOLDER, and the printout marks them.
+# one section per generator. An entry whose run says PLACEHOLDER is not
+# measured yet, and the printout marks it.
 
 import json
 import os
@@ -18,12 +18,14 @@ PLACEHOLDER = "placeholder"
 UNITS = ("ohm", "A", "V", "S", "F", "Hz", "deg", "1")
 
 GENERATOR = ("written by python -m aracs.charz, python -m aracs.study.headroom, python -m aracs.study.loop, "
-             "python -m aracs.study.replica and python -m aracs.model.record; do not edit")
+             "python -m aracs.study.replica, python -m aracs.study.settling and python -m aracs.model.record; "
+             "do not edit")
 SECTIONS = {
     "charz": "python -m aracs.charz",
     "headroom": "python -m aracs.study.headroom",
     "loop": "python -m aracs.study.loop",
     "replica": "python -m aracs.study.replica",
+    "settling": "python -m aracs.study.settling",
     "static": "python -m aracs.model.record static",
 }
 
@@ -52,20 +54,25 @@ ZERO_UNITS = {"nodes": HEADROOM_UNIT, **PAIR_UNITS}
 # Device tables of each corner of the replica section, against the drop below vin
 REPLICA_UNITS = {"below_vin": "V", "unit_current": "A", "replica_drop": "V", "replica_drop_wells_on_sources": "V"}
 
-TYPED = {
-    # Settling, g1 node and output node
-    "g1_capacitance": {
-        "value": 0.2e-12, "unit": "F", "run": PLACEHOLDER,
-        "basis": "hand estimate of M1A's gate-drain overlap and the M2B drain"},
-    "g1_transconductance": {
-        "value": 187e-6, "unit": "S", "run": PLACEHOLDER,
-        "basis": "M1B drives g1, taken equal to m1_transconductance"},
-    "tree_resistance": {
-        "value": 1000.0, "unit": "ohm", "run": PLACEHOLDER,
-        "basis": "sizing goal, the tap tree is not drawn"},
-    "tree_capacitance": {
-        "value": 50e-15, "unit": "F", "run": PLACEHOLDER,
-        "basis": "sizing goal, the tap tree is not drawn"},
+# Settling terms: levels at every point of the step bench, stages at its two currents
+SETTLING_POINTS = ("0ma", "10ma", "100ma")
+SETTLING_STAGE_POINTS = ("10ma", "100ma")
+SETTLING_LEVELS = ("sw", "sp", "g1", "b", "g6")
+SETTLING_STAGES = {
+    "pedestal_resistance": "ohm",
+    "sp_capacitance": "F",
+    "g1_capacitance": "F",
+    "g1_sp_capacitance": "F",
+    "driver_tail_current": "A",
+    "driver_crossover": "Hz",
+    "g6_capacitance": "F",
+    "g6_charge_current": "A",
+    "tap_resistance": "ohm",
+}
+SETTLING_UNITS = {
+    "extra_tap_resistance": "ohm", "tree_resistance": "ohm", "tree_capacitance": "F", "load_capacitance": "F",
+    **{f"{node}_level_{point}": "V" for point in SETTLING_POINTS for node in SETTLING_LEVELS},
+    **{f"{name}_{point}": unit for point in SETTLING_STAGE_POINTS for name, unit in SETTLING_STAGES.items()},
 }
 
 # B loop at the two step currents of the step bench, from the AC loop gain of
@@ -170,11 +177,15 @@ def entries(block, key, units, where):
 
 
 def terms(data):
-    """Return every budget term: the charz and static sections and the typed placeholders."""
+    """Return the terms of the offset and supply budgets: the charz and static sections."""
     found = entries(section(data, "charz"), "terms", CHARZ_UNITS, "charz")
     found.update(entries(section(data, "static"), "terms", STATIC_UNITS, "static"))
-    found.update(TYPED)
     return found
+
+
+def settling_terms(data):
+    """Return the terms of section settling."""
+    return entries(section(data, "settling"), "terms", SETTLING_UNITS, "settling")
 
 
 def loop_points(data):

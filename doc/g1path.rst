@@ -1,0 +1,171 @@
+g1 path settling split
+======================
+
+The B loop holds node B at V(g1) + V_SG(M1A), so B learns of a step of node A
+only after sp and then g1 have moved. As drawn, g1 carries about 5.2 pF and only
+the g1 driver moves it, so g1 is in series with the B loop. This study measures
+how much of the settling time and of the ramp's gain error that path costs on
+the schematic, and what the B loop, the sp pole and the output node leave once
+it is gone.
+
+Variants
+--------
+
+The step bench (``benches/step.sp``) and the ramp bench (``benches/ramp.sp``)
+run at tt, 27 C, 1.2 V in three variants of the schematic:
+
+=======================  =================================================================
+Variant                  Schematic and deck
+=======================  =================================================================
+As drawn                 ``netlists/csense.spice`` in the bench decks as they are
+g1 forced                a copy of the netlist with g1 held at V(sp) - d inside csense
+g1 forced, 200 fF only   the forced copy, with ``out`` loaded only by the 200 fF of the deck
+=======================  =================================================================
+
+In the forced copy a behavioural voltage source from g1 to ``vss`` holds g1 at
+V(sp) - d, so g1 follows sp with no delay. The g1 driver's output stays on g1
+and drives into that source. The source is referred to ``vss`` rather than
+placed between sp and g1, because a floating source would hang the 5.2 pF of g1
+on sp, beside its own 1.15 pF, and slow the sp pole about fivefold. Note that the driver no longer sets
+M1B's current, so M1B's drain (node x) can move in the forced copy.
+
+The offset d is a straight line in V(sp), d = D + S (V(sp) - R), through the
+drawn block's two operating points with ``q`` low at 10 and 100 mA, read with
+the static bench's surroundings. D is the mean offset, R the mean V(sp) and S
+the change of the offset over the change of V(sp). At the drawn levels of sp the
+source therefore puts g1 where the drawn block has it at both static points. The
+source line is:
+
+.. code-block:: spice
+
+   bforce_g1 g1 vss v = v(sp) - (D + S * (v(sp) - R))
+
+The operating points of the drawn block were:
+
+=======  =========  =========  ==================
+Current  V(sp) (V)  V(g1) (V)  V(sp) - V(g1) (mV)
+=======  =========  =========  ==================
+10 mA    1.17015    0.80809    362.06
+100 mA   1.07125    0.68189    389.36
+=======  =========  =========  ==================
+
+They give the terms of the line:
+
+====  ========  ====
+Term  Value     Unit
+====  ========  ====
+D     375.71    mV
+S     -0.27607  V/V
+R     1.12070   V
+====  ========  ====
+
+As drawn, V(sp) - V(g1) moves by 27.3 mV from 10 to 100 mA, because the pair's
+wells sit on vin and its V_SG grows with the body effect as A falls. A constant
+d would let B move against A by that amount over the range and lower the static
+gain, so the forced copy follows the line instead. Its static gain is 2.0008 V/A
+in the step deck against 2.0006 V/A as drawn (+0.01%) and 2.0008 V/A in the ramp
+deck against 2.0006 V/A as drawn (+0.01%). Every settling band and the ramp's
+gain error are taken against the static readings of the same deck, so each
+variant is judged against its own final values.
+
+The third variant removes the decks' stand-in for the code-0 path (``rtap``,
+``rtree`` and ``ctree``) and ties ``out`` to the load node with a 0 V source, so
+``out`` carries only ``cload``. The difference between the second and third
+variant is the output node's share.
+
+Each run writes its deck into a folder of its own under
+``build/study/g1path/<variant>/<bench>``, reads the decks from ``benches/`` at
+run time, and is measured with the sign-off's own measurement (``python -m
+aracs.measure``). The netlist copies are written into the run folders only. The
+settling window of each step ends 1 ns before the 50% point of the turn-off edge
+of ``q``, where ``error_end`` is read. A settling figure marked (bound) reads
+the whole on-time, 75 ns, because ``out`` was still outside its band at the end
+of the window, so the figure is a lower bound.
+
+Running the study
+-----------------
+
+You run the study with ``python -m aracs.study.g1path``. It runs the operating
+points first and then the six bench runs, two at a time. The figures below were
+made by ``python -m aracs.study.g1path`` started on 2026-12-23 20:45 UTC, and
+the 7 runs took 183 s.
+
+Results
+-------
+
+=====  =======================  ====  ============  =========  ======================
+Bench  Figure                   Unit  As drawn      g1 forced  g1 forced, 200 fF only
+=====  =======================  ====  ============  =========  ======================
+step   ``settle_fall_ns``       ns    75.0 (bound)  69.2       68.6
+step   ``settle_rise_ns``       ns    75.0 (bound)  34.3       34.1
+step   ``settle_ns``            ns    75.0 (bound)  69.2       68.6
+step   ``error_fall_ma``        mA    -22.41        59.19      45.42
+step   ``error_rise_ma``        mA    -112.42       -40.80     -61.02
+step   ``error_end_fall_ma``    mA    0.83          0.37       0.36
+step   ``error_end_rise_ma``    mA    -87.11        -0.12      -0.12
+step   ``b_minus_sw_fall_mv``   mV    -5.58         -46.80     -47.09
+step   ``b_minus_sw_rise_mv``   mV    87.35         30.47      30.58
+step   ``static_gain_vpa``      V/A   2.0006        2.0008     2.0008
+ramp   ``linearity_pct``        %     5.950         39.752     27.452
+ramp   ``ramp_gain_vpa``        V/A   1.2024        1.6126     1.7125
+ramp   ``ramp_gain_error_pct``  %     -39.90        -19.40     -14.41
+ramp   ``static_gain_vpa``      V/A   2.0006        2.0008     2.0008
+=====  =======================  ====  ============  =========  ======================
+
+Linearity is worse with g1 forced because of the turn-on transient, not because
+of curvature along the ramp. In the ramp run with g1 forced, ``out`` overshoots
+to 373 mV 5.5 ns after turn-on of the measured on-time and is still +79.5 mV off
+the fitted line when the fit window opens 10 ns after turn-on, and that is the
+worst deviation of the window.
+
+Split
+-----
+
+The g1 path's share is the first variant less the second. The second variant is
+what the B loop, the sp pole and the output node leave, and the output node's
+share is the second variant less the third.
+
+=======================  ================  =======================  ===================  ======================
+Figure                   g1 path (1 - 2)   Left with g1 forced (2)  Output node (2 - 3)  B loop and sp pole (3)
+=======================  ================  =======================  ===================  ======================
+``settle_ns``            at least +5.8 ns  69.2 ns                  +0.6 ns              68.6 ns
+``ramp_gain_error_pct``  -20.50%           -19.40%                  -4.99%               -14.41%
+=======================  ================  =======================  ===================  ======================
+
+Of ``settle_ns`` as drawn (at least 75.0 ns), the g1 path accounts for at least
++5.8 ns. With g1 forced, the B loop, the sp pole and the output node leave 69.2
+ns, of which the output node takes +0.6 ns and the B loop with the sp pole 68.6
+ns. ``settle_ns`` is a lower bound as drawn, because ``out`` is still outside
+its band at the end of the window there.
+
+Of the ramp's gain error as drawn (-39.90%), the g1 path accounts for -20.50%.
+With g1 forced, the B loop, the sp pole and the output node leave -19.40%, of
+which the output node takes -4.99% and the B loop with the sp pole -14.41%.
+
+Note that the overshoot at turn-on with g1 forced (see Results) lifts the start
+of the fit window and tilts the fitted line, so much of the gain error left with
+g1 forced comes from the turn-on. Over the second half of the window alone the
+slope with g1 forced is 2.0401 V/A, against the static 2.0008 V/A (+1.97%).
+
+A settling figure that is a lower bound makes each difference taken from it a
+bound as well (at least when the bound is subtracted from, at most when it is
+subtracted), and a difference of two bounds is not known.
+
+Convergence
+-----------
+
+A forced variant whose run fails is run once more with the node set of g1 moved
+to that of sp less d. Every attempt is listed.
+
+Every run converged at its first attempt, on the bench's own node set.
+
+======================  =====  =======  ==============  =======
+Variant                 Bench  Attempt  Deck            Outcome
+======================  =====  =======  ==============  =======
+As drawn                step   1        bench node set  ran
+As drawn                ramp   1        bench node set  ran
+g1 forced               step   1        bench node set  ran
+g1 forced               ramp   1        bench node set  ran
+g1 forced, 200 fF only  step   1        bench node set  ran
+g1 forced, 200 fF only  ramp   1        bench node set  ran
+======================  =====  =======  ==============  =======

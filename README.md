@@ -52,7 +52,8 @@ and a release is not possible while that list holds a row.
 | `aracs/charz.py` | mismatch characterisation of the devices that the offset budget uses |
 | `aracs/study/` | headroom, loop, replica and crossing studies of the schematic |
 | `aracs/offtime.py` | off-time test of the wells on the extracted netlist (`benches/offtime.sp`) |
-| `benches/` | ngspice testbenches: the static bench that signoff runs at every corner and sample, and the off-time bench |
+| `aracs/measure.py` | measurements of the step and ramp benches, run by signoff after each run of the deck |
+| `benches/` | ngspice testbenches: the static bench that signoff runs at every corner and sample, the step and ramp benches that it runs at every corner, and the off-time bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, review table, characterisation results |
 | `tests/` | pytest, with `tests/cases/` for own inputs |
@@ -62,6 +63,8 @@ and a release is not possible while that list holds a row.
 | bench | stimulus | figures |
 |---|---|---|
 | static | q low, sw loaded by 0 to 100 mA in 10 mA steps, reset code | v0_v, gain_vpa, gain_error_pct, zero_ma, p_typ_ma, offset_ma, supply_ua, pair_offset_mv, pair_offset_fs_mv |
+| step | q at 10 MHz with a 75 ns on-time, the inductor current flat in each on-time and moved by 90 mA in each off-time, on-times at 10, 100 and 10 mA | settle_rise_ns, settle_fall_ns, settle_ns, error_rise_ma, error_fall_ma, error_end_rise_ma, error_end_fall_ma, b_minus_sw_rise_mv, b_minus_sw_fall_mv |
+| ramp | q at 10 MHz, the inductor current rising from 10 to 100 mA in each on-time and falling back in each off-time, third period measured | linearity_pct, ramp_gain_vpa, ramp_gain_error_pct |
 
 The gain is the slope of the best-fit line of `out` against the inductor current from 10 to 100 mA. The
 zero reading zero_ma is the zero-current reading v0_v divided by that slope, in mA, so it contains the
@@ -73,14 +76,35 @@ under a quarter of the designed pedestal, because the loop is then open, and whe
 The pair's offset V(sp) - V(b) is printed at zero current (pair_offset_mv) and at 100 mA
 (pair_offset_fs_mv) as a diagnostic, which no row judges.
 
-Every point of the sweep is solved by Newton's method alone, from a set of node voltages near the loop's
+The switching benches drive an ideal 1 uH inductor from `sw` with a set inductor voltage and hold `sw`
+near ground with an ideal low-side switch while `q` is high. Before the transient, each deck reads the
+static output at 10 and 100 mA with `q` low, and its static gain (v100 - v10) / 90 mA is the reference
+of its figures. `out` is loaded through a stand-in for the code-0 path of the tap tree (638 Ohm, 1 kOhm
+and 50 fF) and 200 fF, which belong to the bench. The deck writes its vectors, and `python -m
+aracs.measure` measures them:
+
+- settle_ns is the worse of the two steps, from the 50% point of the falling `q` edge to the last time
+  `out` is outside a band of 5% of the static gain times the current around the static reading. When
+  `out` is still outside the band at the end of the on-time, the figure is the on-time's length, 75 ns,
+  and the measurement says that it is a lower bound.
+- error_*_ma is the reading error 10 ns after turn-on (error_end_*_ma 1 ns before turn-off), and
+  b_minus_sw_*_mv is V(B) - V(sw) 10 ns after turn-on.
+- linearity_pct is the largest deviation of `out` from its best-fit line against the inductor current
+  from 10 ns after turn-on to 1 ns before turn-off, in percent of the static gain times 100 mA.
+  ramp_gain_error_pct is the best-fit slope against the static gain.
+
+Both measurements fail the run when the inductor current is more than 1 mA from its nominal value (60 ns
+after turn-on in the step bench, at turn-on and turn-off in the ramp bench), when a step does not follow an
+on-time at the other current, or when a vector is missing or garbled.
+
+Every point of the static sweep is solved by Newton's method alone, from a set of node voltages near the loop's
 on-time levels, with the KLU solver. No gmin or source stepping and no transient operating point is
 allowed, so a point that does not converge voids the run. The design notes give the time of a run.
 
 ## Results
 
-The sign-off run of 2026-12-23 15:02 UTC (`signoff run signoff/csense.toml` on the extracted layout,
-SIGNOFF OPEN) gave these figures at tt. The design notes hold the five corners and the 40 mismatch
+The sign-off run of 2026-12-23 19:53 UTC (`signoff run signoff/csense.toml` on the extracted layout)
+gave these figures at tt, the same static figures as the run of 15:02 UTC. The design notes hold the five corners and the 40 mismatch
 samples of the same run.
 
 | figure | value | limit |
@@ -90,6 +114,9 @@ samples of the same run.
 | zero reading at the five corners | 12.21 mA (sf) to 12.83 mA (fs) | none |
 | pair offset V(sp) - V(b) at zero current, five corners | -0.10 to +0.21 mV | none (0.5 mV design target) |
 | supply current at 100 mA | 176.1 uA | 300 uA |
+| settling, step bench, five corners | 75 ns at every corner, a lower bound | 10 ns |
+| linearity, ramp bench, five corners | 5.99% (fs) to 7.03% (sf) of full scale | 3% |
+| ramp gain against the static gain, five corners | -32.6% (ff) to -47.5% (sf) | within 1% |
 | area | 23780 um2 | 20000 um2 (stretch) |
 
 Every row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason.
