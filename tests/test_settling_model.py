@@ -14,18 +14,9 @@ from aracs.model import __main__ as printout
 from aracs.sim import SimError
 from aracs.study import NETLIST, StudyError
 from aracs.study import settling as study
+from test_model import LEVELS, SETTLING_TERMS as TERMS
 
 NS = 1e-9
-LEVELS = {"0ma": (1.2, 1.18, 0.82, 1.18, 0.77), "10ma": (1.19, 1.17, 0.81, 1.17, 0.72),
-          "100ma": (1.1, 1.07, 0.68, 1.07, 0.45)}
-STAGES = {"pedestal_resistance": 2000.0, "sp_capacitance": 1e-12, "g1_capacitance": 5e-12,
-          "g1_sp_capacitance": 0.35e-12, "driver_tail_current": 0.5e-6, "driver_crossover": 1.25e6,
-          "g6_capacitance": 0.65e-12, "g6_charge_current": 10e-6, "tap_resistance": 4180.0}
-TERMS = {"extra_tap_resistance": 638.0, "tree_resistance": 1000.0, "tree_capacitance": 50e-15,
-         "load_capacitance": 200e-15,
-         **{f"{node}_level_{point}": level for point, levels in LEVELS.items()
-            for node, level in zip(("sw", "sp", "g1", "b", "g6"), levels)},
-         **{f"{name}_{point}": value for point in ("10ma", "100ma") for name, value in STAGES.items()}}
 LOOP = {"dc_gain": 300.0, "crossover_hz": 10e6, "phase_margin": 60.0}
 POINTS = {"tt, 10 mA": LOOP, "tt, 100 mA": LOOP}
 
