@@ -414,9 +414,10 @@ I(vin).
 CI time
 -------
 
-A whole ``.ci/run`` on a fresh clone of commit 3c83eb9, with an empty HOME and pinned to 2 cores
-(``taskset -c 0,1``), took 15 minutes on 2026-12-23 from 15:46 UTC and passed. Building the venv and the
-views took 82 s, ``signoff run`` 6.5 minutes (DRC 45 s, LVS and extraction 78 s, the 45 extracted static
-runs 386 s, two at a time) and pytest 7.9 minutes (796 passed, 13 expected failures). The crossing study's
-17 static runs are part of pytest. The earlier run of commit 869ad40 took 10 minutes, and that of commit
-85157fe 51 minutes, 47 of them in ``signoff run``.
+A whole ``.ci/run`` on a fresh clone of commit 2c06287, with an empty HOME and pinned to 2 cores
+(``taskset -c 0,1``), took 15 minutes on 2026-12-23 from 20:56 UTC and passed. Building the venv and the
+views took 46 s, ``signoff run`` 9.7 minutes (DRC 28 s, LVS and extraction 80 s, then the 45 static runs
+and the 10 step and ramp runs on the extracted netlist in 583 s, two at a time) and pytest 5.0 minutes
+(962 passed, 13 expected failures). The step and ramp benches added about 3 minutes to ``signoff run``.
+The earlier run of commit 3c83eb9 took 15 minutes with 6.5 minutes of ``signoff run`` on a busier
+machine, that of commit 869ad40 10 minutes, and that of commit 85157fe 51 minutes.
