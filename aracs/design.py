@@ -71,3 +71,55 @@ LADDER = {"w": 5.73, "l": 0.51, "units": 77, "base": 46, "reset_code": 16}
 
 # Tap of the output at the reset code, counted in units from vss
 RESET_TAP = LADDER["base"] + LADDER["reset_code"]
+
+# Tap selector: a binary tree of nfet_01v8_lvt pass gates, one level per
+# trim bit, level 0 (trim[0]) at the taps and level 4 (trim[4]) at out.
+# Code c joins out to tap base + c of the ladder; tap 77 is ntop. Each
+# switch is one finger of its level's width, widening toward out. The body
+# is vss. The gates carry no DC current and need no matching, so they take
+# the kit's shortest length: at 4 um and 0.35 um the output time constant at
+# code 0 was 4.1 ns, at these widths and 0.15 um 2.4 ns (python -m
+# aracs.study.tree --sizing).
+TRIM_BITS = 5
+TREE = {"model": "nfet_01v8_lvt", "l": 0.15, "w": (1.5, 2.0, 2.5, 3.0, 3.5)}
+
+# Inverters of the complementary select lines, one per bit, on vdda
+TRIM_INVERTER_N = {"model": "nfet_01v8_lvt", "w": 0.42, "l": 0.35}
+TRIM_INVERTER_P = {"model": "pfet_01v8_lvt", "w": 0.84, "l": 0.35}
+
+
+def tap_of(code):
+    """Ladder joint that code joins to out."""
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise ValueError(f"code {code} is outside 0 to {2 ** TRIM_BITS - 1}")
+    return LADDER["base"] + code
+
+
+def tap_net(joint):
+    """Net name of a ladder joint: vss at 0, ntop at the top, tap<k> between."""
+    if joint == 0:
+        return "vss"
+    if joint == LADDER["units"]:
+        return "ntop"
+    if 0 < joint < LADDER["units"]:
+        return f"tap{joint}"
+    raise ValueError(f"joint {joint} is outside the {LADDER['units']}-unit ladder")
+
+
+def tree_switches():
+    """Every pass gate of the tap tree as (name, level, input net, output net, gate net).
+
+    Switch a of a pair passes when its bit is 0 (gate on the inverted line),
+    switch b when it is 1 (gate on the trim pin).
+    """
+    switches = []
+    leaves = [tap_net(tap_of(code)) for code in range(2 ** TRIM_BITS)]
+    for level in range(TRIM_BITS):
+        outputs = []
+        for pair in range(len(leaves) // 2):
+            out = "out" if level == TRIM_BITS - 1 else f"tr{level}_{pair}"
+            switches.append((f"mt{level}_{pair}a", level, leaves[2 * pair], out, f"trimb{level}"))
+            switches.append((f"mt{level}_{pair}b", level, leaves[2 * pair + 1], out, f"trim[{level}]"))
+            outputs.append(out)
+        leaves = outputs
+    return switches

@@ -22,6 +22,12 @@ RAMP_CURRENTS = (0.01, 0.1)
 RESAMPLE_STEP = 0.1e-9
 FULL_SCALE = 0.1
 MIN_ROWS = 10
+CODES = (0, 16, 31)
+
+# Worst over the codes, as the largest value or as the largest magnitude with its sign
+LARGEST = ("settle_ns", "settle_rise_ns", "settle_fall_ns", "linearity_pct")
+SIGNED = ("error_rise_ma", "error_fall_ma", "error_end_rise_ma", "error_end_fall_ma",
+          "b_minus_sw_rise_mv", "b_minus_sw_fall_mv", "ramp_gain_error_pct")
 
 
 class MeasureError(Exception):
@@ -275,6 +281,74 @@ def ramp_figures(wave, static, vdd, period=RAMP_PERIOD, currents=RAMP_CURRENTS):
     }
 
 
+# Codes
+def static_name(bench, code):
+    return f"{bench}_static_c{code}.txt"
+
+
+def wave_name(bench, code):
+    return f"{bench}_wave_c{code}.txt"
+
+
+def worst(name, by_code, signed=False):
+    """Return (code, value) of the worst of a figure over CODES.
+
+    The worst is the largest value, or with signed the largest magnitude, returned with its sign.
+    On a tie the first code in CODES order wins, so equal magnitudes of opposite sign give the same
+    answer whatever order the codes were measured in.
+    """
+    missing = [code for code in CODES if code not in by_code]
+    if missing:
+        raise MeasureError(f"{name}: no figure at code {', '.join(str(code) for code in missing)}")
+    picked = None
+    for code in CODES:
+        value = by_code[code]
+        if not math.isfinite(value):
+            raise MeasureError(f"{name}: {value} at code {code} is not finite")
+        size = abs(value) if signed else value
+        if picked is None or size > picked[2]:
+            picked = (code, value, size)
+    return picked[0], picked[1]
+
+
+def measure_code(bench, folder, code, vdd):
+    """Return (figures, lower-bound steps) of one code's run."""
+    try:
+        static = read_static(folder / static_name(bench, code))
+        if bench == "step":
+            wave = read_wave(folder / wave_name(bench, code), STEP_VECTORS)
+            return step_figures(wave, static, vdd)
+        wave = read_wave(folder / wave_name(bench, code), RAMP_VECTORS)
+        return ramp_figures(wave, static, vdd), []
+    except MeasureError as error:
+        raise MeasureError(f"code {code}: {error}") from None
+
+
+def combine(per_code):
+    """Return the worst figures over the codes, then each code's own under <figure>_c<code>."""
+    missing = [code for code in CODES if code not in per_code]
+    if missing:
+        raise MeasureError(f"no run of code {', '.join(str(code) for code in missing)}")
+
+    def by_code(name):
+        return {code: values[name] for code, values in per_code.items() if name in values}
+
+    figures = {}
+    names = list(per_code[CODES[0]])
+    for name in names:
+        if name in LARGEST or name in SIGNED:
+            figures[name] = worst(name, by_code(name), signed=name in SIGNED)[1]
+
+    # Take the ramp gain of the code whose gain error is the worst
+    if "ramp_gain_error_pct" in names:
+        code, _ = worst("ramp_gain_error_pct", by_code("ramp_gain_error_pct"), signed=True)
+        figures["ramp_gain_vpa"] = per_code[code]["ramp_gain_vpa"]
+    for code in CODES:
+        for name, value in per_code[code].items():
+            figures[f"{name}_c{code}"] = value
+    return figures
+
+
 # Command
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aracs.measure",
@@ -290,21 +364,24 @@ def main(argv=None):
         print(f"{args.bench}: SIGNOFF_VDD is not a number", file=sys.stderr)
         return 1
     print(f"{args.bench}: measuring {folder}", file=sys.stderr)
+
+    # Measure every code before printing, so that a bad code prints no figure
+    per_code, bounds = {}, []
     try:
-        static = read_static(folder / f"{args.bench}_static.txt")
-        if args.bench == "step":
-            wave = read_wave(folder / "step_wave.txt", STEP_VECTORS)
-            figures, bounds = step_figures(wave, static, vdd)
-        else:
-            wave = read_wave(folder / "ramp_wave.txt", RAMP_VECTORS)
-            figures, bounds = ramp_figures(wave, static, vdd), []
+        for code in CODES:
+            print(f"{args.bench}: code {code}", file=sys.stderr)
+            per_code[code], steps = measure_code(args.bench, folder, code, vdd)
+            bounds += [(code, step) for step in steps]
+        figures = combine(per_code)
     except MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for step in bounds:
-        print(f"{args.bench}: settle_{step}_ns is a lower bound, out is outside the band at the end of the on-time")
+    for code, step in bounds:
+        print(f"{args.bench}: settle_{step}_ns is a lower bound at code {code}, "
+              f"out is outside the band at the end of the on-time")
     return 0
 
 

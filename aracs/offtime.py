@@ -15,7 +15,7 @@ BENCH = ROOT / "benches" / "offtime.sp"
 NETLIST = ROOT / "build" / "signoff" / "csense" / "netlists" / "csense.spice"
 FOLDER = ROOT / "build" / "offtime" / "extracted"
 RUN_TIMEOUT = 300
-PORTS = ["vin", "sw", "q", "vdda", "vss", "ibias", "out"]
+PORTS = ["vin", "sw", "q", "vdda", "vss", "ibias", "out", "trim[4]", "trim[3]", "trim[2]", "trim[1]", "trim[0]"]
 
 LIMIT_MV = 20.0
 NODES = {"b": "B, M1A source", "sp": "sp, M1B source", "c": "C"}

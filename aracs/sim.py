@@ -52,6 +52,19 @@ RESISTORS = {
     "low": "continuous/parameters_res_low.spice",
 }
 
+# Instance of the block in every deck, with its trim pins on nets trim4 to trim0
+DUT_LINE = "xdut vin sw q vdda 0 ibias out trim4 trim3 trim2 trim1 trim0 csense"
+RESET_CODE = 16
+TRIM_BITS = 5
+
+
+def trim_sources(code=RESET_CODE, high="{vdd}"):
+    """Return the sources of the trim pins at a code, each bit at 0 V or at high."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** TRIM_BITS:
+        raise SimError(f"trim code {code!r} is not an integer from 0 to {2 ** TRIM_BITS - 1}")
+    return [f"vtrim{bit} trim{bit} 0 {high if (code >> bit) & 1 else 0}" for bit in reversed(range(TRIM_BITS))]
+
+
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
 

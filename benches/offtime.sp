@@ -5,7 +5,12 @@
 .param ib=10u
 .param vlow=-0.05
 
-xdut vin sw q vdda 0 ibias out csense
+xdut vin sw q vdda 0 ibias out trim4 trim3 trim2 trim1 trim0 csense
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 vvin vin 0 {vdd}
 vvdda vdda 0 {vdd}
 vbias vbias 0 {vdd}

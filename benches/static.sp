@@ -10,7 +10,12 @@
 * zero-current reading of the designed pedestal, 12.5 uA at 2.50 kOhm and tap 62/77 (model, tt)
 .csparam v0_design=25.2m
 
-xdut vin sw q vdda 0 ibias out csense
+xdut vin sw q vdda 0 ibias out trim4 trim3 trim2 trim1 trim0 csense
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 vvin vin 0 {vdd}
 vvdda vdda 0 {vdd}
 vbias vbias 0 {vdd}

@@ -5,8 +5,9 @@ The sensor reads the current of the power switch MP1 through the sense unit MS, 
 pfet_01v8 array, at a ratio K of 1000. Both conduct in the linear region during the on-time with the same
 source (``vin``) and gate (``q``). A loop holds MS's drain (node B) just below MP1's drain (node A, pin
 ``sw``), so MS carries i_L / K plus a small pedestal. The output device M6 takes that current out of node B
-and drives it into the sense resistor R_s in parallel with a 77-unit ladder. The output ``out`` is the
-ladder's tap 62 of 77 (the reset code 16 of the later trim), where the transresistance is 2 V/A.
+and drives it into the sense resistor R_s in parallel with a 77-unit ladder. A tap selector joins the
+output ``out`` to tap 46 + code of the ladder, and at the reset code 16 (tap 62) the transresistance is
+2 V/A.
 
 Operation
 ---------
@@ -98,8 +99,39 @@ q        input      gate drive of MP1, MS and the replica, low is on
 vdda     power      sensor supply, 1.2 V
 vss      ground     substrate and ground
 ibias    input      reference current, 10 uA sunk by the block
-out      output     sense voltage at tap 62 of 77, high impedance
+out      output     sense voltage at tap 46 + code of 77, high impedance
+trim     input      ``trim[4:0]``, the gain code, vdda levels, static
 =======  =========  ==============================================================
+
+Trim and calibration
+--------------------
+
+The output comes from one of 32 taps of the ladder. Code c joins ``out`` to tap 46 + c of 77, so the
+transresistance at code c is (46 + c) / 62 times that of the reset code 16, from 0.742 (code 0) to
+1.242 (code 31). One step is 2.2% at code 0 and 1.3% at code 31, so a trimmed die lands within about
+1.1% of 2 V/A. Code 31 is ``ntop`` itself.
+
+The tap selector is a binary tree of nfet_01v8_lvt pass gates, one level per bit, with level 0
+(``trim[0]``) at the taps and level 4 (``trim[4]``) at ``out``. Of each pair, switch a passes when its bit
+is 0 and takes its gate from the inverted line, and switch b passes when it is 1 and takes the pin. Five
+inverters of lvt devices make the inverted lines from ``vdda``, so the pins must sit at ``vss`` or
+``vdda`` and draw no static current. The gates sit at a high-impedance node and carry no DC current, so
+they need no matching and take the kit's shortest length, 0.15 um. Their widths grow from 1.5 um at the
+taps to 3.5 um at ``out``, because every level's resistance drives the 200 fF load and every level's
+capacitance is charged through the tap's own 4.8 kOhm.
+
+The architecture asks for an output time constant under 1.5 ns at every code. The tree study (Tap tree
+output time constant) measures 2.16 to 2.63 ns at the worst code of each corner, and shows that five
+series gates cannot reach 1.5 ns from a 4.8 kOhm tap with a 200 fF load, because the tap and the load
+alone give 0.96 ns. That target stands in ``signoff/pending`` as a listed miss, and the settling model
+takes the measured figure.
+
+You calibrate a die at the reset code. ``python -m aracs.calibrate V0 V100`` takes the readings of
+``out`` at zero and at 100 mA, forms the gain (V100 - V0) / 100 mA, and picks the code whose designed
+ratio brings it nearest 2 V/A, the lower code on a tie. A die is out of range when no code brings it
+within 2%, which is a reset-code gain outside 1.578 to 2.750 V/A (-21.1% to +37.5%). The ratios come
+from the ladder's unit counts, never from the readings. The routine also returns the die's zero reading
+scaled to the chosen code, which the converter subtracts.
 
 Sizing as drawn
 ---------------
@@ -129,6 +161,12 @@ R_z                    res_xhigh_po    0.35 x 2.9                               
 C_c                    cap_mim_m3_1    15.8 x 15.8                                 none
 R_s                    res_xhigh_po    5.73 x 8.27                                 up to 100 uA
 ladder                 res_xhigh_po    77 units of 5.73 x 0.51                     up to 20 uA
+tap selector, level 0  nfet_01v8_lvt   32 of 1.5 / 0.15, body on vss               none
+tap selector, level 1  nfet_01v8_lvt   16 of 2 / 0.15                              none
+tap selector, level 2  nfet_01v8_lvt   8 of 2.5 / 0.15                             none
+tap selector, level 3  nfet_01v8_lvt   4 of 3 / 0.15                               none
+tap selector, level 4  nfet_01v8_lvt   2 of 3.5 / 0.15                             none
+select inverters       lvt pair        5 of 0.84 / 0.35 (p) and 0.42 / 0.35 (n)    none
 =====================  ==============  =========================================  ===============
 
 The ladder unit is 0.51 um long because Magic's rules need at least 0.35 um of body between the heads and
@@ -140,8 +178,9 @@ Layout
 ------
 
 The block is drawn by ``python -m aracs.layout.csense`` into ``build/gds/csense.gds``. It measures
-153.14 x 155.28 um (23780 um2, switch included), above the 20000 um2 goal of the stretch row, mostly
-because of the 16 x 16 um sinks and their dummies. The switch array
+153.14 x 189.19 um (28973 um2, switch included), above the 20000 um2 goal of the stretch row, mostly
+because of the 16 x 16 um sinks and their dummies and the tap selector, which adds 33.9 um of height
+under the ladder. The switch array
 (13 rows of 77 units, MS at row 7, column 39) sits in the top left inside a ring of dummy units and an n+ tap
 ring on ``vin``. The ``vin`` and ``sw`` buses are met3 bands 14.8 um wide, which carry 100.6 mA at the
 kit's 6.8 mA/um for met3 (the DC current density of the kit's tech LEF at 90 C).
@@ -158,6 +197,16 @@ strips sit between the rows. The driver's mirror has its own N-well ring on ``vd
 under R_x and R_t. The ladder, R_s, R_c, R_z, the loads (MPD, MPL, MPC) and the MIM capacitor sit at the
 bottom. The driver fits in the free space of the middle band, so the block keeps its area. Each generator
 writes a JSON of its matched groups beside the GDS.
+
+The tap selector (``aracs/layout/tree.py``) hangs under the ladder in a p+ ring on ``vss`` whose top side
+is the ladder ring's bottom side. A met2 vertical leaves each of the 32 taps from its joint and runs down
+over the ladder, clear of the MIM capacitor's columns. The five levels stand in rows of two-finger muxes
+that share their output diffusion, each row under a channel of met1 tracks that joins the level above to
+it. Each mux sits under its inputs where the row allows, and a channel's tracks are packed by the left-edge
+rule. The gate bars of a row form its two met1 select lines, which run left to the row's inverter. The
+inverters' pfets share an N-well with an ntap on ``vdda`` at the left, their nfets stand beside it on a
+met2 ``vss`` spine, and two p+ strips across the rows keep every nfet within 15 um of a substrate tap.
+``out`` and the trim pins are labelled inside the ring.
 
 Budgets
 -------
@@ -265,8 +314,10 @@ driver is slow, a time constant of about 120 ns, and it slews g1 at only 0.10 mV
 ``python -m aracs.model`` gives the settling budget as the four stages in series of a step of A: sp
 through R_p (2.4 to 3.2 ns), the transfer from sp to g1 (7% at once through M1B's gate-source
 capacitance, the rest by the driver's slew), the B loop (13.6 ns at 10 mA, 4.0 ns at 100 mA at tt) and
-the output node (1.45 ns with the code-0 stand-in), with the slew of g6 for the held and relaxed
-off-time states. Its terms come from ``python -m aracs.study.settling`` (run 2026-12-23 19:51 UTC).
+the output node (the tap selector's measured 2.00 ns at 10 mA and 2.32 ns at 100 mA at the reset code),
+with the slew of g6 for the held and relaxed off-time states. Its terms come from ``python -m
+aracs.study.settling`` (run 2026-12-23 19:51 UTC, its load renewed 22:18 UTC) and ``python -m
+aracs.study.tree`` (run 2026-12-23 22:15 UTC).
 The g1 stage alone needs 115 ns to 1.3 us, so the model predicts that no step settles within the
 on-time. Settling model, section Comparison with the step bench, compares it with the step bench,
 and section Dynamics below gives the benches' figures.
@@ -286,10 +337,11 @@ Sign-off results
 ----------------
 
 The figures below come from ``signoff run signoff/csense.toml`` on the extracted layout (Magic, parasitic
-capacitance only), run 2026-12-23 15:02 UTC on this machine with 8 cores in 2.4 minutes. DRC (KLayout deck
-and Magic), LVS and extraction of ``csense`` pass, and the verdict is SIGNOFF OPEN with the open rows in
-``signoff/pending``. No run of that sign-off needed gmin stepping, source stepping or the transient
-operating point.
+capacitance only), run 2026-12-23 22:17 UTC on this machine pinned to 4 cores in 19.3 minutes, with the
+tap selector drawn. DRC (KLayout deck and Magic), LVS and extraction of ``csense`` pass, both faults are
+caught, and the verdict is SIGNOFF OPEN with the open rows in ``signoff/pending``. No run of that
+sign-off needed gmin stepping, source stepping or the transient operating point. The static figures at
+the corners equal those of the run of 15:02 UTC, before the tap selector, to five digits.
 
 ======  ============  ================  ==============  ================  ===============  =================
 corner  gain (V/A)    gain error (%)    zero (mA)       offset (mA)       supply (uA)      pair offset (mV)
@@ -310,11 +362,20 @@ the extracted tt run of 2026-12-23 15:02 UTC (12.50265 mA) and stands in ``bench
 renew it whenever the design changes. At the corners the offset is the pedestal's own spread, which the
 converter removes with the zero reading of its calibration. The zero readings stay within 2.6% of tt's.
 
-Over 40 mismatch samples at tt the untrimmed gain error spans -2.20% to +2.76% (limit 15%), the supply
-current 171.9 to 180.6 uA (limit 300 uA), the zero reading 11.01 to 13.36 mA and the pair offset -0.90 to
-+0.57 mV. The offset about P_typ has a mean of -0.023 mA and a standard deviation of 0.518 mA, so 3 sigma
-is 1.55 mA against the 1.6 mA design target. signoff judges the mean plus and minus 3 sigma, -1.58 to
-1.53 mA, against the 2 mA limit, and the row is met.
+Over 40 mismatch samples at tt the untrimmed gain error spans -1.79% to +4.57% (limit 15%), the supply
+current 173.2 to 182.0 uA (limit 300 uA), the zero reading 10.40 to 13.43 mA and the pair offset -1.50 to
++0.55 mV. The offset about P_typ has a mean of -0.171 mA and a standard deviation of 0.567 mA, so 3 sigma
+is 1.70 mA, above the 1.6 mA design target. signoff judges the mean plus and minus 3 sigma, -1.87 to
+1.53 mA, against the 2 mA limit, and the row is met. The samples differ from those of the run of
+15:02 UTC (3 sigma 1.55 mA), because the extracted netlist with the tap selector lists its devices in
+another order, so the same seeds draw other values for each device. The two estimates lie within the
+11% that 40 samples allow.
+
+After the trim, every corner and sample lies within 0.89% of 2 V/A: -0.30% to +0.83% at the corners,
+where the calibration keeps code 16, and -0.73% to +0.89% over the samples, which take codes 13 to 17
+(``doc/datasheet.rst``, written by ``python -m aracs.datasheet`` from that run). No die was out of range.
+The calibration predicts the trimmed error from the two-point gain, and the bench reads the best-fit
+slope, which lies 0.02 to 0.17 points higher.
 
 The DC figures of the extracted netlist equal those of the schematic to five digits, because the
 extraction adds only capacitance and the devices keep their drawn sizes.
@@ -326,51 +387,52 @@ The step and ramp benches run the block in the switching environment of the conv
 with a 75 ns on-time, an ideal 1 uH inductor from ``sw`` whose voltage the bench sets, and an ideal
 low-side switch that holds ``sw`` near ground while ``q`` is high. The step bench keeps the current flat
 in each on-time and moves it by 90 mA in each off-time, so the on-times run at 10, 100 and 10 mA. The
-ramp bench raises the current from 10 to 100 mA in each on-time and measures the third period. Each
-deck reads its own static output at 10 and 100 mA before the transient, and ``out`` is loaded through a
-stand-in for the code-0 path (1.45 ns). Aracs, section Testbenches, defines each figure.
+ramp bench raises the current from 10 to 100 mA in each on-time and measures the third period. Each deck
+runs codes 0, 16 and 31 in turn, reads its own static output at 10 and 100 mA before each code's
+transient, and loads ``out`` with 200 fF. The printed figure is the worst of the three codes. Aracs,
+section Testbenches, defines each figure.
 
 The figures below come from ``signoff run signoff/csense.toml`` on the extracted layout, run
-2026-12-23 19:53 UTC. Errors are in mA of input current, 10 ns after turn-on and 1 ns before turn-off.
+2026-12-23 22:17 UTC. Errors are in mA of input current, 10 ns after turn-on and 1 ns before turn-off,
+and each is the worst of the three codes.
 
-======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========  =========
-corner  settle (ns)  B - sw (mV)   rise at 10  rise at 74  fall at 10  fall at 74  linearity  ramp gain  ramp gain
-        both steps   rise, fall    ns (mA)     ns (mA)     ns (mA)     ns (mA)     (% of FS)  (V/A)      error (%)
-======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========  =========
-tt      75 (bound)   +87.7, -5.4   -112.3      -81.2       -22.2       +3.9        6.88       1.235      -38.3
-ff      75 (bound)   +72.3, -4.1   -112.5      -82.3       -22.4       +3.7        6.18       1.345      -32.6
-ss      75 (bound)   +109.0, -7.4  -112.1      -80.9       -22.1       +3.6        7.03       1.102      -45.0
-fs      75 (bound)   +72.3, -4.2   -112.4      -82.4       -22.3       +3.8        5.99       1.335      -33.0
-sf      75 (bound)   +116.9, -8.0  -112.0      -80.8       -22.0       +3.5        7.03       1.059      -47.5
-======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========  =========
+======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========
+corner  settle (ns)  B - sw (mV)   rise at 10  rise at 74  fall at 10  fall at 74  linearity  ramp gain
+        both steps   rise, fall    ns (mA)     ns (mA)     ns (mA)     ns (mA)     (% of FS)  error (%)
+======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========
+tt      75 (bound)   +87.8, -5.2   -112.2      -82.0       -22.2       +3.4        6.64       -38.7
+ff      75 (bound)   +72.3, -4.0   -112.5      -83.4       -22.4       +3.1        5.99       -33.1
+ss      75 (bound)   +109.1, -7.2  -112.0      -81.5       -22.0       +3.2        6.91       -45.0
+fs      75 (bound)   +72.4, -4.1   -112.4      -83.6       -22.2       +3.0        5.72       -33.6
+sf      75 (bound)   +117.0, -7.8  -111.9      -81.2       -21.9       +3.1        6.92       -47.7
+======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========
 
-Settling misses 10 ns by at least 65 ns at every corner, linearity misses 3% by 3.0 to 4.0 points and
-the ramp's gain misses 1% by 31.6 to 46.5 points. All three stand in ``signoff/pending``. Two effects
-add up. Nothing holds the loop in the off-time: ``out`` falls to about 0 V within 15 ns of turn-off,
-B stays near 1.03 V while ``sw`` sits at -0.05 V, and at turn-on ``out`` stays near 0 V for about
-20 ns before it climbs (tt, extracted). And g1 follows A only through its 1 MHz driver, so B sits
-73 to 117 mV above A 10 ns into the rise step, and the ramp's B lags A by a growing amount, which the
-ramp reads as a lower slope.
+Settling misses 10 ns by at least 65 ns at every corner and code, linearity misses 3% by 2.7 to 3.9
+points and the ramp's gain misses 1% by 32.1 to 46.7 points. All three stand in ``signoff/pending``.
+Two effects add up. Nothing holds the loop in the off-time: ``out`` falls to about 0 V within 15 ns of
+turn-off, B stays near 1.03 V while ``sw`` sits at -0.05 V, and at turn-on ``out`` stays near 0 V for
+about 20 ns before it climbs. And g1 follows A only through its 1 MHz driver, so B sits 72 to 117 mV
+above A 10 ns into the rise step, and the ramp's B lags A by a growing amount, which the ramp reads as a
+lower slope. The three codes read within 1 mA of each other in the step bench, so the tap selector's
+2.2 to 2.6 ns is not what limits settling yet.
 
-The g1 path study (g1 path settling split, ``python -m aracs.study.g1path``, run 2026-12-23 20:45 UTC)
-splits the two at tt on the schematic with a study copy in which a controlled source forces g1 to follow
-sp along the drawn block's static relation. With g1 forced, the rise step reads 0.12 mA from its answer
-1 ns before turn-off instead of 87 mA, so the g1 path accounts for nearly all of the error that is left
-late in the on-time, and half of the ramp's gain error (-39.9% to -19.4%). settle_ns is still 69.2 ns
-(fall) and 34.3 ns (rise), of which the output node takes 0.6 ns. What is left is the recovery at
-turn-on from the off-time collapse: ``out`` overshoots to 373 mV 5.5 ns after turn-on in the forced
-ramp, which also drives its linearity to 39.8%. An earlier run of the study that held V(sp) - V(g1)
-constant (2026-12-23 20:19 UTC) gave 46.0 and 34.6 ns, with the copy's static gain moved to 1.418 V/A
-by the pair's body effect. g1 riding on sp alone therefore leaves 34 to 69 ns, and the off-time hold
-must come with it. The hold alone was not simulated.
+The g1 path study (g1 path settling split, ``python -m aracs.study.g1path``, run 2026-12-23 22:24 UTC)
+splits the two at tt on the schematic at the reset code, with a study copy in which a controlled source
+forces g1 to follow sp along the drawn block's static relation. With g1 forced, the rise step reads
+0.13 mA from its answer 1 ns before turn-off instead of 87.5 mA, so the g1 path accounts for nearly all
+of the error that is left late in the on-time, and for 14 points of the ramp's gain error (-39.7% to
+-25.5%). settle_ns is still 69.8 ns (fall) and 34.6 ns (rise). What is left is the recovery at turn-on
+from the off-time collapse: ``out`` overshoots to 324 mV 6.3 ns after turn-on in the forced ramp, which
+also drives its linearity to 51.5%. g1 riding on sp alone therefore leaves 35 to 70 ns, and the off-time
+hold must come with it. The hold alone was not simulated.
 
 The settling model (Settling model, section Comparison with the step bench) agrees with the bench at tt within 30% on the rise step,
 where the driver's slew decides the figure. It differs by more than 30% on the fall step, because the
 bench's g1 never reaches its 100 mA level in the preceding on-time and because the off-time collapse
 of ``out`` and g6 lies outside a model that starts from a settled operating point.
 
-Each switching run takes about 75 s on the extracted netlist (about 45 s on the schematic), most of it
-in the 276 ns transient with a 0.2 ns largest step.
+Each switching run takes about 4 minutes on the extracted netlist for its three codes (about 165 s on
+the schematic), most of it in the three 276 ns transients with a 0.2 ns largest step.
 
 Static run time
 ---------------

@@ -33,11 +33,16 @@ Findings of the first round
    * - R2
      - The tap's source resistance makes a 10 to 15 ns output pole.
      - blocker
-     - Partly built. The ladder is 77 units of 5.73 x 0.51 um (212 Ohm each, 0.51 um being the shortest
-       unit that Magic's rules pass) in parallel with R_s. The tap tree belongs to the trim work and is
-       open. Until it exists, the step and ramp benches load ``out`` through a stand-in for the code-0
-       path whose output time constant is 1.45 ns (see R21).
-     - pending rows aracs:trim:tap_selector and csense:spec:settling; test_switching_benches
+     - Built, with the target missed. The ladder is 77 units of 5.73 x 0.51 um (212 Ohm each, 0.51 um
+       being the shortest unit that Magic's rules pass) in parallel with R_s, so the tap's own source
+       resistance is 4.82 kOhm at code 0. The tap selector is a binary tree of five levels of
+       nfet_01v8_lvt pass gates at L = 0.15 um, widening from 1.5 um at the taps to 3.5 um at ``out``.
+       Its output time constant (the Elmore delay that the tree and the 200 fF load add to the tap) is
+       2.16 to 2.63 ns at the worst code of each corner against the 1.5 ns target, and the tree study
+       (Tap tree output time constant) shows that five series gates cannot reach 1.5 ns from that tap.
+       The step and ramp benches run codes 0, 16 and 31 on the drawn tree.
+     - pending rows aracs:miss:tree_time_constant and csense:spec:settling; test_tree_study,
+       test_switching_benches
    * - R3
      - The gate node g1 of the pair is a 20 ns pole outside the loop.
      - blocker
@@ -200,12 +205,13 @@ Findings of the third round
      - The g1 path is in series with the B loop and about 100 times too slow, and a ramp hides it
        because a lagging B gives a straight line of lower slope.
      - blocker
-     - Measured, not mended. The step bench reads 75 ns at every corner, a lower bound, and the rise
-       step is still 81 to 82 mA low 1 ns before turn-off. The ramp's slope is 1.06 to 1.34 V/A against
-       the static 1.99 to 2.02 V/A (sign-off run 2026-12-23 19:53 UTC). The project's own row
-       ramp_gain_error holds the ramp's slope to the static gain within 1%. In the g1 path study
-       (tt, schematic), a copy with g1 forced onto sp ends the rise step 0.12 mA from its answer
-       instead of 87 mA, and its ramp gain error is -19.4% instead of -39.9%. The settling model puts the driver's slew at 0.10 mV/ns (0.52 uA
+     - Measured, not mended. The step bench reads 75 ns at every corner and at codes 0, 16 and 31, a
+       lower bound, and the rise step is still 81 to 84 mA low 1 ns before turn-off. The ramp's gain
+       error is -33.1% to -47.7% at the worst of the three codes (sign-off run 2026-12-23 22:17 UTC).
+       The project's own row ramp_gain_error holds the ramp's slope to the static gain within 1%. In the
+       g1 path study (tt, schematic, code 16, run 2026-12-23 22:24 UTC), a copy with g1 forced onto sp
+       ends the rise step 0.13 mA from its answer instead of 87.5 mA, and its ramp gain error is -25.5%
+       instead of -39.7%. The settling model puts the driver's slew at 0.10 mV/ns (0.52 uA
        on 5.2 pF), slower than the 0.5 mV/ns of the finding. Moving g1 onto sp belongs to the
        front-end work.
      - step and ramp benches at five corners; g1 path study (g1 path settling split); settling model
@@ -237,11 +243,11 @@ Findings of the third round
    * - R21
      - Dynamics before the trim measure an output pole that the trim will slow.
      - minor
-     - Built. Both switching benches load ``out`` through a stand-in for the code-0 path, 638 Ohm from
-       the reset tap to tap 46 and the tree's budget of 1 kOhm and 50 fF, with the 200 fF load, so
-       (4818 + 1000) Ohm x 250 fF = 1.45 ns. The band is 5% of each deck's own static gain times the
-       current. The stand-in belongs to the benches, never to the block.
-     - test_switching_benches (the stand-in against the model's tap resistances)
+     - Built. The switching benches first loaded ``out`` through a stand-in for the code-0 path
+       (1.45 ns). With the tap selector drawn, the stand-in is gone, and both benches run codes 0, 16 and
+       31 on the block itself and report the worst. The band is 5% of each code's own static gain times
+       the current.
+     - test_switching_benches (no stand-in, the three codes' alter lines)
 
 Cases of the second look
 ------------------------

@@ -12,22 +12,23 @@ Variants
 --------
 
 The step bench (``benches/step.sp``) and the ramp bench (``benches/ramp.sp``)
-run at tt, 27 C, 1.2 V in three variants of the schematic:
+run at tt, 27 C, 1.2 V and at the reset code 16 in two variants of the
+schematic:
 
-=======================  =================================================================
-Variant                  Schematic and deck
-=======================  =================================================================
-As drawn                 ``netlists/csense.spice`` in the bench decks as they are
-g1 forced                a copy of the netlist with g1 held at V(sp) - d inside csense
-g1 forced, 200 fF only   the forced copy, with ``out`` loaded only by the 200 fF of the deck
-=======================  =================================================================
+=========  =============================================================
+Variant    Schematic
+=========  =============================================================
+As drawn   ``netlists/csense.spice``
+g1 forced  a copy of the netlist with g1 held at V(sp) - d inside csense
+=========  =============================================================
 
 In the forced copy a behavioural voltage source from g1 to ``vss`` holds g1 at
 V(sp) - d, so g1 follows sp with no delay. The g1 driver's output stays on g1
 and drives into that source. The source is referred to ``vss`` rather than
 placed between sp and g1, because a floating source would hang the 5.2 pF of g1
-on sp, beside its own 1.15 pF, and slow the sp pole about fivefold. Note that the driver no longer sets
-M1B's current, so M1B's drain (node x) can move in the forced copy.
+on sp, beside its own 1.15 pF, and slow the sp pole about fivefold. Note that
+the driver no longer sets M1B's current, so M1B's drain (node x) can move in the
+forced copy.
 
 The offset d is a straight line in V(sp), d = D + S (V(sp) - R), through the
 drawn block's two operating points with ``q`` low at 10 and 100 mA, read with
@@ -62,21 +63,28 @@ R     1.12070   V
 As drawn, V(sp) - V(g1) moves by 27.3 mV from 10 to 100 mA, because the pair's
 wells sit on vin and its V_SG grows with the body effect as A falls. A constant
 d would let B move against A by that amount over the range and lower the static
-gain, so the forced copy follows the line instead. Its static gain is 2.0008 V/A
-in the step deck against 2.0006 V/A as drawn (+0.01%) and 2.0008 V/A in the ramp
+gain, so the forced copy follows the line instead. Its static gain is 2.0007 V/A
+in the step deck against 2.0006 V/A as drawn (+0.01%) and 2.0007 V/A in the ramp
 deck against 2.0006 V/A as drawn (+0.01%). Every settling band and the ramp's
 gain error are taken against the static readings of the same deck, so each
 variant is judged against its own final values.
 
-The third variant removes the decks' stand-in for the code-0 path (``rtap``,
-``rtree`` and ``ctree``) and ties ``out`` to the load node with a 0 V source, so
-``out`` carries only ``cload``. The difference between the second and third
-variant is the output node's share.
+The benches load ``out`` with ``cload`` (200 fF) directly, so the output node
+seen here is that of the tap selector at the reset code, and its share stays
+within both variants. The tree study (Tap tree output time constant, section
+Results) gives its time constant at every code.
+
+Each bench deck runs codes 0, 16 and 31 in turn within one ngspice run. To keep
+the run time short, the study's copy of each deck has its line ``foreach code 0
+16 31`` changed to ``foreach code 16``, and the study stops before the first run
+when a deck does not hold exactly one such loop. Each run is measured from the
+files of code 16 (``step_static_c16.txt``, ``step_wave_c16.txt`` and those of
+the ramp bench) with the functions of the sign-off's own measurement
+(``aracs.measure``).
 
 Each run writes its deck into a folder of its own under
-``build/study/g1path/<variant>/<bench>``, reads the decks from ``benches/`` at
-run time, and is measured with the sign-off's own measurement (``python -m
-aracs.measure``). The netlist copies are written into the run folders only. The
+``build/study/g1path/<variant>/<bench>`` and reads the decks from ``benches/``
+at run time. The netlist copies are written into the run folders only. The
 settling window of each step ends 1 ns before the 50% point of the turn-off edge
 of ``q``, where ``error_end`` is read. A settling figure marked (bound) reads
 the whole on-time, 75 ns, because ``out`` was still outside its band at the end
@@ -86,66 +94,64 @@ Running the study
 -----------------
 
 You run the study with ``python -m aracs.study.g1path``. It runs the operating
-points first and then the six bench runs, two at a time. The figures below were
-made by ``python -m aracs.study.g1path`` started on 2026-12-23 20:45 UTC, and
-the 7 runs took 183 s.
+points first and then each bench in each variant, at most two runs at a time
+(``--jobs`` 1 or 2). The figures below were made by ``python -m
+aracs.study.g1path --jobs 2`` started on 2026-12-23 22:24 UTC, and the 5 runs
+took 150 s.
 
 Results
 -------
 
-=====  =======================  ====  ============  =========  ======================
-Bench  Figure                   Unit  As drawn      g1 forced  g1 forced, 200 fF only
-=====  =======================  ====  ============  =========  ======================
-step   ``settle_fall_ns``       ns    75.0 (bound)  69.2       68.6
-step   ``settle_rise_ns``       ns    75.0 (bound)  34.3       34.1
-step   ``settle_ns``            ns    75.0 (bound)  69.2       68.6
-step   ``error_fall_ma``        mA    -22.41        59.19      45.42
-step   ``error_rise_ma``        mA    -112.42       -40.80     -61.02
-step   ``error_end_fall_ma``    mA    0.83          0.37       0.36
-step   ``error_end_rise_ma``    mA    -87.11        -0.12      -0.12
-step   ``b_minus_sw_fall_mv``   mV    -5.58         -46.80     -47.09
-step   ``b_minus_sw_rise_mv``   mV    87.35         30.47      30.58
-step   ``static_gain_vpa``      V/A   2.0006        2.0008     2.0008
-ramp   ``linearity_pct``        %     5.950         39.752     27.452
-ramp   ``ramp_gain_vpa``        V/A   1.2024        1.6126     1.7125
-ramp   ``ramp_gain_error_pct``  %     -39.90        -19.40     -14.41
-ramp   ``static_gain_vpa``      V/A   2.0006        2.0008     2.0008
-=====  =======================  ====  ============  =========  ======================
+=====  =======================  ====  ============  =========
+Bench  Figure                   Unit  As drawn      g1 forced
+=====  =======================  ====  ============  =========
+step   ``settle_fall_ns``       ns    70.3          69.8
+step   ``settle_rise_ns``       ns    75.0 (bound)  34.6
+step   ``settle_ns``            ns    75.0 (bound)  69.8
+step   ``error_fall_ma``        mA    -22.41        73.57
+step   ``error_rise_ma``        mA    -112.41       -21.37
+step   ``error_end_fall_ma``    mA    0.42          0.38
+step   ``error_end_rise_ma``    mA    -87.50        -0.13
+step   ``b_minus_sw_fall_mv``   mV    -5.52         -46.43
+step   ``b_minus_sw_rise_mv``   mV    87.39         31.11
+step   ``static_gain_vpa``      V/A   2.0006        2.0007
+ramp   ``linearity_pct``        %     5.838         51.509
+ramp   ``ramp_gain_vpa``        V/A   1.2073        1.4907
+ramp   ``ramp_gain_error_pct``  %     -39.65        -25.49
+ramp   ``static_gain_vpa``      V/A   2.0006        2.0007
+=====  =======================  ====  ============  =========
 
 Linearity is worse with g1 forced because of the turn-on transient, not because
 of curvature along the ramp. In the ramp run with g1 forced, ``out`` overshoots
-to 373 mV 5.5 ns after turn-on of the measured on-time and is still +79.5 mV off
-the fitted line when the fit window opens 10 ns after turn-on, and that is the
-worst deviation of the window.
+to 324 mV 6.3 ns after turn-on of the measured on-time and is still +103.1 mV
+off the fitted line when the fit window opens 10 ns after turn-on, and that is
+the worst deviation of the window.
 
 Split
 -----
 
 The g1 path's share is the first variant less the second. The second variant is
-what the B loop, the sp pole and the output node leave, and the output node's
-share is the second variant less the third.
+what the B loop, the sp pole and the output node leave.
 
-=======================  ================  =======================  ===================  ======================
-Figure                   g1 path (1 - 2)   Left with g1 forced (2)  Output node (2 - 3)  B loop and sp pole (3)
-=======================  ================  =======================  ===================  ======================
-``settle_ns``            at least +5.8 ns  69.2 ns                  +0.6 ns              68.6 ns
-``ramp_gain_error_pct``  -20.50%           -19.40%                  -4.99%               -14.41%
-=======================  ================  =======================  ===================  ======================
+=======================  ================  =======================
+Figure                   g1 path (1 - 2)   Left with g1 forced (2)
+=======================  ================  =======================
+``settle_ns``            at least +5.2 ns  69.8 ns
+``ramp_gain_error_pct``  -14.16%           -25.49%
+=======================  ================  =======================
 
 Of ``settle_ns`` as drawn (at least 75.0 ns), the g1 path accounts for at least
-+5.8 ns. With g1 forced, the B loop, the sp pole and the output node leave 69.2
-ns, of which the output node takes +0.6 ns and the B loop with the sp pole 68.6
++5.2 ns. With g1 forced, the B loop, the sp pole and the output node leave 69.8
 ns. ``settle_ns`` is a lower bound as drawn, because ``out`` is still outside
 its band at the end of the window there.
 
-Of the ramp's gain error as drawn (-39.90%), the g1 path accounts for -20.50%.
-With g1 forced, the B loop, the sp pole and the output node leave -19.40%, of
-which the output node takes -4.99% and the B loop with the sp pole -14.41%.
+Of the ramp's gain error as drawn (-39.65%), the g1 path accounts for -14.16%.
+With g1 forced, the B loop, the sp pole and the output node leave -25.49%.
 
 Note that the overshoot at turn-on with g1 forced (see Results) lifts the start
 of the fit window and tilts the fitted line, so much of the gain error left with
 g1 forced comes from the turn-on. Over the second half of the window alone the
-slope with g1 forced is 2.0401 V/A, against the static 2.0008 V/A (+1.97%).
+slope with g1 forced is 2.0278 V/A, against the static 2.0007 V/A (+1.35%).
 
 A settling figure that is a lower bound makes each difference taken from it a
 bound as well (at least when the bound is subtracted from, at most when it is
@@ -159,13 +165,11 @@ to that of sp less d. Every attempt is listed.
 
 Every run converged at its first attempt, on the bench's own node set.
 
-======================  =====  =======  ==============  =======
-Variant                 Bench  Attempt  Deck            Outcome
-======================  =====  =======  ==============  =======
-As drawn                step   1        bench node set  ran
-As drawn                ramp   1        bench node set  ran
-g1 forced               step   1        bench node set  ran
-g1 forced               ramp   1        bench node set  ran
-g1 forced, 200 fF only  step   1        bench node set  ran
-g1 forced, 200 fF only  ramp   1        bench node set  ran
-======================  =====  =======  ==============  =======
+=========  =====  =======  ==============  =======
+Variant    Bench  Attempt  Deck            Outcome
+=========  =====  =======  ==============  =======
+As drawn   step   1        bench node set  ran
+As drawn   ramp   1        bench node set  ran
+g1 forced  step   1        bench node set  ran
+g1 forced  ramp   1        bench node set  ran
+=========  =====  =======  ==============  =======

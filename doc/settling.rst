@@ -12,8 +12,8 @@ current through four stages in series, each one lagging the one before it:
    crossover and its slew rate, the tail current over C_g1.
 3. The B loop follows g1 as one pole at its crossover, and it slews while g6
    must rise, because only MPL's current charges g6 while MN is off.
-4. The output node follows the B loop through the reset tap's source resistance
-   and the code-0 stand-in of the benches.
+4. The output node follows the B loop with the time constant of the tap tree
+   and the 200 fF load at the reset code (Tap tree output time constant).
 
 You get the model with ``python -m aracs.model``, which prints each stage at both
 step currents and, for each step, the reading error 10 ns after turn-on, the
@@ -72,14 +72,24 @@ B           1.1796 V  1.1702 V  1.0718 V
 g6          0.7689 V  0.7157 V  0.4500 V
 ==========  ========  ========  ========
 
-The stand-in of the code-0 path (638 ohm of extra tap resistance, the tree's
-1 kOhm and 50 fF, and the 200 fF load) is read from the step bench by the same
-command, so the model follows the bench if the stand-in changes. The B loop's
-crossover at each current is the tt point of section ``loop``, 11.7 MHz at 10 mA
-and 39.4 MHz at 100 mA (B loop gain, Results).
+The output stage is tau_out of the tap tree study (Tap tree output time
+constant) at tt and the reset code 16, at the step's final current: 2.004 ns at
+10 mA and 2.316 ns at 100 mA, measured on 2026-12-23 22:15 UTC. tau_out is a
+measured group delay of ``out``, not a product of a resistance and a
+capacitance. The load on ``out`` (200 fF, element ``cload`` of the step bench)
+is read from the step bench, and the model stops the settling budget when the
+tree study ran with another load. The B loop's crossover at each current is the
+tt point of section ``loop``, 11.7 MHz at 10 mA and 39.4 MHz at 100 mA (B loop
+gain, Results).
 
-All figures in this section were made by ``python -m aracs.study.settling`` on
-2026-12-23 19:51 UTC, in 29 s.
+All other figures in this section were made by ``python -m aracs.study.settling``
+on 2026-12-23 19:51 UTC, in 29 s, when the benches still loaded ``out`` through a
+stand-in for the tree and the block had no tree. The reset tap resistance above
+is therefore the ladder's alone. The model no longer reads it, and a new run
+would read it through the tree. The load term was renewed on 2026-12-23
+22:18 UTC by ``python -m aracs.study.settling --load``, which reads the step
+bench without a run and drops the terms of the earlier stand-in (extra tap
+resistance, tree resistance and tree capacitance).
 
 Note that the probe on ``sp`` reads only 1.42 kOhm at 31.6 MHz, because M1B's
 source conducts before the driver corrects M1B's current. The model keeps R_p
@@ -100,7 +110,7 @@ g1 driver, 1 / (2 pi f_c)                 126 ns       133 ns
 g1 driver slew, I_tail / C_g1             0.100 mV/ns  0.103 mV/ns
 B loop, 1 / (2 pi f_c)                    13.6 ns      4.04 ns
 g6 slew, I_MPL / C_g6                     15.8 mV/ns   18.0 mV/ns
-output, (4818 + 1000) ohm x 250 fF        1.45 ns      1.45 ns
+output, tau_out at code 16                2.00 ns      2.32 ns
 ========================================  ===========  ===========
 
 Every step needs g1 to move by 126 mV between the 10 and 100 mA points, or
@@ -125,17 +135,19 @@ title line, in ``build/study/step_tt``. ngspice started at 2026-12-23 19:46 UTC,
 and ``python -m aracs.measure step build/study/step_tt`` read its figures. A
 copy of the same deck that also saves ``sp``, g1, g6, C and x ran in
 ``build/study/step_tt_nodes`` from 2026-12-23 19:52 UTC and gave the node
-levels quoted below. The model figures are from ``python -m aracs.model`` at
-2026-12-23 20:20 UTC on the terms above.
+levels quoted below. Both bench runs loaded ``out`` through the stand-in for the
+code-0 path (1.45 ns). The model figures are from ``python -m aracs.model`` at
+2026-12-23 22:19 UTC on the terms above, with the tree study's output stage,
+which moves none of them by more than 0.4 mA from the stand-in's.
 
 =====================  ====  ==============  =================  ===============
 Figure                 Step  Model, held     Model, relaxed     Bench
 =====================  ====  ==============  =================  ===============
-error at 10 ns         fall  +88.1 mA        -9.7 mA            -22.4 mA
+error at 10 ns         fall  +88.3 mA        -9.7 mA            -22.4 mA
 error at 74 ns         fall  +81.0 mA        -6.1 mA            +0.83 mA
 time to 5%             fall  beyond 75 ns    beyond 75 ns       75 ns, a lower bound
-error at 10 ns         rise  -86.4 mA        -96.0 mA           -112.4 mA
-error at 74 ns         rise  -80.1 mA        -89.5 mA           -87.1 mA
+error at 10 ns         rise  -86.7 mA        -96.4 mA           -112.4 mA
+error at 74 ns         rise  -80.2 mA        -89.6 mA           -87.1 mA
 time to 5%             rise  beyond 75 ns    beyond 75 ns       75 ns, a lower bound
 =====================  ====  ==============  =================  ===============
 
@@ -167,7 +179,7 @@ and reads low by 6.1 mA at 74 ns because the driver slews that 12 mV at
 0.1 mV/ns, while the bench's g1 starts below the 10 mA level. At 10 ns the
 bench's ``out`` is still at its collapsed 0 V, which reads 12.4 mA below the
 zero-current reading, so its error is -22.4 mA against the relaxed state's
--9.7 mA and the held state's +88.1 mA.
+-9.7 mA and the held state's +88.3 mA.
 
 The agreement therefore holds where the g1 driver's slew decides the figure,
 and it fails where the off-time collapse of ``out`` and g6 or the history of
@@ -178,13 +190,22 @@ Using the model
 ---------------
 
 You can see the effect of a change of the design on settling by running
-``python -m aracs.study.settling`` and then ``python -m aracs.model``. A study
-that cannot run, or a section ``settling`` with a term missing or garbled,
-stops the settling budget with a message that names the term, and the other
-budgets still print. The model checks the relaxed state against the 7 ns design
-target and the 10 ns specification, the g6 preset against the 25 ns off-time,
-the output time constant at the slowest code against 1.5 ns and the B loop's
-least phase margin against 60 deg.
+``python -m aracs.study.settling`` and ``python -m aracs.study.tree`` and then
+``python -m aracs.model``. A study that cannot run, or a section ``settling`` or
+``tree`` with a term missing or garbled, stops the settling budget with a
+message that names the term, and the other budgets still print. The model
+checks the relaxed state against the 7 ns design target and the 10 ns
+specification, the g6 preset against the 25 ns off-time, the B loop's least
+phase margin against 60 deg, and the output time constant against 1.5 ns at
+each step current. The last check takes the measured tau_out of the worst code
+of the tree study at tt, and it is not met:
+
+=======  ==========  =======  ======
+Current  Worst code  tau_out  Limit
+=======  ==========  =======  ======
+10 mA    0           2.26 ns  1.5 ns
+100 mA   4           2.43 ns  1.5 ns
+=======  ==========  =======  ======
 
 The model holds for the schematic at tt only, because the study runs only
 there. The B loop as one pole is a fair description only above the phase margin

@@ -12,14 +12,17 @@ from aracs.study import NETLIST, StudyError, g1path
 TEXT = NETLIST.read_text()
 
 DECK = """* toy bench
-xdut vin sw q vdda 0 ibias out csense
-rtap out tap46 638
-rtree tap46 outc 1k
-ctree outc 0 50f
-cload outc 0 200f
+xdut vin sw q vdda 0 ibias out trim4 trim3 trim2 trim1 trim0 csense
+cload out 0 200f
 .nodeset v(sw)={vdd} v(xdut.sp)={vdd-0.025} v(xdut.g1)={vdd-0.45}
-+ v(out)=0.033 v(tap46)=0.033 v(outc)=0.033
-.save v(outc)
++ v(out)=0.033
+.save v(out)
+.control
+* foreach code 0 16 31 runs each code in turn
+foreach code 0 16 31
+  echo "$code" > toy_static_c{$code}.txt
+end
+.endc
 .end
 """
 
@@ -116,41 +119,62 @@ def test_forcing_takes_terms_just_inside_the_limits(field, value):
     assert g1path.forcing_sources(forced) == [g1path.FORCE]
 
 
-# Stand-in
-def test_stand_in_gives_way_to_a_tie():
-    say("stand-in removed")
-    text = g1path.strip_stand_in(DECK)
-    names = [words[0] for words in elements(text)]
-    assert not {"rtap", "rtree", "ctree"} & set(names)
-    assert ["vtie_out", "out", "outc", "0"] in elements(text)
-    assert ["cload", "outc", "0", "200f"] in elements(text)
-    assert "tap46" not in text
-    assert "v(outc)=0.033" in text and "v(xdut.g1)={vdd-0.45}" in text
+# Reset code
+def loops(text):
+    return [line.strip() for line in text.splitlines() if line.split()[:2] == ["foreach", "code"]]
+
+
+def test_reset_code_replaces_the_loop_line_alone():
+    say("loop cut to the reset code")
+    text = g1path.reset_code_only(DECK)
+    assert loops(text) == ["foreach code 16"]
+    assert [line.strip() for line in text.splitlines()].count("foreach code 16") == 1
+    changed = [(before, after) for before, after in zip(DECK.splitlines(), text.splitlines()) if before != after]
+    assert changed == [("foreach code 0 16 31", "foreach code 16")]
+    assert "* foreach code 0 16 31 runs each code in turn" in text
 
 
 @pytest.mark.parametrize("bench", sorted(g1path.BENCHES))
-def test_stand_in_leaves_the_benches(bench):
-    say(f"stand-in removed from the {bench} bench")
-    text = g1path.strip_stand_in(g1path.BENCHES[bench].read_text())
-    assert sum(words[0] == g1path.TIE for words in elements(text)) == 1
-    assert not re.search(r"^(rtap|rtree|ctree) ", text, re.M)
+def test_reset_code_leaves_the_benches(bench):
+    say(f"{bench} bench cut to the reset code")
+    deck = g1path.BENCHES[bench].read_text()
+    text = g1path.reset_code_only(deck)
+    assert [line.strip() for line in text.splitlines()].count("foreach code 16") == 1
+    assert loops(text) == ["foreach code 16"]
+    assert len(text.splitlines()) == len(deck.splitlines())
+    assert f"{bench}_static_c{{$code}}.txt" in text and f"{bench}_wave_c{{$code}}.txt" in text
+
+
+def test_reset_code_takes_other_spacing():
+    say("loop with its own indentation and spacing")
+    text = g1path.reset_code_only(DECK.replace("foreach code 0 16 31\n", "  foreach  code 0\t16 31\n"))
+    assert "\n  foreach code 16\n" in text
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("rtap out tap46 638\n", ""), "one rtap line, found 0"),
-    (lambda text: text.replace("rtree tap46 outc 1k\n", ""), "one rtree line, found 0"),
-    (lambda text: text.replace("ctree outc 0 50f\n", ""), "one ctree line, found 0"),
-    (lambda text: text.replace("ctree outc 0 50f\n", "ctree outc 0 50f\nctree outc 0 50f\n"),
-     "one ctree line, found 2"),
-    (lambda text: text.replace("cload outc 0 200f\n", ""), "one cload line, found 0"),
-    (lambda text: text.replace("rtap out tap46", "rtap tap46 out"), "rtap does not start at out"),
-    (lambda text: text.replace(".save v(outc)", ".save v(outc) v(tap46)"), "tap46 is still used"),
-    (lambda text: g1path.strip_stand_in(text), "one rtap line, found 0"),
+    (lambda text: text.replace("foreach code 0 16 31\n", ""), "one loop 'foreach code 0 16 31', found 0"),
+    (lambda text: text.replace("foreach code 0 16 31\n", "foreach code 0 16 31\nforeach code 0 16 31\n"),
+     "one loop 'foreach code 0 16 31', found 2"),
+    (lambda text: text.replace(".endc", "foreach code 16\nend\n.endc"), "found 2"),
+    (lambda text: text.replace("foreach code 0 16 31", "foreach code 0 16"), "reads 'foreach code 0 16'"),
+    (lambda text: text.replace("foreach code 0 16 31", "foreach code 0 16 31 31"), "reads 'foreach code 0 16 31 31'"),
+    (lambda text: g1path.reset_code_only(text), "reads 'foreach code 16'"),
+    (lambda text: "", "found 0"),
 ])
-def test_stand_in_removal_fails_on_unexpected_deck(change, message):
-    say(f"stand-in removal where {message}")
+def test_reset_code_fails_on_unexpected_deck(change, message):
+    say(f"loop cut where {message}")
     with pytest.raises(StudyError, match=message):
-        g1path.strip_stand_in(change(DECK))
+        g1path.reset_code_only(change(DECK))
+
+
+@pytest.mark.parametrize("bench", sorted(g1path.BENCHES))
+def test_study_deck_runs_the_reset_code_on_the_netlist(bench):
+    say(f"study deck of the {bench} bench")
+    text = g1path.study_deck(bench, "/tmp/csense.spice", "forced")
+    lines = text.splitlines()
+    assert lines[0] == g1path.BENCHES[bench].read_text().splitlines()[0]
+    assert ".include /tmp/csense.spice" in lines
+    assert loops(text) == ["foreach code 16"]
 
 
 # Node set and deck
@@ -175,28 +199,25 @@ def test_schematic_deck_keeps_the_title_first():
     lines = text.splitlines()
     assert lines[0] == "* toy bench"
     assert lines.count("* toy bench") == 1
-    assert lines.index(".include /tmp/csense.spice") < lines.index("xdut vin sw q vdda 0 ibias out csense")
+    assert lines.index(".include /tmp/csense.spice") < lines.index("xdut vin sw q vdda 0 ibias out trim4 trim3 trim2 trim1 trim0 csense")
     assert ".temp 27" in lines
     with pytest.raises(StudyError, match="title"):
         g1path.schematic_deck("\n" + DECK, "/tmp/csense.spice", "g1 path study")
 
 
 # Split
-def shares(drawn, forced, bare):
-    return {"drawn": g1path.figure(drawn), "forced": g1path.figure(forced), "bare": g1path.figure(bare)}
+def shares(drawn, forced):
+    return {"drawn": g1path.figure(drawn), "forced": g1path.figure(forced)}
 
 
-@pytest.mark.parametrize("drawn, forced, bare, g1, output", [
-    (60.0, 20.0, 12.5, 40.0, 7.5),
-    (12.5, 20.0, 60.0, -7.5, -40.0),
-])
-def test_split_in_both_orders(drawn, forced, bare, g1, output):
-    say(f"split of {drawn}, {forced} and {bare}")
-    parts = g1path.split(shares(drawn, forced, bare))
+@pytest.mark.parametrize("drawn, forced, g1", [(60.0, 20.0, 40.0), (20.0, 60.0, -40.0)])
+def test_split_in_both_orders(drawn, forced, g1):
+    say(f"split of {drawn} and {forced}")
+    parts = g1path.split(shares(drawn, forced))
+    assert set(parts) == {"g1", "rest"}
     assert parts["g1"] == g1path.Share(g1, "exact")
-    assert parts["output"] == g1path.Share(output, "exact")
-    assert parts["rest"].value == forced and parts["front"].value == bare
-    assert parts["g1"].value + parts["output"].value + parts["front"].value == pytest.approx(drawn)
+    assert parts["rest"] == g1path.Share(forced, "exact")
+    assert parts["g1"].value + parts["rest"].value == pytest.approx(drawn)
 
 
 def test_split_carries_lower_bounds():
@@ -209,11 +230,12 @@ def test_split_carries_lower_bounds():
     assert g1path.Share(29.0, "at least").text("ns", 1) == "at least +29.0 ns"
 
 
-def test_split_fails_without_a_variant_or_a_number():
-    say("split without a variant")
-    parts = shares(60.0, 20.0, 12.5)
-    del parts["bare"]
-    with pytest.raises(StudyError, match="no figure for bare"):
+@pytest.mark.parametrize("variant", g1path.VARIANTS)
+def test_split_fails_without_a_variant_or_a_number(variant):
+    say(f"split without {variant}")
+    parts = shares(60.0, 20.0)
+    del parts[variant]
+    with pytest.raises(StudyError, match=f"no figure for {variant}"):
         g1path.split(parts)
     with pytest.raises(StudyError, match="finite"):
         g1path.figure(math.nan)
@@ -313,6 +335,53 @@ def test_ramp_profile_fails_without_the_measured_on_time():
         g1path.ramp_profile(short)
 
 
+# Reset-code files
+def wave_rows(wave, names):
+    return "\n".join(" ".join(f"{moment:.6e} {wave.vectors[name][index]:.9e}" for name in names)
+                     for index, moment in enumerate(wave.time)) + "\n"
+
+
+def write_ramp(folder, code, static):
+    (folder / f"ramp_static_c{code}.txt").write_text(static)
+    (folder / f"ramp_wave_c{code}.txt").write_text(wave_rows(ramp_wave(0.0), g1path.VECTORS["ramp"]))
+
+
+def test_measure_run_takes_code_16_over_its_neighbours(tmp_path):
+    say("ramp figures from code 16 beside codes 0 and 31")
+    write_ramp(tmp_path, 0, "0.0 0.36\n")
+    write_ramp(tmp_path, 16, "0.02 0.2\n")
+    write_ramp(tmp_path, 31, "0.0 0.09\n")
+    figures, bounds = g1path.measure_run(tmp_path, "ramp")
+    assert bounds == []
+    assert figures["static_gain_vpa"] == pytest.approx(2.0)
+    assert figures["ramp_gain_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("bench", sorted(g1path.BENCHES))
+@pytest.mark.parametrize("name", ["{bench}_static.txt", "{bench}_static_c0.txt", "{bench}_static_c31.txt"])
+def test_measure_run_fails_without_the_reset_code(tmp_path, bench, name):
+    say(f"{bench} figures with only {name.format(bench=bench)}")
+    (tmp_path / name.format(bench=bench)).write_text("0.02 0.2\n")
+    with pytest.raises(measure.MeasureError, match=f"{bench}_static_c16.txt: missing"):
+        g1path.measure_run(tmp_path, bench)
+
+
+@pytest.mark.parametrize("static, wave, message", [
+    ("0.02 0.2x\n", None, "not a number"),
+    ("0.02\n", None, "expected the outputs at 10 and 100 mA"),
+    ("0.2 0.02\n", None, "not above"),
+    ("0.02 0.2\n", "", "ramp_wave_c16.txt: 0 rows"),
+    ("0.02 0.2\n", "garbled\n" * 20, "ramp_wave_c16.txt:1: expected 6 columns"),
+])
+def test_measure_run_fails_on_garbled_files(tmp_path, static, wave, message):
+    say(f"ramp figures where {message}")
+    write_ramp(tmp_path, 16, static)
+    if wave is not None:
+        (tmp_path / "ramp_wave_c16.txt").write_text(wave)
+    with pytest.raises(measure.MeasureError, match=message):
+        g1path.measure_run(tmp_path, "ramp")
+
+
 # Document helpers
 def ramp_result(variant, linearity, folder=None):
     figures = {"linearity_pct": linearity, "ramp_gain_vpa": 1.6, "ramp_gain_error_pct": -20.0,
@@ -329,29 +398,32 @@ def test_linearity_text_stays_out_unless_forcing_is_worse(drawn, forced):
 
 def test_linearity_text_reads_the_forced_wave(tmp_path):
     say("linearity text from a written wave")
-    wave = ramp_wave(0.3)
-    rows = [" ".join(f"{moment:.6e} {wave.vectors[name][index]:.9e}" for name in g1path.VECTORS["ramp"])
-            for index, moment in enumerate(wave.time)]
-    (tmp_path / "ramp_wave.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / "ramp_wave_c16.txt").write_text(wave_rows(ramp_wave(0.3), g1path.VECTORS["ramp"]))
     results = {"drawn ramp": ramp_result("drawn", 5.0), "forced ramp": ramp_result("forced", 5.001, tmp_path)}
     text = " ".join(g1path.linearity_text(results).split())
     assert "because of the turn-on transient" in text and "worst deviation of the window" in text
 
 
-@pytest.mark.parametrize("content", [None, "1 2 3\n", "garbled\n" * 20])
-def test_linearity_text_fails_on_a_bad_wave(tmp_path, content):
-    say(f"linearity text from a wave file holding {content!r}")
+@pytest.mark.parametrize("name, content", [
+    ("ramp_wave_c16.txt", None),
+    ("ramp_wave_c16.txt", "1 2 3\n"),
+    ("ramp_wave_c16.txt", "garbled\n" * 20),
+    ("ramp_wave.txt", ""),
+    ("ramp_wave_c0.txt", ""),
+])
+def test_linearity_text_fails_on_a_bad_wave(tmp_path, name, content):
+    say(f"linearity text from {name} holding {content!r}")
     if content is not None:
-        (tmp_path / "ramp_wave.txt").write_text(content)
+        (tmp_path / name).write_text(content or wave_rows(ramp_wave(0.3), g1path.VECTORS["ramp"]))
     results = {"drawn ramp": ramp_result("drawn", 5.0), "forced ramp": ramp_result("forced", 6.0, tmp_path)}
-    with pytest.raises(StudyError, match="linearity with g1 forced"):
+    with pytest.raises(StudyError, match="linearity with g1 forced.*ramp_wave_c16.txt"):
         g1path.linearity_text(results)
 
 
 def test_split_text_names_each_lower_bound():
     say("split text with a bound as drawn")
     results = {}
-    for variant, settle, bounds in (("drawn", 75.0, ["fall"]), ("forced", 46.0, []), ("bare", 45.0, [])):
+    for variant, settle, bounds in (("drawn", 75.0, ["fall"]), ("forced", 46.0, [])):
         results[f"{variant} step"] = g1path.Result(variant, "step", {"settle_ns": settle}, bounds, [])
         results[f"{variant} ramp"] = g1path.Result(variant, "ramp", {"ramp_gain_error_pct": -10.0,
                                                                      "linearity_pct": 1.0}, [], [])

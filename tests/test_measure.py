@@ -1,5 +1,6 @@
 """Step and ramp measurements."""
 
+import functools
 import math
 import subprocess
 from pathlib import Path
@@ -193,37 +194,144 @@ def test_ramp_current_check():
         measure.ramp_figures(wave, STATIC, VDD)
 
 
+# Worst over the codes
+@pytest.mark.parametrize("values, signed, expected", [
+    ({0: 1.0, 16: 3.0, 31: 2.0}, False, (16, 3.0)),
+    ({0: 3.0, 16: 1.0, 31: 2.0}, False, (0, 3.0)),
+    ({0: -5.0, 16: 4.0, 31: 1.0}, False, (16, 4.0)),
+    ({0: -5.0, 16: 4.0, 31: 1.0}, True, (0, -5.0)),
+    ({0: 4.0, 16: -5.0, 31: 1.0}, True, (16, -5.0)),
+    ({0: 1.0, 16: 2.0, 31: -2.5}, True, (31, -2.5)),
+])
+def test_worst_in_both_orders(values, signed, expected):
+    assert measure.worst("x", values, signed=signed) == expected
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({0: 2.0, 16: -2.0, 31: 1.0}, (0, 2.0)),
+    ({0: -2.0, 16: 2.0, 31: 1.0}, (0, -2.0)),
+    ({0: 1.0, 16: -2.0, 31: 2.0}, (16, -2.0)),
+    ({31: 2.0, 16: -2.0, 0: 1.0}, (16, -2.0)),
+])
+def test_worst_tie_goes_to_the_first_code(values, expected):
+    assert measure.worst("x", values, signed=True) == expected
+
+
+@pytest.mark.parametrize("values, match", [
+    ({0: 1.0, 16: 2.0}, "code 31"),
+    ({}, "code 0, 16, 31"),
+    ({0: 1.0, 16: float("nan"), 31: 2.0}, "not finite"),
+])
+def test_worst_fails_on_a_missing_or_bad_code(values, match):
+    with pytest.raises(MeasureError, match=match):
+        measure.worst("settle_ns", values)
+
+
+@pytest.mark.parametrize("errors, code", [((-10.0, -30.0, 20.0), 16), ((-30.0, 10.0, 20.0), 0)])
+def test_ramp_gain_follows_the_code_of_the_worst_gain_error(errors, code):
+    per_code = {each: {"linearity_pct": 1.0, "ramp_gain_vpa": GAIN * (1 + error / 100), "ramp_gain_error_pct": error}
+                for each, error in zip(measure.CODES, errors)}
+    figures = measure.combine(per_code)
+    assert figures["ramp_gain_error_pct"] == -30.0
+    assert figures["ramp_gain_vpa"] == pytest.approx(GAIN * 0.7)
+    assert figures[f"ramp_gain_vpa_c{code}"] == figures["ramp_gain_vpa"]
+
+
+def test_combine_fails_when_a_code_lacks_a_figure():
+    per_code = {code: {"settle_ns": 1.0} for code in measure.CODES}
+    del per_code[31]["settle_ns"]
+    with pytest.raises(MeasureError, match="settle_ns: no figure at code 31"):
+        measure.combine(per_code)
+    del per_code[31]
+    with pytest.raises(MeasureError, match="no run of code 31"):
+        measure.combine(per_code)
+
+
 # Files
-def write_step(folder, rows=None, static="0.045 0.225"):
-    folder.mkdir(parents=True, exist_ok=True)
-    if static is not None:
-        (folder / "step_static.txt").write_text(static + "\n")
-    if rows is None:
-        wave = step_wave([0.01, 0.1, 0.01], exponential(RISE_FALL, 2.0))
-        rows = []
-        for index, moment in enumerate(wave.time):
-            fields = []
-            for name in measure.STEP_VECTORS:
-                fields += [f"{moment:.10e}", f"{wave.vectors[name][index]:.10e}"]
-            rows.append(" ".join(fields))
-    (folder / "step_wave.txt").write_text("\n".join(rows) + "\n")
+def table(wave, names):
+    rows = []
+    for index, moment in enumerate(wave.time):
+        fields = []
+        for name in names:
+            fields += [f"{moment:.10e}", f"{wave.vectors[name][index]:.10e}"]
+        rows.append(" ".join(fields))
     return rows
 
 
-def test_command_prints_figures(tmp_path, capsys):
-    write_step(tmp_path)
+@functools.lru_cache(maxsize=None)
+def step_table(tau):
+    return tuple(table(step_wave([0.01, 0.1, 0.01], exponential(RISE_FALL, tau)), measure.STEP_VECTORS))
+
+
+def write_step(folder, taus=(2.0, 2.0, 2.0)):
+    """Write a step run of every code, each settling with its own time constant; return the rows."""
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = {}
+    for code, tau in zip(measure.CODES, taus):
+        print(f"writing step code {code}, tau {tau} ns")
+        (folder / measure.static_name("step", code)).write_text(f"{reading(0.01)} {reading(0.1)}\n")
+        rows[code] = list(step_table(tau))
+        (folder / measure.wave_name("step", code)).write_text("\n".join(rows[code]) + "\n")
+    return rows
+
+
+def write_ramp(folder, slopes):
+    """Write a ramp run of every code with out at its own share of the static gain."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for code, slope in zip(measure.CODES, slopes):
+        print(f"writing ramp code {code}, slope {slope} of the static gain")
+        (folder / measure.static_name("ramp", code)).write_text(f"{reading(0.01)} {reading(0.1)}\n")
+        wave = ramp_wave(lambda current, slope=slope: PEDESTAL + slope * GAIN * current)
+        (folder / measure.wave_name("ramp", code)).write_text("\n".join(table(wave, measure.RAMP_VECTORS)) + "\n")
+
+
+def printed_figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("taus, code", [((1.0, 4.0, 2.0), 16), ((4.0, 1.0, 2.0), 0)])
+def test_command_prints_the_worst_code_and_each_code(tmp_path, capsys, taus, code):
+    write_step(tmp_path, taus)
     assert measure.main(["step", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert "settle_ns = " in printed
+    figures = printed_figures(printed)
     assert "lower bound" not in printed
+    for name in ("settle_ns", "settle_rise_ns", "settle_fall_ns"):
+        assert figures[name] == figures[f"{name}_c{code}"]
+        assert figures[name] == max(figures[f"{name}_c{each}"] for each in measure.CODES)
+    for each in measure.CODES:
+        assert f"v10_v_c{each}" in figures and f"error_rise_ma_c{each}" in figures
+
+    # The slowest code lags most 10 ns after turn-on, a negative error
+    assert figures["error_rise_ma"] == figures[f"error_rise_ma_c{code}"] < 0
 
 
+@pytest.mark.parametrize("slopes, code", [((0.9, 1.05, 1.0), 0), ((1.0, 1.05, 0.9), 31)])
+def test_command_prints_the_ramp_gain_of_the_worst_code(tmp_path, capsys, slopes, code):
+    write_ramp(tmp_path, slopes)
+    assert measure.main(["ramp", str(tmp_path)]) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["ramp_gain_error_pct"] == pytest.approx(-10.0, abs=1e-4)
+    assert figures["ramp_gain_vpa"] == figures[f"ramp_gain_vpa_c{code}"] == pytest.approx(0.9 * GAIN, rel=1e-5)
+    assert figures["ramp_gain_error_pct_c16"] == pytest.approx(5.0, abs=1e-4)
+
+
+def test_command_names_the_code_of_a_lower_bound(tmp_path, capsys):
+    write_step(tmp_path, (2.0, 2.0, 30.0))
+    assert measure.main(["step", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert printed_figures(printed)["settle_ns"] == pytest.approx(75.0, abs=0.05)
+    assert "settle_rise_ns is a lower bound at code 31" in printed
+    assert "at code 0" not in printed and "at code 16" not in printed
+
+
+@pytest.mark.parametrize("code", [0, 31])
 @pytest.mark.parametrize("case", ["no_wave", "no_static", "short_row", "word", "nan", "times_differ",
                                   "time_falls", "few_rows", "static_one_value", "static_word", "static_order"])
-def test_command_fails_on_missing_or_garbled_input(tmp_path, case):
-    rows = write_step(tmp_path)
-    wave = tmp_path / "step_wave.txt"
-    static = tmp_path / "step_static.txt"
+def test_command_fails_on_missing_or_garbled_input(tmp_path, capsys, case, code):
+    rows = write_step(tmp_path)[code]
+    wave = tmp_path / measure.wave_name("step", code)
+    static = tmp_path / measure.static_name("step", code)
     if case == "no_wave":
         wave.unlink()
     elif case == "no_static":
@@ -251,11 +359,23 @@ def test_command_fails_on_missing_or_garbled_input(tmp_path, case):
     if case in ("short_row", "word", "nan", "times_differ", "time_falls", "few_rows"):
         wave.write_text("\n".join(rows) + "\n")
     assert measure.main(["step", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert f"step: code {code}: " in captured.err
+    assert " = " not in captured.out
+
+
+def test_command_fails_on_a_run_of_the_reset_code_alone(tmp_path, capsys):
+    write_step(tmp_path)
+    for code in (0, 31):
+        (tmp_path / measure.static_name("step", code)).unlink()
+        (tmp_path / measure.wave_name("step", code)).unlink()
+    assert measure.main(["step", str(tmp_path)]) == 1
+    assert "code 0" in capsys.readouterr().err
 
 
 # Stand-ins run through the benches' own stimulus and control lines
 def stand_in(bench, block):
-    """Return a bench deck with the block and the code-0 load replaced by an ideal stand-in."""
+    """Return a bench deck with the block and its output load replaced by an ideal stand-in."""
     lines = []
     skipping = False
     for line in (ROOT / "benches" / bench).read_text().splitlines():
@@ -263,7 +383,7 @@ def stand_in(bench, block):
             continue
         skipping = False
         word = line.split()[0].lower() if line.split() else ""
-        if word in ("xdut", "rtap", "rtree", "ctree", "cload", ".nodeset"):
+        if word in ("xdut", "cload", ".nodeset"):
             skipping = word == ".nodeset"
             continue
         if word == "istart":
@@ -274,15 +394,26 @@ def stand_in(bench, block):
 
 
 def run_stand_in(folder, bench, block):
+    """Run a stand-in deck and return each code's static outputs and waveform."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "run.sp").write_text(stand_in(bench, block))
+    print(f"running {bench} on a stand-in in {folder}")
     done = subprocess.run([sim.ngspice(), "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     name = bench.split(".")[0]
-    wave = measure.read_wave(folder / f"{name}_wave.txt",
-                             measure.STEP_VECTORS if name == "step" else measure.RAMP_VECTORS)
-    return measure.read_static(folder / f"{name}_static.txt"), wave
+    for code in measure.CODES:
+        assert f"{name}: code {code}, transient" in done.stdout
+    runs = {}
+    for code in measure.CODES:
+        wave = measure.read_wave(folder / measure.wave_name(name, code),
+                                 measure.STEP_VECTORS if name == "step" else measure.RAMP_VECTORS)
+        static = measure.read_static(folder / measure.static_name(name, code))
+
+        # Start each transient at the 10 mA reading, not at the sweep's last point
+        assert wave.vectors["out"][0] == pytest.approx(static[0], abs=1e-6), f"code {code}"
+        runs[code] = static, wave
+    return runs
 
 
 SWITCH = ["bswitch vin sw i = (1 - v(q) / 1.2) * (v(vin) - v(sw))"]
@@ -291,29 +422,33 @@ SWITCH = ["bswitch vin sw i = (1 - v(q) / 1.2) * (v(vin) - v(sw))"]
 def test_step_bench_on_a_first_order_stand_in(tmp_path):
     tau = 5e-9
     block = SWITCH + ["bideal ideal 0 v = 0.025 + 2 * (i(vsense) + i(vforced))",
-                      "rstand ideal outc 1k", f"cstand outc 0 {tau / 1e3:g}"]
-    static, wave = run_stand_in(tmp_path, "step.sp", block)
-    figures, bounds = measure.step_figures(wave, static, VDD)
-    assert bounds == []
-    assert static == pytest.approx((0.045, 0.225), abs=1e-6)
+                      "rstand ideal out 1k", f"cstand out 0 {tau / 1e3:g}"]
+    runs = run_stand_in(tmp_path, "step.sp", block)
+    for code, (static, wave) in runs.items():
+        figures, bounds = measure.step_figures(wave, static, VDD)
+        assert bounds == []
+        assert static == pytest.approx((0.045, 0.225), abs=1e-6)
 
-    # Take the lag at turn-on of an RC behind the 25 ns off-time ramp of 90 mA
-    lag = 0.09 / 25e-9 * tau * (1 - math.exp(-25e-9 / tau))
-    for step, current in (("rise", 0.1), ("fall", 0.01)):
-        expected = tau * math.log(lag / (0.05 * current)) * 1e9
-        assert figures[f"settle_{step}_ns"] == pytest.approx(expected, rel=0.02), step
+        # Take the lag at turn-on of an RC behind the 25 ns off-time ramp of 90 mA
+        lag = 0.09 / 25e-9 * tau * (1 - math.exp(-25e-9 / tau))
+        for step, current in (("rise", 0.1), ("fall", 0.01)):
+            expected = tau * math.log(lag / (0.05 * current)) * 1e9
+            assert figures[f"settle_{step}_ns"] == pytest.approx(expected, rel=0.02), (code, step)
+    assert measure.main(["step", str(tmp_path)]) == 0
 
 
 def test_ramp_bench_on_a_bowed_stand_in(tmp_path):
     bow = 6.0
-    block = SWITCH + [f"bideal outc 0 v = 0.025 + 2 * (i(vsense) + i(vforced))"
+    block = SWITCH + [f"bideal out 0 v = 0.025 + 2 * (i(vsense) + i(vforced))"
                       f" + {bow} * (i(vsense) + i(vforced) - 0.06) ^ 2"]
-    static, wave = run_stand_in(tmp_path, "ramp.sp", block)
-    figures = measure.ramp_figures(wave, static, VDD)
-    half = (figures["window_end_ma"] - figures["window_start_ma"]) / 2 * 1e-3
-    expected = 2 / 3 * bow * half ** 2 / (figures["static_gain_vpa"] * 0.1) * 100
-    assert figures["linearity_pct"] == pytest.approx(expected, rel=0.02)
-    assert figures["static_gain_vpa"] == pytest.approx(2 - 0.01 * bow, rel=1e-4)
+    runs = run_stand_in(tmp_path, "ramp.sp", block)
+    for code, (static, wave) in runs.items():
+        figures = measure.ramp_figures(wave, static, VDD)
+        half = (figures["window_end_ma"] - figures["window_start_ma"]) / 2 * 1e-3
+        expected = 2 / 3 * bow * half ** 2 / (figures["static_gain_vpa"] * 0.1) * 100
+        assert figures["linearity_pct"] == pytest.approx(expected, rel=0.02), code
+        assert figures["static_gain_vpa"] == pytest.approx(2 - 0.01 * bow, rel=1e-4), code
+    assert measure.main(["ramp", str(tmp_path)]) == 0
 
 
 def test_step_window_ends_before_the_turn_off_edge():

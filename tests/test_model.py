@@ -554,8 +554,7 @@ LEVELS = {"0ma": (1.2, 1.18, 0.82, 1.18, 0.77), "10ma": (1.19, 1.17, 0.81, 1.17,
 STAGE_TERMS = {"pedestal_resistance": 2000.0, "sp_capacitance": 1e-12, "g1_capacitance": 5e-12,
                "g1_sp_capacitance": 0.35e-12, "driver_tail_current": 0.5e-6, "driver_crossover": 1.25e6,
                "g6_capacitance": 0.65e-12, "g6_charge_current": 10e-6, "tap_resistance": 4180.0}
-SETTLING_TERMS = {"extra_tap_resistance": 638.0, "tree_resistance": 1000.0, "tree_capacitance": 50e-15,
-                  "load_capacitance": 200e-15,
+SETTLING_TERMS = {"load_capacitance": 200e-15,
                   **{f"{node}_level_{point}": level for point, levels in LEVELS.items()
                      for node, level in zip(("sw", "sp", "g1", "b", "g6"), levels)},
                   **{f"{name}_{point}": value for point in ("10ma", "100ma") for name, value in STAGE_TERMS.items()}}
@@ -565,16 +564,27 @@ FAST_LOOP = {"dc_gain": 1000.0, "crossover_hz": 1e15, "phase_margin": 90.0}
 FAST_POINTS = {"tt, 10 mA": FAST_LOOP, "tt, 100 mA": FAST_LOOP}
 
 
-def fast_terms(output_tau):
-    terms = dict(SETTLING_TERMS, extra_tap_resistance=0.0, tree_resistance=0.0, tree_capacitance=0.0)
+def fast_terms():
+    terms = dict(SETTLING_TERMS)
     for point in ("10ma", "100ma"):
         terms.update({f"pedestal_resistance_{point}": 1.0, f"sp_capacitance_{point}": 1e-15,
                       f"g1_sp_capacitance_{point}": terms[f"g1_capacitance_{point}"],
-                      f"driver_crossover_{point}": 1e15, f"g6_charge_current_{point}": 1.0,
-                      f"tap_resistance_{point}": output_tau / 200e-15})
+                      f"driver_crossover_{point}": 1e15, f"g6_charge_current_{point}": 1.0})
     for point in ("0ma", "10ma", "100ma"):
         terms[f"g1_level_{point}"] = terms[f"sp_level_{point}"]
     return terms
+
+
+def outputs(reset=1.25e-9, others=1e-9, **changes):
+    """Output time constants of every code at both step points, reset at code 16, changes as point_code=tau."""
+    taus = {point: {code: reset if code == 16 else others for code in range(32)} for point in ("10ma", "100ma")}
+    for name, tau in changes.items():
+        point, code = name.split("_")
+        taus[point][int(code)] = tau
+    return taus
+
+
+OUTPUTS = outputs()
 
 
 def settling_points(low, high):
@@ -603,7 +613,7 @@ def test_b_loop_without_gain_has_no_crossover():
     assert loop["tau"] == math.inf
     with pytest.raises(InputError, match="no gain to cross over"):
         budgets.settling_budget(settling_points(dict(LOOP, c_node_resistance=1e3), LOOP), SETTLING_TERMS,
-                                {0: 4000.0})
+                                OUTPUTS)
 
 
 @pytest.mark.parametrize("change", [{"b_node_capacitance": 0.0}, {"c_node_resistance": None},
@@ -622,16 +632,38 @@ def test_b_loop_rejects_missing():
 
 
 def test_worst_output_in_both_orders():
-    assert budgets.worst_output({0: 4000.0, 16: 3000.0}, 1000.0, 50e-15) == (0, pytest.approx(1.25e-9))
-    assert budgets.worst_output({0: 3000.0, 16: 4000.0}, 1000.0, 50e-15) == (16, pytest.approx(1.25e-9))
-    taps = {code: transfer.tap_resistance(code, HAND) for code in range(32)}
-    assert budgets.worst_output(taps, 0.0, 0.0)[0] == 1
+    assert budgets.worst_output({0: 2.4e-9, 16: 2.3e-9}) == (0, 2.4e-9)
+    assert budgets.worst_output({16: 2.3e-9, 0: 2.4e-9}) == (0, 2.4e-9)
+    assert budgets.worst_output({0: 2.3e-9, 16: 2.4e-9}) == (16, 2.4e-9)
+    assert budgets.worst_output({16: 2.4e-9, 0: 2.3e-9}) == (16, 2.4e-9)
 
 
-@pytest.mark.parametrize("taps", [{}, {"0": 4000.0}, {0: -1.0}, {0: None}, [4000.0]])
-def test_worst_output_rejects_garbled(taps):
+def test_worst_output_takes_the_lowest_code_on_a_tie():
+    assert budgets.worst_output({9: 2.4e-9, 4: 2.4e-9, 0: 2.3e-9}) == (4, 2.4e-9)
+    assert budgets.worst_output({4: 2.4e-9, 9: 2.4e-9, 0: 2.3e-9}) == (4, 2.4e-9)
+
+
+@pytest.mark.parametrize("taus", [{}, {"0": 2e-9}, {True: 2e-9}, {0: -1e-9}, {0: 0.0}, {0: None}, [2e-9]])
+def test_worst_output_rejects_garbled(taus):
     with pytest.raises(InputError):
-        budgets.worst_output(taps, 1000.0, 50e-15)
+        budgets.worst_output(taus)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda taus: taus.pop("100ma"), "at 100ma: missing"),
+    (lambda taus: taus["10ma"].pop(16), "at 10ma: code 16 missing"),
+    (lambda taus: taus["10ma"].pop(31), "at 10ma: code 31 missing"),
+    (lambda taus: taus["100ma"].update({32: 1e-9}), "code 32 is not a trim code"),
+    (lambda taus: taus["100ma"].update({5: "1.2n"}), "tau_out at code 5: expected a number"),
+    (lambda taus: taus.update({"10ma": [1e-9] * 32}), "expected a dict of code to s"),
+])
+def test_output_taus_reject_missing_or_garbled(change, message):
+    taus = outputs()
+    change(taus)
+    with pytest.raises(InputError, match=message):
+        budgets.output_taus(taus)
+    with pytest.raises(InputError, match=message):
+        budgets.settling_budget(settling_points(LOOP, LOOP), SETTLING_TERMS, taus)
 
 
 def settling_checks(budget):
@@ -639,39 +671,58 @@ def settling_checks(budget):
 
 
 def test_settling_budget_hand_values():
-    budget = budgets.settling_budget(settling_points(LOOP, LOOP), SETTLING_TERMS, {0: 4000.0, 31: 2500.0}, 1000)
+    budget = budgets.settling_budget(settling_points(LOOP, LOOP), SETTLING_TERMS, outputs(reset=1.4545e-9), 1000)
     values = terms_of(budget)
     tau_loop = budgets.b_loop(LOOP, 1000)["tau"]
     assert close(values["sp at 10 mA: R_p C_sp"], 2e-9)
     assert close(values["g1 at 100 mA: C(g1, sp) / C_g1, the share that follows sp at once"], 0.07)
     assert close(values["g1 at 10 mA: driver 1/(2 pi f_c)"], 1 / (2 * math.pi * 1.25e6))
     assert close(values["B loop at tt, 10 mA: 1/(2 pi f_c)"], tau_loop)
-    assert close(values["output at 10 mA: (R_tap + R_extra + R_tree)(C_tree + C_load)"], 5818 * 250e-15)
+    assert close(values["output at 10 mA: tau_out at the reset code 16, 200 fF on out"], 1.4545e-9)
     # 130 mV of g1 less 7% of 100 mV at 0.5 uA on 5 pF
     assert close(values["fall step, held from 100 mA: g1 driver slew beyond the coupled share, at 0.1 mV/ns"],
                  0.123 / 1e5)
     assert close(values["fall step, held from 100 mA: g6 slew on MPL"], 0.27 * 0.65e-12 / 10e-6)
     assert budget.meets is False
 
-    fast = budgets.settling_budget(FAST_POINTS, fast_terms(1e-9), {0: 4000.0})
+    fast = budgets.settling_budget(FAST_POINTS, fast_terms(), outputs(reset=1e-9))
     assert close(terms_of(fast)["rise step, relaxed from 0 mA: time to 5% (band 5 mA)"], math.log(20) * 1e-9)
     assert close(terms_of(fast)["fall step, held from 100 mA: time to 5% (band 0.5 mA)"], math.log(180) * 1e-9)
 
 
-def test_settling_budget_output_limit():
-    near = budgets.settling_budget(FAST_POINTS, dict(fast_terms(1e-9), tree_resistance=999.0,
-                                                     tree_capacitance=50e-15), {0: 5000.0})
-    past = budgets.settling_budget(FAST_POINTS, dict(fast_terms(1e-9), tree_resistance=1001.0,
-                                                     tree_capacitance=50e-15), {0: 5000.0})
-    assert settling_checks(near)["output time constant"] is True
-    assert settling_checks(past)["output time constant"] is False
+@pytest.mark.parametrize("point, label", [("10ma", "10 mA"), ("100ma", "100 mA")])
+def test_settling_budget_output_limit(point, label):
+    name = f"output time constant at code 7, {label}"
+    near = budgets.settling_budget(FAST_POINTS, fast_terms(), outputs(**{f"{point}_7": 1.5e-9 * 0.999}))
+    past = budgets.settling_budget(FAST_POINTS, fast_terms(), outputs(**{f"{point}_7": 1.5e-9 * 1.001}))
+    assert {check.name: check.meets for check in near.checks}[name] is True
+    assert {check.name: check.meets for check in past.checks}[name] is False
+    assert f"settling: {name}: 1.501 ns <= 1.5 ns, MISSES" in past.lines()
+
+
+def test_settling_budget_output_check_takes_the_measured_worst_code():
+    # The check reads tau_out of the worst code as measured, the output stage that of the reset code
+    budget = budgets.settling_budget(FAST_POINTS, fast_terms(), outputs(reset=1.2e-9, **{"100ma_3": 2.4e-9}))
+    names = {check.name: check.value for check in budget.checks}
+    assert names["output time constant at code 3, 100 mA"] == 2.4e-9
+    assert names["output time constant at code 16, 10 mA"] == 1.2e-9
+    assert terms_of(budget)["output at 100 mA: tau_out at the reset code 16, 200 fF on out"] == 1.2e-9
+
+
+@pytest.mark.parametrize("scale, passes", [(1 + 0.9e-6, True), (1 + 1.1e-6, False), (1 - 1.1e-6, False)])
+def test_settling_budget_needs_the_tree_load_of_the_bench(scale, passes):
+    if passes:
+        budgets.settling_budget(FAST_POINTS, fast_terms(), OUTPUTS, load=200e-15 * scale)
+    else:
+        with pytest.raises(InputError, match="the step bench loads out with 200 fF, the tree study ran with"):
+            budgets.settling_budget(FAST_POINTS, fast_terms(), OUTPUTS, load=200e-15 * scale)
 
 
 @pytest.mark.parametrize("limit, name", [(7e-9, "time to 5%, relaxed state, slowest step (fall) (design target)"),
                                          (10e-9, "time to 5%, relaxed state, slowest step (fall) (specification)")])
 def test_settling_budget_time_limits(limit, name):
     for scale, expected in ((0.999, True), (1.001, False)):
-        budget = budgets.settling_budget(FAST_POINTS, fast_terms(limit / math.log(20) * scale), {0: 100.0})
+        budget = budgets.settling_budget(FAST_POINTS, fast_terms(), outputs(reset=limit / math.log(20) * scale))
         assert {c.name: c.meets for c in budget.checks}[name] is expected
 
 
@@ -679,15 +730,14 @@ def test_settling_budget_picks_worst_point_in_both_orders():
     poor = dict(LOOP, g6_node_resistance=0.5e6, g6_node_capacitance=0.2e-12, inverter_transconductance=64e-6)
     for points in ({"good": LOOP, "poor": poor, **settling_points(LOOP, LOOP)},
                    {"poor": poor, "good": LOOP, **settling_points(LOOP, LOOP)}):
-        budget = budgets.settling_budget(points, SETTLING_TERMS, {0: 100.0}, 1000)
+        budget = budgets.settling_budget(points, SETTLING_TERMS, OUTPUTS, 1000)
         assert "least at poor" in budget.checks[0].name
         assert not budget.checks[0].meets
 
     # A slower output at either final point makes that step the slowest
     for point, step in (("10ma", "fall"), ("100ma", "rise")):
-        terms = fast_terms(1e-9)
-        terms[f"tap_resistance_{point}"] *= 2
-        names = [check.name for check in budgets.settling_budget(FAST_POINTS, terms, {0: 100.0}).checks]
+        taus = outputs(reset=1e-9, **{f"{point}_16": 2e-9})
+        names = [check.name for check in budgets.settling_budget(FAST_POINTS, fast_terms(), taus).checks]
         assert f"time to 5%, relaxed state, slowest step ({step}) (design target)" in names
 
 
@@ -702,20 +752,20 @@ MEASURED_LOOP = {"dc_gain": 300.0, "crossover_hz": 10e6, "phase_margin": 60.0}
 
 def test_settling_budget_takes_measured_loop():
     values = terms_of(budgets.settling_budget(settling_points(MEASURED_LOOP, MEASURED_LOOP), SETTLING_TERMS,
-                                              {0: 100.0}))
+                                              OUTPUTS))
     assert close(values["B loop at tt, 10 mA: 1/(2 pi f_c)"], 1 / (2 * math.pi * 10e6))
     assert not any("R_B" in name for name in values)
-    edge = budgets.settling_budget(settling_points(MEASURED_LOOP, MEASURED_LOOP), SETTLING_TERMS, {0: 100.0})
+    edge = budgets.settling_budget(settling_points(MEASURED_LOOP, MEASURED_LOOP), SETTLING_TERMS, OUTPUTS)
     assert edge.checks[0].meets
     short = budgets.settling_budget(settling_points(MEASURED_LOOP, dict(MEASURED_LOOP, phase_margin=59.99)),
-                                    SETTLING_TERMS, {0: 100.0})
+                                    SETTLING_TERMS, OUTPUTS)
     assert not short.checks[0].meets
 
 
 def test_settling_budget_mixes_measured_and_hand_points_in_both_orders():
     poor = dict(MEASURED_LOOP, phase_margin=27.0, crossover_hz=1e6)
     for points in ({"tt, 10 mA": LOOP, "tt, 100 mA": poor}, {"tt, 100 mA": poor, "tt, 10 mA": LOOP}):
-        budget = budgets.settling_budget(points, SETTLING_TERMS, {0: 100.0}, 1000)
+        budget = budgets.settling_budget(points, SETTLING_TERMS, OUTPUTS, 1000)
         assert "least at tt, 100 mA" in budget.checks[0].name
         values = terms_of(budget)
         assert close(values["B loop at tt, 100 mA: 1/(2 pi f_c)"], 1 / (2 * math.pi * 1e6))
@@ -729,7 +779,7 @@ def test_measured_loop_rejects_garbled(change):
         budgets.measured_loop(dict(MEASURED_LOOP, **change))
     with pytest.raises(InputError):
         budgets.settling_budget(settling_points(MEASURED_LOOP, dict(MEASURED_LOOP, **change)), SETTLING_TERMS,
-                                {0: 100.0})
+                                OUTPUTS)
 
 
 def test_measured_loop_rejects_missing():
@@ -740,25 +790,25 @@ def test_measured_loop_rejects_missing():
             budgets.loop_of(point)
 
 
-@pytest.mark.parametrize("change", [{"g1_capacitance_10ma": None}, {"tree_resistance": -1.0},
+@pytest.mark.parametrize("change", [{"g1_capacitance_10ma": None}, {"load_capacitance": -1.0},
                                     {"driver_crossover_100ma": 0.0}, {"sp_level_0ma": "1.18"}])
 def test_settling_budget_rejects_garbled(change):
     with pytest.raises(InputError):
-        budgets.settling_budget(settling_points(LOOP, LOOP), dict(SETTLING_TERMS, **change), {0: 100.0})
+        budgets.settling_budget(settling_points(LOOP, LOOP), dict(SETTLING_TERMS, **change), OUTPUTS)
 
 
 def test_settling_budget_rejects_missing():
     for name in SETTLING_TERMS:
-        if name.startswith(("sw_level", "b_level")):
+        if name.startswith(("sw_level", "b_level", "tap_resistance")):
             continue
         terms = dict(SETTLING_TERMS)
         del terms[name]
         with pytest.raises(InputError, match=name):
-            budgets.settling_budget(settling_points(LOOP, LOOP), terms, {0: 100.0})
+            budgets.settling_budget(settling_points(LOOP, LOOP), terms, OUTPUTS)
     with pytest.raises(InputError):
-        budgets.settling_budget({}, SETTLING_TERMS, {0: 100.0})
+        budgets.settling_budget({}, SETTLING_TERMS, OUTPUTS)
     with pytest.raises(InputError, match="loop point tt, 100 mA missing"):
-        budgets.settling_budget({"tt, 10 mA": LOOP}, SETTLING_TERMS, {0: 100.0})
+        budgets.settling_budget({"tt, 10 mA": LOOP}, SETTLING_TERMS, OUTPUTS)
 
 
 # Headroom budget
@@ -1024,7 +1074,18 @@ def sample_sections(margin=0.3):
         "settling": {"terms": {name: entry(SETTLING_TERMS[name], unit, measured.PLACEHOLDER)
                                for name, unit in measured.SETTLING_UNITS.items()}},
         "static": {"terms": {name: entry(STATIC_VALUES[name], unit) for name, unit in measured.STATIC_UNITS.items()}},
+        "tree": tree_section(),
     }
+
+
+def tree_section(tau=1.25e-9):
+    worst = {"worst_code": entry(0, "1"), "tau_out": entry(tau, "s"), "r_source": entry(6250.0, "ohm"),
+             "r_tap": entry(4800.0, "ohm"), "r_tree": entry(1450.0, "ohm"), "c_eff": entry(tau / 6250.0, "F")}
+    return {"load_capacitance": entry(200e-15, "F"),
+            "corners": {corner: {point: dict(worst) for point in measured.TREE_POINTS}
+                        for corner in measured.TREE_CORNERS},
+            "codes": {point: {str(code): entry(tau, "s") for code in measured.TREE_CODES}
+                      for point in measured.TREE_POINTS}}
 
 
 def zero_block(point):
@@ -1075,9 +1136,10 @@ def test_committed_data_is_complete():
 
 def test_placeholders_are_the_entries_not_measured():
     assert not hasattr(measured, "TYPED")
-    entries = {"tree_resistance": entry(1000.0, "ohm", measured.PLACEHOLDER), "load_capacitance": entry(2e-13, "F")}
-    assert measured.placeholders(entries) == {"tree_resistance"}
-    assert measured.placeholders(entries, "settling/") == {"settling/tree_resistance"}
+    entries = {"tap_resistance_10ma": entry(4180.0, "ohm", measured.PLACEHOLDER),
+               "load_capacitance": entry(2e-13, "F")}
+    assert measured.placeholders(entries) == {"tap_resistance_10ma"}
+    assert measured.placeholders(entries, "settling/") == {"settling/tap_resistance_10ma"}
 
 
 @pytest.mark.parametrize("entry_value", [{"value": 1.0, "unit": "ohm"}, {"value": 1.0, "unit": "mohm", "run": "x"},
@@ -1244,8 +1306,9 @@ def test_writer_leaves_other_sections_untouched(tmp_path):
     later = datetime(2026, 12, 2, 9, 0, tzinfo=timezone.utc)
     measured.write_section("static", {"terms": {"vdda_current": entry(1e-6, "A")}}, "python -m record", later, path)
     after = json.loads(path.read_text())
-    assert list(after) == ["generator", "charz", "headroom", "loop", "replica", "settling", "static", "extra"]
-    for name in ("charz", "headroom", "loop", "replica", "extra"):
+    assert list(after) == ["generator", "charz", "headroom", "loop", "replica", "settling", "static", "tree",
+                           "extra"]
+    for name in ("charz", "headroom", "loop", "replica", "tree", "extra"):
         assert after[name] == data[name]
     assert after["static"]["time"] == "2026-12-02 09:00 UTC"
     assert after["static"]["terms"] == {"vdda_current": entry(1e-6, "A")}

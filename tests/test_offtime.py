@@ -9,7 +9,7 @@ from aracs import offtime, sim
 from aracs.offtime import Movement, OfftimeError
 
 BLOCK = """* block
-.subckt csense vin sw q vdda vss ibias out
+.subckt csense vin sw q vdda vss ibias out trim[4] trim[3] trim[2] trim[1] trim[0]
 xm1a c g1 b vin sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2
 xm1b g1 g1 sp vin sky130_fd_pr__pfet_01v8_lvt w=10 l=1.2
 .ends csense

@@ -14,7 +14,7 @@ from aracs.model import __main__ as printout
 from aracs.sim import SimError
 from aracs.study import NETLIST, StudyError
 from aracs.study import settling as study
-from test_model import LEVELS, SETTLING_TERMS as TERMS
+from test_model import LEVELS, OUTPUTS, SETTLING_TERMS as TERMS, outputs
 
 NS = 1e-9
 LOOP = {"dc_gain": 300.0, "crossover_hz": 10e6, "phase_margin": 60.0}
@@ -91,7 +91,7 @@ def test_rise_step_reads_low():
 
 
 def test_step_stages_from_the_terms_by_hand():
-    held = budgets.step_stages(TERMS, 4 * NS, "fall", "held")
+    held = budgets.step_stages(TERMS, 4 * NS, "fall", "held", 1.45 * NS)
     assert held.error == pytest.approx(90e-3) and held.band == pytest.approx(0.5e-3)
     assert held.sp_tau == pytest.approx(2 * NS)
     assert held.sp_move == pytest.approx(0.1) and held.g1_move == pytest.approx(0.13)
@@ -99,17 +99,17 @@ def test_step_stages_from_the_terms_by_hand():
     assert held.driver_tau == pytest.approx(1 / (2 * math.pi * 1.25e6))
     assert held.driver_slew == pytest.approx(0.1e6)
     assert held.g6_move == pytest.approx(0.27) and held.g6_slew == pytest.approx(10e-6 / 0.65e-12)
-    assert held.output_tau == pytest.approx(5818 * 250e-15)
+    assert held.output_tau == 1.45 * NS
     assert held.loop_tau == 4 * NS
 
-    relaxed = budgets.step_stages(TERMS, 4 * NS, "rise", "relaxed")
+    relaxed = budgets.step_stages(TERMS, 4 * NS, "rise", "relaxed", 1.45 * NS)
     assert relaxed.error == pytest.approx(-100e-3) and relaxed.band == pytest.approx(5e-3)
     assert relaxed.sp_move == pytest.approx(-0.11) and relaxed.g1_move == pytest.approx(-0.14)
     assert relaxed.g6_move == pytest.approx(-0.32) and relaxed.g6_time == 0.0
 
 
 def test_budget_prints_every_stage_and_figure():
-    budget = budgets.settling_budget(POINTS, TERMS, {0: 4818.0})
+    budget = budgets.settling_budget(POINTS, TERMS, OUTPUTS)
     values = terms_of(budget)
     assert values["sp at 100 mA: R_p C_sp"] == pytest.approx(2 * NS)
     for step, start in (("fall", 100), ("rise", 10)):
@@ -150,7 +150,7 @@ def test_g6_preset_against_the_off_time(scale, meets):
     # 0.32 V at 10 uA on 0.65 pF is 20.8 ns, scaled to 25 ns through the capacitance
     terms = dict(TERMS, g6_capacitance_100ma=0.65e-12 * 25 / 20.8 * scale)
     assert budgets.preset_time(terms, "fall") == pytest.approx(25 * NS * scale)
-    checks = {check.name: check.meets for check in budgets.settling_budget(POINTS, terms, {0: 4818.0}).checks}
+    checks = {check.name: check.meets for check in budgets.settling_budget(POINTS, terms, OUTPUTS).checks}
     assert checks["g6 preset in the off-time before the fall step"] is meets
 
 
@@ -162,10 +162,10 @@ def test_preset_needs_no_time_when_g6_falls():
 def test_coupling_cannot_exceed_the_whole_capacitance(scale):
     terms = dict(TERMS, g1_sp_capacitance_10ma=5e-12 * scale)
     if scale == 1.0:
-        assert budgets.step_stages(terms, NS, "fall", "held").g1_share == 1.0
+        assert budgets.step_stages(terms, NS, "fall", "held", NS).g1_share == 1.0
     else:
         with pytest.raises(InputError, match="more than the whole capacitance on g1"):
-            budgets.step_stages(terms, NS, "fall", "held")
+            budgets.step_stages(terms, NS, "fall", "held", NS)
 
 
 # Slowest step
@@ -177,15 +177,14 @@ def test_slowest_step_in_both_orders(slow, fast):
                       f"pedestal_resistance_{point}": 1.0})
     for point in LEVELS:
         terms[f"g1_level_{point}"] = terms[f"sp_level_{point}"]
-    terms[f"tap_resistance_{slow}"] = 8000.0
-    terms[f"tap_resistance_{fast}"] = 2000.0
+    taus = outputs(**{f"{slow}_16": 2.5 * NS, f"{fast}_16": 0.5 * NS})
     step = "fall" if slow == "10ma" else "rise"
     budget = budgets.settling_budget({"tt, 10 mA": {**LOOP, "crossover_hz": 1e12},
-                                      "tt, 100 mA": {**LOOP, "crossover_hz": 1e12}}, terms, {0: 100.0})
+                                      "tt, 100 mA": {**LOOP, "crossover_hz": 1e12}}, terms, taus)
     names = [check.name for check in budget.checks]
     assert f"time to 5%, relaxed state, slowest step ({step}) (design target)" in names
     check = next(check for check in budget.checks if "slowest" in check.name)
-    assert check.value == pytest.approx(math.log(20) * (8000 + 1638) * 250e-15, rel=1e-3)
+    assert check.value == pytest.approx(math.log(20) * 2.5 * NS, rel=1e-3)
 
 
 # Garbled and missing terms
@@ -197,7 +196,7 @@ def test_slowest_step_in_both_orders(slow, fast):
 ])
 def test_budget_rejects_garbled_terms(change, message):
     with pytest.raises(InputError, match=message):
-        budgets.settling_budget(POINTS, dict(TERMS, **change), {0: 4818.0})
+        budgets.settling_budget(POINTS, dict(TERMS, **change), OUTPUTS)
 
 
 @pytest.mark.parametrize("name", ["pedestal_resistance_10ma", "g6_level_0ma", "load_capacitance",
@@ -206,7 +205,7 @@ def test_budget_rejects_a_missing_term(name):
     terms = dict(TERMS)
     del terms[name]
     with pytest.raises(InputError, match=f"{name}: missing"):
-        budgets.settling_budget(POINTS, terms, {0: 4818.0})
+        budgets.settling_budget(POINTS, terms, OUTPUTS)
 
 
 def committed_copy(tmp_path, change):
@@ -223,6 +222,10 @@ def committed_copy(tmp_path, change):
     (lambda data: data["settling"]["terms"]["tap_resistance_100ma"].update(unit="V"), "expected 'ohm'"),
     (lambda data: data["settling"]["terms"]["g6_capacitance_10ma"].update(value="0.6p"), "expected a number"),
     (lambda data: data["settling"].pop("terms"), "settling: no terms"),
+    (lambda data: data["tree"]["codes"]["100ma"].pop("16"), "tree/codes: term 16 missing"),
+    (lambda data: data["tree"]["codes"]["10ma"]["3"].update(value=None), "expected a number"),
+    (lambda data: data["tree"]["load_capacitance"].update(value=100e-15),
+     "the step bench loads out with 200 fF, the tree study ran with 100 fF"),
 ])
 def test_printout_names_a_missing_or_garbled_settling_term(tmp_path, capsys, change, message):
     assert printout.main(committed_copy(tmp_path, change)) == 1
@@ -241,8 +244,17 @@ def test_data_without_the_settling_section_fails(tmp_path):
 def test_committed_settling_section_reads_back():
     terms = measured.values(measured.settling_terms(measured.read()))
     assert set(terms) == set(measured.SETTLING_UNITS)
-    assert terms["extra_tap_resistance"] == 638.0 and terms["load_capacitance"] == pytest.approx(200e-15)
+    assert terms["load_capacitance"] == pytest.approx(200e-15)
     assert 0 < terms["g1_sp_capacitance_10ma"] < terms["g1_capacitance_10ma"]
+
+
+def test_committed_data_prints_the_output_check_as_missed(capsys):
+    # The drawn tree misses the 1.5 ns of the architecture at its worst code
+    print("settling: model printout of the committed data", flush=True)
+    printout.main()
+    lines = [line for line in capsys.readouterr().out.splitlines() if "output time constant at code" in line]
+    assert len(lines) == 2
+    assert all(line.endswith("<= 1.5 ns, MISSES") for line in lines)
 
 
 # Study helpers, which must fail rather than give a figure
@@ -258,19 +270,72 @@ def test_spice_number_rejects_garbled(text):
         study.spice_number(text)
 
 
-def test_stand_in_of_the_step_bench():
-    lines, values = study.stand_in()
-    assert len(lines) == 4
-    assert values == pytest.approx({"rtap": 638.0, "rtree": 1000.0, "ctree": 50e-15, "cload": 200e-15})
+STEP = """* step bench
+xdut vin sw q vdda 0 ibias out trim4 trim3 trim2 trim1 trim0 csense
+cload out 0 200f
+.end
+"""
 
 
-def test_stand_in_fails_on_a_missing_element(tmp_path):
+def test_load_of_a_step_bench(tmp_path):
     bench = tmp_path / "step.sp"
-    bench.write_text("* step\nrtap out tap46 638\nrtree tap46 outc 1k\nctree outc 0 50f\n")
-    with pytest.raises(StudyError, match="no cload line"):
-        study.stand_in(bench)
+    bench.write_text(STEP)
+    assert study.bench_load(bench) == ("cload out 0 200f", pytest.approx(200e-15))
+    entry = study.load_entry("test run", bench)
+    assert entry["value"] == pytest.approx(200e-15) and entry["unit"] == "F" and entry["run"] == "test run"
+
+
+@pytest.mark.parametrize("text, message", [
+    (STEP.replace("cload out 0 200f\n", ""), "no cload line"),
+    (STEP.replace("cload out 0 200f", "cload out 0 200f\ncload out 0 100f"), "cload appears twice"),
+    (STEP.replace("cload out 0 200f", "cload outc 0 200f"), "cload sits on outc and 0, expected out and 0"),
+    (STEP.replace("cload out 0 200f", "cload out 0 {load}"), "'{load}' is not a number"),
+    (STEP.replace("cload out 0 200f", "cload out 0"), "expected name, two nodes and a value"),
+])
+def test_load_fails_on_a_missing_or_garbled_line(tmp_path, text, message):
+    bench = tmp_path / "step.sp"
+    bench.write_text(text)
+    with pytest.raises(StudyError, match=message):
+        study.bench_load(bench)
+
+
+def test_load_fails_without_the_bench(tmp_path):
     with pytest.raises(StudyError, match="is missing"):
-        study.stand_in(tmp_path / "none.sp")
+        study.bench_load(tmp_path / "none.sp")
+
+
+def test_load_renewal_keeps_the_other_terms(tmp_path, monkeypatch, capsys):
+    print("settling: renewing the load term of a copy of the data", flush=True)
+    path = tmp_path / "measured.json"
+    shutil.copy(measured.DATA, path)
+    data = json.loads(path.read_text())
+    data["settling"]["terms"]["tree_resistance"] = {"value": 1e3, "unit": "ohm", "run": "old", "basis": "old"}
+    path.write_text(json.dumps(data))
+    bench = tmp_path / "step.sp"
+    bench.write_text(STEP.replace("200f", "210f"))
+    monkeypatch.setattr(study, "STEP_BENCH", bench)
+
+    assert study.main(["--load", "--data", str(path)]) == 0
+    dropped = [line for line in capsys.readouterr().out.splitlines() if "which the model no longer reads" in line]
+    assert len(dropped) == 1 and "tree_resistance" in dropped[0]
+
+    # A bench that cannot give the load leaves the data as it is
+    before = path.read_text()
+    bench.write_text(STEP.replace("cload out 0 200f", "cload outc 0 200f"))
+    assert study.main(["--load", "--data", str(path)]) == 1
+    assert "cload sits on outc" in capsys.readouterr().err
+    assert path.read_text() == before
+    after = json.loads(path.read_text())
+    terms = after["settling"]["terms"]
+    assert terms["load_capacitance"]["value"] == pytest.approx(210e-15)
+    assert terms["load_capacitance"]["run"].startswith("python -m aracs.study.settling --load --data")
+    assert "tree_resistance" not in terms
+    assert set(terms) == set(measured.SETTLING_UNITS)
+    assert {key: after["settling"][key] for key in ("command", "time")} == \
+        {key: data["settling"][key] for key in ("command", "time")}
+    assert {name: entry for name, entry in terms.items() if name != "load_capacitance"} == \
+        {name: entry for name, entry in data["settling"]["terms"].items()
+         if name in measured.SETTLING_UNITS and name != "load_capacitance"}
 
 
 def ac_file(path, resistance, capacitance, frequencies=None):

@@ -6,11 +6,12 @@ from pathlib import Path
 import klayout.db as kdb
 
 from aracs import design
-from aracs.layout import guard_ring, mos, pair, resistor, route, switch_array, tech
+from aracs.layout import guard_ring, mos, pair, resistor, route, switch_array, tech, tree
 from aracs.layout.route import dbu, rule
 
 NAME = "csense"
-PORTS = ["vin", "sw", "q", "vdda", "vss", "ibias", "out"]
+TRIM_PORTS = [f"trim[{bit}]" for bit in reversed(range(design.TRIM_BITS))]
+PORTS = ["vin", "sw", "q", "vdda", "vss", "ibias", "out"] + TRIM_PORTS
 
 # rows of the M1 pair and of the load mirror
 PAIR_ROWS = 6
@@ -296,7 +297,8 @@ class Floorplan:
         lower = ["rs", "rc", "rz"]
         best = None
         for per_row in (self.ladder_row,) if self.ladder_row else range(25, 6, -2):
-            cell, pins, group = resistor.ladder(layout, f"{NAME}_ladder_{per_row}", per_row=per_row, labels=[])
+            cell, pins, group = resistor.ladder(layout, f"{NAME}_ladder_{per_row}", per_row=per_row, labels=[],
+                                                tap_names={})
             row_w = cell.bbox().width() + sum(resistors[key][0].bbox().width() + dbu(RING_GAP) for key in lower)
             row_w += dbu(RING_GAP) + size["load"].width()
             lower_h = max([cell.bbox().height(), size["load"].height()]
@@ -329,8 +331,19 @@ class Floorplan:
 
         # put the capacitor over the right end of the ladder, whose only metal is met1
         cap_box = cap_cell.bbox()
-        self.place("cc", cap_cell, cap_pins, ladder_box.right - CAP_KEEP - cap_box.width(),
-                   (ladder_box.height() - cap_box.height()) // 2 // 5 * 5)
+        cap = self.place("cc", cap_cell, cap_pins, ladder_box.right - CAP_KEEP - cap_box.width(),
+                         (ladder_box.height() - cap_box.height()) // 2 // 5 * 5)
+
+        # hang the tap selector under the ladder, its ring's top side on the ladder ring's bottom side
+        ladder_ring = um_box(ladder_group["guard_ring"]).transformed(self.blocks["ladder"].trans)
+        joints = {code: self.blocks["ladder"].pins(design.tap_net(design.tap_of(code)))[0][1]
+                  for code in range(2 ** design.TRIM_BITS)}
+        keep_out = [(cap.box().left - CAP_KEEP, cap.box().right + CAP_KEEP)]
+        tree_cell = layout.create_cell(f"{NAME}_tree")
+        self.top.insert(kdb.CellInstArray(tree_cell.cell_index(), kdb.Trans()))
+        self.tree = tree.Tree(tree_cell, joints, ladder_ring.bottom + guard_ring.ring_width(), ladder_ring.left,
+                              ladder_ring.right, keep_out).build()
+        print(f"{NAME}: tap selector under the ladder, {tree_cell.bbox().height() * tech.DBU:.2f} um tall")
 
         # place the middle band
         middle = lower_h + dbu(RING_GAP)
@@ -485,6 +498,18 @@ class Floorplan:
                     router.keep("met1", box, net)
                 self.add_pin(net, "pad", "met1", ring_side(boxes, side))
 
+        # keep out of the tap selector's metal, and take its vdda plate as a pin
+        owned = {metal: [(box, net) for net in ("vdda", "out") for kind, box in self.tree.pins[net] if kind == metal]
+                 for metal in ("met1", "met2", "met3")}
+        for metal in ("met1", "met2", "met3"):
+            shapes = self.tree.cell.begin_shapes_rec(route.layer(self.layout, metal))
+            while not shapes.at_end():
+                box = shapes.shape().bbox().transformed(shapes.trans())
+                router.keep(metal, box, next((net for plate, net in owned[metal] if plate.overlaps(box)), None))
+                shapes.next()
+        for metal, box in self.tree.pins["vdda"]:
+            self.add_pin("vdda", "plate3", metal, box)
+
         # take each resistor's ring top and its named joints as pins
         for key in ("ladder", "rs", "rc", "rz", "rx", "rt"):
             block = self.blocks[key]
@@ -497,7 +522,7 @@ class Floorplan:
             ring_boxes = [box for metal, box in block.pins("vss")]
             self.add_pin("vss", "pad", "met1", ring_side(ring_boxes, "top"))
             for net in block.raw_pins:
-                if net == "vss" or (key == "ladder" and net not in ("ntop", "out")):
+                if net == "vss" or (key == "ladder" and net != "ntop"):
                     continue
                 for metal, box in block.pins(net):
                     self.add_pin(net, "pad", metal, box)
@@ -671,8 +696,11 @@ class Floorplan:
             route.label(self.top, "met4", net, self.trunks[net])
         vdda = [box for kind, metal, box in self.nets["vdda"] if kind == "spine"]
         route.label(self.top, "met3", "vdda", vdda[0])
-        out = [(metal, box) for kind, metal, box in self.nets["out"]]
-        route.label(self.top, out[0][0], "out", out[0][1])
+        metal, box = self.tree.pins["out"][0]
+        route.label(self.top, metal, "out", box)
+        for port in TRIM_PORTS:
+            metal, box = self.tree.pins[port][0]
+            route.label(self.top, metal, port, box)
         return self
 
 

@@ -78,6 +78,32 @@ def growth_results(bias, curves, sensor):
     return growths
 
 
+def tree_results(data):
+    """Print section tree: the worst code of every corner and current, and every code at tt."""
+    say()
+    say("Tap tree, output time constant of the passive part, section tree")
+    try:
+        load = measured.tree_load(data)
+        corners = measured.tree_corners(data)
+        codes = measured.tree_codes(data)
+    except InputError as error:
+        print(f"model: error: tree: {error}", file=sys.stderr)
+        say(f"tree: cannot show, {error}")
+        return
+    say(f"tree: {show(load, 'fF')} on out")
+    say("tree: corner  i_L mA  worst code  tau_out ns  R_source ohm  R_tap ohm  R_tree ohm  C_eff fF")
+    for corner, points in corners.items():
+        for point, terms in points.items():
+            values = measured.values(terms)
+            say(f"tree: {corner:6s}  {point[:-2]:>6s}  {values['worst_code']:10.0f}  {values['tau_out'] * 1e9:10.3f}  "
+                f"{values['r_source']:12.0f}  {values['r_tap']:9.0f}  {values['r_tree']:10.0f}  "
+                f"{values['c_eff'] * 1e15:8.1f}")
+    points = list(codes)
+    say("tree: code  " + "  ".join(f"tau_out at {point[:-2]} mA, tt, ns" for point in points))
+    for code in measured.TREE_CODES:
+        say(f"tree: {code:4d}  " + "  ".join(f"{codes[point][code] * 1e9:25.3f}" for point in points))
+
+
 def budget_results(sensor, terms, pending, loop_points, headroom, growths, data):
     """Print every budget and return those that miss on measured inputs only or cannot run."""
     misses = []
@@ -103,11 +129,10 @@ def budget_results(sensor, terms, pending, loop_points, headroom, growths, data)
 
     report("pedestal", "Pedestal budget, replica over 0 to 100 mA", lambda: budgets.pedestal_budget(growths))
 
-    taps = {code: transfer.tap_resistance(code, sensor) for code in range(transfer.CODES)}
     points = {name: measured.values(point) for name, point in loop_points.items()}
     report("settling", "Settling budget, step bench at tt, four series stages and the slew of g6",
-           lambda: budgets.settling_budget(points, measured.values(measured.settling_terms(data)), taps,
-                                           sensor.ratio))
+           lambda: budgets.settling_budget(points, measured.values(measured.settling_terms(data)),
+                                           measured.tree_codes(data), sensor.ratio, load=measured.tree_load(data)))
 
     report("headroom", "Headroom budget, V_DS - V_DSAT at 100 mA", lambda: budgets.headroom_budget(headroom))
 
@@ -160,6 +185,7 @@ def report(path):
     sensor = transfer.nominal(terms["switch_resistance"])
     transfer_results(sensor, tags)
     growths = growth_results(bias, curves, sensor)
+    tree_results(data)
     misses = budget_results(sensor, terms, pending, loop_points, headroom, growths, data)
 
     say()

@@ -14,6 +14,9 @@ SETTLING_LIMIT = 10e-9
 SETTLING_TARGET = 7e-9
 SETTLING_BAND = 0.05
 OUTPUT_TAU_LIMIT = 1.5e-9
+STEP_POINTS = ("10ma", "100ma")
+CODES = tuple(range(2 ** design.TRIM_BITS))
+RESET_CODE = design.LADDER["reset_code"]
 PHASE_MARGIN_FLOOR = 60.0
 LOAD_CAPACITANCE = 200e-15
 HEADROOM_FLOOR = 0.1
@@ -272,21 +275,41 @@ def loop_of(point, ratio=design.SENSE_RATIO):
     return b_loop(point, ratio)
 
 
-def worst_output(tap_resistances, tree_resistance, tree_capacitance, load=LOAD_CAPACITANCE):
-    """Return (code, tau) of the code with the slowest output node."""
-    if not isinstance(tap_resistances, dict) or not tap_resistances:
-        raise InputError("tap resistances: expected a non-empty dict of code to ohm")
-    r_tree = number("tree_resistance", tree_resistance, nonnegative=True)
-    c_total = (number("tree_capacitance", tree_capacitance, nonnegative=True)
-               + number("load", load, nonnegative=True))
-    worst = None
-    for code, resistance in tap_resistances.items():
+def worst_output(taus):
+    """Return (code, tau) of the code with the slowest output node, the lowest code on a tie."""
+    if not isinstance(taus, dict) or not taus:
+        raise InputError("output time constants: expected a non-empty dict of code to s")
+    for code in taus:
         if isinstance(code, bool) or not isinstance(code, int):
-            raise InputError(f"tap code: expected an integer, got {code!r}")
-        tau = (number(f"tap {code}", resistance, positive=True) + r_tree) * c_total
+            raise InputError(f"output code: expected an integer, got {code!r}")
+    worst = None
+    for code in sorted(taus):
+        tau = number(f"tau_out at code {code}", taus[code], positive=True)
         if worst is None or tau > worst[1]:
             worst = (code, tau)
     return worst
+
+
+def output_taus(outputs, codes=CODES):
+    """Return {point: {code: tau}} of the tree study at both step currents, every code present."""
+    if not isinstance(outputs, dict):
+        raise InputError("output time constants: expected a dict of point to codes")
+    found = {}
+    for point in STEP_POINTS:
+        if point not in outputs:
+            raise InputError(f"output time constants at {point}: missing")
+        taus = outputs[point]
+        if not isinstance(taus, dict):
+            raise InputError(f"output time constants at {point}: expected a dict of code to s")
+        missing = [str(code) for code in codes if code not in taus]
+        if missing:
+            raise InputError(f"output time constants at {point}: code {', '.join(missing)} missing")
+        extra = [repr(code) for code in taus if code not in codes]
+        if extra:
+            raise InputError(f"output time constants at {point}: code {', '.join(extra)} is not a trim code")
+        worst_output(taus)
+        found[point] = {code: float(taus[code]) for code in codes}
+    return found
 
 
 # Settling model of the step bench
@@ -298,7 +321,6 @@ TIME_STEP = 5e-12
 STEPS = {"fall": (0.1, 0.01), "rise": (0.01, 0.1)}
 STATES = ("held", "relaxed")
 POINTS = {0.0: "0ma", 0.01: "10ma", 0.1: "100ma"}
-OUTPUT_TERMS = ("extra_tap_resistance", "tree_resistance", "tree_capacitance", "load_capacitance")
 
 
 @dataclass
@@ -412,8 +434,11 @@ def settle(stages, on_time=ON_TIME, step=TIME_STEP):
     }
 
 
-def step_stages(terms, loop_tau, name, state):
-    """Return the stages of a step from the held or the relaxed state, each at the step's final point."""
+def step_stages(terms, loop_tau, name, state, output_tau):
+    """Return the stages of a step from the held or the relaxed state, each at the step's final point.
+
+    output_tau is the output node's time constant at the step's final point.
+    """
     if name not in STEPS:
         raise InputError(f"step {name!r} is not one of {', '.join(STEPS)}")
     if state not in STATES:
@@ -429,11 +454,6 @@ def step_stages(terms, loop_tau, name, state):
     coupling = pick(terms, f"g1_sp_capacitance_{at}", nonnegative=True)
     if coupling > c_g1:
         raise InputError(f"g1_sp_capacitance_{at}: {coupling} F is more than the whole capacitance on g1, {c_g1} F")
-    output_resistance = (pick(terms, f"tap_resistance_{at}", positive=True)
-                         + pick(terms, "extra_tap_resistance", nonnegative=True)
-                         + pick(terms, "tree_resistance", nonnegative=True))
-    output_capacitance = (pick(terms, "tree_capacitance", nonnegative=True)
-                          + pick(terms, "load_capacitance", positive=True))
     return Stages(
         error=start - final,
         band=SETTLING_BAND * final,
@@ -448,7 +468,7 @@ def step_stages(terms, loop_tau, name, state):
         g6_move=move("g6"),
         g6_slew=pick(terms, f"g6_charge_current_{at}", positive=True) / pick(terms, f"g6_capacitance_{at}",
                                                                               positive=True),
-        output_tau=output_resistance * output_capacitance,
+        output_tau=number("output_tau", output_tau, positive=True),
     )
 
 
@@ -469,17 +489,32 @@ def step_inputs(name, state):
     at = POINTS[final]
     names |= {f"{term}_{at}" for term in ("pedestal_resistance", "sp_capacitance", "g1_capacitance",
                                           "g1_sp_capacitance", "driver_crossover", "driver_tail_current",
-                                          "g6_charge_current", "g6_capacitance", "tap_resistance")}
-    return tuple(sorted(names | set(OUTPUT_TERMS)))
+                                          "g6_charge_current", "g6_capacitance")}
+    return tuple(sorted(names | {"load_capacitance", output_input(at, RESET_CODE)}))
 
 
-def settling_budget(loop_points, terms, tap_resistances, ratio=design.SENSE_RATIO, corner="tt"):
+def output_input(point, code):
+    return f"tree/tt/{point}/code {code}"
+
+
+def check_load(terms, load):
+    """Fail unless the tree study ran with the load that the step bench puts on out."""
+    bench = pick(terms, "load_capacitance", positive=True)
+    tree = number("tree load", load, positive=True)
+    if abs(tree - bench) > 1e-6 * bench:
+        raise InputError(f"load_capacitance: the step bench loads out with {show(bench, 'fF')}, "
+                         f"the tree study ran with {show(tree, 'fF')}")
+
+
+def settling_budget(loop_points, terms, outputs, ratio=design.SENSE_RATIO, corner="tt", load=LOAD_CAPACITANCE):
     """Return the four series stages, the g6 slew and the predicted step figures at one corner.
 
     loop_points maps a point named "corner, current mA" to the AC figures of a
     loop-gain run (LOOP_FIGURES) or to the small-signal terms of b_loop. terms
-    holds section settling. The held state starts each on-time from the last
-    one's operating point, the relaxed state from the zero-current one.
+    holds section settling. outputs maps each step point ("10ma", "100ma") to
+    the tree study's tau_out of every code at tt, measured with the load
+    capacitance load. The held state starts each on-time from the last one's
+    operating point, the relaxed state from the zero-current one.
     """
     if not isinstance(loop_points, dict) or not loop_points:
         raise InputError("loop points: expected a non-empty dict of operating points")
@@ -498,10 +533,15 @@ def settling_budget(loop_points, terms, tap_resistances, ratio=design.SENSE_RATI
             raise InputError(f"loop point {name}: the loop has no gain to cross over with")
         taus[current] = (loops[name]["tau"], tuple(f"{name}/{key}" for key in loop_points[name]))
 
+    # Output node at the reset code, measured with the bench's load
+    taus_out = output_taus(outputs)
+    check_load(terms, load)
+    reset = {point: taus_out[point][RESET_CODE] for point in STEP_POINTS}
+
     # Stages at each step's final point
     parts, results = [], {}
     for name, (_, final) in STEPS.items():
-        stages = step_stages(terms, taus[final][0], name, "held")
+        stages = step_stages(terms, taus[final][0], name, "held", reset[POINTS[final]])
         at, label = POINTS[final], f"{final * 1e3:.0f} mA"
         parts += [
             Term(f"sp at {label}: R_p", pick(terms, f"pedestal_resistance_{at}"), "ohm",
@@ -516,14 +556,14 @@ def settling_budget(loop_points, terms, tap_resistances, ratio=design.SENSE_RATI
                  (f"driver_tail_current_{at}",)),
             Term(f"g1 at {label}: C_g1", pick(terms, f"g1_capacitance_{at}"), "pF", (f"g1_capacitance_{at}",)),
             Term(f"B loop at {corner}, {label}: 1/(2 pi f_c)", stages.loop_tau, "ns", taus[final][1]),
-            Term(f"output at {label}: (R_tap + R_extra + R_tree)(C_tree + C_load)", stages.output_tau, "ns",
-                 (f"tap_resistance_{at}",) + OUTPUT_TERMS),
+            Term(f"output at {label}: tau_out at the reset code {RESET_CODE}, {show(load, 'fF')} on out",
+                 stages.output_tau, "ns", (output_input(at, RESET_CODE), "load_capacitance")),
         ]
 
     # Each step from each state
     for name, (before, final) in STEPS.items():
         for state in STATES:
-            stages = step_stages(terms, taus[final][0], name, state)
+            stages = step_stages(terms, taus[final][0], name, state, reset[POINTS[final]])
             inputs = step_inputs(name, state) + taus[final][1]
             figures = settle(stages)
             results[name, state] = figures
@@ -546,10 +586,10 @@ def settling_budget(loop_points, terms, tap_resistances, ratio=design.SENSE_RATI
     # Checks on the relaxed state, which the architecture keeps
     checks = [Check(f"B loop phase margin, least at {least_margin}", loops[least_margin]["phase_margin"],
                     PHASE_MARGIN_FLOOR, "deg", False)]
-    code, tau_out = worst_output(tap_resistances, pick(terms, "tree_resistance", nonnegative=True),
-                                 pick(terms, "tree_capacitance", nonnegative=True),
-                                 pick(terms, "load_capacitance", positive=True))
-    checks.append(Check(f"output time constant at code {code}", tau_out, OUTPUT_TAU_LIMIT, "ns", True))
+    for current in (0.01, 0.1):
+        code, tau_out = worst_output(taus_out[POINTS[current]])
+        checks.append(Check(f"output time constant at code {code}, {current * 1e3:.0f} mA", tau_out,
+                            OUTPUT_TAU_LIMIT, "ns", True))
     for name in STEPS:
         checks.append(Check(f"g6 preset in the off-time before the {name} step", preset_time(terms, name),
                             OFF_TIME, "ns", True))

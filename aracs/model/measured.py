@@ -15,11 +15,11 @@ from aracs.model import InputError, number
 
 DATA = Path(__file__).with_name("measured.json")
 PLACEHOLDER = "placeholder"
-UNITS = ("ohm", "A", "V", "S", "F", "Hz", "deg", "1")
+UNITS = ("ohm", "A", "V", "S", "F", "Hz", "s", "deg", "1")
 
 GENERATOR = ("written by python -m aracs.charz, python -m aracs.study.headroom, python -m aracs.study.loop, "
-             "python -m aracs.study.replica, python -m aracs.study.settling and python -m aracs.model.record; "
-             "do not edit")
+             "python -m aracs.study.replica, python -m aracs.study.settling, python -m aracs.model.record and "
+             "python -m aracs.study.tree; do not edit")
 SECTIONS = {
     "charz": "python -m aracs.charz",
     "headroom": "python -m aracs.study.headroom",
@@ -27,6 +27,7 @@ SECTIONS = {
     "replica": "python -m aracs.study.replica",
     "settling": "python -m aracs.study.settling",
     "static": "python -m aracs.model.record static",
+    "tree": "python -m aracs.study.tree",
 }
 
 # Units of the terms that each section must hold
@@ -70,10 +71,16 @@ SETTLING_STAGES = {
     "tap_resistance": "ohm",
 }
 SETTLING_UNITS = {
-    "extra_tap_resistance": "ohm", "tree_resistance": "ohm", "tree_capacitance": "F", "load_capacitance": "F",
+    "load_capacitance": "F",
     **{f"{node}_level_{point}": "V" for point in SETTLING_POINTS for node in SETTLING_LEVELS},
     **{f"{name}_{point}": unit for point in SETTLING_STAGE_POINTS for name, unit in SETTLING_STAGES.items()},
 }
+
+# Tap tree: the worst code of every sign-off corner and step current, and every code at tt
+TREE_CORNERS = ("tt", "ff", "ss", "fs", "sf")
+TREE_POINTS = ("10ma", "100ma")
+TREE_CODES = tuple(range(32))
+TREE_UNITS = {"worst_code": "1", "tau_out": "s", "r_source": "ohm", "r_tap": "ohm", "r_tree": "ohm", "c_eff": "F"}
 
 # B loop at the two step currents of the step bench, from the AC loop gain of
 # the schematic at each sign-off corner
@@ -188,6 +195,46 @@ def settling_terms(data):
     return entries(section(data, "settling"), "terms", SETTLING_UNITS, "settling")
 
 
+def tree_corners(data):
+    """Return {corner: {point: entries}} of section tree, each worst code a trim code."""
+    corners = section(data, "tree").get("corners")
+    if not isinstance(corners, dict):
+        raise InputError("tree: no corners")
+    found = {}
+    for corner in TREE_CORNERS:
+        if corner not in corners:
+            raise InputError(f"tree: corner {corner} missing")
+        found[corner] = {}
+        for point in TREE_POINTS:
+            where = f"tree/{corner}/{point}"
+            terms = entries(corners[corner], point, TREE_UNITS, f"tree/{corner}")
+            code = terms["worst_code"]["value"]
+            if isinstance(code, bool) or code not in TREE_CODES:
+                raise InputError(f"{where}/worst_code: {code!r} is not a trim code")
+            found[corner][point] = terms
+    return found
+
+
+def tree_codes(data):
+    """Return {point: {code: tau_out}} of section tree at tt, every code present."""
+    codes = section(data, "tree").get("codes")
+    if not isinstance(codes, dict):
+        raise InputError("tree: no codes")
+    found = {}
+    for point in TREE_POINTS:
+        taus = entries(codes, point, {str(code): "s" for code in TREE_CODES}, "tree/codes")
+        found[point] = {code: check_entry(f"tree/codes/{point}/{code}", taus[str(code)], "s") for code in TREE_CODES}
+    return found
+
+
+def tree_load(data):
+    """Return the load capacitance on out of the tree study."""
+    block = section(data, "tree")
+    if "load_capacitance" not in block:
+        raise InputError("tree: term load_capacitance missing")
+    return check_entry("tree/load_capacitance", block["load_capacitance"], "F")
+
+
 def loop_points(data):
     """Return {point: entries} of the loop section."""
     points = section(data, "loop").get("points")
@@ -257,7 +304,37 @@ def write_section(name, content, command, started, path=DATA):
     path = Path(path)
     data = parse(path, ", left as it is") if path.exists() else {}
     data[name] = {"command": command, "time": stamp(started), **content}
+    store(data, path)
 
+
+def revise_terms(name, changed, units, path=DATA):
+    """Replace some entries of a section's terms and drop every term not in units, then return the dropped.
+
+    The section keeps the command and time of the run that made its other
+    terms, and each replaced entry names its own run.
+    """
+    if name not in SECTIONS:
+        raise InputError(f"section {name!r} is not one of {', '.join(SECTIONS)}")
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: missing; {GENERATOR.split(';')[0]}")
+    data = parse(path, ", left as it is")
+    block = section(data, name, path)
+    terms = block.get("terms")
+    if not isinstance(terms, dict):
+        raise InputError(f"{path}: section {name} has no terms")
+    for term, entry in changed.items():
+        if term not in units:
+            raise InputError(f"{name}/{term}: not a term of the section")
+        check_entry(f"{name}/{term}", entry, units[term])
+    dropped = sorted(term for term in terms if term not in units)
+    block["terms"] = {term: changed.get(term, entry) for term, entry in terms.items() if term in units}
+    block["terms"].update({term: entry for term, entry in changed.items() if term not in terms})
+    store(data, path)
+    return dropped
+
+
+def store(data, path):
     # Keep the sections in a fixed order for a readable diff
     ordered = {"generator": GENERATOR}
     ordered.update({key: data[key] for key in SECTIONS if key in data})

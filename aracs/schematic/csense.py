@@ -11,7 +11,8 @@ import sky130_hdl21 as sky
 
 from aracs import design
 
-PORTS = ["vin", "sw", "q", "vdda", "vss", "ibias", "out"]
+TRIM_PORTS = [f"trim[{bit}]" for bit in reversed(range(design.TRIM_BITS))]
+PORTS = ["vin", "sw", "q", "vdda", "vss", "ibias", "out"] + TRIM_PORTS
 HEADER = "* csense: written by aracs/schematic/csense.py from aracs/design.py, do not edit\n"
 
 MOS = {
@@ -28,6 +29,11 @@ XHIGH_PO = {
 }
 
 
+def plain(name):
+    """Hdl21 name of a net: trim[4] becomes trim_4, which netlist() turns back."""
+    return re.sub(r"\[(\d+)\]$", r"_\1", name)
+
+
 class Builder:
     """Adds kit devices and nets to one Hdl21 module."""
 
@@ -35,11 +41,11 @@ class Builder:
         self.module = h.Module(name=name)
         self.nets = {}
         for port in PORTS:
-            self.nets[port] = self.module.add(h.Port(name=port))
+            self.nets[port] = self.module.add(h.Port(name=plain(port)))
 
     def net(self, name):
         if name not in self.nets:
-            self.nets[name] = self.module.add(h.Signal(name=name))
+            self.nets[name] = self.module.add(h.Signal(name=plain(name)))
         return self.nets[name]
 
     def mos(self, name, size, d, g, s, b, fingers=None):
@@ -119,14 +125,21 @@ def build():
     cell.res("rz", design.COMP_RES, "c", "cz")
     cell.mim("cc", design.COMP_CAP, "cz", "g6")
 
-    # sense resistor and ladder, out at the reset-code tap
+    # sense resistor and ladder
     cell.res("rs", design.SENSE_RES, "ntop", "vss")
     units = design.LADDER["units"]
-    joints = ["vss"] + [f"tap{k}" for k in range(1, units)] + ["ntop"]
-    joints[design.RESET_TAP] = "out"
+    joints = [design.tap_net(k) for k in range(units + 1)]
     unit_res = {"w": design.LADDER["w"], "l": design.LADDER["l"]}
     for index in range(units):
         cell.res(f"rl{index}", unit_res, joints[index + 1], joints[index])
+
+    # tap selector: pass gates from the taps to out, and the inverted select lines
+    for name, level, source, drain, gate in design.tree_switches():
+        size = dict(design.TREE, w=design.TREE["w"][level])
+        cell.mos(name, size, drain, gate, source, "vss")
+    for bit in range(design.TRIM_BITS):
+        cell.mos(f"mip{bit}", design.TRIM_INVERTER_P, f"trimb{bit}", f"trim[{bit}]", "vdda", "vdda")
+        cell.mos(f"min{bit}", design.TRIM_INVERTER_N, f"trimb{bit}", f"trim[{bit}]", "vss", "vss")
     return cell.module
 
 
@@ -143,6 +156,9 @@ def netlist():
 
     # unquote plain numbers, because ngspice evaluates a quoted value as an expression on every instance
     text = re.sub(r"=\'([0-9.eE+-]+)\'", r"=\1", text)
+
+    # give the trim bits their bus names
+    text = re.sub(r"\btrim_(\d+)\b", r"trim[\1]", text)
 
     # join each instance onto one line
     text = re.sub(r"\n\+ ", " ", text)

@@ -23,20 +23,20 @@ OUT = ROOT / "build" / "study" / "g1path"
 DOC = ROOT / "doc" / "g1path.rst"
 MAX_JOBS = 2
 
-VARIANTS = ("drawn", "forced", "bare")
-LABELS = {"drawn": "As drawn", "forced": "g1 forced", "bare": "g1 forced, 200 fF only"}
-PHRASES = {"drawn": "as drawn", "forced": "with g1 forced", "bare": "with 200 fF only"}
+VARIANTS = ("drawn", "forced")
+LABELS = {"drawn": "As drawn", "forced": "g1 forced"}
+PHRASES = {"drawn": "as drawn", "forced": "with g1 forced"}
 
-# Forcing source and the output stand-in
+# Forcing source
 SUBCIRCUIT = "csense"
 FOLLOWED = "sp"
 FORCED = "g1"
 FORCE = "bforce_g1"
 GROUND = "vss"
-OUTPUT = "out"
-STAND_IN = ("rtap", "rtree", "ctree")
-LOAD = "cload"
-TIE = "vtie_out"
+
+# Loop of the bench decks over the codes, cut to the reset code
+CODE = sim.RESET_CODE
+LOOP = "foreach code " + " ".join(str(code) for code in measure.CODES)
 
 # ngspice's words for a run that stopped without a figure
 FAILURES = ("simulation(s) aborted", "timestep too small", "iteration limit", "no convergence",
@@ -132,52 +132,19 @@ def forcing_sources(text):
 
 
 # Deck surgery
-def element_lines(lines, name):
-    return [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == name]
-
-
-def strip_stand_in(deck):
-    """Return the deck with the code-0 stand-in removed and out tied to the 200 fF load."""
+def reset_code_only(deck):
+    """Return the deck with its loop over the codes cut to the reset code."""
     lines = deck.splitlines()
-    found = {}
-    for name in STAND_IN + (LOAD,):
-        indices = element_lines(lines, name)
-        if len(indices) != 1:
-            raise StudyError(f"deck: expected one {name} line, found {len(indices)}")
-        found[name] = indices[0]
-    if lines[found["rtap"]].split()[1] != OUTPUT:
-        raise StudyError(f"deck: rtap does not start at {OUTPUT}")
-    load = lines[found[LOAD]].split()[1]
-    if load == OUTPUT:
-        raise StudyError(f"deck: {LOAD} sits on {OUTPUT} already")
-    if element_lines(lines, TIE):
-        raise StudyError(f"deck: {TIE} appears already")
+    loops = [index for index, line in enumerate(lines) if line.split()[:2] == ["foreach", "code"]]
+    if len(loops) != 1:
+        raise StudyError(f"deck: expected one loop '{LOOP}', found {len(loops)}")
+    line = lines[loops[0]]
+    if line.split() != LOOP.split():
+        raise StudyError(f"deck: the loop reads {line.strip()!r}, expected '{LOOP}'")
 
-    # Nodes that only the stand-in uses
-    inner = {net for name in STAND_IN for net in lines[found[name]].split()[1:3]} - {OUTPUT, load, "0"}
-
-    # Swap the stand-in for the tie
-    kept = []
-    for index, line in enumerate(lines):
-        if index == found["rtap"]:
-            kept.append(f"{TIE} {OUTPUT} {load} 0")
-        elif index not in (found["rtree"], found["ctree"]):
-            kept.append(line)
-
-    # Drop node sets of the inner nodes
-    pattern = re.compile(r"\s*v\(\s*(" + "|".join(re.escape(node) for node in sorted(inner)) + r")\s*\)\s*=\s*\S+",
-                         re.I)
-    lines, in_nodeset = [], False
-    for line in kept:
-        words = line.split()
-        in_nodeset = bool(words) and (words[0].lower() == ".nodeset" or (in_nodeset and words[0] == "+"))
-        lines.append(pattern.sub("", line) if in_nodeset and inner else line)
-    for line in lines:
-        if line.lstrip().startswith("*"):
-            continue
-        used = sorted(node for node in inner if re.search(rf"(?<![\w.]){re.escape(node)}(?![\w.])", line))
-        if used:
-            raise StudyError(f"deck: {', '.join(used)} is still used in {line.strip()!r}")
+    # Keep the loop's indentation
+    indent = line[:len(line) - len(line.lstrip())]
+    lines[loops[0]] = f"{indent}foreach code {CODE}"
     return "\n".join(lines) + "\n"
 
 
@@ -302,16 +269,11 @@ def difference(minuend, subtrahend):
 
 
 def split(shares):
-    """Return the parts of one figure from its {variant: Share} over the three variants."""
+    """Return the parts of one figure from its {variant: Share} over both variants."""
     missing = [variant for variant in VARIANTS if variant not in shares]
     if missing:
         raise StudyError(f"split: no figure for {', '.join(missing)}")
-    return {
-        "g1": difference(shares["drawn"], shares["forced"]),
-        "rest": shares["forced"],
-        "output": difference(shares["forced"], shares["bare"]),
-        "front": shares["bare"],
-    }
+    return {"g1": difference(shares["drawn"], shares["forced"]), "rest": shares["forced"]}
 
 
 # Runs
@@ -337,9 +299,16 @@ def check_log(path):
             raise StudyError(f"{path}: {line.strip()}")
 
 
+def study_deck(name, netlist, variant):
+    """Return one bench deck on a netlist, at the reset code alone."""
+    deck = reset_code_only(BENCHES[name].read_text())
+    return schematic_deck(deck, netlist, f"g1 path study, {variant}, {name}, code {CODE}")
+
+
 def measure_run(folder, name):
-    static = measure.read_static(folder / f"{name}_static.txt")
-    wave = measure.read_wave(folder / f"{name}_wave.txt", VECTORS[name])
+    """Return (figures, lower-bound steps) from the files of the reset code."""
+    static = measure.read_static(folder / measure.static_name(name, CODE))
+    wave = measure.read_wave(folder / measure.wave_name(name, CODE), VECTORS[name])
     if name == "ramp":
         return measure.ramp_figures(wave, static, CASE.vdd), []
     return measure.step_figures(wave, static, CASE.vdd)
@@ -347,7 +316,7 @@ def measure_run(folder, name):
 
 def run_once(folder, name, text, program):
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in (f"{name}_static.txt", f"{name}_wave.txt", f"{name}.log"):
+    for stale in (measure.static_name(name, CODE), measure.wave_name(name, CODE), f"{name}.log"):
         (folder / stale).unlink(missing_ok=True)
     simulate(folder, name, text, [], program)
     check_log(folder / f"{name}.log")
@@ -357,10 +326,7 @@ def run_once(folder, name, text, program):
 def run_case(variant, name, netlist, line, out, program):
     """Run one bench on one variant, and with g1 forced once more on an aligned node set if it fails."""
     folder = Path(out) / variant / name
-    deck = BENCHES[name].read_text()
-    if variant == "bare":
-        deck = strip_stand_in(deck)
-    text = schematic_deck(deck, netlist, f"g1 path study, {variant}, {name}")
+    text = study_deck(name, netlist, variant)
     tries = [("bench node set", text)]
     if variant != "drawn":
         tries.append(("g1 node set at sp less d", align_nodeset(text, line)))
@@ -411,11 +377,8 @@ def study(out=OUT, jobs=MAX_JOBS, netlist=NETLIST):
 
     # Check every deck before the first run
     for variant in VARIANTS:
-        for name, path in BENCHES.items():
-            deck = path.read_text()
-            if variant == "bare":
-                deck = strip_stand_in(deck)
-            schematic_deck(deck, netlists[variant], "check")
+        for name in BENCHES:
+            deck = study_deck(name, netlists[variant], variant)
             if variant != "drawn":
                 align_nodeset(deck, line)
 
@@ -474,14 +437,12 @@ def split_table(results):
     for figure_name, name, unit in SPLIT_FIGURES:
         parts = splits(results)[figure_name]
         if parts is None:
-            body.append([f"``{figure_name}``"] + ["failed"] * 4)
+            body.append([f"``{figure_name}``"] + ["failed"] * 2)
             continue
         digits = 1 if unit == "ns" else 2
         signed = unit != "ns"
-        body.append([f"``{figure_name}``", parts["g1"].text(unit, digits), parts["rest"].text(unit, digits, signed),
-                     parts["output"].text(unit, digits), parts["front"].text(unit, digits, signed)])
-    return table(["Figure", "g1 path (1 - 2)", "Left with g1 forced (2)", "Output node (2 - 3)",
-                  "B loop and sp pole (3)"], body)
+        body.append([f"``{figure_name}``", parts["g1"].text(unit, digits), parts["rest"].text(unit, digits, signed)])
+    return table(["Figure", "g1 path (1 - 2)", "Left with g1 forced (2)"], body)
 
 
 def attempts_table(results):
@@ -517,9 +478,7 @@ def split_text(results):
         paragraphs.append(
             f"Of {subject} as drawn ({drawn.text(unit, digits, signed)}), the g1 path accounts for "
             f"{parts['g1'].text(unit, digits)}. With g1 forced, the B loop, the sp pole and the output node leave "
-            f"{parts['rest'].text(unit, digits, signed)}, of which the output node takes "
-            f"{parts['output'].text(unit, digits)} and the B loop with the sp pole "
-            f"{parts['front'].text(unit, digits, signed)}.")
+            f"{parts['rest'].text(unit, digits, signed)}.")
         bounded = [PHRASES[variant] for variant in VARIANTS if is_bound(results[f"{variant} {name}"], figure_name)]
         if bounded:
             paragraphs[-1] += (f" {subject} is a lower bound {' and '.join(bounded)}, because ``out`` is still "
@@ -593,7 +552,7 @@ def forced_profile(results):
     if not (drawn.done and forced.done) or forced.figures["linearity_pct"] <= drawn.figures["linearity_pct"]:
         return None
     try:
-        return ramp_profile(measure.read_wave(forced.folder / "ramp_wave.txt", VECTORS["ramp"]))
+        return ramp_profile(measure.read_wave(forced.folder / measure.wave_name("ramp", CODE), VECTORS["ramp"]))
     except measure.MeasureError as error:
         raise StudyError(f"linearity with g1 forced: {error}") from None
 
@@ -662,6 +621,7 @@ def document(points, line, results, command, started, elapsed):
     stamp = measured.stamp(started)
     runs = len(results) + 1
     operating, terms = relation_table(points, line)
+    codes = f"{', '.join(str(code) for code in measure.CODES[:-1])} and {measure.CODES[-1]}"
     results_section = "\n\n".join(part for part in (results_table(results), linearity_text(results)) if part)
     return f"""g1 path settling split
 ======================
@@ -676,16 +636,15 @@ it is gone.
 Variants
 --------
 
-The step bench (``benches/step.sp``) and the ramp bench (``benches/ramp.sp``)
-run at {CASE.label} in three variants of the schematic:
+{fill(f"The step bench (``benches/step.sp``) and the ramp bench (``benches/ramp.sp``) run at {CASE.label} "
+      f"and at the reset code {CODE} in two variants of the schematic:")}
 
-=======================  =================================================================
-Variant                  Schematic and deck
-=======================  =================================================================
-{LABELS['drawn']:<23}  ``netlists/csense.spice`` in the bench decks as they are
-{LABELS['forced']:<23}  a copy of the netlist with g1 held at V(sp) - d inside csense
-{LABELS['bare']:<23}  the forced copy, with ``out`` loaded only by the 200 fF of the deck
-=======================  =================================================================
+=========  =============================================================
+Variant    Schematic
+=========  =============================================================
+{LABELS['drawn']:<9}  ``netlists/csense.spice``
+{LABELS['forced']:<9}  a copy of the netlist with g1 held at V(sp) - d inside csense
+=========  =============================================================
 
 {fill("In the forced copy a behavioural voltage source from g1 to ``vss`` holds g1 at V(sp) - d, so g1 "
       "follows sp with no delay. The g1 driver's output stays on g1 and drives into that source. The source "
@@ -713,14 +672,19 @@ They give the terms of the line:
 
 {forced_text(points, line, results)}
 
-The third variant removes the decks' stand-in for the code-0 path (``rtap``,
-``rtree`` and ``ctree``) and ties ``out`` to the load node with a 0 V source, so
-``out`` carries only ``cload``. The difference between the second and third
-variant is the output node's share.
+{fill("The benches load ``out`` with ``cload`` (200 fF) directly, so the output node seen here is that of "
+      "the tap selector at the reset code, and its share stays within both variants. The tree study (Tap tree "
+      "output time constant, section Results) gives its time constant at every code.")}
 
-{fill("Each run writes its deck into a folder of its own under ``build/study/g1path/<variant>/<bench>``, "
-      "reads the decks from ``benches/`` at run time, and is measured with the sign-off's own measurement "
-      "(``python -m aracs.measure``). The netlist copies are written into the run folders only. The settling "
+{fill(f"Each bench deck runs codes {codes} in turn within one ngspice run. To keep the run time short, the "
+      f"study's copy of each deck has its line ``{LOOP}`` changed to ``foreach code {CODE}``, and the study "
+      f"stops before the first run when a deck does not hold exactly one such loop. Each run is measured "
+      f"from the files of code {CODE} (``step_static_c{CODE}.txt``, ``step_wave_c{CODE}.txt`` and those of "
+      f"the ramp bench) with the functions of the sign-off's own measurement (``aracs.measure``).")}
+
+{fill("Each run writes its deck into a folder of its own under ``build/study/g1path/<variant>/<bench>`` "
+      "and reads the decks from ``benches/`` at run time. The netlist copies are written into the run "
+      "folders only. The settling "
       "window of each step ends 1 ns before the 50% point of the turn-off edge of ``q``, where "
       "``error_end`` is read. A settling figure marked (bound) reads the whole on-time, 75 ns, because "
       "``out`` was still outside its band at the end of the window, so the figure is a lower bound.")}
@@ -729,7 +693,8 @@ Running the study
 -----------------
 
 {fill(f"You run the study with ``python -m aracs.study.g1path``. It runs the operating points first and "
-      f"then the six bench runs, two at a time. The figures below were made by ``{command}`` started on "
+      f"then each bench in each variant, at most two runs at a time (``--jobs`` 1 or 2). The figures below "
+      f"were made by ``{command}`` started on "
       f"{stamp}, and the {runs} runs took {elapsed:.0f} s.")}
 
 Results
@@ -741,8 +706,7 @@ Split
 -----
 
 The g1 path's share is the first variant less the second. The second variant is
-what the B loop, the sp pole and the output node leave, and the output node's
-share is the second variant less the third.
+what the B loop, the sp pole and the output node leave.
 
 {split_table(results)}
 

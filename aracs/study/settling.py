@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from aracs.model import InputError, measured
+from aracs import sim
 from aracs.sim import SimError
 from aracs.study import (NETLIST, ROOT, SIGNOFF_CASES, SIZES, StudyError, check_instances, command_line,
                          device_vector, finite, header, instances, ngspice, run_all, simulate, static_lines)
@@ -30,9 +31,8 @@ SWEEP = (2, 1e3, 1e9)
 RESISTANCE_FREQUENCY = 1e3
 CAPACITANCE_FREQUENCY = 10 ** 7.5
 
-# Stand-in of the code-0 path in the step bench, by element name
-STAND_IN = {"rtap": ("extra_tap_resistance", "ohm"), "rtree": ("tree_resistance", "ohm"),
-            "ctree": ("tree_capacitance", "F"), "cload": ("load_capacitance", "F")}
+# Load on out in the step bench
+LOAD_ELEMENT = "cload"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # Terminals of every device on the nodes whose capacitance is summed
@@ -60,7 +60,7 @@ def suffix(current):
     return f"{current * 1e3:.0f}ma"
 
 
-# Step bench stand-in
+# Load of the step bench
 def spice_number(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
     if not match:
@@ -69,25 +69,29 @@ def spice_number(text):
     return value * SUFFIXES[match.group(2)] if match.group(2) else value
 
 
-def stand_in(path=STEP_BENCH):
-    """Return the stand-in's lines and its values in SI units, read from the step bench."""
+def bench_load(path=STEP_BENCH):
+    """Return the step bench's load line on out and its capacitance in F."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"step bench {path} is missing")
-    lines, values = [], {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() in STAND_IN:
-            if len(words) != 4:
-                raise StudyError(f"step bench: expected name, two nodes and a value in {line!r}")
-            if words[0].lower() in values:
-                raise StudyError(f"step bench: {words[0]} appears twice")
-            lines.append(line)
-            values[words[0].lower()] = spice_number(words[3])
-    missing = [name for name in STAND_IN if name not in values]
-    if missing:
-        raise StudyError(f"step bench: no {', '.join(missing)} line")
-    return lines, values
+    found = [line for line in path.read_text().splitlines()
+             if line.split() and line.split()[0].lower() == LOAD_ELEMENT]
+    if not found:
+        raise StudyError(f"step bench: no {LOAD_ELEMENT} line")
+    if len(found) > 1:
+        raise StudyError(f"step bench: {LOAD_ELEMENT} appears twice")
+    words = found[0].split()
+    if len(words) != 4:
+        raise StudyError(f"step bench: expected name, two nodes and a value in {found[0]!r}")
+    if sorted(words[1:3]) != ["0", "out"]:
+        raise StudyError(f"step bench: {LOAD_ELEMENT} sits on {words[1]} and {words[2]}, expected out and 0")
+    return found[0], spice_number(words[3])
+
+
+def load_entry(run, path=STEP_BENCH):
+    _, value = bench_load(path)
+    return {"value": value, "unit": "F", "run": run,
+            "basis": f"load on out in the step bench, element {LOAD_ELEMENT}"}
 
 
 # Netlist with wiring and probes
@@ -159,7 +163,8 @@ def deck(netlist, bench_lines):
         f".param vdd={CASE.vdd:g}",
         ".param ib=10u",
         f".include {netlist}",
-        "xdut vin sw q vdda 0 ibias out csense",
+        sim.DUT_LINE,
+        *sim.trim_sources(sim.RESET_CODE, f"{CASE.vdd:g}"),
         f"vvin vin 0 {CASE.vdd:g}",
         f"vvdda vdda 0 {CASE.vdd:g}",
         f"vbias vbias 0 {CASE.vdd:g}",
@@ -236,8 +241,8 @@ def run_points(out, program, netlist):
             data = folder / f"{node}_{tag(current)}.txt"
             if data.exists():
                 data.unlink()
-    bench_lines, _ = stand_in()
-    source, printed = deck(copy.name, bench_lines)
+    line, _ = bench_load()
+    source, printed = deck(copy.name, [line])
     values = simulate(folder, "settling", source, printed, program)
     found = {}
     for current in CURRENTS:
@@ -272,7 +277,7 @@ def study(out, jobs=MAX_JOBS, netlist=NETLIST):
     for device in TAIL_DEVICES:
         if nets_of(text, device, "s") != {"tail"}:
             raise StudyError(f"netlist: {device} does not have its source on tail")
-    stand_in()
+    bench_load()
     if not 1 <= jobs <= MAX_JOBS:
         raise StudyError(f"--jobs must be 1 to {MAX_JOBS}, got {jobs}")
     program = ngspice()
@@ -285,14 +290,11 @@ def study(out, jobs=MAX_JOBS, netlist=NETLIST):
 def section_terms(results, run):
     """Return the terms of section settling in SI units with their basis."""
     points, driver = results["points"], results["driver"]
-    _, bench_values = stand_in()
-    terms = {}
+    terms = {"load_capacitance": load_entry(run)}
 
     def add(name, value, unit, basis):
         terms[name] = {"value": float(value), "unit": unit, "run": run, "basis": basis}
 
-    for element, (name, unit) in STAND_IN.items():
-        add(name, bench_values[element], unit, f"stand-in of the code-0 path in the step bench, element {element}")
     for current in CURRENTS:
         prefix, end = tag(current), suffix(current)
         for node in LEVEL_NODES:
@@ -320,7 +322,7 @@ def section_terms(results, run):
                  f"{wiring} ({loop.WIRING['g6'] * 1e15:.0f} fF)")
         add(f"g6_charge_current_{end}", points[f"{prefix}_i_charge"], "A", f"drain current of MPL {at}")
         add(f"tap_resistance_{end}", points[f"{prefix}_r_out"], "ohm",
-            f"1 / Re(Y) of an AC current probe on out at 1 kHz {at}, the reset tap")
+            f"1 / Re(Y) of an AC current probe on out at 1 kHz {at}, through the tree at the reset code")
     return terms
 
 
@@ -332,17 +334,42 @@ def report(terms):
         say(f"{name} = {entry['value'] / scale:.5g} {shown}")
 
 
+def renew_load(command, started, path, bench=STEP_BENCH):
+    """Renew the load term from the step bench and drop the terms that the model no longer reads."""
+    entry = load_entry(f"{command}, {measured.stamp(started)}", bench)
+    dropped = measured.revise_terms("settling", {"load_capacitance": entry}, measured.SETTLING_UNITS, path)
+    measured.settling_terms(measured.read(path))
+    return entry, dropped
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aracs.study.settling",
                                      description="Settling terms of the schematic at tt for the settling model.")
     parser.add_argument("--out", default="build/study/settling", help="run folders (default build/study/settling)")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel runs, 1 to {MAX_JOBS}")
     parser.add_argument("--data", default=str(measured.DATA), help="terms written here (section settling)")
+    parser.add_argument("--load", action="store_true",
+                        help="renew only the load term from the step bench, without a run")
     args = parser.parse_args(argv)
 
     command = command_line("aracs.study.settling", sys.argv[1:] if argv is None else argv)
     started = datetime.now(timezone.utc)
     clock = time.monotonic()
+
+    # Load term alone
+    if args.load:
+        say(f"load on out from {STEP_BENCH}")
+        try:
+            entry, dropped = renew_load(command, started, args.data, STEP_BENCH)
+        except (SimError, InputError) as error:
+            print(f"settling: error: {error}", file=sys.stderr)
+            return 1
+        say(f"load_capacitance = {entry['value'] * 1e15:.5g} fF")
+        if dropped:
+            say(f"dropped {', '.join(dropped)}, which the model no longer reads")
+        say(f"renewed the load term of section settling of {args.data}")
+        return 0
+
     say(f"operating points at {', '.join(f'{value * 1e3:g}' for value in CURRENTS)} mA and the g1 driver loop "
         f"at {CASE.label} into {args.out}")
     try:

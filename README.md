@@ -3,7 +3,8 @@
 Aracs is an on-chip current sensor for the inductor of a boost-buck converter on SKY130. It reads the current of
 a pfet_01v8 power switch MP1 through a sense unit MS at a ratio K of 1000, holds the sense unit's drain (node B)
 at the switch's drain (node A, pin `sw`) with a matched pfet_01v8_lvt pair, and turns the scaled current into a
-voltage on a res_xhigh_po sense resistor and ladder. At the reset code the transresistance is 2 V/A.
+voltage on a res_xhigh_po sense resistor and ladder. A 5-bit tap selector picks the output's tap on the
+ladder, and at the reset code 16 the transresistance is 2 V/A.
 
 The design follows the cascode-biased differential SenseFET of "Linearized differential current sensor in
 low-voltage CMOS" (sections 2.3 and 3). It adds a pedestal, so that it reads through zero current, and a gain trim.
@@ -19,9 +20,15 @@ You find the design notes in `doc/design.rst` and the design review table in `do
 | vdda | power | sensor supply, 1.2 V |
 | vss | ground | substrate and ground |
 | ibias | input | reference current, 10 uA sunk by the block |
-| out | output | sense voltage at the reset-code tap, high impedance |
+| out | output | sense voltage at the selected tap, high impedance |
+| trim[4:0] | input | gain code, vdda levels, static; code c selects tap 46 + c of 77 |
 
-The 5-bit trim input `trim[4:0]` comes with the tap selector and is not in this release of the block.
+The transresistance at code c is (46 + c) / 62 times that of the reset code 16, from -25.8% to +24.2%.
+You find the code of a die with the two-point calibration: read `out` at zero and at 100 mA at the reset
+code and give both readings to `python -m aracs.calibrate V0 V100`. It prints the code whose designed
+ratio brings the gain nearest 2 V/A, or says that the die is out of range when no code comes within 2%.
+It also prints the die's zero reading at that code (scaled by the designed ratio), which the converter
+subtracts.
 
 ## Building and signing off
 
@@ -52,8 +59,10 @@ and a release is not possible while that list holds a row.
 | `aracs/charz.py` | mismatch characterisation of the devices that the offset budget uses |
 | `aracs/study/` | headroom, loop, replica and crossing studies of the schematic |
 | `aracs/offtime.py` | off-time test of the wells on the extracted netlist (`benches/offtime.sp`) |
+| `aracs/calibrate.py` | two-point calibration: the trim code from the reset-code readings |
+| `aracs/datasheet.py` | datasheet tables from a sign-off run, written to `doc/datasheet.rst` |
 | `aracs/measure.py` | measurements of the step and ramp benches, run by signoff after each run of the deck |
-| `benches/` | ngspice testbenches: the static bench that signoff runs at every corner and sample, the step and ramp benches that it runs at every corner, and the off-time bench |
+| `benches/` | ngspice testbenches: the static bench and the trim command bench that signoff runs at every corner and sample, the step and ramp benches that it runs at every corner, and the off-time bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, review table, characterisation results |
 | `tests/` | pytest, with `tests/cases/` for own inputs |
@@ -63,8 +72,13 @@ and a release is not possible while that list holds a row.
 | bench | stimulus | figures |
 |---|---|---|
 | static | q low, sw loaded by 0 to 100 mA in 10 mA steps, reset code | v0_v, gain_vpa, gain_error_pct, zero_ma, p_typ_ma, offset_ma, supply_ua, pair_offset_mv, pair_offset_fs_mv |
+| trim | static sweep at the reset code, calibration, static sweep at the chosen code, in two ngspice runs of the same sample | code, trimmed_error_pct, trimmed_gain_vpa, trimmed_zero_ma, reset_gain_vpa, reset_gain_error_pct, predicted_error_pct, in_range |
 | step | q at 10 MHz with a 75 ns on-time, the inductor current flat in each on-time and moved by 90 mA in each off-time, on-times at 10, 100 and 10 mA | settle_rise_ns, settle_fall_ns, settle_ns, error_rise_ma, error_fall_ma, error_end_rise_ma, error_end_fall_ma, b_minus_sw_rise_mv, b_minus_sw_fall_mv |
 | ramp | q at 10 MHz, the inductor current rising from 10 to 100 mA in each on-time and falling back in each off-time, third period measured | linearity_pct, ramp_gain_vpa, ramp_gain_error_pct |
+
+The static and trim benches run at every corner and on 40 mismatch samples, the step and ramp benches at
+every corner and, within one run, at codes 0, 16 and 31. A switching figure is the worst of the three
+codes, and each code's own figure is printed as `NAME_c0`, `NAME_c16` and `NAME_c31`.
 
 The gain is the slope of the best-fit line of `out` against the inductor current from 10 to 100 mA. The
 zero reading zero_ma is the zero-current reading v0_v divided by that slope, in mA, so it contains the
@@ -76,12 +90,21 @@ under a quarter of the designed pedestal, because the loop is then open, and whe
 The pair's offset V(sp) - V(b) is printed at zero current (pair_offset_mv) and at 100 mA
 (pair_offset_fs_mv) as a diagnostic, which no row judges.
 
+The trim bench (`benches/trim.py`, a command that signoff runs for each corner and sample) takes the
+static bench's circuit and sweep. Its first ngspice run reads v0 and v100 at the reset code, and
+`aracs.calibrate` picks the code from them. Its second run sweeps the reset code again and then the
+chosen code, after setting the trim sources with `alter`. Both runs read the same netlist and header, so
+they draw the same mismatch sample, and the bench fails its run unless the second run's reset readings
+equal the first run's to every printed digit. trimmed_error_pct is the best-fit gain at the chosen code
+against 2 V/A, and trimmed_zero_ma the chosen code's zero reading in mA of input current. A die out of
+range is not a failed run: the bench prints the error at the best code, says that the die is out of
+range, and the row judges the error.
+
 The switching benches drive an ideal 1 uH inductor from `sw` with a set inductor voltage and hold `sw`
-near ground with an ideal low-side switch while `q` is high. Before the transient, each deck reads the
-static output at 10 and 100 mA with `q` low, and its static gain (v100 - v10) / 90 mA is the reference
-of its figures. `out` is loaded through a stand-in for the code-0 path of the tap tree (638 Ohm, 1 kOhm
-and 50 fF) and 200 fF, which belong to the bench. The deck writes its vectors, and `python -m
-aracs.measure` measures them:
+near ground with an ideal low-side switch while `q` is high. Before each code's transient, the deck reads
+the static output at 10 and 100 mA with `q` low, and its static gain (v100 - v10) / 90 mA is the
+reference of that code's figures. `out` is loaded with 200 fF, which belongs to the bench. The deck writes
+its vectors, and `python -m aracs.measure` measures them:
 
 - settle_ns is the worse of the two steps, from the 50% point of the falling `q` edge to the last time
   `out` is outside a band of 5% of the static gain times the current around the static reading. When
@@ -103,20 +126,22 @@ allowed, so a point that does not converge voids the run. The design notes give 
 
 ## Results
 
-The sign-off run of 2026-12-23 19:53 UTC (`signoff run signoff/csense.toml` on the extracted layout)
-gave these figures at tt, the same static figures as the run of 15:02 UTC. The design notes hold the five corners and the 40 mismatch
-samples of the same run.
+The sign-off run of 2026-12-23 22:17 UTC (`signoff run signoff/csense.toml` on the extracted layout with
+the tap selector) gave these figures. The design notes hold the five corners and the 40 mismatch samples
+of the same run, and `doc/datasheet.rst` the trim of every corner and sample.
 
 | figure | value | limit |
 |---|---|---|
-| untrimmed gain error | +0.04% (-2.20% to +2.76% over 40 samples) | within 15% |
-| offset about P_typ = 12.50 mA, over 40 samples | mean -0.023 mA, 3 sigma 1.55 mA, so -1.58 to 1.53 mA | 2 mA at 3 sigma |
+| trimmed gain error, five corners | -0.30% (fs) to +0.83% (sf), code 16 at every corner | within 2% |
+| trimmed gain error, 40 samples | -0.73% to +0.89%, codes 13 to 17 | within 2% |
+| untrimmed gain error | +0.04% at tt, -0.30% to +0.83% at the corners, -1.79% to +4.57% over 40 samples | within 15% |
+| offset about P_typ = 12.50 mA, over 40 samples | mean -0.171 mA, 3 sigma 1.70 mA, so -1.87 to 1.53 mA | 2 mA at 3 sigma |
 | zero reading at the five corners | 12.21 mA (sf) to 12.83 mA (fs) | none |
 | pair offset V(sp) - V(b) at zero current, five corners | -0.10 to +0.21 mV | none (0.5 mV design target) |
 | supply current at 100 mA | 176.1 uA | 300 uA |
-| settling, step bench, five corners | 75 ns at every corner, a lower bound | 10 ns |
-| linearity, ramp bench, five corners | 5.99% (fs) to 7.03% (sf) of full scale | 3% |
-| ramp gain against the static gain, five corners | -32.6% (ff) to -47.5% (sf) | within 1% |
-| area | 23780 um2 | 20000 um2 (stretch) |
+| settling, step bench, five corners, codes 0, 16 and 31 | 75 ns everywhere, a lower bound | 10 ns |
+| linearity, ramp bench, worst of codes 0, 16 and 31 | 5.72% (fs) to 6.92% (sf) of full scale | 3% |
+| ramp gain against the static gain, worst of the three codes | -33.1% (ff) to -47.7% (sf) | within 1% |
+| area | 28973 um2 | 20000 um2 (stretch) |
 
 Every row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason.
