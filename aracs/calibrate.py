@@ -3,12 +3,12 @@
 import argparse
 import math
 import numbers
-import re
 import sys
 from dataclasses import dataclass
 from fractions import Fraction
 
 from aracs import design
+from aracs.printed import PrintError, printed
 
 TARGET_VPA = 2.0
 FULL_SCALE_A = 0.1
@@ -117,22 +117,11 @@ def calibrate(v0, v100):
 
 def parse_readings(text):
     """Read exactly one v0_v = number and one v100_v = number line; return (v0, v100)."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        start = re.match(r"\s*(\w+)", line)
-        if not start or start.group(1) not in READING_NAMES:
-            continue
-        name = start.group(1)
-        match = re.fullmatch(rf"\s*{name}\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise CalibrationError(f"line {number}: garbled reading {line.strip()!r}")
-        if name in found:
-            raise CalibrationError(f"line {number}: {name} is given twice")
-        found[name] = reading(f"{name} on line {number}", match.group(1))
-    missing = [name for name in READING_NAMES if name not in found]
-    if missing:
-        raise CalibrationError(f"no {' or '.join(missing)} line")
-    return found["v0_v"], found["v100_v"]
+    try:
+        found = printed(text, READING_NAMES)
+    except PrintError as error:
+        raise CalibrationError(f"line {error.line}: {error}" if error.line else str(error)) from None
+    return tuple(reading(f"{name} on line {found[name][0]}", found[name][1]) for name in READING_NAMES)
 
 
 def summary(result):

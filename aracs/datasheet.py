@@ -11,6 +11,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from aracs import design
+from aracs.printed import PrintError, printed
 
 RUN = Path("build/signoff/csense")
 OUT = Path("doc/datasheet.rst")
@@ -141,21 +142,10 @@ def read_trim(path):
     """Return the figures of a trim run that the tables use, each printed exactly once."""
     if not path.is_file():
         raise DatasheetError(f"{path}: missing, so the trim bench has no result there")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        start = re.match(r"\s*(\w+)", line)
-        if not start or start.group(1) not in TRIM_FIGURES:
-            continue
-        name = start.group(1)
-        match = re.fullmatch(rf"\s*{name}\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise DatasheetError(f"{path}:{number}: garbled line {line.strip()!r}")
-        if name in found:
-            raise DatasheetError(f"{path}:{number}: {name} is printed twice, first on line {found[name][0]}")
-        found[name] = (number, match.group(1))
-    missing = [name for name in TRIM_FIGURES if name not in found]
-    if missing:
-        raise DatasheetError(f"{path}: no line of {', '.join(missing)}")
+    try:
+        found = printed(path.read_text(errors="replace"), TRIM_FIGURES)
+    except PrintError as error:
+        raise DatasheetError(f"{path}:{error.line}: {error}" if error.line else f"{path}: {error}") from None
 
     # Check the code and the in-range flag
     number, text = found["code"]

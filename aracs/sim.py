@@ -9,6 +9,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+from aracs import design
+
 MAX_JOBS = 4
 PROCESSES = ("tt", "ff", "ss", "fs", "sf")
 
@@ -54,8 +56,8 @@ RESISTORS = {
 
 # Instance of the block in every deck, with its trim pins on nets trim4 to trim0
 DUT_LINE = "xdut vin sw q vdda 0 ibias out trim4 trim3 trim2 trim1 trim0 csense"
-RESET_CODE = 16
-TRIM_BITS = 5
+RESET_CODE = design.LADDER["reset_code"]
+TRIM_BITS = design.TRIM_BITS
 
 
 def trim_sources(code=RESET_CODE, high="{vdd}"):

@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from aracs import calibrate, design  # noqa: E402
+from aracs import calibrate, design, sim  # noqa: E402
+from aracs.printed import PrintError, printed  # noqa: E402
 
 STATIC = ROOT / "benches" / "static.sp"
 TITLE = "* csense trim bench"
@@ -45,12 +46,6 @@ def say(message):
 
 
 # Deck
-def trim_sources(code, high="{vdd}"):
-    """Return the trim pin sources of a code, trim4 first."""
-    bits = reversed(range(design.TRIM_BITS))
-    return [f"vtrim{bit} trim{bit} 0 {high if (code >> bit) & 1 else 0}" for bit in bits]
-
-
 def circuit(static_text):
     """Return the static bench's lines between its comment header and .control.
 
@@ -74,7 +69,7 @@ def circuit(static_text):
 
     # Check the reset code's trim sources
     stripped = [line.strip() for line in body]
-    for source in trim_sources(design.LADDER["reset_code"]):
+    for source in sim.trim_sources(sim.RESET_CODE):
         count = stripped.count(source)
         if count != 1:
             raise BenchError(f"the static bench holds the trim source {source!r} {count} times, not once")
@@ -116,7 +111,7 @@ def control(code=None, vdd=None):
     ]
     lines += sweep("reset")
     if code is not None:
-        lines += [f"alter {source.split()[0]} dc = {source.split()[-1]}" for source in trim_sources(code, repr(vdd))]
+        lines += [f"alter {source.split()[0]} dc = {source.split()[-1]}" for source in sim.trim_sources(code, repr(vdd))]
         lines += sweep("chosen")
     return lines + [".endc", ".end"]
 
@@ -131,27 +126,19 @@ def deck(header, netlist, body, code=None, vdd=None):
 def read_values(text, prefix):
     """Read prefix_v0_v, prefix_v100_v and prefix_gain_vpa, each printed exactly once."""
     names = [f"{prefix}_{name}" for name in READINGS]
+    try:
+        lines = printed(text, names)
+    except PrintError as error:
+        raise BenchError(str(error)) from None
     found = {}
-    for line in text.splitlines():
-        start = re.match(r"\s*(\w+)", line)
-        if not start or start.group(1) not in names:
-            continue
-        name = start.group(1)
-        match = re.fullmatch(rf"\s*{name}\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise BenchError(f"garbled reading {line.strip()!r}")
-        if name in found:
-            raise BenchError(f"{name} is printed twice")
+    for name, (_, raw) in lines.items():
         try:
-            value = float(match.group(1))
+            value = float(raw)
         except ValueError:
-            raise BenchError(f"{name} has no number: {match.group(1)!r}") from None
+            raise BenchError(f"{name} has no number: {raw!r}") from None
         if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite: {match.group(1)!r}")
+            raise BenchError(f"{name} is not finite: {raw!r}")
         found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
     return {name: found[f"{prefix}_{name}"] for name in READINGS}
 
 
@@ -278,7 +265,7 @@ def main():
     except RunFailed as error:
         say(str(error))
         return error.status
-    except (BenchError, calibrate.CalibrationError) as error:
+    except (BenchError, calibrate.CalibrationError, sim.SimError) as error:
         say(str(error))
         return 1
     return 0

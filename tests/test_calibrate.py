@@ -166,11 +166,11 @@ def test_parse_readings():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("v100_v = 0.2452\n", "no v0_v line"),
-    ("v0_v = 0.0252\n", "no v100_v line"),
-    ("", "no v0_v or v100_v line"),
-    ("v0_v = 0.0252\nv0_v = 0.0252\nv100_v = 0.2452\n", "v0_v is given twice"),
-    ("v0_v = 0.0252\nv100_v = 0.2452\nv100_v = 0.2453\n", "v100_v is given twice"),
+    ("v100_v = 0.2452\n", "no line of v0_v"),
+    ("v0_v = 0.0252\n", "no line of v100_v"),
+    ("", "no line of v0_v, v100_v"),
+    ("v0_v = 0.0252\nv0_v = 0.0252\nv100_v = 0.2452\n", "v0_v is printed twice"),
+    ("v0_v = 0.0252\nv100_v = 0.2452\nv100_v = 0.2453\n", "v100_v is printed twice"),
     ("v0_v = 0.0252 V\nv100_v = 0.2452\n", "garbled"),
     ("v0_v 0.0252\nv100_v = 0.2452\n", "garbled"),
     ("v0_v = 0.0252\nv100_v = \n", "garbled"),

@@ -93,8 +93,8 @@ def test_read_values():
 
 
 @pytest.mark.parametrize("text, message", [
-    (RESET_PRINT.replace("reset_v100_v", "reset_v100"), "no value for reset_v100_v"),
-    ("", "no value for reset_v0_v, reset_v100_v, reset_gain_vpa"),
+    (RESET_PRINT.replace("reset_v100_v", "reset_v100"), "no line of reset_v100_v"),
+    ("", "no line of reset_v0_v, reset_v100_v, reset_gain_vpa"),
     (RESET_PRINT + "reset_gain_vpa = 2.200000000e+00\n", "reset_gain_vpa is printed twice"),
     (RESET_PRINT.replace("= 2.520000000e-02", "2.520000000e-02"), "garbled"),
     (RESET_PRINT.replace("2.452000000e-01", "2.452000000e-01 V"), "garbled"),
@@ -259,7 +259,7 @@ def test_command_sweep_stops(setup):
 
 @pytest.mark.parametrize("text, message", [
     ("Error: unknown subckt: xdut\n" + RESET_PRINT, "Error: unknown subckt"),
-    (RESET_PRINT.replace("reset_gain_vpa = 2.200000000e+00\n", ""), "no value for reset_gain_vpa"),
+    (RESET_PRINT.replace("reset_gain_vpa = 2.200000000e+00\n", ""), "no line of reset_gain_vpa"),
 ])
 def test_command_bad_output(setup, text, message):
     print(f"trim bench: whole command, ngspice exits 0 with {message}")
