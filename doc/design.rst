@@ -476,10 +476,10 @@ I(vin).
 CI time
 -------
 
-A whole ``.ci/run`` on a fresh clone of commit 2c06287, with an empty HOME and pinned to 2 cores
-(``taskset -c 0,1``), took 15 minutes on 2026-12-23 from 20:56 UTC and passed. Building the venv and the
-views took 46 s, ``signoff run`` 9.7 minutes (DRC 28 s, LVS and extraction 80 s, then the 45 static runs
-and the 10 step and ramp runs on the extracted netlist in 583 s, two at a time) and pytest 5.0 minutes
-(962 passed, 13 expected failures). The step and ramp benches added about 3 minutes to ``signoff run``.
-The earlier run of commit 3c83eb9 took 15 minutes with 6.5 minutes of ``signoff run`` on a busier
-machine, that of commit 869ad40 10 minutes, and that of commit 85157fe 51 minutes.
+A whole ``.ci/run`` on a fresh clone of commit 56e606f, with an empty HOME and pinned to 2 cores
+(``taskset -c 0,1``), took 33 minutes on 2026-12-23 from 22:42 UTC and passed. Building the venv and the
+views took 41 s, ``signoff run`` 27.3 minutes (DRC 32 s, LVS and extraction 72 s, the 45 static runs, the
+45 trim runs and the 10 step and ramp runs at three codes each on the extracted netlist in 1524 s, two at
+a time, and the two faults in 114 s) and pytest 4.8 minutes (1213 passed, 14 expected failures). The trim
+bench and the three codes of the switching benches added about 18 minutes to ``signoff run``. The earlier
+run of commit 2c06287 took 15 minutes with 9.7 minutes of ``signoff run``.
