@@ -67,6 +67,11 @@ def trim_sources(code=RESET_CODE, high="{vdd}"):
     return [f"vtrim{bit} trim{bit} 0 {high if (code >> bit) & 1 else 0}" for bit in reversed(range(TRIM_BITS))]
 
 
+def trim_alters(code, high):
+    """Return the control lines that set the trim sources to a code, each bit at 0 V or at high."""
+    return [f"alter {source.split()[0]} dc = {source.split()[-1]}" for source in trim_sources(code, high)]
+
+
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
 

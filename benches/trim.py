@@ -111,7 +111,7 @@ def control(code=None, vdd=None):
     ]
     lines += sweep("reset")
     if code is not None:
-        lines += [f"alter {source.split()[0]} dc = {source.split()[-1]}" for source in sim.trim_sources(code, repr(vdd))]
+        lines += sim.trim_alters(code, repr(vdd))
         lines += sweep("chosen")
     return lines + [".endc", ".end"]
 

@@ -198,3 +198,26 @@ def test_run_all_collects_results_and_errors():
 def test_run_all_limits_jobs(jobs):
     with pytest.raises(SimError, match="--jobs"):
         sim.run_all({}, jobs, print)
+
+
+# Trim sources
+def test_trim_sources_put_each_bit_on_its_own_pin():
+    print("codes 1 and 16 set opposite ends of the bus")
+    assert sim.trim_sources(1, "1.2") == ["vtrim4 trim4 0 0", "vtrim3 trim3 0 0", "vtrim2 trim2 0 0",
+                                           "vtrim1 trim1 0 0", "vtrim0 trim0 0 1.2"]
+    assert sim.trim_sources(16, "1.2") == ["vtrim4 trim4 0 1.2", "vtrim3 trim3 0 0", "vtrim2 trim2 0 0",
+                                            "vtrim1 trim1 0 0", "vtrim0 trim0 0 0"]
+    assert sim.trim_sources(sim.RESET_CODE)[0] == "vtrim4 trim4 0 {vdd}"
+
+
+def test_trim_alters_follow_the_sources():
+    assert sim.trim_alters(31, "1.2") == [f"alter vtrim{bit} dc = 1.2" for bit in (4, 3, 2, 1, 0)]
+    assert sim.trim_alters(0, "1.2") == [f"alter vtrim{bit} dc = 0" for bit in (4, 3, 2, 1, 0)]
+
+
+@pytest.mark.parametrize("code", [-1, 32, 1.0, True, "16", None])
+def test_trim_code_outside_the_bus_fails(code):
+    with pytest.raises(sim.SimError, match="is not an integer from 0 to 31"):
+        sim.trim_sources(code)
+    with pytest.raises(sim.SimError, match="is not an integer from 0 to 31"):
+        sim.trim_alters(code, "1.2")

@@ -138,10 +138,6 @@ def select(text):
 
 
 # Deck
-def trim_levels(code, high):
-    return [f"alter vtrim{bit} dc = {high if (code >> bit) & 1 else 0}" for bit in reversed(range(design.TRIM_BITS))]
-
-
 def printed(codes):
     return [f"{kind}_{code}" for code in codes for kind in ("tau", "source", "tap")]
 
@@ -175,7 +171,7 @@ def deck(groups, case, current, codes=CODES):
     # Sweep three points, because ngspice makes a single point of "ac lin 2"
     for code in codes:
         node = copy_node(code)
-        lines += trim_levels(code, high)
+        lines += sim.trim_alters(code, high)
         lines += [
             f"ac lin 3 {low:g} {top:g}",
             f"let ratio = v(out) / v({node})",
