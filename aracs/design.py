@@ -87,6 +87,13 @@ TREE = {"model": "nfet_01v8_lvt", "l": 0.15, "w": (1.5, 2.0, 2.5, 3.0, 3.5)}
 TRIM_INVERTER_N = {"model": "nfet_01v8_lvt", "w": 0.42, "l": 0.35}
 TRIM_INVERTER_P = {"model": "pfet_01v8_lvt", "w": 0.84, "l": 0.35}
 
+# Test cells of the layout primitives: the pair takes PAIR's device, the
+# switch array SWITCH's unit and the ladder LADDER's unit
+PAIR_TEST = {"fingers": 4, "rows": 2}
+SWITCH_TEST = {"rows": 5, "columns": 5}
+LADDER_TEST = {"units": 9, "per_row": 3}
+RING_TEST = {"w": 2.0, "l": 0.15, "fingers": 2}
+
 
 def tap_of(code):
     """Ladder joint that code joins to out."""

@@ -208,6 +208,55 @@ inverters' pfets share an N-well with an ntap on ``vdda`` at the left, their nfe
 met2 ``vss`` spine, and two p+ strips across the rows keep every nfet within 15 um of a substrate tap.
 ``out`` and the trim pins are labelled inside the ring.
 
+Layout primitives
+-----------------
+
+The block is built from four primitives, each with a test cell of its own: the common-centroid pair
+(``pair_test``), the switch array (``switch_array_test``, 24 + 1 units), the resistor ladder
+(``ladder_test``, nine units) and the guard ring (``ring_ntap_test`` and ``ring_ptap_test``, a two-finger
+device with its dummies in an n+ or p+ ring). ``python -m aracs.layout.primitives`` draws them and
+``python -m aracs.schematic.primitives`` writes their schematics to ``netlists/primitives/``. The user
+guide in ``doc/primitives/`` gives each primitive's parameters and picture.
+
+``signoff/primitives.toml`` judges the test cells. Besides DRC and LVS, three benches hold each primitive
+to the ratio that it is drawn for on the extracted cell, because LVS lets device sizes differ by 1% and
+does not compare resistor bodies. The pair's drain currents must agree within 0.1% at a 2 uA tail, the
+array's current ratio must be 24 within 0.1%, and the ladder's taps must sit at k/9 of the top within
+0.1%. These rows are the project's own. Three more rows print the same figures over 40 mismatch samples
+and gate nothing. The test cells of the guard ring have no bench.
+
+The rule check (``python -m aracs.rules``, described in the user guide) extracts the devices and nets of a
+cell and fails when a matched group of its JSON has no closed tap ring of the type that its body needs,
+or when a row does not begin and end with a dummy. It runs on the five test cells and on ``csense``.
+
+Planted faults
+--------------
+
+Every planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, whose
+build it then remakes.
+
+=====================  ================================================  =================================  ==============================
+fault                  patch on                                          configuration and build            caught by
+=====================  ================================================  =================================  ==============================
+sense_resistor_halved  R_s drawn at half its length                      csense, ``make views``             spec:gain_error_untrimmed
+sense_fet_wide         MS given a third finger, schematic and layout     csense, ``make views``             spec:gain_error_trimmed
+nodes_a_b_shorted      a met2 bridge from B to A's Kelvin wire           csense, ``make views``             lvs
+sense_gate_open        MS's gate fingers on a bar that reaches no q      csense, ``make views``             lvs
+pair_spacing_cut       the pair's rows stacked 0.05 um too close         primitives, the test cells         drc
+guard_ring_missing     the pair's test cell drawn without its ring       primitives, the test cells         rule check, no closed ring
+dummy_missing          the pair's right-hand dummy left out of each row  primitives, the test cells         rule check, no right dummy
+=====================  ================================================  =================================  ==============================
+
+All seven were caught in the runs of 2026-12-24, ``signoff run signoff/csense.toml`` from 01:19 UTC and
+``signoff run signoff/primitives.toml`` at 01:34 UTC. The halved resistor read -45.5% of untrimmed gain
+error (fs) and the wide sense FET +12.2% after the trim (sf). LVS found ``b`` unmatched with the A and B
+short, and a layout net holding only MS's gate with the gate opened. DRC found a met1 spacing (m1.2)
+in the pair, and the rule check printed ``no closed guard ring`` and ``no dummy at the right end``.
+
+The last three rebuild only the test cells, which is all that the primitives configuration reads. The
+dummy patch would also stop the block's build, because the block's router finds no room for its lanes
+once the pair's rows lose a dummy.
+
 Budgets
 -------
 

@@ -1,7 +1,5 @@
 """Tap guard rings."""
 
-import json
-
 import klayout.db as kdb
 import pytest
 
@@ -79,19 +77,3 @@ def test_label_marks_the_ring(layout):
     guard_ring.guard_ring(cell, kdb.Box(0, 0, 2000, 2000), "p", "vss", label=True)
     texts = [shape.text_string for shape in cell.shapes(layout.layer(*tech.LAYERS["met1_label"])).each()]
     assert texts == ["vss"]
-
-
-def test_test_cells_write(tmp_path):
-    print("writing ring_ntap_test and ring_ptap_test")
-    assert guard_ring.main([str(tmp_path)]) == 0
-    for name, net, well in (("ring_ntap_test", "b", True), ("ring_ptap_test", "vss", False)):
-        layout = kdb.Layout()
-        layout.read(str(tmp_path / f"{name}.gds"))
-        top = layout.top_cell()
-        assert top.name == name
-        texts = {shape.text_string for shape in top.shapes(layout.layer(68, 5)).each()}
-        assert texts == {"s", "d", "g", net}
-        assert closed(top, "tap")
-        assert region(top, "nwell").is_empty() != well
-        groups = json.loads((tmp_path / f"{name}.groups.json").read_text())
-        assert groups == {"cell": name, "groups": []}

@@ -146,7 +146,6 @@ def case_lengths(name):
 
 def test_cases_follow_the_design():
     assert case_lengths("ladder") == [design.LADDER["l"]] * design.LADDER["units"]
-    assert case_lengths("ladder_test") == [design.LADDER["l"]] * 9
     for name, size, *_ in resistor.SINGLES:
         assert case_lengths(name) == [size["l"]] * size.get("strips", 1), name
 

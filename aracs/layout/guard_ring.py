@@ -1,13 +1,12 @@
 """Tap guard rings."""
 
 import json
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
 from aracs.layout import tech
-from aracs.layout.mos import add_label, mos_row, rect, rule, um, write
+from aracs.layout.mos import add_label, rect, rule, um
 
 KINDS = ("n", "p")
 
@@ -136,54 +135,8 @@ def box_um(box):
     return [round(value * tech.DBU, 3) for value in (box.left, box.bottom, box.right, box.top)]
 
 
-def ringed_row(layout, name, model, kind, net, w, l, clearance):
-    """A two-finger MOS row inside a guard ring, every net labelled on met1."""
-    top = layout.create_cell(name)
-    row, pins = mos_row(layout, f"{name}_row", model, w, l, ["g", "g"], ["s", "d", "s"], gate_side="top")
-    top.insert(kdb.CellInstArray(row.cell_index(), kdb.Trans()))
-
-    # tie the sources together under the row, clear of the drain strap
-    sources = pins["s"]
-    strap_top = min(box.bottom for net_boxes in (pins["s"], pins["d"]) for box in net_boxes) - rule("m1.2")
-    strap = rect(top, "met1", (sources[0].left, strap_top - 2 * rule("m1.1"), sources[-1].right, strap_top))
-    for box in sources:
-        rect(top, "met1", (box.left, strap_top - 1, box.right, box.bottom + 1))
-    for net_name, box in (("s", strap), ("d", pins["d"][0]), ("g", pins["g"][0])):
-        add_label(top, "met1", net_name, box)
-
-    ring, _ = guard_ring(top, top.bbox(), kind, net, clearance=clearance, label=True)
-    return top, ring
-
-
-def ring_test_cells(layout):
-    """The ntap ring around a pfet and the ptap ring around an nfet."""
-    # 0.34 um keeps the tap 0.27 um from the diffusion inside and its implant
-    # 0.13 um from diffusion of the other type
-    ntap, _ = ringed_row(layout, "ring_ntap_test", "pfet_01v8", "n", "b", 1.0, 0.15, 0.34)
-    ptap, _ = ringed_row(layout, "ring_ptap_test", "nfet_01v8", "p", "vss", 1.0, 0.15, 0.34)
-    return [ntap, ptap]
-
-
 def write_groups(cell, groups, folder):
     """Write the matched-group JSON beside the cell's GDS."""
     path = Path(folder) / f"{cell.name}.groups.json"
     path.write_text(json.dumps({"cell": cell.name, "groups": groups}, indent=1) + "\n")
     return path
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path("build/gds")
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    # the rows here have no dummies and form no matched group
-    for cell in ring_test_cells(layout):
-        print(f"drawing {cell.name}")
-        path = write(cell, folder / f"{cell.name}.gds")
-        write_groups(cell, [], folder)
-        print(f"wrote {path}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -450,12 +450,13 @@ def write_groups(path, cell_name, groups):
 
 def test_cell(layout, name="pair_test"):
     """A 2 x 4 finger pfet_01v8_lvt pair in two rows, its ring on the source net."""
+    fingers = design.PAIR_TEST["fingers"]
     devices = {
-        "ma": {"d": "da", "g": "g", "s": "s", "fingers": 4},
-        "mb": {"d": "db", "g": "g", "s": "s", "fingers": 4},
+        "ma": {"d": "da", "g": "g", "s": "s", "fingers": fingers},
+        "mb": {"d": "db", "g": "g", "s": "s", "fingers": fingers},
     }
     group, pins, info = matched_group(layout, f"{name}_group", design.PAIR["model"], design.PAIR["w"],
-                                      design.PAIR["l"], devices, rows=2, ring=("n", "s"))
+                                      design.PAIR["l"], devices, rows=design.PAIR_TEST["rows"], ring=("n", "s"))
     top = layout.create_cell(name)
     top.insert(kdb.CellInstArray(group.cell_index(), kdb.Trans()))
     for net in ("da", "db", "g", "s"):

@@ -415,23 +415,8 @@ def box_um(box):
     return [round(value * tech.DBU, 4) for value in (box.left, box.bottom, box.right, box.top)]
 
 
-def netlist(name, rows, columns):
-    """The LVS netlist of an array: MP1 and MS as kit devices."""
-    fingers = design.SWITCH["fingers_per_unit"]
-    model = "sky130_fd_pr__" + design.SWITCH["model"]
-    size = f"w={design.SWITCH['w']:g} l={design.SWITCH['l']:g}"
-    return "\n".join([
-        f"* {name}: {rows} x {columns} switch array, sense unit at the centre",
-        f".subckt {name} vin sw q b",
-        f"xmp1 sw q vin vin {model} {size} m={(rows * columns - 1) * fingers}",
-        f"xms b q vin vin {model} {size} m={fingers}",
-        ".ends",
-        "",
-    ])
-
-
 def build(folder, name, rows, columns):
-    """Draw one array, write its GDS, groups JSON and netlist."""
+    """Draw one array, write its GDS and groups JSON."""
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     print(f"drawing {name}: {rows} x {columns} units")
@@ -439,7 +424,6 @@ def build(folder, name, rows, columns):
     folder = Path(folder)
     path = write(cell, folder / f"{name}.gds")
     (folder / f"{name}.groups.json").write_text(json.dumps({"cell": name, "groups": [group]}, indent=1) + "\n")
-    (folder / f"{name}.spice").write_text(netlist(name, rows, columns))
     size = cell.bbox()
     print(f"wrote {path}, {size.width() * tech.DBU:.2f} x {size.height() * tech.DBU:.2f} um")
     return cell, pins, group

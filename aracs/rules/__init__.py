@@ -1,0 +1,1 @@
+"""Guard ring and dummy rule check."""

@@ -1,0 +1,7 @@
+"""Rule check command."""
+
+import sys
+
+from aracs.rules.check import main
+
+sys.exit(main())

@@ -42,17 +42,23 @@ The first `make` creates a Python 3.11 venv in `.venv` with Hdl21, sky130-hdl21,
 matplotlib and pytest (`requirements.txt`). Hdl21 and sky130-hdl21 install and run in that venv on this machine.
 CI runs `.ci/run`, which calls `make test` with an empty HOME and prints `signoff/pending`.
 
-`signoff run signoff/csense.toml` judges the block and ends with one verdict line. Only a last line of
+`signoff run signoff/csense.toml` judges the block, and `signoff run signoff/primitives.toml` the test cells of
+the layout primitives. Each ends with one verdict line. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason,
 and a release is not possible while that list holds a row.
+
+`make rules` runs the project's guard ring and dummy rule check (`python -m aracs.rules`) on the primitive
+test cells and the block, and `make test` runs it too. The user guide of the primitives and of the rule check
+is in `doc/primitives/index.rst`.
 
 ## Where things are
 
 | path | contents |
 |---|---|
 | `aracs/design.py` | device sizes as drawn |
-| `aracs/schematic/` | Hdl21 generator of the schematic, written to `netlists/csense.spice` |
-| `aracs/layout/` | layout generators (tech module, MOS rows, switch array, pair, resistors, guard rings, block) |
+| `aracs/schematic/` | Hdl21 generator of the schematic, written to `netlists/csense.spice`, and the test cells' schematics, written to `netlists/primitives/` |
+| `aracs/layout/` | layout generators (tech module, MOS rows, switch array, pair, resistors, guard rings, block), the primitive test cells (`primitives.py`) and the picture script (`picture.py`) |
+| `aracs/rules/` | guard ring and dummy rule check |
 | `aracs/model/` | KCL model of the paper, the design's transfer function and its budgets |
 | `aracs/model/measured.json` | measured budget terms, written by the runs that measure them |
 | `aracs/sim.py` | the simulation runner of the characterisation and the studies (model header, ngspice run, figures) |
@@ -64,8 +70,8 @@ and a release is not possible while that list holds a row.
 | `aracs/measure.py` | measurements of the step and ramp benches, run by signoff after each run of the deck |
 | `benches/` | ngspice testbenches: the static bench and the trim command bench that signoff runs at every corner and sample, the step and ramp benches that it runs at every corner, and the off-time bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, review table, characterisation results |
-| `tests/` | pytest, with `tests/cases/` for own inputs |
+| `doc/` | design notes, review table, characterisation results, the primitives' user guide in `doc/primitives/` |
+| `tests/` | pytest, with `tests/cases/` for own inputs and `tests/faults/` for the planted faults |
 
 ## Testbenches
 
@@ -75,8 +81,12 @@ and a release is not possible while that list holds a row.
 | trim | static sweep at the reset code, calibration, static sweep at the chosen code, in two ngspice runs of the same sample | code, trimmed_error_pct, trimmed_gain_vpa, trimmed_zero_ma, reset_gain_vpa, reset_gain_error_pct, predicted_error_pct, in_range |
 | step | q at 10 MHz with a 75 ns on-time, the inductor current flat in each on-time and moved by 90 mA in each off-time, on-times at 10, 100 and 10 mA | settle_rise_ns, settle_fall_ns, settle_ns, error_rise_ma, error_fall_ma, error_end_rise_ma, error_end_fall_ma, b_minus_sw_rise_mv, b_minus_sw_fall_mv |
 | ramp | q at 10 MHz, the inductor current rising from 10 to 100 mA in each on-time and falling back in each off-time, third period measured | linearity_pct, ramp_gain_vpa, ramp_gain_error_pct |
+| pair | `pair_test` fed from a 2 uA tail at its common source, gate at 0.4 V, drains at ground | mismatch_pct, offset_mv, current_ua, gm_us, vsg_v |
+| switch_array | `switch_array_test` on, both drains 100 mV under vin | ratio, ratio_error_pct, sense_ua |
+| ladder | `ladder_test` with 1.2 V from ntop to vss | tap_error_pct, worst_tap, ladder_ua |
 
-The static and trim benches run at every corner and on 40 mismatch samples, the step and ramp benches at
+The last three benches belong to `signoff/primitives.toml` and run at every corner and on 40 mismatch
+samples. The static and trim benches run at every corner and on 40 mismatch samples, the step and ramp benches at
 every corner and, within one run, at codes 0, 16 and 31. A switching figure is the worst of the three
 codes, and each code's own figure is printed as `NAME_c0`, `NAME_c16` and `NAME_c31`.
 
@@ -143,5 +153,19 @@ of the same run, and `doc/datasheet.rst` the trim of every corner and sample.
 | linearity, ramp bench, worst of codes 0, 16 and 31 | 5.72% (fs) to 6.92% (sf) of full scale | 3% |
 | ramp gain against the static gain, worst of the three codes | -33.1% (ff) to -47.7% (sf) | within 1% |
 | area | 28973 um2 | 20000 um2 (stretch) |
+
+`signoff run signoff/primitives.toml` of 2026-12-24 01:34 UTC ended in SIGNOFF PASS. Its figures are in the
+pages of `doc/primitives/`.
+
+| test cell | DRC | LVS | bench row, five corners |
+|---|---|---|---|
+| pair_test | no violation | 2 devices, 4 ports | current match within 4e-13% (limit 0.1%) |
+| switch_array_test | no violation | 2 devices, 4 ports | ratio error within 1e-10% (limit 0.1%) |
+| ladder_test | no violation | 9 devices, 10 ports | tap error +0.023% (limit 0.1%) |
+| ring_ntap_test | no violation | 1 device, 4 ports | none |
+| ring_ptap_test | no violation | 1 device, 4 ports | none |
+
+The rule check passes on the five test cells and on `csense`. The seven planted faults are listed in the
+design notes with the check that catches each.
 
 Every row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason.
