@@ -1,6 +1,5 @@
 """GDS cell picture."""
 
-import ast
 import shutil
 import subprocess
 from pathlib import Path
@@ -202,13 +201,3 @@ def test_missing_png_argument_fails(klayout, gds, tmp_path):
 def test_missing_gds_argument_fails(klayout, tmp_path):
     png = tmp_path / "small.png"
     fails(run(klayout, png=png), png, "no GDS given")
-
-
-def test_layer_numbers_match_the_tech_module():
-    print("comparing the script's layers with aracs.layout.tech")
-    tree = ast.parse(SCRIPT.read_text())
-    layers = next(ast.literal_eval(node.value) for node in tree.body
-                  if isinstance(node, ast.Assign) and getattr(node.targets[0], "id", None) == "LAYERS")
-    assert layers
-    for name, source in layers.items():
-        assert tech.LAYERS[name] == source, name

@@ -10,6 +10,7 @@ import pytest
 
 from aracs import design
 from aracs.layout import guard_ring, mos, pair, resistor, switch_array, tech
+from aracs.layout.route import bounding
 from aracs.rules import check
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,13 +25,6 @@ def new_layout():
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     return layout
-
-
-def bounding(boxes):
-    total = kdb.Box()
-    for box in boxes:
-        total += box
-    return total
 
 
 def to_dbu(values):

@@ -7,27 +7,9 @@ from pathlib import Path
 
 import pya
 
-# GDS layer, datatype, copied from aracs.layout.tech LAYERS (KLayout's Python cannot import aracs)
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "poly_res": (66, 13),
-    "urpm": (79, 20),
-    "licon": (66, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "li_label": (67, 5),
-    "met1_label": (68, 5),
-    "met2_label": (69, 5),
-    "met3_label": (70, 5),
-}
+# Read the layer table from the project, which KLayout's own Python does not have on its path
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from aracs.layout.tech import LAYERS  # noqa: E402
 
 
 def diagonal(pitch, rising):

@@ -7,13 +7,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-# GDS layers, as in aracs/layout/tech.py
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "poly_res": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20),
-}
+from aracs.layout import tech
+
+# layers that the check reads
+READ = ["nwell", "diff", "tap", "poly", "poly_res", "licon", "li", "mcon", "met1", "via", "met2", "via2",
+        "met3", "via3", "met4", "via4", "met5", "nsdm", "psdm"]
+LAYERS = {name: tech.LAYERS[name] for name in READ}
 
 # conductors from diffusion and poly up to met5, each joined to the next by its cut
 STACK = ["licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
