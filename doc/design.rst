@@ -248,7 +248,7 @@ dummy_missing          the pair's right-hand dummy left out of each row  primiti
 =====================  ================================================  =================================  ==============================
 
 All seven were caught in the runs of 2026-12-24, ``signoff run signoff/csense.toml`` from 01:19 UTC and
-``signoff run signoff/primitives.toml`` at 01:34 UTC. The halved resistor read -45.5% of untrimmed gain
+``signoff run signoff/primitives.toml`` at 01:47 UTC. The halved resistor read -45.5% of untrimmed gain
 error (fs) and the wide sense FET +12.2% after the trim (sf). LVS found ``b`` unmatched with the A and B
 short, and a layout net holding only MS's gate with the gate opened. DRC found a met1 spacing (m1.2)
 in the pair, and the rule check printed ``no closed guard ring`` and ``no dummy at the right end``.

@@ -77,12 +77,15 @@ def test_committed_schematics_equal_the_generator():
 
 def test_schematics_follow_the_design():
     texts = schematics.netlists()
-    fingers = design.SWITCH["fingers_per_unit"]
+    per_unit = design.SWITCH["fingers_per_unit"]
     units = design.SWITCH_TEST["rows"] * design.SWITCH_TEST["columns"] - 1
-    assert f"m={units * fingers}" in texts["switch_array_test"]
+    assert texts["switch_array_test"].count("xmp1_") == units * per_unit
+    assert texts["switch_array_test"].count("xms_") == per_unit
     assert texts["ladder_test"].count("res_xhigh_po_5p73") == design.LADDER_TEST["units"]
-    assert f"m={design.PAIR_TEST['fingers']}" in texts["pair_test"]
-    assert "xm d g s b sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2" in texts["ring_ntap_test"]
+    assert texts["pair_test"].count("xma_") == texts["pair_test"].count("xmb_") == design.PAIR_TEST["fingers"]
+    assert "xm_1 d g s b sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1" in texts["ring_ntap_test"]
+    for text in texts.values():
+        assert all(line.endswith(" m=1") for line in text.splitlines() if line.startswith("x"))
 
 
 def test_main_writes_every_cell(tmp_path):

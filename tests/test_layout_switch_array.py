@@ -64,8 +64,8 @@ def test_spine_follows_current(layout):
 def test_netlist_counts_fingers():
     text = "\n".join(primitives.switch_array_test("sw5", 5, 5))
     fingers = design.SWITCH["fingers_per_unit"]
-    assert f"m={24 * fingers}" in text
-    assert f"xms b q vin vin sky130_fd_pr__{design.SWITCH['model']}" in text
+    assert text.count("xmp1_") == 24 * fingers
+    assert f"xms_0 b q vin vin sky130_fd_pr__{design.SWITCH['model']}" in text
     assert ".subckt sw5 vin sw q b" in text.splitlines()
 
 

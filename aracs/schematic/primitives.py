@@ -13,6 +13,11 @@ def header(name, text):
     return [f"* {name}: {text}", "* written by aracs/schematic/primitives.py from aracs/design.py, do not edit"]
 
 
+def finger_lines(name, count, terminals, model, size):
+    """One instance per drawn finger, as the block's schematic writes them."""
+    return [f"x{name}_{index} {terminals} {model} {size} m=1" for index in range(count)]
+
+
 def pair_test():
     """Two equal PAIR devices on one gate and source, the source also their body."""
     fingers = design.PAIR_TEST["fingers"]
@@ -20,8 +25,8 @@ def pair_test():
     model = KIT + design.PAIR["model"]
     return header("pair_test", f"2 x {fingers} finger common-centroid pair") + [
         ".subckt pair_test da db g s",
-        f"xma da g s s {model} {size} m={fingers}",
-        f"xmb db g s s {model} {size} m={fingers}",
+        *finger_lines("ma", fingers, "da g s s", model, size),
+        *finger_lines("mb", fingers, "db g s s", model, size),
         ".ends",
     ]
 
@@ -30,13 +35,13 @@ def switch_array_test(name="switch_array_test", rows=None, columns=None):
     """MP1 and MS of a rows x columns array with the sense unit at the centre."""
     rows = design.SWITCH_TEST["rows"] if rows is None else rows
     columns = design.SWITCH_TEST["columns"] if columns is None else columns
-    fingers = design.SWITCH["fingers_per_unit"]
+    per_unit = design.SWITCH["fingers_per_unit"]
     model = KIT + design.SWITCH["model"]
     size = f"w={design.SWITCH['w']:g} l={design.SWITCH['l']:g}"
     return header(name, f"{rows} x {columns} switch array, {rows * columns - 1} + 1 units") + [
         f".subckt {name} vin sw q b",
-        f"xmp1 sw q vin vin {model} {size} m={(rows * columns - 1) * fingers}",
-        f"xms b q vin vin {model} {size} m={fingers}",
+        *finger_lines("mp1", (rows * columns - 1) * per_unit, "sw q vin vin", model, size),
+        *finger_lines("ms", per_unit, "b q vin vin", model, size),
         ".ends",
     ]
 
@@ -57,7 +62,7 @@ def ring_test(name, model, body):
     size = f"w={design.RING_TEST['w']:g} l={design.RING_TEST['l']:g}"
     return header(name, f"{model} of {design.RING_TEST['fingers']} fingers in a tap ring on {body}") + [
         f".subckt {name} s d g {body}",
-        f"xm d g s {body} {KIT}{model} {size} m={design.RING_TEST['fingers']}",
+        *finger_lines("m", design.RING_TEST["fingers"], f"d g s {body}", KIT + model, size),
         ".ends",
     ]
 

@@ -102,21 +102,21 @@ as the Pictures section of Layout primitives describes:
 Sign-off result
 ---------------
 
-These results come from ``signoff run signoff/primitives.toml`` on 2026-12-24 at 01:34 UTC, which
-ended in SIGNOFF PASS, and from ``python -m aracs.rules`` on the same build at 01:35 UTC. DRC is the
+These results come from ``signoff run signoff/primitives.toml`` on 2026-12-24 at 01:47 UTC, which
+ended in SIGNOFF PASS, and from ``python -m aracs.rules`` on the same build at 01:48 UTC. DRC is the
 kit's KLayout deck and Magic's full rules, LVS is Magic and Netgen, and the benches ran on the
 extracted cell (Magic, wiring capacitance only) at the five corners tt, ff, ss, fs and sf and on 40
 mismatch samples at tt.
 
-================  ==========================  ==========================
-Check             ``ring_ntap_test``          ``ring_ptap_test``
-================  ==========================  ==========================
-DRC               no violation                no violation
-LVS               1 device and 4 ports match  1 device and 4 ports match
-extraction        8.07 fF                     4.37 fF
-area              20.93 um2                   19.75 um2
-rule check        pass, n+ ring closed        pass, p+ ring closed
-================  ==========================  ==========================
+==========  ===========================  ===========================
+Check       ``ring_ntap_test``           ``ring_ptap_test``
+==========  ===========================  ===========================
+DRC         no violation                 no violation
+LVS         2 devices and 4 ports match  2 devices and 4 ports match
+extraction  8.07 fF                      4.37 fF
+area        20.93 um2                    19.75 um2
+rule check  pass, n+ ring closed         pass, p+ ring closed
+==========  ===========================  ===========================
 
 No bench measures the two ring cells, because a ring has no figure of its own beyond the device
 that it holds. LVS matches each device's body to the ring's net, ``b`` or ``vss``.

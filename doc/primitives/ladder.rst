@@ -125,8 +125,8 @@ as the Pictures section of Layout primitives describes:
 Sign-off result
 ---------------
 
-These results come from ``signoff run signoff/primitives.toml`` on 2026-12-24 at 01:34 UTC, which
-ended in SIGNOFF PASS, and from ``python -m aracs.rules`` on the same build at 01:35 UTC. DRC is the
+These results come from ``signoff run signoff/primitives.toml`` on 2026-12-24 at 01:47 UTC, which
+ended in SIGNOFF PASS, and from ``python -m aracs.rules`` on the same build at 01:48 UTC. DRC is the
 kit's KLayout deck and Magic's full rules, LVS is Magic and Netgen, and the benches ran on the
 extracted cell (Magic, wiring capacitance only) at the five corners tt, ff, ss, fs and sf and on 40
 mismatch samples at tt.

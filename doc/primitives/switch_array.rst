@@ -107,8 +107,8 @@ as the Pictures section of Layout primitives describes:
 Sign-off result
 ---------------
 
-These results come from ``signoff run signoff/primitives.toml`` on 2026-12-24 at 01:34 UTC, which
-ended in SIGNOFF PASS, and from ``python -m aracs.rules`` on the same build at 01:35 UTC. DRC is the
+These results come from ``signoff run signoff/primitives.toml`` on 2026-12-24 at 01:47 UTC, which
+ended in SIGNOFF PASS, and from ``python -m aracs.rules`` on the same build at 01:48 UTC. DRC is the
 kit's KLayout deck and Magic's full rules, LVS is Magic and Netgen, and the benches ran on the
 extracted cell (Magic, wiring capacitance only) at the five corners tt, ff, ss, fs and sf and on 40
 mismatch samples at tt.
@@ -117,7 +117,7 @@ mismatch samples at tt.
 Check                           Result
 ==============================  ================================================================
 DRC                             no violation
-LVS                             2 devices and 4 ports match
+LVS                             50 devices and 4 ports match
 extraction                      130.9 fF of wiring capacitance
 area                            414.51 um2
 rule check                      pass: n+ ring closed around the array, a dummy unit at both ends of all seven rows

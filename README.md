@@ -154,16 +154,16 @@ of the same run, and `doc/datasheet.rst` the trim of every corner and sample.
 | ramp gain against the static gain, worst of the three codes | -33.1% (ff) to -47.7% (sf) | within 1% |
 | area | 28973 um2 | 20000 um2 (stretch) |
 
-`signoff run signoff/primitives.toml` of 2026-12-24 01:34 UTC ended in SIGNOFF PASS. Its figures are in the
+`signoff run signoff/primitives.toml` of 2026-12-24 01:47 UTC ended in SIGNOFF PASS. Its figures are in the
 pages of `doc/primitives/`.
 
 | test cell | DRC | LVS | bench row, five corners |
 |---|---|---|---|
-| pair_test | no violation | 2 devices, 4 ports | current match within 4e-13% (limit 0.1%) |
-| switch_array_test | no violation | 2 devices, 4 ports | ratio error within 1e-10% (limit 0.1%) |
+| pair_test | no violation | 8 devices, 4 ports | current match within 4e-13% (limit 0.1%) |
+| switch_array_test | no violation | 50 devices, 4 ports | ratio error within 1e-10% (limit 0.1%) |
 | ladder_test | no violation | 9 devices, 10 ports | tap error +0.023% (limit 0.1%) |
-| ring_ntap_test | no violation | 1 device, 4 ports | none |
-| ring_ptap_test | no violation | 1 device, 4 ports | none |
+| ring_ntap_test | no violation | 2 devices, 4 ports | none |
+| ring_ptap_test | no violation | 2 devices, 4 ports | none |
 
 The rule check passes on the five test cells and on `csense`. The seven planted faults are listed in the
 design notes with the check that catches each.
