@@ -525,7 +525,16 @@ I(vin).
 CI time
 -------
 
-A whole ``.ci/run`` on a fresh clone of commit 56e606f, with an empty HOME and pinned to 2 cores
+A whole ``.ci/run`` on a fresh clone of commit ec0ae8a, with an empty HOME and pinned to 2 cores, took 32
+minutes on 2026-12-24 from 01:47 UTC and passed. ``signoff run signoff/csense.toml`` took 25.9 minutes
+(the spec rows 1438 s, the four faults 115 s), ``signoff run signoff/primitives.toml`` 29 s (its three
+benches at the corners and on 40 samples 22 s, its three faults 7 s), the rule check on six cells a few
+seconds and pytest 5.1 minutes (1413 passed, 14 expected failures). The additions of the primitives take
+well under a minute: the primitives' run 29 s, the rule check a few seconds, and the block's four faults
+115 s against 114 s for two before. The whole run was a minute shorter than the one below, within the
+spread of the spec rows.
+
+The earlier run of commit 56e606f, on a fresh clone with an empty HOME and pinned to 2 cores
 (``taskset -c 0,1``), took 33 minutes on 2026-12-23 from 22:42 UTC and passed. Building the venv and the
 views took 41 s, ``signoff run`` 27.3 minutes (DRC 32 s, LVS and extraction 72 s, the 45 static runs, the
 45 trim runs and the 10 step and ramp runs at three codes each on the extracted netlist in 1524 s, two at
