@@ -109,13 +109,17 @@ def test_tall_cell_is_capped_at_twice_the_width(klayout, tmp_path):
     assert (width, height) == (100, 200)
 
 
-def test_named_cell_of_several_top_cells(klayout, tmp_path):
+@pytest.fixture
+def two_tops(tmp_path):
     layout = new_layout()
     small_cell(layout, "one")
     small_cell(layout, "two")
-    gds = write(layout, tmp_path / "two.gds")
+    return write(layout, tmp_path / "two.gds")
+
+
+def test_named_cell_of_several_top_cells(klayout, two_tops, tmp_path):
     png = tmp_path / "two.png"
-    assert run(klayout, gds=gds, png=png, width=100, cell="two").returncode == 0
+    assert run(klayout, gds=two_tops, png=png, width=100, cell="two").returncode == 0
     assert png.is_file()
 
 
@@ -168,13 +172,9 @@ def test_gds_without_top_cell_fails(klayout, tmp_path):
     fails(run(klayout, gds=gds, png=png), png, "has no top cell")
 
 
-def test_several_top_cells_without_a_name_fail(klayout, tmp_path):
-    layout = new_layout()
-    small_cell(layout, "one")
-    small_cell(layout, "two")
-    gds = write(layout, tmp_path / "two.gds")
+def test_several_top_cells_without_a_name_fail(klayout, two_tops, tmp_path):
     png = tmp_path / "two.png"
-    fails(run(klayout, gds=gds, png=png), png, "has 2 top cells")
+    fails(run(klayout, gds=two_tops, png=png), png, "has 2 top cells")
 
 
 def test_unknown_cell_fails(klayout, gds, tmp_path):

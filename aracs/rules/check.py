@@ -107,7 +107,6 @@ class Extraction:
     """Devices, nets, wells and tap rings of a flat cell."""
 
     def __init__(self, layout, cell):
-        self.layout = layout
         self.dbu = layout.dbu
         l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
         l2n.threads = 1
@@ -152,10 +151,8 @@ class Extraction:
             self.devices.append({"kind": kind, "centre": centre, "size": size, "nets": nets})
 
         # keep the regions that the rules read
-        source = kdb.RecursiveShapeIterator
-
         def region(name):
-            return kdb.Region(source(layout, cell, layout.layer(*LAYERS[name])))
+            return kdb.Region(kdb.RecursiveShapeIterator(layout, cell, layout.layer(*LAYERS[name])))
 
         self.nwell = region("nwell").merged()
         tap = region("tap")
