@@ -15,6 +15,9 @@ CI_JOBS = min(3, len(os.sched_getaffinity(0)))
 # Cases whose pair offset at zero current is a listed miss, with the row that keeps it
 PAIR_OFFSET_MISSES = {"ff_hot": "pair_offset_ff_hot", "fs_hot": "pair_offset_fs_hot"}
 
+# Cases whose reading stops following the current near full scale, a listed miss each
+FOLLOW_MISSES = {"tt_cold": "follow_tt_cold", "ss_cold_1v2": "follow_ss_cold_1v2"}
+
 
 # Deck
 def test_deck_sets_the_case_and_allows_stepping():
@@ -66,8 +69,11 @@ def test_deck_takes_the_resistor_corner():
 
 def test_cases_cover_every_crossing():
     names = [case.name for case in crossings.CASES]
-    assert len(names) == len(set(names)) == 17
+    assert len(names) == len(set(names)) == 18
     assert crossings.CASES[0] == Case("tt", "tt", 1.2, 27)
+    assert Case("tt_cold", "tt", 1.14, -40) in crossings.COLD_CASES
+    assert Case("ss_cold_1v2", "ss", 1.2, -40) in crossings.COLD_CASES
+    assert set(crossings.FOLLOW_CASES) <= {case.name for case in crossings.COLD_CASES}
     assert {(case.process, case.temperature, case.vdd) for case in crossings.HOT_CASES} == {
         ("ff", 125, 1.14), ("fs", 125, 1.14)}
     corners = {(case.process, case.resistors) for case in crossings.RESISTOR_CASES}
@@ -300,18 +306,84 @@ def test_largest_full_scale_fails_on_garbled_points(points):
         crossings.largest_full_scale(points)
 
 
+# Reading that follows the current
+def line_points(slope_low=2.0, slope_high=None, change=None):
+    """The bench's 11 points on a line, bent to slope_high from 80 mA, one output replaced by change."""
+    slope_high = slope_low if slope_high is None else slope_high
+    points = []
+    for current_ma in crossings.sweep_currents_ma():
+        current = current_ma / 1000
+        output = 0.025 + slope_low * min(current, 0.08) + slope_high * max(0.0, current - 0.08)
+        if change and current_ma == change[0]:
+            output = change[1]
+        points.append((current, output))
+    return points
+
+
+def test_follow_ratio_of_a_line_is_one():
+    assert crossings.follow_ratio(line_points()) == pytest.approx(1.0)
+    assert crossings.follow_ratio(line_points(2.0, 1.0)) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("high, follows", [(2.0 * 0.5001, True), (2.0 * 0.4999, False), (0.0, False),
+                                           (-0.5, False)])
+def test_follows_just_past_the_limit(high, follows):
+    assert crossings.follows(line_points(2.0, high)) is follows
+
+
+def test_follow_ratio_in_either_order_of_points():
+    points = line_points(2.0, 0.9)
+    assert crossings.follow_ratio(points[::-1]) == pytest.approx(crossings.follow_ratio(points))
+    assert crossings.follow_ratio(points) == pytest.approx(0.45)
+
+
+def test_follow_ratio_reads_the_slopes_not_the_ends():
+    # Raise 70 mA alone: the low slope rises by 0.025 V x (70 - 40) / 2800 mA2 over 10 to 70 mA
+    points = line_points(change=(70, 0.025 + 2.0 * 0.07 + 0.025))
+    low = 2.0 + 0.025 * 30 / 2800 * 1000
+    assert crossings.follow_ratio(points) == pytest.approx(2.0 / low)
+
+
+@pytest.mark.parametrize("points", [
+    line_points()[:-1],
+    [point for point in line_points() if round(point[0] * 1000) != 10],
+    [point for point in line_points() if round(point[0] * 1000) != 80],
+    [point for point in line_points() if round(point[0] * 1000) != 40],
+    line_points() + [line_points()[3]],
+    [(point[0],) for point in line_points()],
+    line_points(change=(90, float("nan"))),
+    line_points(change=(20, "0.1")),
+    [],
+])
+def test_follow_ratio_fails_on_garbled_points(points):
+    with pytest.raises(StudyError):
+        crossings.follow_ratio(points)
+
+
+def test_follow_ratio_fails_when_the_reading_falls():
+    with pytest.raises(StudyError, match="falls"):
+        crossings.follow_ratio(line_points(-1.0, 2.0))
+
+
 def test_cold_tables_fail_without_their_runs():
     results = {case.name: {} for case in crossings.CASES}
-    with pytest.raises(StudyError, match="no switch unit result for ss_cold_1v2"):
+    with pytest.raises(StudyError, match="no switch unit result for tt_cold"):
         crossings.switch_table(results)
-    with pytest.raises(StudyError, match="no fine sweep for ss_cold_1v2"):
+    with pytest.raises(StudyError, match="no fine sweep for tt_cold"):
         crossings.full_scale_table(results)
 
 
 def test_full_scale_table_says_none():
-    results = {case.name: {"fine": sweep(gain=1.0)} for case in crossings.COLD_CASES}
+    results = {case.name: {"fine": sweep(gain=1.0), "sweep": line_points()} for case in crossings.COLD_CASES}
     rows = crossings.full_scale_table(results).splitlines()[3:-1]
-    assert len(rows) == 4 and all(row.split()[1] == "none" for row in rows)
+    assert len(rows) == 5 and all(row.split()[1] == "none" for row in rows)
+    assert all(row.split()[-1] == "1.00" for row in rows)
+
+
+def test_full_scale_table_fails_without_the_bench_sweep():
+    results = {case.name: {"fine": sweep()} for case in crossings.COLD_CASES}
+    with pytest.raises(StudyError, match="no sweep of the bench for tt_cold"):
+        crossings.full_scale_table(results)
 
 
 # CI run of every case
@@ -375,6 +447,26 @@ def check_case(case, runs):
 @pytest.mark.parametrize("case", crossings.COLD_CASES, ids=[case.name for case in crossings.COLD_CASES])
 def test_cold_crossing_static(case, runs):
     check_case(case, runs)
+
+
+FOLLOW = [case for case in crossings.COLD_CASES if case.name in crossings.FOLLOW_CASES]
+
+
+@pytest.mark.parametrize("case", FOLLOW, ids=[case.name for case in FOLLOW])
+def test_reading_follows_the_current(case, runs):
+    found = runs[case.name]
+    if isinstance(found, Exception):
+        raise found
+    ratio = crossings.follow_ratio(found["sweep"])
+    readings = ", ".join(f"{current * 1e3:.0f} mA {output * 1e3:.2f} mV" for current, output in found["sweep"][7:])
+    print(f"crossings: {case.name} slope at 80 to 100 mA {ratio:.2f} of the slope at 10 to 70 mA ({readings})",
+          flush=True)
+
+    # A listed miss where the reading stops following: aracs:miss:follow_<case> in signoff/pending
+    if ratio < crossings.FOLLOW_LIMIT and case.name in FOLLOW_MISSES:
+        pytest.xfail(f"aracs:miss:{FOLLOW_MISSES[case.name]}: slope at the top {ratio:.2f} of the slope "
+                     f"from 10 to 70 mA")
+    assert ratio >= crossings.FOLLOW_LIMIT
 
 
 OTHER_CASES = [crossings.REFERENCE] + crossings.HOT_CASES + crossings.RESISTOR_CASES

@@ -22,6 +22,7 @@ DOCUMENT = Path(__file__).resolve().parents[2] / "doc" / "crossings.rst"
 
 REFERENCE = Case("tt", "tt", 1.2, 27)
 COLD_CASES = [
+    Case("tt_cold", "tt", 1.14, -40),
     Case("ss_cold_1v2", "ss", 1.2, -40),
     Case("ss_cold", "ss", 1.14, -40),
     Case("sf_cold_1v2", "sf", 1.2, -40),
@@ -44,6 +45,15 @@ END_LINE = ".endc"
 ZERO_INDEX = 0
 FULL_INDEX = 10
 FULL_SCALE = 0.1
+SWEEP_STEP_MA = 10
+SWEEP_POINTS = 11
+
+# Cases at which the reading must follow the current up to full scale: the slope of the
+# best-fit line over the top of the range against the slope over the bulk of it
+FOLLOW_CASES = ("tt_cold", "ss_cold_1v2")
+FOLLOW_LOW_MA = (10, 70)
+FOLLOW_HIGH_MA = (80, 100)
+FOLLOW_LIMIT = 0.5
 
 # Headroom
 DEVICES = ("m1a", "m1b", "m2a", "m3a", "m2b", "m3b", "m6", "mn", "mda", "mdb", "mla", "mlb")
@@ -84,6 +94,14 @@ def point_names():
     return names + [f"{point}_sw_v" for point in POINTS]
 
 
+def sweep_currents_ma():
+    return [index * SWEEP_STEP_MA for index in range(SWEEP_POINTS)]
+
+
+def sweep_names():
+    return [f"sweep_v_{current:03d}" for current in sweep_currents_ma()]
+
+
 def fine_currents_ma():
     return [index * FINE_STEP_MA for index in range(FINE_POINTS)]
 
@@ -106,6 +124,10 @@ def readout_lines(fine):
     for point, index in POINTS.items():
         lines += [f"let {point}_{name} = op_{name}[{index}]" for name in list(expressions) + ["sw_v"]]
     lines += [f"print {name}" for name in point_names()]
+
+    # read the output at every point of the bench's own sweep
+    lines += [f"let {name} = v(out)[{index}]" for index, name in enumerate(sweep_names())]
+    lines += [f"print {name}" for name in sweep_names()]
     if not fine:
         return lines
 
@@ -184,7 +206,7 @@ def run_case(case, out, netlist=NETLIST, timeout=RUN_TIMEOUT, program=None, fine
     and the switch unit."""
     folder = Path(out) / case.name
     fine = is_cold(case) if fine is None else fine
-    names = FIGURES + point_names() + (fine_names() if fine else [])
+    names = FIGURES + point_names() + sweep_names() + (fine_names() if fine else [])
     values = sim.simulate(folder, "static", deck(case, netlist=netlist, fine=fine), names, timeout, program=program)
     result = read_static(values, fine)
     if fine:
@@ -196,7 +218,8 @@ def run_case(case, out, netlist=NETLIST, timeout=RUN_TIMEOUT, program=None, fine
 
 def read_static(values, fine):
     """Sort the printed values of a static run into figures, device points, V(sw) and the fine sweep."""
-    missing = [name for name in FIGURES + point_names() + (fine_names() if fine else []) if name not in values]
+    missing = [name for name in FIGURES + point_names() + sweep_names() + (fine_names() if fine else [])
+               if name not in values]
     if missing:
         raise StudyError(f"no value for {', '.join(missing)}")
     result = {
@@ -204,6 +227,7 @@ def read_static(values, fine):
         "devices": {point: {device: {parameter: values[f"{point}_{device}_{parameter}"]
                                      for parameter in PARAMETERS} for device in DEVICES} for point in POINTS},
         "sw": {point: values[f"{point}_sw_v"] for point in POINTS},
+        "sweep": [(current / 1000, values[name]) for current, name in zip(sweep_currents_ma(), sweep_names())],
     }
     if fine:
         result["fine"] = [(current / 1000, values[f"fine_v_{current:03d}"], values[f"fine_supply_{current:03d}"])
@@ -329,6 +353,39 @@ def rows_at(points, full_scale_ma):
     }
 
 
+def follow_ratio(points):
+    """Return the slope of the reading over FOLLOW_HIGH_MA against its slope over FOLLOW_LOW_MA.
+
+    points are (current in A, output in V) of the bench's sweep, in any order.
+    """
+    table = {}
+    for entry in points:
+        if not isinstance(entry, (tuple, list)) or len(entry) != 2:
+            raise StudyError(f"sweep point {entry!r} is not (current, output)")
+        current, output = (finite("sweep point", value) for value in entry)
+        key = round(current * 1000, 6)
+        if key in table:
+            raise StudyError(f"current {key:g} mA appears twice")
+        table[key] = (current, output)
+    slopes = []
+    for low, high in (FOLLOW_LOW_MA, FOLLOW_HIGH_MA):
+        wanted = range(low, high + 1, SWEEP_STEP_MA)
+        missing = [current for current in wanted if current not in table]
+        if missing:
+            raise StudyError(f"no sweep point at {', '.join(f'{current} mA' for current in missing)}")
+        slopes.append(best_fit([table[current][0] for current in wanted],
+                               [table[current][1] for current in wanted])[0])
+    if slopes[0] <= 0:
+        raise StudyError(f"the reading falls over {FOLLOW_LOW_MA[0]} to {FOLLOW_LOW_MA[1]} mA "
+                         f"({slopes[0]:.4g} V/A), so it follows nothing")
+    return slopes[1] / slopes[0]
+
+
+def follows(points, limit=FOLLOW_LIMIT):
+    """Return whether the reading keeps at least limit of its slope at the top of the range."""
+    return follow_ratio(points) >= limit
+
+
 def largest_full_scale(points, candidates=CANDIDATES_MA):
     """Return the rows of the largest full scale that meets them, or None."""
     found = None
@@ -422,20 +479,23 @@ def switch_table(results):
 def full_scale_table(results):
     """Return the largest full scale that meets the rows, per cold case."""
     header = ["Case", "Largest full scale", "Gain error", "Deviation", "Supply",
-              "Gain error, deviation, supply at 100 mA"]
+              "Gain error, deviation, supply at 100 mA", "Slope at the top"]
     rows = []
     for case in COLD_CASES:
         if "fine" not in results.get(case.name, {}):
             raise StudyError(f"no fine sweep for {case.name}")
+        if "sweep" not in results[case.name]:
+            raise StudyError(f"no sweep of the bench for {case.name}")
         points = results[case.name]["fine"]
         best = largest_full_scale(points)
         full = rows_at(points, 100)
         tail = (f"{full['gain_error_pct']:+.1f} %, {full['linearity_pct']:.2f} %, {full['supply_ua']:.0f} uA")
+        slope = f"{follow_ratio(results[case.name]['sweep']):.2f}"
         if best is None:
-            rows.append([case.name, "none", "", "", "", tail])
+            rows.append([case.name, "none", "", "", "", tail, slope])
         else:
             rows.append([case.name, f"{best['full_scale_ma']} mA", f"{best['gain_error_pct']:+.1f} %",
-                         f"{best['linearity_pct']:.2f} %", f"{best['supply_ua']:.0f} uA", tail])
+                         f"{best['linearity_pct']:.2f} %", f"{best['supply_ua']:.0f} uA", tail, slope])
     return rst_table(header, rows)
 
 
@@ -468,8 +528,8 @@ The sensor holds node B at node A (``sw``) through the pair M1A/M1B. The g1
 driver sets the pair's gates so that the drain of M1B (``x``) sits at a copy of
 the level of C, and the pedestal then follows from the replica R_p. The
 sign-off runs the static bench at the five process corners at 27 C and 1.2 V.
-This page holds the same bench on the schematic netlist at the slow and cold
-crossings (ss and sf at -40 C), at the fast and hot crossings (ff and fs at
+This page holds the same bench on the schematic netlist at the cold crossings
+(tt, ss and sf at -40 C), at the fast and hot crossings (ff and fs at
 125 C and 1.14 V) and at every process corner against high and against low
 resistors (27 C, 1.2 V), with the case's models and ``.temp`` in each deck. The
 tt case at 27 C and 1.2 V is run with them as the reference.
@@ -551,8 +611,12 @@ The load is swept from 0 to 100 mA in {FINE_STEP_MA} mA steps. A full scale I_fs
 * the supply current stays under {SUPPLY_LIMIT_UA:.0f} uA at every point up to I_fs.
 
 Note that the deviation is a static stand-in for the linearity row, which is
-defined over the on-time of a ramp. The ramp bench is not run here. The last
-column gives the same three figures with I_fs at 100 mA.
+defined over the on-time of a ramp. The ramp bench is not run here. The sixth
+column gives the same three figures with I_fs at 100 mA. The last column is the
+slope of the best-fit line over {FOLLOW_HIGH_MA[0]} to {FOLLOW_HIGH_MA[1]} mA of the bench's own sweep against
+its slope over {FOLLOW_LOW_MA[0]} to {FOLLOW_LOW_MA[1]} mA. Where it falls under {FOLLOW_LIMIT:g}, the reading
+has stopped following the current. The test of the crossings requires at least {FOLLOW_LIMIT:g}
+at {" and ".join(FOLLOW_CASES)}.
 
 {full_scale_table(results)}
 """
@@ -610,7 +674,8 @@ def main(argv=None):
         units = ", ".join(f"{units_needed(results[case.name]['switch'][drop])} at {drop * 1e3:.0f} mV"
                           for drop in SWITCH_DROPS)
         say(f"{case.name}: switch units for 100 mA {units}; largest full scale "
-            f"{'none' if best is None else str(best['full_scale_ma']) + ' mA'}")
+            f"{'none' if best is None else str(best['full_scale_ma']) + ' mA'}; slope at the top "
+            f"{follow_ratio(results[case.name]['sweep']):.2f} of the slope from 10 to 70 mA")
     if not args.no_document:
         DOCUMENT.write_text(text)
         say(f"wrote {DOCUMENT}")
