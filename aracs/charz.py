@@ -25,7 +25,7 @@ SUPPLY = 1.2
 BIAS = 10e-6
 SINK_DRAIN = 0.4
 SWITCH_DROP = 0.025
-PEDESTAL_DROP = 0.0206    # 2.25 R_u at 10 uA
+PEDESTAL_DROP = 0.0206    # near B under A at zero current, 20.3 mV at tt
 DRIVER_INN = 0.60         # vcc, C's level
 DRIVER_OUT = 0.82         # g1 at tt
 DRIVER_SERVO = 1e4
@@ -631,7 +631,7 @@ def document(rows, command, started, elapsed, plain=None, compared=None):
         the common gate with its drain held at the gate voltage and its source fed from an ideal
         current source. The pair_vin bench has the block's connection. Both wells are on the
         {SUPPLY:g} V rail (vin), and an ideal source holds M1B's source {PEDESTAL_DROP * 1000:g} mV
-        below it, where the replica pedestal puts the pedestal node sp at zero current. Its offset
+        below it, about where the pedestal puts node B at zero current (20.3 mV at tt). Its offset
         V_B - V_sp is the budget's pair term, and its g_m is the budget's g_m of M1. The pair_a bench
         has M1B's source and both wells on the rail, as the first block had them on node A, and the
         pair_sources bench puts each well on its own source. These two are kept for comparison.""")

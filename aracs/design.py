@@ -24,14 +24,19 @@ SENSE_RATIO = SWITCH_UNITS                              # K
 # drawn as chains of single fingers, parallel x fingers_per_unit chains of
 # `series` fingers each, with the joints of each chain its own. The N-well
 # sits on sp, the replica's low end.
-REPLICA = {"model": "pfet_01v8", "w": SWITCH["w"], "l": SWITCH["l"], "series": 9, "parallel": 4,
-           "rows": 4}
+REPLICA = {"model": "pfet_01v8", "w": SWITCH["w"], "l": SWITCH["l"], "series": 10, "parallel": 3,
+           "rows": 3}
 REPLICA_CHAINS = REPLICA["parallel"] * SWITCH["fingers_per_unit"]
-REPLICA_RATIO = REPLICA["series"] / REPLICA["parallel"]   # R_p / R_MS, 2.25
+REPLICA_RATIO = REPLICA["series"] / REPLICA["parallel"]   # R_p / R_MS, 3.33
 
 # Matched pair M1A (source at B) and M1B (source at the pedestal node sp),
 # one N-well on vin. M1B's drain is node x, held at vcc by the g1 driver.
+# The last PAIR_A_FINGERS fingers of M1B take their source from node A
+# instead of sp. They carry part of M1B's current, and all of it when the
+# replica's units run out of overdrive (cold, A low), so that sp, g1 and B
+# cannot fall away from A.
 PAIR = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 1.2, "fingers": 96}
+PAIR_A_FINGERS = 12
 
 # g1 driver: an NMOS-input amplifier from x (M1B's drain) against vcc to g1.
 # vcc is a copy of C's level: MNC, a diode of MN's length, fed by MPC, a leg
@@ -66,7 +71,7 @@ DRIVER_TAIL_RES = {"w": 0.35, "l": 8.7, "strips": 6, "parallel": 1}
 # res_xhigh_po resistors: strip width, strip length, strips in series,
 # strips in parallel
 CASCODE_RES = {"w": 0.35, "l": 3.4, "strips": 1, "parallel": 1}
-SENSE_RES = {"w": 5.73, "l": 8.27, "strips": 1, "parallel": 1}
+SENSE_RES = {"w": 5.73, "l": 8.36, "strips": 1, "parallel": 1}
 LADDER = {"w": 5.73, "l": 0.51, "units": 77, "base": 46, "reset_code": 16}
 
 # Tap of the output at the reset code, counted in units from vss

@@ -17,19 +17,21 @@ vbias vbias 0 {vdd}
 iibias vbias ibias {ib}
 cload out 0 200f
 
-* Drive q high, and step sw in series with its on-time level
+* Drive q high, and step sw in series with its on-time level. Feed sw through 1 mOhm, because with
+* sw on an ideal source KLU finds the extracted block's matrix singular at the operating point.
 vq q 0 pwl(0 0 1n 0 2n {vdd})
 vlevel level 0 {vdd}
-vstep sw level pwl(0 0 2n 0 3n {vlow-vdd})
+vstep drive level pwl(0 0 2n 0 3n {vlow-vdd})
+rdrive drive sw 1m
 
 * Hold g1 through a resistor that the control script switches from 1 TOhm to 1 mOhm, so that
 * g1 is free for the on-time operating point and then held at exactly that level.
-vhold hold 0 {vdd-0.384}
+vhold hold 0 {vdd-0.380}
 rhold hold xdut.g1 1e12
 
 * Start Newton near the on-time levels of the loop. Use KLU for the 2,000 switch fingers.
 .options klu
-.nodeset v(xdut.sp)={vdd-0.020} v(xdut.b)={vdd-0.024} v(xdut.g1)={vdd-0.384}
+.nodeset v(xdut.sp)={vdd-0.024} v(xdut.b)={vdd-0.020} v(xdut.g1)={vdd-0.380}
 + v(xdut.c)=0.6 v(xdut.g6)=0.74 v(xdut.pb)=0.76 v(xdut.vb)=0.62 v(xdut.ntop)=0.040 v(out)=0.033
 .save v(xdut.b) v(xdut.sp) v(xdut.c) v(xdut.g1) v(sw) v(q)
 

@@ -5,7 +5,7 @@
 .param ib=10u
 
 * stated pedestal P_typ: zero_ma of the extracted block's nominal tt run (design notes, Sign-off results)
-.csparam stated_pedestal_ma=12.5027
+.csparam stated_pedestal_ma=12.5237
 
 * zero-current reading of the designed pedestal, 12.5 uA at 2.50 kOhm and tap 62/77 (model, tt)
 .csparam v0_design=25.2m
@@ -29,7 +29,7 @@ cload out 0 200f
 * Newton fails at sf. Use KLU, because Sparse 1.3 spends about 16 s reordering the matrix
 * of the 2,000 switch fingers at every operating point.
 .options reltol=1e-6 vntol=1e-9 klu
-.nodeset v(sw)={vdd} v(xdut.sp)={vdd-0.025} v(xdut.b)={vdd-0.028} v(xdut.g1)={vdd-0.45}
+.nodeset v(sw)={vdd} v(xdut.sp)={vdd-0.028} v(xdut.b)={vdd-0.024} v(xdut.g1)={vdd-0.45}
 + v(xdut.x)=0.61 v(xdut.vcc)=0.61 v(xdut.oa)=0.70 v(xdut.tail)=0.2 v(xdut.c)=0.6 v(xdut.g6)=0.72
 + v(xdut.pb)=0.72 v(xdut.vb)=0.62 v(xdut.ntop)=0.040 v(out)=0.033
 .save v(out) v(xdut.sp) v(xdut.b) i(vvin) i(vvdda) i(vbias)

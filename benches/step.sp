@@ -44,7 +44,7 @@ istart sw 0 {ilow}
 * Start Newton near the on-time levels of the loop at zero current, as the static bench does.
 * Use KLU for the 2,000 switch fingers.
 .options klu noinit
-.nodeset v(sw)={vdd} v(xdut.sp)={vdd-0.025} v(xdut.b)={vdd-0.028} v(xdut.g1)={vdd-0.45}
+.nodeset v(sw)={vdd} v(xdut.sp)={vdd-0.028} v(xdut.b)={vdd-0.024} v(xdut.g1)={vdd-0.45}
 + v(xdut.x)=0.61 v(xdut.vcc)=0.61 v(xdut.oa)=0.70 v(xdut.tail)=0.2 v(xdut.c)=0.6 v(xdut.g6)=0.72
 + v(xdut.pb)=0.72 v(xdut.vb)=0.62 v(xdut.ntop)=0.040 v(out)=0.033
 .save v(out) i(vsense) v(q) v(xdut.b) v(sw)

@@ -27,7 +27,7 @@ seed, but their spread must be the same. The comparison at the end of this page
 runs every deck with both settings.
 
 The tables were made by ``python -m aracs.charz --seeds 40 --compare --jobs 2``
-on 2026-12-23 15:08 UTC, and the 82 runs took 306 s. To repeat them, you run the
+on 2026-12-24 16:25 UTC, and the 82 runs took 192 s. To repeat them, you run the
 same command from the repository root. Each run folder (``nominal``, ``seed_01``
 and so on) holds one deck and one log per bench. The hsa runs are in ``hsa`` and
 the default runs in ``plain`` below the output folder. The command also writes
@@ -45,7 +45,7 @@ pair_a        M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA ea
 pair_sources  M1A, M1B pfet_01v8_lvt    96 each            10 / 1.2     10 uA each, each well on its own source
 mirror        two sinks nfet_01v8_lvt   2 each             16 / 16      10 uA, drains at 0.4 V
 switch        one unit pfet_01v8        2                  4 / 0.15     V_SG 1.2 V, V_SD 25 mV
-replica       R_p pfet_01v8             8 x 9              4 / 0.15     10 uA out of sp, gates at 0 V, wells on sp
+replica       R_p pfet_01v8             6 x 10             4 / 0.15     10 uA out of sp, gates at 0 V, wells on sp
 resistors     ladder unit res_xhigh_po  1                  5.73 / 0.51  10 uA, low end at ground
 rx            R_x res_xhigh_po          1                  0.35 / 7.38  1 uA, low end at 0.6 V, substrate at ground
 driver        MDA, MDB nfet_01v8_lvt    4 each             5 / 2        inn at 0.6 V, out held at 0.82 V
@@ -57,20 +57,20 @@ In the pair benches M1B is diode-connected with its drain sunk by the bias, and
 M1A sits on the common gate with its drain held at the gate voltage and its
 source fed from an ideal current source. The pair_vin bench has the block's
 connection. Both wells are on the 1.2 V rail (vin), and an ideal source holds
-M1B's source 20.6 mV below it, where the replica pedestal puts the pedestal node
-sp at zero current. Its offset V_B - V_sp is the budget's pair term, and its g_m
+M1B's source 20.6 mV below it, about where the pedestal puts node B at zero
+current (20.3 mV at tt). Its offset V_B - V_sp is the budget's pair term, and its g_m
 is the budget's g_m of M1. The pair_a bench has M1B's source and both wells on
 the rail, as the first block had them on node A, and the pair_sources bench puts
 each well on its own source. These two are kept for comparison.
 
-The replica bench draws the pedestal as the schematic does, 8 parallel chains of
-9 single fingers from the 1.2 V rail to sp, with the gates at 0 V and the well
+The replica bench draws the pedestal as the schematic does, 6 parallel chains of
+10 single fingers from the 1.2 V rail to sp, with the gates at 0 V and the well
 of every finger on sp, and pulls the bias out of sp. Its figure is (1.2 V -
-V(sp)) / 10 uA. The nominal comes out about 1% under 2.25 times the unit's R_on,
-because the unit is measured with its well on its source at a V_SD of 25 mV,
-while the replica's upper fingers have their sources above the well and so a
+V(sp)) / 10 uA. The nominal comes out about 1% under 3.33333 times the unit's
+R_on, because the unit is measured with its well on its source at a V_SD of 25
+mV, while the replica's upper fingers have their sources above the well and so a
 lower threshold. Its relative sigma is near the unit's over the square root of
-36, the number of units that its fingers make.
+30, the number of units that its fingers make.
 
 The reference sink of the mirror has its gate servoed until it carries the bias
 with its drain held, so both sinks see the same drain voltage. The ladder unit
@@ -120,7 +120,7 @@ Sink mirror current difference          0 nA          -1.459 nA      35.37 nA   
 Sink g_m/I                              9.282 1/V     9.283 1/V      0.01478 1/V    40
 Sink V_DSAT                             176.1 mV      176.1 mV       0.3278 mV      40
 Switch unit R_on                        916.5 Ohm     918.6 Ohm      1.173 %        40
-Replica pedestal R_p                    2037 Ohm      2038 Ohm       0.2015 %       40
+Replica pedestal R_p                    3048 Ohm      3050 Ohm       0.2235 %       40
 Ladder unit                             212 Ohm       212.7 Ohm      1.809 %        40
 Driver resistor R_x                     5.42e+04 Ohm  5.447e+04 Ohm  2.542 %        40
 Driver offset V_inp - V_inn             0.8856 mV     1.363 mV       2.146 mV       40
@@ -149,7 +149,7 @@ Sink mirror current difference          0 nA          -1.041 nA      37.01 nA   
 Sink g_m/I                              9.282 1/V     9.283 1/V      0.01547 1/V    40
 Sink V_DSAT                             176.1 mV      176.1 mV       0.3218 mV      40
 Switch unit R_on                        916.5 Ohm     916.6 Ohm      1.037 %        40
-Replica pedestal R_p                    2037 Ohm      2037 Ohm       0.1881 %       40
+Replica pedestal R_p                    3048 Ohm      3048 Ohm       0.1907 %       40
 Ladder unit                             212 Ohm       212.7 Ohm      1.809 %        40
 Driver resistor R_x                     5.42e+04 Ohm  5.447e+04 Ohm  2.542 %        40
 Driver offset V_inp - V_inn             0.8856 mV     0.7578 mV      2.19 mV        40
@@ -191,7 +191,7 @@ Sink mirror current difference          35.37 nA       37.01 nA        0.956  wi
 Sink g_m/I                              0.01478 1/V    0.01547 1/V     0.956  within
 Sink V_DSAT                             0.3278 mV      0.3218 mV       1.019  within
 Switch unit R_on                        1.173 %        1.037 %         1.131  within
-Replica pedestal R_p                    0.2015 %       0.1881 %        1.071  within
+Replica pedestal R_p                    0.2235 %       0.1907 %        1.172  within
 Ladder unit                             1.809 %        1.809 %         1.000  within
 Driver resistor R_x                     2.542 %        2.542 %         1.000  within
 Driver offset V_inp - V_inn             2.146 mV       2.19 mV         0.980  within
@@ -214,7 +214,7 @@ Sink mirror current difference          0 nA             0 nA              agree
 Sink g_m/I                              9.282286 1/V     9.282286 1/V      agrees
 Sink V_DSAT                             176.0645 mV      176.0645 mV       agrees
 Switch unit R_on                        916.4641 Ohm     916.4641 Ohm      agrees
-Replica pedestal R_p                    2037.121 Ohm     2037.121 Ohm      agrees
+Replica pedestal R_p                    3047.805 Ohm     3047.805 Ohm      agrees
 Ladder unit                             211.9854 Ohm     211.9854 Ohm      agrees
 Driver resistor R_x                     54204.29 Ohm     54204.29 Ohm      agrees
 Driver offset V_inp - V_inn             0.8856202 mV     0.8856202 mV      agrees

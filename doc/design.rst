@@ -12,9 +12,9 @@ output ``out`` to tap 46 + code of the ladder, and at the reset code 16 (tap 62)
 Operation
 ---------
 
-The matched pair M1A and M1B (pfet_01v8_lvt, common gate g1) compares B with A. M1B takes its source from
-A through the replica pedestal R_p, whose low end is the node sp, and M1A has its source at B and its drain
-at node C. Each branch is biased by one cascoded sink (M3 with cascode M2) mirrored from the reference
+The matched pair M1A and M1B (pfet_01v8_lvt, common gate g1) compares B with A. Most of M1B's fingers take
+their source from A through the replica pedestal R_p, whose low end is the node sp, and 12 of its 96 take
+it from A directly (Pedestal). M1A has its source at B and its drain at node C. Each branch is biased by one cascoded sink (M3 with cascode M2) mirrored from the reference
 branch, which is fed from ``ibias`` and biased by the self-biased cascode resistor R_c. When B rises, M1A
 pushes more current into C, the NMOS inverter MN pulls g6 down, M6 draws more current out of B and B falls
 again. The PMOS load MPL of the inverter mirrors MPD, which is biased by a fourth sink. A MIM capacitor C_c
@@ -46,46 +46,69 @@ the driver's loop is open during the test.
 =====  ===============  ================  ================
 node   move, step run   move, level run   difference
 =====  ===============  ================  ================
-B      -118.2 mV        -115.9 mV         -2.3 mV
-sp     -75.7 mV         -75.0 mV          -0.7 mV
-C      -183.9 mV        -179.9 mV         -4.0 mV
+B      -115.8 mV        -110.2 mV         -5.5 mV
+sp     -69.5 mV         -65.8 mV          -3.7 mV
+C      -184.2 mV        -173.5 mV         -10.7 mV
 =====  ===============  ================  ================
 
-These figures come from the extracted layout of the sign-off run of 2026-12-23 15:02 UTC (``python -m
-aracs.offtime`` at 15:16 UTC), against a limit of 20 mV. The first block, with its wells on A, read
--876 mV at B and -1212 mV at sp in the same test. Its sp followed ``sw`` through the pedestal resistor as
+These figures come from the extracted layout of the sign-off run of 2026-12-24 17:02 UTC (``python -m
+aracs.offtime`` at 17:33 UTC), against a limit of 20 mV. With every finger of M1B on sp the differences
+were 2.3, 0.7 and 4.0 mV. The 12 fingers on A now have a terminal on ``sw``, and which path carries the
+added few mV was not isolated. The bench feeds ``sw``
+through 1 mOhm, because with ``sw`` on an ideal source KLU finds the extracted block's matrix singular at
+the operating point. The first block, with its wells on A, read -876 mV at B and -1212 mV at sp in the same
+test. Its sp followed ``sw`` through the pedestal resistor as
 well as through the junctions.
 
 Pedestal
 ~~~~~~~~
 
-R_p is a replica of the power switch, 72 fingers of pfet_01v8 (4 / 0.15 um, gate on ``q``) drawn as 8
-chains of 9 fingers. That is 9 switch units in series by 4 in parallel, so R_p = 2.25 R_MS, with the joints
-of each chain kept apart. With a matched pair, B sits V_p = I_b R_p below A, 20.4 mV at I_b = 10 uA
-(R_p = 2037 Ohm in ``doc/charz.rst``). MS then carries V_p / R_MS beyond i_L / K, M1A takes I_b of it and
-M6 carries the rest, i_L / K + I_p with I_p = (2.25 - 1) I_b = 12.5 uA. At zero current A equals ``vin``,
-so the replica and MS see the same V_SG and the pedestal is a ratio of units times the reference current.
+R_p is a replica of the power switch, 60 fingers of pfet_01v8 (4 / 0.15 um, gate on ``q``) drawn as 6
+chains of 10 fingers. That is 10 switch units in series by 3 in parallel, so R_p = 3.33 R_MS, with the
+joints of each chain kept apart. M1B's 96 fingers share one gate and one drain, but only 84 take their
+source from sp. The other 12 (``xm1b_84`` to ``xm1b_95``) take it from A. M1B's current therefore divides
+between the replica and A, and B settles V_pe under A, between A and sp. With a finger's current growing
+as exp(V_SG / s), where s = I_b / g_m = 52 mV is the pair's slope at its bias (g_m = 192 uS in
+``doc/charz.rst``), the split follows
 
-The zero readings of the sign-off spread from 12.21 mA (sf) to 12.83 mA (fs), within 2.6% of tt's 12.50 mA.
-With M1B diode-connected they spread from 13.68 to 20.10 mA, because B sat 3.3 mV below sp at tt and the
-pair's systematic offset added to the pedestal. With the g1 driver the pair's offset V(sp) - V(b) at zero
-current is -0.10 to +0.21 mV at the five corners (static bench, ``pair_offset_mv``). ``python -m
-aracs.model`` gives it as the sum of three terms: the driver's input error through R_x as extra current in
-M1B, the small difference of the pair's V_SD, and the body effect that takes back about a fifth of both
-(``doc/headroom.rst``, Pair at zero current).
+    exp(-V_pe / s) = (7/8) exp(-V_p / s) + 1/8, with V_p = I_rep R_p,
 
-As the current rises, the replica's V_SG falls with A and R_p grows, by 710 Ohm at tt and 1964 Ohm at sf
-over 0 to 100 mA. MS runs further into the linear region at the same time, and its incremental
-conductance falls. The two nearly cancel. With a balanced pair the model gives +0.05% of gain and 0.045%
-of full scale of linearity at tt, and +0.73% and 0.15% at sf (``doc/replica.rst``). The resistor pedestal
-held V_p fixed and so kept only the falling conductance, -6.7% of gain at tt in the same model.
+where I_rep is the current of the fingers on sp. ``python -m aracs.model`` solves it at tt to
+V_p = 24.8 mV, I_rep = 8.1 uA and V_pe = 21.0 mV. MS then carries V_pe / R_MS beyond i_L / K, M1A takes I_b
+of it and M6 carries the rest, i_L / K + I_p with I_p = V_pe / R_MS - I_b, 12.9 uA in the model and
+12.5 uA in the static bench. At zero current A equals ``vin``, so the replica and MS see the same V_SG.
 
-The gain at the reset code rose from -0.95% to +5.86% at tt when the replica replaced the resistor, and
-R_s was shortened from 9.1 to 8.5 um. With the g1 driver the gain rose again to +2.3%, and R_s is now
-8.27 um, which gives +0.04% at tt. Of what remains, the output stage gives +0.50% and the pedestal term
--0.46%, of which the drift of the pair's offset over the range gives -0.41% and the replica +0.05%
-(``doc/replica.rst``, run 2026-12-23 15:26 UTC). The pair's offset drifts from +0.04 to -0.54 mV over 0 to
-100 mA at tt, because the driver's gain is finite and g1 follows A down by about 100 mV.
+The fingers on A are there for the cold end of the supply range. The replica's units take their V_SG from
+A, not from ``vin``, and at -40 C and full scale A falls to within a few tens of mV of their threshold
+(0.79 V at tt, -40 C, 1.14 V and 100 mA). With every finger of M1B on sp, the replica then cannot pass
+I_b, sp fell 0.27 V under A, g1 followed it to ground and B stopped following A near 80 mA at tt, -40 C,
+1.14 V and at ss, -40 C, 1.2 V. With 12 fingers on A, M1B draws what the replica cannot pass from A, so B
+stays within s ln(8), about 54 mV at -40 C, of A whatever the replica does, and the reading follows the
+current up to 100 mA in both cases (``doc/crossings.rst``). The price is that the split is a ratio of
+exponentials and not of units: the pedestal tracks R_MS less closely than with every finger on sp, and
+the zero readings of the sign-off spread from 11.65 mA (sf) to 13.28 mA (fs), -6.9% to +6.1% of tt's
+12.52 mA, where they spread by 2.6% before.
+
+V(sp) - V(b) at zero current reads -3.0 to -4.9 mV at the five corners (static bench,
+``pair_offset_mv``). Most of it is the designed split: a finger of M1B on sp carries about 7% less than a
+finger of M1A and needs that much less V_SG. ``python -m aracs.model`` reads that step from the two
+fingers' currents and g_m in the headroom run, takes out of it the driver's input error through R_x, and
+adds the small difference of the pair's V_SD, with the body effect taking back about a fifth of each
+(``doc/headroom.rst``, Pair at zero current). The pair's own offset, the driver's and the V_SD terms, is
+-0.02 to +0.26 mV at the five corners.
+
+As the current rises, the replica's V_SG falls with A and R_p grows, by 1071 Ohm at tt and 3021 Ohm at sf
+over 0 to 100 mA in the model. MS runs further into the linear region at the same time, and its
+incremental conductance falls. With every finger of M1B on sp the two nearly cancel. The split takes back
+part of the replica's growth, so the model gives -0.81% of gain and 0.006% of full scale of linearity at
+tt, and -1.47% and 0.11% at sf (``doc/replica.rst``). A resistor pedestal holds V_p fixed and so keeps
+only the falling conductance, -5.8% of gain at tt in the same model.
+
+R_s is 8.36 um, which gives -0.10% of gain at tt. Of that, the output stage gives +1.41% and the pedestal
+term -1.49%, of which the replica with the split gives -0.81% and the shift of B beyond the model -0.68%
+(``doc/replica.rst``, run 2026-12-24 17:02 UTC). The length leaves tt 0.10% low because the sheet
+corners of res_xhigh_po move the gain by about 15% on their own, and at -0.10% the most crossings at the
+resistor corners stay within the untrimmed row (Headroom).
 
 Pins
 ----
@@ -144,8 +167,9 @@ device                 type            size (um)                                
 =====================  ==============  =========================================  ===============
 MP1                    pfet_01v8       1000 units of 2 fingers, 4 / 0.15           up to 100 mA
 MS                     pfet_01v8       1 unit of 2 fingers, 4 / 0.15, centre       up to 126 uA
-R_p (replica)          pfet_01v8       8 chains of 9 fingers, 4 / 0.15             10 uA
-M1A, M1B               pfet_01v8_lvt   96 fingers of 10 / 1.2 each                 10 uA
+R_p (replica)          pfet_01v8       6 chains of 10 fingers, 4 / 0.15            8.1 uA
+M1A, M1B               pfet_01v8_lvt   96 fingers of 10 / 1.2 each, 12 of M1B's    10 uA
+                                       with the source on A
 M3A, M3B, M3R, M3P     nfet_01v8_lvt   2 fingers of 16 / 16 each                   10 uA
 M2A, M2B, M2R, M2P     nfet_01v8_lvt   10 / 0.5                                    10 uA
 MPD, MPL, MPC          pfet_01v8_lvt   4 fingers of 8 / 0.5                        10 uA
@@ -159,7 +183,7 @@ R_t                    res_xhigh_po    6 strips of 0.35 x 8.7 in series         
 R_c                    res_xhigh_po    0.35 x 3.4                                  10 uA
 R_z                    res_xhigh_po    0.35 x 2.9                                  none
 C_c                    cap_mim_m3_1    15.8 x 15.8                                 none
-R_s                    res_xhigh_po    5.73 x 8.27                                 up to 100 uA
+R_s                    res_xhigh_po    5.73 x 8.37                                 up to 100 uA
 ladder                 res_xhigh_po    77 units of 5.73 x 0.51                     up to 20 uA
 tap selector, level 0  nfet_01v8_lvt   32 of 1.5 / 0.15, body on vss               none
 tap selector, level 1  nfet_01v8_lvt   16 of 2 / 0.15                              none
@@ -171,14 +195,13 @@ select inverters       lvt pair        5 of 0.84 / 0.35 (p) and 0.42 / 0.35 (n) 
 
 The ladder unit is 0.51 um long because Magic's rules need at least 0.35 um of body between the heads and
 it reads the body 0.16 um shorter than the drawn marker. A unit is 212 Ohm (``doc/charz.rst``), so the
-ladder is 16.3 kOhm, R_s is 2.95 kOhm and R_s || ladder is 2.50 kOhm. R_s was shortened from 8.5 to
-8.27 um when the g1 driver removed the pair's systematic offset, which had moved the gain at tt to +2.3%.
+ladder is 16.3 kOhm, R_s is 2.98 kOhm and R_s || ladder is 2.52 kOhm on the kit card's values.
 
 Layout
 ------
 
 The block is drawn by ``python -m aracs.layout.csense`` into ``build/gds/csense.gds``. It measures
-153.14 x 189.19 um (28973 um2, switch included), above the 20000 um2 goal of the stretch row, mostly
+157.92 x 189.19 um (29877 um2, switch included), above the 20000 um2 goal of the stretch row, mostly
 because of the 16 x 16 um sinks and their dummies and the tap selector, which adds 33.9 um of height
 under the ladder. The switch array
 (13 rows of 77 units, MS at row 7, column 39) sits in the top left inside a ring of dummy units and an n+ tap
@@ -186,11 +209,13 @@ ring on ``vin``. The ``vin`` and ``sw`` buses are met3 bands 14.8 um wide, which
 kit's 6.8 mA/um for met3 (the DC current density of the kit's tech LEF at 90 C).
 
 The replica sits right of the array, centred on MS's row, in an N-well of its own with an n+ tap ring on
-sp. It has four rows of two chains, with ``sw`` in the middle of each row, sp at both ends and a dummy
+sp. It has three rows of two chains, with ``sw`` in the middle of each row, sp at both ends and a dummy
 finger on sp beyond each end. Its centre lies 44 um from MS, because its well cannot share the array's well on
-``vin``. A separate Kelvin wire runs from the array's drain bus next to MS to the replica's top. The pair
-sits to the right in an N-well ring on ``vin``, in common-centroid rows (ABBA, BAAB) with a dummy at both
-ends of every row, and M6 beside it in its own N-well ring on B. The sinks, cascodes and MN sit below in a
+``vin``. A separate Kelvin wire runs from the array's drain bus next to MS to the replica's top and on to
+the pair, where it feeds M1B's fingers on A. The pair sits to the right in an N-well ring on ``vin``, in
+six common-centroid rows of two-finger units (ABBA with one unit of M1B's fingers on A near the middle of
+each row, the lower three rows the mirror of the upper three) with a dummy at both ends of every row, and
+M6 beside it in its own N-well ring on B. The sinks, cascodes and MN sit below in a
 p+ ring, with the driver's inputs and MNC beside them in the same ring. The inputs stack in four rows of
 one device each (MDA, MDB, MDB, MDA), because a row of the group generator shares one gate net, and tap
 strips sit between the rows. The driver's mirror has its own N-well ring on ``vdda`` right of the p+ ring,
@@ -247,10 +272,10 @@ guard_ring_missing     the pair's test cell drawn without its ring       primiti
 dummy_missing          the pair's right-hand dummy left out of each row  primitives, the test cells         rule check, no right dummy
 =====================  ================================================  =================================  ==============================
 
-All seven were caught in the runs of 2026-12-24, ``signoff run signoff/csense.toml`` from 01:19 UTC and
-``signoff run signoff/primitives.toml`` at 01:47 UTC. The halved resistor read -45.5% of untrimmed gain
-error (fs) and the wide sense FET +12.2% after the trim (sf). LVS found ``b`` unmatched with the A and B
-short, and a layout net holding only MS's gate with the gate opened. DRC found a met1 spacing (m1.2)
+All seven were caught in the runs of 2026-12-24, ``signoff run signoff/csense.toml`` from 17:02 UTC and
+``signoff run signoff/primitives.toml`` at 01:47 UTC. The halved resistor read -45.8% of untrimmed gain
+error (sf) and the wide sense FET +11.3% after the trim (fs). LVS failed with the A and B short, and found
+a layout net holding only MS's gate with the gate opened. DRC found a met1 spacing (m1.2)
 in the pair, and the rule check printed ``no closed guard ring`` and ``no dummy at the right end``.
 
 The last three rebuild only the test cells, which is all that the primitives configuration reads. The
@@ -268,75 +293,92 @@ from ``python -m aracs.study.replica`` (``doc/replica.rst``).
 Offset
 ~~~~~~
 
-An offset V_os between B and sp reads as V_os / R_on of input current, with R_on about 0.92 Ohm at tt.
+An offset V_os between B and A reads as V_os / R_on of input current, with R_on about 0.92 Ohm at tt. The
+fingers of M1B on A carry the share c = 0.19 of I_b at tt (Pedestal), so an extra current in M1B reaches B
+through 1 / (g_m (1 - (1 - c) k)), with k = R_p g_S / (1 + R_p g_S) and g_S = (1 - c) g_m, which is
+R_p + 1 / g_m where every finger sits on sp. The threshold difference between the 12 fingers on A and the
+84 on sp is a new term.
 
-=============================================  ====================  =====================
-term                                           sigma                 input-referred sigma
-=============================================  ====================  =====================
-pair offset, wells on ``vin``                  0.279 mV              0.305 mA
-M1B's sink (25 nA) through R_p + 1/g_m + R_on  0.181 mV              0.198 mA
-M1A's sink (25 nA) through 1/g_m + K R_on      0.153 mV              0.167 mA
-replica R_p (0.20%) times I_b                  0.041 mV              0.045 mA
-MS unit R_on (1.17%) times I_b + I_p           0.242 mV              0.264 mA
-g1 driver V_os,d (2.15 mV) over R_x g_m        0.206 mV              0.225 mA
-root sum of squares                            0.487 mV              0.531 mA
-=============================================  ====================  =====================
+=================================================  ====================  =====================
+term                                               sigma                 input-referred sigma
+=================================================  ====================  =====================
+pair offset, wells on ``vin``                      0.279 mV              0.305 mA
+M1B's sink (25 nA) through M1B's path + R_on       0.176 mV              0.192 mA
+M1A's sink (25 nA) through 1/g_m + K R_on          0.153 mV              0.167 mA
+replica R_p (0.22%) times I_rep                    0.041 mV              0.045 mA
+MS unit R_on (1.17%) times I_b + I_p               0.246 mV              0.269 mA
+g1 driver V_os,d (2.15 mV) over R_x g_m            0.206 mV              0.225 mA
+M1B's fingers on A against those on sp             0.151 mV              0.165 mA
+root sum of squares                                0.510 mV              0.557 mA
+=================================================  ====================  =====================
 
 The driver's offset holds x off vcc, so M1B carries V_os,d / R_x on top of I_b and B moves by
 V_os,d / (R_x g_m), with R_x = 54.2 kOhm from the rx bench and g_m = 192 uS of one pair device (Mismatch
-characterisation, Results). The estimate gives 1.59 mA at 3 sigma against the 1.6 mA design target and
+characterisation, Results). The estimate gives 1.67 mA at 3 sigma, over the 1.6 mA design target and under
 the 2 mA limit (``python -m aracs.model`` on the terms of ``python -m aracs.charz --seeds 40 --compare
---jobs 2`` at 2026-12-23 15:08 UTC). The 40 samples of the extracted layout give 0.518 mA at 1 sigma
-(sign-off run of 2026-12-23 15:02 UTC), 2% under the estimate and within the 11% to which 40 samples
-estimate a sigma. Without the driver's term the estimate was 0.481 mA. The driver's term leaves out M1A's
-body effect, which takes back g_mb / (g_m + g_mb) of it at n = 1.27. The pair did not need to grow,
-because with its well on ``vin`` its offset keeps the figure of the well on A. Note that the margin to
-the design target is small. The driver's loads dominate its offset, and longer loads are the first
-remedy if the offset must fall.
+--jobs 2`` at 2026-12-24 16:25 UTC). The 40 samples of the extracted layout give 0.480 mA at 1 sigma
+(sign-off run of 2026-12-24 17:02 UTC), 14% under the estimate. The driver's term leaves out M1A's body
+effect, which takes back g_mb / (g_m + g_mb) of it at n = 1.27, and it takes 1/g_m alone, where an extra
+current in M1B passes M1B's path. The pair did not need to grow, because with its well on ``vin`` its
+offset keeps the figure of the well on A. The driver's loads dominate its offset, and longer loads are the
+first remedy if the offset must fall.
 
 Headroom
 ~~~~~~~~
 
-``python -m aracs.study.headroom`` (``doc/headroom.rst``, run 2026-12-23 16:20 UTC) gives V_DS - V_DSAT
+``python -m aracs.study.headroom`` (``doc/headroom.rst``, run 2026-12-24 17:03 UTC) gives V_DS - V_DSAT
 of every saturated device at 100 mA, the g1 driver's included. At the five sign-off corners the sizes as
-drawn keep at least 100.5 mV (M3B at fs), M1B keeps at least 377 mV, and the pedestal at zero current is
-12.31 uA (sf) to 12.85 uA (fs). At ss and sf, -40 C and 1.14 V, the power switch itself saturates: one
+drawn keep at least 100 mV (M3B at fs), M1B keeps at least 375 mV, and the pedestal at zero current is
+11.37 uA (sf) to 13.10 uA (fs). At ss and sf, -40 C and 1.14 V, the power switch itself saturates: one
 unit cannot carry 100 uA there, ``sw`` falls to 0.29 and 0.20 V at 100 mA and the sensor stops working.
-The replica still holds 11.8 and 11.3 uA of pedestal at zero current there, and M1B keeps 246 and 297 mV.
+The pedestal at zero current is 7.49 and 5.37 uA there, and M1B keeps 247 and 300 mV.
 The headroom misses stay listed.
 
-``python -m aracs.study.crossings`` (``doc/crossings.rst``, run 2026-12-23 15:07 UTC) runs the static bench
-itself on the schematic at 17 cases: tt, the four slow and cold cases, ff and fs at 125 C and 1.14 V, and
-every FET corner against high and low resistors. M1B is saturated at zero current and at 100 mA in every
-case.
+``python -m aracs.study.crossings`` (``doc/crossings.rst``, run 2026-12-24 17:04 UTC) runs the static bench
+itself on the schematic at 18 cases: tt, the five cold cases, ff and fs at 125 C and 1.14 V, and every FET
+corner against high and low resistors. M1B is saturated at zero current and at 100 mA in every case. The
+own offset is V(sp) - V(b) less the designed split of M1B between sp and A (Pedestal).
 
 ====================  =================  =============  =================  ===================
-case                  zero_ma            against tt     gain error         pair offset
+case                  zero_ma            against tt     gain error         own offset
 ====================  =================  =============  =================  ===================
-tt                    12.50 mA           +0.0%          +0.04%             +0.036 mV
-ss_cold_1v2           13.30 mA           +6.4%          -9.39%             -0.310 mV
-ss_cold               34.53 mA           +176.2%        -65.78%            -0.436 mV
-sf_cold_1v2           19.65 mA           +57.2%         -38.96%            -0.326 mV
-sf_cold               88.28 mA           +606.1%        -87.17%            -0.491 mV
-ff_hot                14.84 mA           +18.7%         -2.74%             +1.270 mV
-fs_hot                19.77 mA           +58.1%         -6.03%             +3.774 mV
-five corners, high R  12.19 to 12.78 mA  -2.5 to +2.2%  +14.56 to +15.86%  -0.115 to +0.183 mV
-five corners, low R   12.25 to 12.90 mA  -2.1 to +3.2%  -15.17 to -14.20%  -0.077 to +0.245 mV
+tt                    12.52 mA           +0.0%          -0.10%             +0.100 mV
+tt_cold               11.15 mA           -11.0%         -15.05%            -0.109 mV
+ss_cold_1v2           11.17 mA           -10.8%         -13.10%            -0.169 mV
+ss_cold               16.99 mA           +35.7%         -55.36%            -0.200 mV
+sf_cold_1v2           12.80 mA           +2.2%          -32.13%            -0.145 mV
+sf_cold               21.82 mA           +74.2%         -75.09%            -0.137 mV
+ff_hot                15.62 mA           +24.7%         -2.16%             +1.323 mV
+fs_hot                20.35 mA           +62.5%         -5.38%             +3.862 mV
+five corners, high R  11.63 to 13.23 mA  -7.1 to +5.7%  +13.72 to +14.97%  -0.028 to +0.245 mV
+five corners, low R   11.69 to 13.35 mA  -6.7 to +6.6%  -15.77 to -14.86%  -0.005 to +0.276 mV
 ====================  =================  =============  =================  ===================
 
-Where the switch saturates (the cold cases at full scale) zero_ma and the gain error describe the switch
-and not the pedestal. The output at zero current, read at 2 V/A, stays between 11.32 and 12.05 mA there.
-One switch unit carries 34 to 76 uA at 150 mV, 38 to 87 uA at 200 mV and 46 to 101 uA at 300 mV in those
-cases, so 100 mA would need 1145 to 2610 units at 200 mV against the 1000 drawn. The sensor meets its rows
-there up to 85 mA (ss, 1.2 V), 45 mA (ss, 1.14 V), 50 mA (sf, 1.2 V) and 25 mA (sf, 1.14 V).
+At tt, -40 C, 1.14 V and at ss, -40 C, 1.2 V the reading follows the current up to 100 mA. The slope of its
+best-fit line over 80 to 100 mA is 0.74 and 0.80 of that over 10 to 70 mA, which
+``test_reading_follows_the_current`` holds to at least half. With every finger of M1B on sp the reading
+stopped near 80 mA in both cases (slopes 0.00 and 0.10), because the replica ran out of overdrive
+(Pedestal). The switch is near saturation there too (``sw`` at 0.79 and 0.91 V at 100 mA), so MS's
+incremental conductance falls, the pedestal fades as the current rises and the gain is 15.05% and 13.10%
+low. The sensor meets its rows up to 95 mA at tt, -40 C, 1.14 V and up to 100 mA at ss, -40 C, 1.2 V.
 
-The resistor corners move the gain by the sheet resistance of res_xhigh_po (+-15%), so four of the ten
-cases land 0.13 to 0.86 points outside the 15% row. The trim is meant to remove that spread. At the low
-resistors the sinks keep only 69 to 82 mV over V_DSAT, because R_c sets the cascodes' bias.
+Where the switch saturates (ss and sf at -40 C and 1.14 V, and sf at -40 C and 1.2 V) zero_ma and the gain
+error describe the switch and not the pedestal. One switch unit carries 34 to 76 uA at 150 mV, 38 to 87
+uA at 200 mV and 46 to 101 uA at 300 mV in the cold cases, so 100 mA would need 1145 to 2610 units at
+200 mV against the 1000 drawn. The sensor meets its rows there up to 30 mA (ss, 1.14 V) and 60 mA (sf,
+1.2 V), and at sf, 1.14 V at no full scale from 20 mA, because there R_MS is 2.8 times its tt value, the
+fingers of M1B on A take much of the replica's current and the gain is already 29% low at 10 to 20 mA.
+
+The resistor corners move the gain by the sheet resistance of res_xhigh_po (+-15%), which leaves each case
+within about a point of the 15% row. The fingers of M1B on A lower the gain of the slow corners by about
+1% against the fast ones, so at any length of R_s some of the ten cases leave the row. At 8.36 um two do,
+ss and sf with low resistors (-15.58% and -15.77%), and they stay listed. The trim is meant to remove that
+spread. At the low resistors the sinks keep only 69 to 82 mV over V_DSAT, because R_c sets the cascodes'
+bias.
 
 When fast and hot the pair's V_SG falls to about 50 mV, so g1 must sit within about 40 mV of the supply.
 The driver's load MLB then leaves saturation, the driver loses its gain and x drifts above vcc, which puts
-+1.27 mV (ff) and +3.77 mV (fs) of offset on the pair. The zero reading rises by 19% and 58%, where M1B's
++1.32 mV (ff) and +3.86 mV (fs) of offset on the pair. The zero reading rises by 25% and 63%, where M1B's
 diode connection had more than doubled it. These cases stay listed as misses. A driver whose output can
 reach the supply (a second stage) or a pair with a higher threshold when hot would mend them. A swap to
 pfet_01v8 was tried on the schematic and moved g1 down to 0.28 V at tt, too far for the driver's inputs.
@@ -344,87 +386,85 @@ pfet_01v8 was tried on the schematic and moved g1 down to 0.28 V at tt, too far 
 Settling
 ~~~~~~~~
 
-``python -m aracs.study.loop`` (``doc/loop.rst``, run 2026-12-23 15:15 UTC) gives the B loop's gain on the
-schematic with the extracted wiring capacitance lumped onto it (b 361 fF, c 253 fF, g1 425 fF, sp 381 fF,
-g6 82 fF, x 259 fF, vcc 50 fF, oa 32 fF, tail 18 fF, every capacitor on the net in the extraction of
-2026-12-23 13:52 UTC). With M6's gate load kept on the driver, the DC loop gain is 145 to 505, the
-unity-gain frequency 9.5 to 14.7 MHz at 10 mA and 32 to 48 MHz at 100 mA, and the phase margin 80 to 85
-degrees at 10 mA and 37 to 58 degrees at 100 mA (least at sf). A 13 MHz loop has a 12 ns time constant,
-so the settling row needs a faster loop with 60 degrees at 100 mA and the off-time hold, which come with
-the dynamic benches.
+``python -m aracs.study.loop`` (``doc/loop.rst``, run 2026-12-24 16:58 UTC) gives the B loop's gain on the
+schematic with the extracted wiring capacitance lumped onto it (b 442 fF, c 271 fF, g1 431 fF, sp 406 fF,
+g6 87 fF, x 266 fF, vcc 52 fF, oa 32 fF, tail 18 fF, every capacitor on the net in the extraction of the
+sign-off run of 2026-12-24 16:17 UTC). With M6's gate load kept on the driver, the DC loop gain is 146 to
+505, the unity-gain frequency 9.6 to 14.0 MHz at 10 mA and 31 to 45 MHz at 100 mA, and the phase margin 79
+to 84 degrees at 10 mA and 38 to 58 degrees at 100 mA (least at sf). A 13 MHz loop has a 12 ns time
+constant, so the settling row needs a faster loop with 60 degrees at 100 mA and the off-time hold, which
+come with the dynamic benches.
 
 The same study breaks the g1 driver's own loop at M1B's gates, with copies of those gates kept on g1 so
-that the driver sees the pair's whole gate capacitance. Its DC gain is 254 to 355, its unity-gain
-frequency 0.97 to 1.34 MHz and its phase margin 65 to 71 degrees at every corner and both currents. With
+that the driver sees the pair's whole gate capacitance. Its DC gain is 274 to 371, its unity-gain
+frequency 1.22 to 1.37 MHz and its phase margin 65 to 67 degrees at every corner and both currents. With
 the tail at 1 uA and the wiring of x counted, the margin fell to 55 degrees, so the tail was halved. The
 driver is slow, a time constant of about 120 ns, and it slews g1 at only 0.10 mV/ns (0.52 uA on
 5.2 pF).
 
 ``python -m aracs.model`` gives the settling budget as the four stages in series of a step of A: sp
-through R_p (2.4 to 3.2 ns), the transfer from sp to g1 (7% at once through M1B's gate-source
-capacitance, the rest by the driver's slew), the B loop (13.6 ns at 10 mA, 4.0 ns at 100 mA at tt) and
+through R_p (3.0 to 3.7 ns), the transfer from sp to g1 (7% at once through M1B's gate-source
+capacitance, the rest by the driver's slew), the B loop (13.8 ns at 10 mA, 4.2 ns at 100 mA at tt) and
 the output node (the tap selector's measured 2.00 ns at 10 mA and 2.32 ns at 100 mA at the reset code),
 with the slew of g6 for the held and relaxed off-time states. Its terms come from ``python -m
-aracs.study.settling`` (run 2026-12-23 19:51 UTC, its load renewed 22:18 UTC) and ``python -m
-aracs.study.tree`` (run 2026-12-23 22:15 UTC).
-The g1 stage alone needs 115 ns to 1.3 us, so the model predicts that no step settles within the
+aracs.study.settling`` (run 2026-12-24 17:03 UTC) and ``python -m aracs.study.tree`` (run 2026-12-23
+22:15 UTC).
+The g1 stage alone needs 114 ns to 1.25 us, so the model predicts that no step settles within the
 on-time. Settling model, section Comparison with the step bench, compares it with the step bench,
 and section Dynamics below gives the benches' figures.
 
 Supply current
 ~~~~~~~~~~~~~~
 
-At 100 mA and tt the block draws 34.2 uA from ``vdda`` (the sinks and the reference, the output stage,
-MPC's 10 uA copy of C and the driver's 0.5 uA), 10 uA from ``ibias`` and 131.9 uA from ``vin`` beyond the
-inductor current (M1B's bias, the pedestal and the sense current), 176.1 uA in all, in the sign-off run
+At 100 mA and tt the block draws 34.1 uA from ``vdda`` (the sinks and the reference, the output stage,
+MPC's 10 uA copy of C and the driver's 0.5 uA), 10 uA from ``ibias`` and 130.8 uA from ``vin`` beyond the
+inductor current (M1B's bias, the pedestal and the sense current), 174.9 uA in all, in the sign-off run
 below. The static bench's figure was compared once with I(vin) at zero current plus the rise of MS's
 current (test_static_bench). The model's supply budget takes the ``vdda`` and ``ibias`` figures of that run
-(``python -m aracs.model.record static``) and estimates the ``vin`` part as 132.5 uA, so it gives
-176.7 uA against the 300 uA limit.
+(``python -m aracs.model.record static``) and estimates the ``vin`` part as 132.9 uA, so it gives
+177.1 uA against the 300 uA limit.
 
 Sign-off results
 ----------------
 
 The figures below come from ``signoff run signoff/csense.toml`` on the extracted layout (Magic, parasitic
-capacitance only), run 2026-12-23 22:17 UTC on this machine pinned to 4 cores in 19.3 minutes, with the
-tap selector drawn. DRC (KLayout deck and Magic), LVS and extraction of ``csense`` pass, both faults are
-caught, and the verdict is SIGNOFF OPEN with the open rows in ``signoff/pending``. No run of that
-sign-off needed gmin stepping, source stepping or the transient operating point. The static figures at
-the corners equal those of the run of 15:02 UTC, before the tap selector, to five digits.
+capacitance only), run 2026-12-24 17:02 UTC on this machine pinned to 6 cores in 16 minutes. DRC (KLayout
+deck and Magic), LVS and extraction of ``csense`` pass, the four faults are caught, and the verdict is
+SIGNOFF OPEN with the open rows in ``signoff/pending``. No run of that sign-off needed gmin stepping,
+source stepping or the transient operating point.
 
 ======  ============  ================  ==============  ================  ===============  =================
-corner  gain (V/A)    gain error (%)    zero (mA)       offset (mA)       supply (uA)      pair offset (mV)
+corner  gain (V/A)    gain error (%)    zero (mA)       offset (mA)       supply (uA)      V(sp) - V(b) (mV)
 ======  ============  ================  ==============  ================  ===============  =================
-tt      2.001         +0.04             12.50           0.00              176.1            +0.036
-ff      1.995         -0.27             12.77           +0.27             176.9            +0.184
-ss      2.005         +0.25             12.29           -0.21             175.3            -0.099
-fs      1.994         -0.30             12.83           +0.33             177.0            +0.208
-sf      2.017         +0.83             12.21           -0.29             176.0            -0.097
+tt      1.998         -0.10             12.52           0.00              174.9            -3.80
+ff      2.001         +0.05             13.25           +0.73             176.8            -3.01
+ss      1.984         -0.81             11.80           -0.72             172.7            -4.74
+fs      2.001         +0.06             13.28           +0.76             177.0            -3.02
+sf      1.980         -1.02             11.65           -0.87             172.4            -4.94
 ======  ============  ================  ==============  ================  ===============  =================
 
-The pair offset is the static bench's diagnostic V(sp) - V(b) at zero current. At 100 mA it reads -0.35
-to -0.83 mV, because the driver's input error and the pair's V_SD move with A, and that change is part of
-the gain error above.
+V(sp) - V(b) is the static bench's diagnostic at zero current. Most of it is the designed split of M1B
+between sp and A (Pedestal). At 100 mA it reads -4.35 to -9.90 mV, because the fingers on A take a larger
+share as A falls and the replica grows, and that change is part of the gain error above.
 
-The offset is the zero reading minus the stated pedestal P_typ = 12.5027 mA, which is the zero reading of
-the extracted tt run of 2026-12-23 15:02 UTC (12.50265 mA) and stands in ``benches/static.sp``. You must
+The offset is the zero reading minus the stated pedestal P_typ = 12.5237 mA, which is the zero reading of
+the extracted tt run of 2026-12-24 16:14 UTC (12.52365 mA) and stands in ``benches/static.sp``. You must
 renew it whenever the design changes. At the corners the offset is the pedestal's own spread, which the
-converter removes with the zero reading of its calibration. The zero readings stay within 2.6% of tt's.
+converter removes with the zero reading of its calibration. The zero readings lie within -6.9% and +6.1%
+of tt's.
 
-Over 40 mismatch samples at tt the untrimmed gain error spans -1.79% to +4.57% (limit 15%), the supply
-current 173.2 to 182.0 uA (limit 300 uA), the zero reading 10.40 to 13.43 mA and the pair offset -1.50 to
-+0.55 mV. The offset about P_typ has a mean of -0.171 mA and a standard deviation of 0.567 mA, so 3 sigma
-is 1.70 mA, above the 1.6 mA design target. signoff judges the mean plus and minus 3 sigma, -1.87 to
-1.53 mA, against the 2 mA limit, and the row is met. The samples differ from those of the run of
-15:02 UTC (3 sigma 1.55 mA), because the extracted netlist with the tap selector lists its devices in
-another order, so the same seeds draw other values for each device. The two estimates lie within the
-11% that 40 samples allow.
+Over 40 mismatch samples at tt the untrimmed gain error spans -1.51% to +2.24% (limit 15%), the supply
+current 172.6 to 178.1 uA (limit 300 uA), the zero reading 11.63 to 13.84 mA and V(sp) - V(b) -4.54 to
+-2.61 mV. The offset about P_typ has a mean of +0.050 mA and a standard deviation of 0.480 mA, so 3 sigma
+is 1.44 mA, under the 1.6 mA design target. signoff judges the mean plus and minus 3 sigma, -1.39 to
+1.49 mA, against the 2 mA limit, and the row is met. The samples differ from those of earlier runs,
+because the extracted netlist lists its devices in another order, so the same seeds draw other values
+for each device.
 
-After the trim, every corner and sample lies within 0.89% of 2 V/A: -0.30% to +0.83% at the corners,
-where the calibration keeps code 16, and -0.73% to +0.89% over the samples, which take codes 13 to 17
-(``doc/datasheet.rst``, written by ``python -m aracs.datasheet`` from that run). No die was out of range.
-The calibration predicts the trimmed error from the two-point gain, and the bench reads the best-fit
-slope, which lies 0.02 to 0.17 points higher.
+After the trim, every corner and sample lies within 0.80% of 2 V/A: -0.10% to +0.79% at the corners,
+where the calibration keeps code 16 at tt, ff and fs and picks 17 at ss and sf, and -0.73% to +0.76% over
+the samples, which take codes 15 to 17 (``doc/datasheet.rst``, written by ``python -m aracs.datasheet``
+from that run). No die was out of range.
 
 The DC figures of the extracted netlist equal those of the schematic to five digits, because the
 extraction adds only capacitance and the devices keep their drawn sizes.
@@ -442,22 +482,25 @@ transient, and loads ``out`` with 200 fF. The printed figure is the worst of the
 section Testbenches, defines each figure.
 
 The figures below come from ``signoff run signoff/csense.toml`` on the extracted layout, run
-2026-12-23 22:17 UTC. Errors are in mA of input current, 10 ns after turn-on and 1 ns before turn-off,
+2026-12-24 17:02 UTC. Errors are in mA of input current, 10 ns after turn-on and 1 ns before turn-off,
 and each is the worst of the three codes.
 
 ======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========
 corner  settle (ns)  B - sw (mV)   rise at 10  rise at 74  fall at 10  fall at 74  linearity  ramp gain
         both steps   rise, fall    ns (mA)     ns (mA)     ns (mA)     ns (mA)     (% of FS)  error (%)
 ======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========
-tt      75 (bound)   +87.8, -5.2   -112.2      -82.0       -22.2       +3.4        6.64       -38.7
-ff      75 (bound)   +72.3, -4.0   -112.5      -83.4       -22.4       +3.1        5.99       -33.1
-ss      75 (bound)   +109.1, -7.2  -112.0      -81.5       -22.0       +3.2        6.91       -45.0
-fs      75 (bound)   +72.4, -4.1   -112.4      -83.6       -22.2       +3.0        5.72       -33.6
-sf      75 (bound)   +117.0, -7.8  -111.9      -81.2       -21.9       +3.1        6.92       -47.7
+tt      75 (bound)   +87.4, -5.7   -112.3      -78.6       -22.2       +5.9        6.92       -38.8
+ff      75 (bound)   +72.0, -4.5   -113.0      -79.0       -22.9       +6.5        6.48       -32.9
+ss      75 (bound)   +108.8, -7.4  -111.7      -78.9       -21.6       +5.0        6.93       -45.1
+fs      75 (bound)   +72.0, -4.6   -112.8      -79.1       -22.7       +6.5        6.31       -33.1
+sf      75 (bound)   +116.7, -7.9  -111.6      -78.6       -21.5       +4.8        6.93       -47.5
 ======  ===========  ============  ==========  ==========  ==========  ==========  =========  =========
 
-Settling misses 10 ns by at least 65 ns at every corner and code, linearity misses 3% by 2.7 to 3.9
-points and the ramp's gain misses 1% by 32.1 to 46.7 points. All three stand in ``signoff/pending``.
+Settling misses 10 ns by at least 65 ns at every corner and code, linearity misses 3% by 3.3 to 3.9
+points and the ramp's gain misses 1% by 31.9 to 46.5 points. All three stand in ``signoff/pending``.
+Against the block with every finger of M1B on sp, the worst linearity rose from 6.92% to 6.93% and the
+worst ramp gain error fell from 47.7% to 47.5%. Linearity rose most at fs (5.72% to 6.31%) and ff (5.99%
+to 6.48%), where the pedestal and its replica now settle a little later at turn-on.
 Two effects add up. Nothing holds the loop in the off-time: ``out`` falls to about 0 V within 15 ns of
 turn-off, B stays near 1.03 V while ``sw`` sits at -0.05 V, and at turn-on ``out`` stays near 0 V for
 about 20 ns before it climbs. And g1 follows A only through its 1 MHz driver, so B sits 72 to 117 mV
@@ -465,15 +508,16 @@ above A 10 ns into the rise step, and the ramp's B lags A by a growing amount, w
 lower slope. The three codes read within 1 mA of each other in the step bench, so the tap selector's
 2.2 to 2.6 ns is not what limits settling yet.
 
-The g1 path study (g1 path settling split, ``python -m aracs.study.g1path``, run 2026-12-23 22:24 UTC)
-splits the two at tt on the schematic at the reset code, with a study copy in which a controlled source
-forces g1 to follow sp along the drawn block's static relation. With g1 forced, the rise step reads
-0.13 mA from its answer 1 ns before turn-off instead of 87.5 mA, so the g1 path accounts for nearly all
-of the error that is left late in the on-time, and for 14 points of the ramp's gain error (-39.7% to
--25.5%). settle_ns is still 69.8 ns (fall) and 34.6 ns (rise). What is left is the recovery at turn-on
-from the off-time collapse: ``out`` overshoots to 324 mV 6.3 ns after turn-on in the forced ramp, which
-also drives its linearity to 51.5%. g1 riding on sp alone therefore leaves 35 to 70 ns, and the off-time
-hold must come with it. The hold alone was not simulated.
+The g1 path study (g1 path settling split, ``python -m aracs.study.g1path``, run 2026-12-24 17:10 UTC)
+runs the schematic at tt at the reset code, with a study copy in which a controlled source forces g1 to
+follow sp along the drawn block's static relation. With g1 forced, the rise step reads 0.32 mA from its
+answer 1 ns before turn-off instead of 86.2 mA, and it settles in 45.7 ns, so the g1 path accounts for
+nearly all of the error that is left late in the on-time. The fall step still reaches its band only at
+the end of the on-time. In the forced ramp ``out`` is still climbing out of the off-time collapse through
+most of the fit window (72 mV under the static line 20 ns after turn-on and 25 mV under it 1 ns before
+turn-off), so its slope (+37.8% against -39.3% as drawn) describes that recovery and not a gain, and the
+study no longer splits the ramp's gain error between the two effects. g1 riding on sp alone is therefore
+not enough, and the off-time hold must come with it. The hold alone was not simulated.
 
 The settling model (Settling model, section Comparison with the step bench) agrees with the bench at tt within 30% on the rise step,
 where the driver's slew decides the figure. It differs by more than 30% on the fall step, because the

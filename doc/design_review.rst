@@ -25,8 +25,8 @@ Findings of the first round
      - A pedestal source from vdda into node B has no headroom, the loop opens below 9 mA and the
        offset row passes on a false zero.
      - blocker
-     - No source into B. M1B's source is fed from node A through the replica pedestal R_p, so with a
-       matched pair B sits V_p = I_b R_p (about 20 mV) below A and MS carries I_b plus the pedestal.
+     - No source into B. M1B's source is fed from node A through the replica pedestal R_p (12 of its
+       96 fingers from A directly), so B sits about 20 mV below A and MS carries I_b plus the pedestal.
        The static bench fails its run when the zero-current reading is under a quarter of the designed
        pedestal.
      - static bench at five corners and 40 samples; pedestal current in the headroom study
@@ -140,12 +140,14 @@ Findings of the second round
    * - R13
      - The replica pedestal grows with current and when cold.
      - major
-     - Built. R_p is 9 by 4 switch units with every well on sp. Its growth nearly cancels the sense
-       unit's falling conductance: with a balanced pair the model gives +0.05% of gain and 0.045% of
-       linearity at tt, +0.73% and 0.15% at sf, and it matches the schematic's growth of R_p (710 and
-       1964 Ohm over 0 to 100 mA) within 0.01%. At ss and sf, -40 C, the replica holds 10.7 to 10.9 uA
-       of pedestal at zero current.
-     - test_replica, which runs the replica study at tt and sf, and test_cold_crossing_static
+     - Built. R_p is 10 by 3 switch units with every well on sp, and 12 of M1B's 96 fingers take their
+       source from A, so B stays near A where the replica runs out of overdrive when cold. With that
+       split the model gives -0.81% of gain and 0.006% of linearity at tt, -1.47% and 0.11% at sf, and
+       it matches the schematic's growth of R_p over 0 to 100 mA (1062 Ohm at tt) within 0.9%; at sf
+       (2911 Ohm) it reads 3.8% high, a listed miss. At ss and sf, -40 C, 1.14 V the pedestal is 7.5 and
+       5.4 uA at zero current.
+     - test_replica, which runs the replica study at tt and sf, test_cold_crossing_static and
+       test_reading_follows_the_current
    * - R14
      - CI does not fit 60 minutes with one process per bench and sample.
      - major
@@ -287,3 +289,20 @@ Cases of the second look
        2 uA), because the switch unit's R_on rises to about four times its tt value there, and at 100 mA
        the power switch saturates (sw falls to 0.29 V and 0.20 V).
      - test_cold_crossing, pending rows aracs:miss:cold_crossing_ss_cold and _sf_cold
+
+Cases found after sign-off
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - id
+     - failing case
+     - status
+     - covered by
+   * - C1
+     - At tt, -40 C, 1.14 V and ss, -40 C, 1.2 V the reading stopped near 80 mA: the replica lost its
+       overdrive, sp and g1 fell.
+     - Fixed. Twelve of M1B's fingers take their source from A.
+     - test_reading_follows_the_current

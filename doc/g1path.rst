@@ -26,8 +26,8 @@ In the forced copy a behavioural voltage source from g1 to ``vss`` holds g1 at
 V(sp) - d, so g1 follows sp with no delay. The g1 driver's output stays on g1
 and drives into that source. The source is referred to ``vss`` rather than
 placed between sp and g1, because a floating source would hang the 5.2 pF of g1
-on sp, beside its own 1.15 pF, and slow the sp pole about fivefold. Note that
-the driver no longer sets M1B's current, so M1B's drain (node x) can move in the
+on sp, beside its own 1.05 pF, and slow the sp pole about sixfold. Note that the
+driver no longer sets M1B's current, so M1B's drain (node x) can move in the
 forced copy.
 
 The offset d is a straight line in V(sp), d = D + S (V(sp) - R), through the
@@ -46,8 +46,8 @@ The operating points of the drawn block were:
 =======  =========  =========  ==================
 Current  V(sp) (V)  V(g1) (V)  V(sp) - V(g1) (mV)
 =======  =========  =========  ==================
-10 mA    1.17015    0.80809    362.06
-100 mA   1.07125    0.68189    389.36
+10 mA    1.16638    0.80830    358.08
+100 mA   1.06735    0.68370    383.65
 =======  =========  =========  ==================
 
 They give the terms of the line:
@@ -55,17 +55,17 @@ They give the terms of the line:
 ====  ========  ====
 Term  Value     Unit
 ====  ========  ====
-D     375.71    mV
-S     -0.27607  V/V
-R     1.12070   V
+D     370.86    mV
+S     -0.25816  V/V
+R     1.11687   V
 ====  ========  ====
 
-As drawn, V(sp) - V(g1) moves by 27.3 mV from 10 to 100 mA, because the pair's
+As drawn, V(sp) - V(g1) moves by 25.6 mV from 10 to 100 mA, because the pair's
 wells sit on vin and its V_SG grows with the body effect as A falls. A constant
 d would let B move against A by that amount over the range and lower the static
-gain, so the forced copy follows the line instead. Its static gain is 2.0007 V/A
-in the step deck against 2.0006 V/A as drawn (+0.01%) and 2.0007 V/A in the ramp
-deck against 2.0006 V/A as drawn (+0.01%). Every settling band and the ramp's
+gain, so the forced copy follows the line instead. Its static gain is 1.9977 V/A
+in the step deck against 1.9978 V/A as drawn (+0.00%) and 1.9977 V/A in the ramp
+deck against 1.9978 V/A as drawn (+0.00%). Every settling band and the ramp's
 gain error are taken against the static readings of the same deck, so each
 variant is judged against its own final values.
 
@@ -96,36 +96,30 @@ Running the study
 You run the study with ``python -m aracs.study.g1path``. It runs the operating
 points first and then each bench in each variant, at most two runs at a time
 (``--jobs`` 1 or 2). The figures below were made by ``python -m
-aracs.study.g1path --jobs 2`` started on 2026-12-23 22:24 UTC, and the 5 runs
-took 150 s.
+aracs.study.g1path --jobs 2`` started on 2026-12-24 17:24 UTC, and the 5 runs
+took 135 s.
 
 Results
 -------
 
-=====  =======================  ====  ============  =========
+=====  =======================  ====  ============  ============
 Bench  Figure                   Unit  As drawn      g1 forced
-=====  =======================  ====  ============  =========
-step   ``settle_fall_ns``       ns    70.3          69.8
-step   ``settle_rise_ns``       ns    75.0 (bound)  34.6
-step   ``settle_ns``            ns    75.0 (bound)  69.8
-step   ``error_fall_ma``        mA    -22.41        73.57
-step   ``error_rise_ma``        mA    -112.41       -21.37
-step   ``error_end_fall_ma``    mA    0.42          0.38
-step   ``error_end_rise_ma``    mA    -87.50        -0.13
-step   ``b_minus_sw_fall_mv``   mV    -5.52         -46.43
-step   ``b_minus_sw_rise_mv``   mV    87.39         31.11
-step   ``static_gain_vpa``      V/A   2.0006        2.0007
-ramp   ``linearity_pct``        %     5.838         51.509
-ramp   ``ramp_gain_vpa``        V/A   1.2073        1.4907
-ramp   ``ramp_gain_error_pct``  %     -39.65        -25.49
-ramp   ``static_gain_vpa``      V/A   2.0006        2.0007
-=====  =======================  ====  ============  =========
-
-Linearity is worse with g1 forced because of the turn-on transient, not because
-of curvature along the ramp. In the ramp run with g1 forced, ``out`` overshoots
-to 324 mV 6.3 ns after turn-on of the measured on-time and is still +103.1 mV
-off the fitted line when the fit window opens 10 ns after turn-on, and that is
-the worst deviation of the window.
+=====  =======================  ====  ============  ============
+step   ``settle_fall_ns``       ns    75.0 (bound)  75.0 (bound)
+step   ``settle_rise_ns``       ns    75.0 (bound)  45.7
+step   ``settle_ns``            ns    75.0 (bound)  75.0 (bound)
+step   ``error_fall_ma``        mA    -22.46        -19.89
+step   ``error_rise_ma``        mA    -112.47       -106.78
+step   ``error_end_fall_ma``    mA    1.46          -1.37
+step   ``error_end_rise_ma``    mA    -86.21        -0.32
+step   ``b_minus_sw_fall_mv``   mV    -5.71         -4.08
+step   ``b_minus_sw_rise_mv``   mV    87.19         43.31
+step   ``static_gain_vpa``      V/A   1.9978        1.9977
+ramp   ``linearity_pct``        %     5.875         4.480
+ramp   ``ramp_gain_vpa``        V/A   1.2127        2.7529
+ramp   ``ramp_gain_error_pct``  %     -39.30        37.80
+ramp   ``static_gain_vpa``      V/A   1.9978        1.9977
+=====  =======================  ====  ============  ============
 
 Split
 -----
@@ -133,25 +127,21 @@ Split
 The g1 path's share is the first variant less the second. The second variant is
 what the B loop, the sp pole and the output node leave.
 
-=======================  ================  =======================
-Figure                   g1 path (1 - 2)   Left with g1 forced (2)
-=======================  ================  =======================
-``settle_ns``            at least +5.2 ns  69.8 ns
-``ramp_gain_error_pct``  -14.16%           -25.49%
-=======================  ================  =======================
+=======================  ===============  =======================
+Figure                   g1 path (1 - 2)  Left with g1 forced (2)
+=======================  ===============  =======================
+``settle_ns``            not known        at least 75.0 ns
+``ramp_gain_error_pct``  -77.10%          +37.80%
+=======================  ===============  =======================
 
-Of ``settle_ns`` as drawn (at least 75.0 ns), the g1 path accounts for at least
-+5.2 ns. With g1 forced, the B loop, the sp pole and the output node leave 69.8
-ns. ``settle_ns`` is a lower bound as drawn, because ``out`` is still outside
-its band at the end of the window there.
+Of ``settle_ns`` as drawn (at least 75.0 ns), the g1 path's share is not known.
+With g1 forced, the B loop, the sp pole and the output node leave at least 75.0
+ns. ``settle_ns`` is a lower bound as drawn and with g1 forced, because ``out``
+is still outside its band at the end of the window there.
 
-Of the ramp's gain error as drawn (-39.65%), the g1 path accounts for -14.16%.
-With g1 forced, the B loop, the sp pole and the output node leave -25.49%.
-
-Note that the overshoot at turn-on with g1 forced (see Results) lifts the start
-of the fit window and tilts the fitted line, so much of the gain error left with
-g1 forced comes from the turn-on. Over the second half of the window alone the
-slope with g1 forced is 2.0278 V/A, against the static 2.0007 V/A (+1.35%).
+Of the ramp's gain error as drawn (-39.30%), forcing g1 turns the error's sign,
+so the difference (-77.10%) is no share of the g1 path. With g1 forced, the B
+loop, the sp pole and the output node leave +37.80%.
 
 A settling figure that is a lower bound makes each difference taken from it a
 bound as well (at least when the bound is subtracted from, at most when it is

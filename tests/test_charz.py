@@ -142,7 +142,9 @@ def test_replica_bench_is_the_replica_as_drawn():
     print(f"reading the replica from {NETLIST}")
     drawn = [normalise(fields, {"sw": "top"}) for fields in instances(NETLIST.read_text(), "xmr")]
     bench = [normalise(fields, {}) for fields in instances(charz.deck("replica", 5)[0], "xmr")]
-    assert len(bench) == design.REPLICA["series"] * design.REPLICA_CHAINS == 72
+    fingers = design.REPLICA["series"] * design.REPLICA["parallel"] * design.SWITCH["fingers_per_unit"]
+    print(f"the bench draws {len(bench)} fingers, the schematic {len(drawn)}")
+    assert len(bench) == design.REPLICA["series"] * design.REPLICA_CHAINS == fingers
     assert sorted(bench) == sorted(drawn)
     assert all(nodes[2] == "q" and nodes[4] == "sp" for nodes, _ in bench)
 
@@ -366,32 +368,34 @@ def test_rx_nominal_matches_model_card_with_narrow_strip(rows):
 
 
 def test_replica_nominal_is_its_ratio_of_switch_units(rows):
-    """2.25 R_u, about 1% lower because of the drop and the wells on sp.
+    """series / parallel R_u, a little lower because of the drop and the wells on sp.
 
     The unit is read with its well on its source at V_SD = 25 mV, so its channel loses about
-    n x 12.5 mV of overdrive on average. Each replica finger drops 2.3 mV, and the upper
-    fingers have their sources up to 20.6 mV above their well on sp, which lowers their
-    threshold by (n - 1) times that. Over an overdrive near 0.7 V the two give about 1%.
+    n x 12.5 mV of overdrive on average. Each of the 10 replica fingers in a chain drops about
+    3 mV, and the upper fingers have their sources up to 27 mV above their well on sp, which
+    lowers their threshold by (n - 1) times that. Over an overdrive near 0.7 V both stay well
+    under 3%.
     """
     unit = rows["ron_ohm"]["nominal"]
     expected = design.REPLICA_RATIO * unit
     replica = rows["r_replica_ohm"]["nominal"]
     print(f"replica {replica:.5g} Ohm against {design.REPLICA_RATIO:g} x {unit:.5g} = {expected:.5g} Ohm")
-    assert design.REPLICA_RATIO == 2.25
+    assert design.REPLICA_RATIO == design.REPLICA["series"] / design.REPLICA["parallel"]
     assert replica == pytest.approx(expected, rel=0.03)
     assert replica < expected
 
 
 def test_replica_sigma_is_the_unit_sigma_over_its_unit_count(rows):
-    # 72 fingers make 36 units. Both sigmas come from 40 seeds of unrelated draws, so
-    # their ratio must pass the two-sided F bound at 1% with (39, 39) degrees of freedom.
+    # The replica's fingers make series x parallel units. Both sigmas come from 40 seeds of
+    # unrelated draws, so their ratio must pass the two-sided F bound at 1% with (39, 39)
+    # degrees of freedom.
     units = design.REPLICA["series"] * design.REPLICA_CHAINS / design.SWITCH["fingers_per_unit"]
     expected = rows["ron_ohm"]["sigma"] / math.sqrt(units)
     low, high = charz.f_bounds(40, 40)
     ratio = rows["r_replica_ohm"]["sigma"] / expected
     print(f"replica sigma {rows['r_replica_ohm']['sigma']:.4g} % against {expected:.4g} % "
           f"over {units:g} units, ratio {ratio:.3f}")
-    assert units == 36
+    assert units == design.REPLICA["series"] * design.REPLICA["parallel"]
     assert math.sqrt(low) < ratio < math.sqrt(high)
 
 

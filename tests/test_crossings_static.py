@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from aracs import sim
+from aracs import sim, study
 from aracs.study import STATIC_BENCH, Case, StudyError, crossings
 
 BENCH = STATIC_BENCH.read_text()
@@ -14,9 +14,6 @@ CI_JOBS = min(3, len(os.sched_getaffinity(0)))
 
 # Cases whose pair offset at zero current is a listed miss, with the row that keeps it
 PAIR_OFFSET_MISSES = {"ff_hot": "pair_offset_ff_hot", "fs_hot": "pair_offset_fs_hot"}
-
-# Cases whose reading stops following the current near full scale, a listed miss each
-FOLLOW_MISSES = {"tt_cold": "follow_tt_cold", "ss_cold_1v2": "follow_ss_cold_1v2"}
 
 
 # Deck
@@ -55,6 +52,41 @@ def test_deck_reads_devices_after_the_bench_figures():
     assert "dc il 0 0.1 0.005" in lines
 
 
+@pytest.mark.parametrize("case", [COLD, HIGH], ids=["cold", "resistor corner"])
+def test_deck_reads_and_saves_every_split_expression(case):
+    lines = crossings.deck(case).splitlines()
+    expressions = crossings.split_expressions()
+    print(f"crossings: {len(expressions)} readings of the pair at zero current in the deck at {case.name}", flush=True)
+
+    # Name the pair's nodes and both first fingers' terms
+    assert set(expressions) == ({f"{node}_v" for node in ("sp", "b", "x", "vcc", "c")}
+                                | {f"{device}_{parameter}" for device in ("m1a", "m1b")
+                                   for parameter in ("id", "gm", "gds", "gmbs")})
+    assert crossings.split_names() == [f"zero_split_{name}" for name in expressions]
+
+    # Save, read at zero current and print each after the bench's own figures
+    saved = [line for line in lines if line.startswith(".save ")][1].split()
+    bench_print = lines.index("print pair_offset_fs_mv")
+    for name, expression in expressions.items():
+        assert expression in saved, name
+        read = lines.index(f"let zero_split_{name} = {expression}[{crossings.ZERO_INDEX}]")
+        assert bench_print < read < lines.index(f"print zero_split_{name}"), name
+
+
+def test_split_expressions_read_fingers_on_sp_and_b():
+    # Read M1B at a finger on sp, never one of the last fingers on A
+    sources = {line.split()[0]: line.split()[3] for line in study.NETLIST.read_text().splitlines()
+               if line.startswith(("xm1a_", "xm1b_"))}
+    expressions = crossings.split_expressions()
+    for device, source in (("m1a", "b"), ("m1b", "sp")):
+        finger = expressions[f"{device}_gm"].split(".")[2]
+        print(f"crossings: {device} read at {finger}, source on {sources[finger]}", flush=True)
+        assert sources[finger] == source
+        assert all(expressions[f"{device}_{parameter}"].split(".")[2] == finger
+                   for parameter in ("id", "gds", "gmbs"))
+    assert "sw" in {sources[f"xm1b_{index}"] for index in range(84, 96)}
+
+
 def test_deck_sweeps_finely_only_when_cold():
     assert "dc il 0 0.1 0.005" not in crossings.deck(HIGH).splitlines()
     assert all(crossings.is_cold(case) for case in crossings.COLD_CASES)
@@ -91,7 +123,7 @@ def test_switch_deck_steps_the_drop():
 # Figures table
 def values(zero):
     return {"v0_v": 0.03, "gain_vpa": 2.0, "gain_error_pct": 0.0, "zero_ma": zero, "offset_ma": 0.0,
-            "supply_ua": 160.0, "pair_offset_mv": 0.1, "pair_offset_fs_mv": -0.2}
+            "supply_ua": 160.0, "pair_offset_mv": 0.1, "pair_offset_fs_mv": -0.2, "own_offset_mv": 0.05}
 
 
 def test_table_lists_every_case_in_order():
@@ -132,6 +164,45 @@ def test_missing_figure_fails(tmp_path):
     fake.chmod(0o755)
     with pytest.raises(sim.SimError, match="no value"):
         crossings.run_case(Case("x", "tt", 1.2, 27), tmp_path, program=str(fake))
+
+
+# Readings of a static run
+def static_values(fine=False):
+    names = crossings.FIGURES + crossings.point_names() + crossings.split_names() + crossings.sweep_names()
+    names += crossings.fine_names() if fine else []
+    return {name: 1.0 + index * 1e-3 for index, name in enumerate(names)}
+
+
+def test_read_static_sorts_the_split_readings():
+    values = static_values()
+    result = crossings.read_static(values, fine=False)
+    print(f"crossings: split readings {sorted(result['split'])}", flush=True)
+    assert result["split"] == {name: values[f"zero_split_{name}"] for name in crossings.split_expressions()}
+
+
+@pytest.mark.parametrize("name", ["zero_split_sp_v", "zero_split_c_v", "zero_split_m1a_id", "zero_split_m1b_gmbs"])
+def test_read_static_fails_without_a_split_reading(name):
+    values = static_values()
+    values.pop(name)
+    with pytest.raises(StudyError, match=f"no value for {name}"):
+        crossings.read_static(values, fine=False)
+
+
+def test_run_case_asks_for_every_split_reading(tmp_path):
+    values = static_values()
+    fake = tmp_path / "fake_ngspice"
+    fake.write_text("#!/bin/sh\ncat <<'EOF'\n" + "\n".join(f"{name} = {value!r}" for name, value in values.items())
+                    + "\nEOF\n")
+    fake.chmod(0o755)
+    result = crossings.run_case(Case("x", "tt", 1.2, 27), tmp_path, program=str(fake), fine=False)
+    assert result["split"]["m1b_gm"] == pytest.approx(values["zero_split_m1b_gm"])
+
+    # Drop one reading from what ngspice prints
+    values.pop("zero_split_m1b_gm")
+    fake.write_text("#!/bin/sh\ncat <<'EOF'\n" + "\n".join(f"{name} = {value!r}" for name, value in values.items())
+                    + "\nEOF\n")
+    with pytest.raises(sim.SimError, match="zero_split_m1b_gm"):
+        crossings.run_case(Case("x", "tt", 1.2, 27), tmp_path, program=str(fake), fine=False)
 
 
 # Headroom
@@ -413,7 +484,8 @@ def check_case(case, runs):
     row = crossings.summary(case, found)
     figures = found["figures"]
     print(f"crossings: {case.name} v0 {figures['v0_v'] * 1e3:.2f} mV, gain error {figures['gain_error_pct']:+.2f} %, "
-          f"pair offset {figures['pair_offset_mv']:+.3f} mV, M1B {row['m1b']['zero'] * 1e3:.0f} mV at 0 mA",
+          f"V(sp) - V(b) {figures['pair_offset_mv']:+.3f} mV, own offset {row['own_offset_mv']:+.3f} mV, "
+          f"M1B {row['m1b']['zero'] * 1e3:.0f} mV at 0 mA",
           flush=True)
 
     # Compare the zero-current output with 25.7 mV, the designed pedestal of 12.5 uA through 2.55 kOhm at
@@ -431,9 +503,9 @@ def check_case(case, runs):
     # Judge the pair offset where the switch is linear
     assert row["linear"] is not None, f"the switch is saturated at zero current too: {row['sw']}"
     misses = []
-    offset = figures["pair_offset_mv"]
+    offset = row["own_offset_mv"]
     if case.name in PAIR_OFFSET_MISSES and abs(offset) >= crossings.OFFSET_LIMIT_MV:
-        misses.append(f"aracs:miss:{PAIR_OFFSET_MISSES[case.name]}: pair offset {offset:+.3f} mV at zero current")
+        misses.append(f"aracs:miss:{PAIR_OFFSET_MISSES[case.name]}: own pair offset {offset:+.3f} mV at zero current")
     else:
         assert abs(offset) < crossings.OFFSET_LIMIT_MV
 
@@ -461,11 +533,6 @@ def test_reading_follows_the_current(case, runs):
     readings = ", ".join(f"{current * 1e3:.0f} mA {output * 1e3:.2f} mV" for current, output in found["sweep"][7:])
     print(f"crossings: {case.name} slope at 80 to 100 mA {ratio:.2f} of the slope at 10 to 70 mA ({readings})",
           flush=True)
-
-    # A listed miss where the reading stops following: aracs:miss:follow_<case> in signoff/pending
-    if ratio < crossings.FOLLOW_LIMIT and case.name in FOLLOW_MISSES:
-        pytest.xfail(f"aracs:miss:{FOLLOW_MISSES[case.name]}: slope at the top {ratio:.2f} of the slope "
-                     f"from 10 to 70 mA")
     assert ratio >= crossings.FOLLOW_LIMIT
 
 

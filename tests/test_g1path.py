@@ -431,3 +431,21 @@ def test_split_text_names_each_lower_bound():
     assert "``settle_ns`` is a lower bound as drawn," in text
     assert "accounts for at least +29.0 ns" in text
     assert "with g1 forced, because" not in text
+
+
+def split_results(drawn_error, forced_error):
+    results = {}
+    for variant, error in (("drawn", drawn_error), ("forced", forced_error)):
+        results[f"{variant} step"] = g1path.Result(variant, "step", {"settle_ns": 40.0}, [], [])
+        results[f"{variant} ramp"] = g1path.Result(variant, "ramp", {"ramp_gain_error_pct": error,
+                                                                     "linearity_pct": 1.0}, [], [])
+    return results
+
+
+@pytest.mark.parametrize("drawn, forced, turned", [(-39.3, 37.8, True), (37.8, -39.3, True),
+                                                   (-39.3, -25.5, False), (-39.3, 0.0, False)])
+def test_split_text_refuses_a_share_where_the_sign_turns(drawn, forced, turned):
+    say(f"ramp gain error {drawn}% as drawn, {forced}% forced")
+    text = " ".join(g1path.split_text(split_results(drawn, forced)).split())
+    assert ("is no share of the g1 path" in text) is turned
+    assert ("the g1 path accounts for" in text.split("ramp's gain error")[1]) is not turned

@@ -49,7 +49,7 @@ def test_every_port_is_labelled_once_on_metal(built):
 
 
 # A listed miss: the row aracs:miss:area_hold in signoff/pending keeps it
-@pytest.mark.xfail(strict=True, reason="aracs:miss:area_hold: 28973 um2 against the 22000 um2 hold, with the "
+@pytest.mark.xfail(strict=True, reason="aracs:miss:area_hold: 29877 um2 against the 22000 um2 hold, with the "
                    "replica's and M6's own wells beside the array and the pair and the tap selector under the ladder")
 def test_area_is_recorded_under_the_goal(built):
     layout, _ = built

@@ -16,6 +16,7 @@ TT = study.SIGNOFF_CASES[0]
 NETLIST = study.NETLIST.read_text()
 M1B = study.instances("m1b", design.PAIR)
 M1A = study.instances("m1a", design.PAIR)
+ON_SP = design.PAIR["fingers"] - design.PAIR_A_FINGERS
 STAMP = datetime(2026, 12, 1, 8, 30, tzinfo=timezone.utc)
 
 
@@ -41,8 +42,13 @@ def test_break_moves_exactly_the_gates_of_m1b():
     say("open break")
     text = loop.break_driver(NETLIST, loaded=False)
     lines = elements(text)
-    for name in M1B:
+
+    # The last fingers of M1B take their source from A
+    for name in M1B[:ON_SP]:
         assert lines[name][1:5] == ["x", loop.DRIVER_GATE, "sp", "vin"]
+    for name in M1B[ON_SP:]:
+        assert lines[name][1:5] == ["x", loop.DRIVER_GATE, "sw", "vin"]
+    assert len(M1B[ON_SP:]) == design.PAIR_A_FINGERS
     for name in M1A:
         assert lines[name][2] == "g1"
     before, after = NETLIST.splitlines(), text.splitlines()
@@ -52,7 +58,7 @@ def test_break_moves_exactly_the_gates_of_m1b():
     assert after[len(after) - len(before) + end:] == before[end:]
     assert lines["lbreak"][1:] == ["g1", loop.DRIVER_GATE, "1e+06"]
     assert lines["cbreak"][1:] == [loop.DRIVER_GATE, loop.DRIVER_SOURCE, "1"]
-    assert lines["cwire_g1"][1:] == ["g1", "vss", "4.25e-13"]
+    assert lines["cwire_g1"][1:] == ["g1", "vss", f"{loop.WIRING['g1']:g}"]
     assert text.index("vbreak") < text.index(".ENDS")
     assert "_copy" not in text
 
@@ -60,13 +66,57 @@ def test_break_moves_exactly_the_gates_of_m1b():
 def test_loaded_copies_only_in_the_loaded_variant():
     say("loaded break")
     lines = elements(loop.break_driver(NETLIST, loaded=True))
-    for name in M1B:
+    for name in M1B[:ON_SP]:
         assert lines[f"{name}_copy"][1:5] == ["x_copy", "g1", "sp_copy", "vin"]
+    for name in M1B[ON_SP:]:
+        assert lines[f"{name}_copy"][1:5] == ["x_copy", "g1", "sw_copy", "vin"]
     assert lines["ex_copy"][1:] == ["x_copy", "vss", "x", "vss", "1"]
     assert lines["esp_copy"][1:] == ["sp_copy", "vss", "sp", "vss", "1"]
-    assert len([name for name in lines if name.endswith("_copy")]) == len(M1B) + 2
+    assert lines["esw_copy"][1:] == ["sw_copy", "vss", "sw", "vss", "1"]
+    assert len([name for name in lines if name.endswith("_copy")]) == len(M1B) + 3
     open_lines = elements(loop.break_driver(NETLIST, loaded=False))
     assert not [name for name in open_lines if name.endswith("_copy")]
+
+
+def on_source(text, names, net):
+    """Return the netlist with the named fingers of M1B moved onto another source net."""
+    for name in names:
+        text = re.sub(rf"^({name} x g1) \S+", rf"\1 {net}", text, flags=re.M)
+    return text
+
+
+def test_sources_that_each_loop_allows():
+    say("sources of the loops")
+    assert loop.DRIVER_LOOP.allowed_sources == ("sp", "sw")
+    assert loop.B_LOOP.allowed_sources == (loop.B_LOOP.pins[2],) == ("b",)
+
+
+def test_break_takes_a_finger_on_sw_wherever_it_sits():
+    # A finger that the schematic has on sp, moved onto sw, follows A in its copy
+    say("break with the first finger of M1B on sw")
+    lines = elements(loop.break_driver(on_source(NETLIST, M1B[:1], "sw"), loaded=True))
+    assert lines[M1B[0]][1:5] == ["x", loop.DRIVER_GATE, "sw", "vin"]
+    assert lines[f"{M1B[0]}_copy"][1:5] == ["x_copy", "g1", "sw_copy", "vin"]
+    assert lines[f"{M1B[1]}_copy"][1:5] == ["x_copy", "g1", "sp_copy", "vin"]
+
+
+def test_break_copies_only_the_sources_in_use():
+    # Every finger on sp needs no copy of A, and every finger on sw no copy of sp
+    for net, other in (("sp", "sw"), ("sw", "sp")):
+        say(f"loaded break with every finger of M1B on {net}")
+        lines = elements(loop.break_driver(on_source(NETLIST, M1B, net), loaded=True))
+        assert lines[f"e{net}_copy"][1:] == [f"{net}_copy", "vss", net, "vss", "1"]
+        assert f"e{other}_copy" not in lines
+        assert all(lines[f"{name}_copy"][3] == f"{net}_copy" for name in M1B)
+
+
+@pytest.mark.parametrize("net", ["b", "vin", "x", "c", "g1", "ntop", "vss"])
+@pytest.mark.parametrize("finger", [M1B[0], M1B[-1]])
+def test_break_refuses_a_finger_on_another_source(net, finger):
+    say(f"break with {finger} on {net}")
+    for loaded in (False, True):
+        with pytest.raises(StudyError, match=rf"{finger} has d g s x g1 {net}, expected x g1 sp or sw"):
+            loop.break_driver(on_source(NETLIST, [finger], net), loaded=loaded)
 
 
 def test_b_loop_break_has_no_driver_break():

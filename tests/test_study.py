@@ -1,4 +1,4 @@
-"""Tests of the headroom and loop studies."""
+"""Tests of the headroom, loop and crossing studies."""
 
 import json
 import math
@@ -13,7 +13,7 @@ from scipy.optimize import brentq
 from aracs import design, study
 from aracs.model import measured
 from aracs.sim import SimError
-from aracs.study import StudyError, headroom, loop
+from aracs.study import StudyError, crossings, headroom, loop
 
 TT = study.SIGNOFF_CASES[0]
 COLD = study.COLD_CASES[0]
@@ -299,19 +299,24 @@ def test_headroom_section_holds_the_pair_at_zero(tmp_path):
     measured.write_section("headroom", headroom.headroom_section(results, "run"), "python -m h", STAMP, data)
     points = measured.pair_points(json.loads(data.read_text()))
     assert set(points) == {case.name for case in headroom.CASES}
-    assert points["fs"]["nodes"] == {"sp": 1.1802, "b": 1.18, "x": 0.601, "vcc": 0.6, "c": 0.602}
+    assert points["fs"]["nodes"] == {"sw": 1.2, "sp": 1.1802, "b": 1.18, "x": 0.601, "vcc": 0.6, "c": 0.602}
     assert points["tt"]["m1a"] == {"gm": 190e-6, "gds": 3.6e-6, "gmbs": 52e-6, "id": 10e-6}
 
 
 def test_headroom_document_gives_the_pair():
     results = results_of()
     results["fs"]["zero_nodes"].update(sp=1.1802, b=1.18, x=0.601, vcc=0.6, c=0.602)
-    results["fs"]["zero_pair"]["m1b"]["id"] = 10.02e-6
+    results["fs"]["zero_pair"]["m1b"]["id"] = 10.05e-6
     text = headroom.document(results, "python -m aracs.study.headroom", datetime.now(timezone.utc), 60.0, 50.02e3)
     assert "Pair at zero current\n--------------------" in text
     assert "R_x at 50.02 kOhm" in " ".join(text.split())
-    # 1 mV over 50.02 kOhm and 190 uS, less 1.2 mV x 3.6 / 190, over 1 + 52 / 190
-    assert re.search(r"fs +\+0\.2000 +\+0\.0648 +\+1\.000 +578\.0 +579\.2 +10\.0000 / 10\.0200 +190\.0 / 190\.0",
+    # M1B's finger carries 50 nA more than M1A's at the same 190 uS, 0.2632 mV more V_SG. Less
+    # 1.2 mV x 3.6 / 190 of drain term, over 1 + 52 / 190 for the body effect, the model gives
+    # 0.1888 mV, whatever R_x takes of it
+    model = (0.05e-6 / 190e-6 - 1.2e-3 * 3.6 / 190) / (1 + 52 / 190)
+    print(f"headroom: fs model {model * 1e3:+.4f} mV")
+    assert f"{model * 1e3:+.4f}" == "+0.1888"
+    assert re.search(r"fs +\+0\.2000 +\+0\.1888 +\+1\.000 +578\.0 +579\.2 +10\.0000 / 10\.0500 +190\.0 / 190\.0",
                      text)
     words = " ".join(text.split())
     assert "M1B keeps at least 300 mV at full scale (tt)" in words
@@ -400,7 +405,7 @@ def test_break_loop_renames_only_the_gates_of_m6():
     for device in ("mn", "mpl"):
         assert all(lines[name][1] == "g6" for name in study.instances(device, study.SIZES[device]))
     assert lines["lbreak"][1:] == ["g6", loop.GATE, "1e+06"]
-    assert lines["cwire_g1"][1:] == ["g1", "vss", "4.25e-13"]
+    assert lines["cwire_g1"][1:] == ["g1", "vss", f"{loop.WIRING['g1']:g}"]
     assert text.index("vbreak") < text.index(".ENDS")
     assert "_copy" not in text
 
@@ -577,3 +582,93 @@ def test_loop_run_reads_values_and_ac_data(tmp_path):
     program = fake_ngspice(tmp_path, text, files={"i10.txt": data})
     with pytest.raises(StudyError, match="wrote no i100.txt"):
         loop.run_corner(TT, "open", tmp_path / "out", program, study.NETLIST)
+
+
+# Own offset of the pair at the crossings
+# Hand reading at zero current. M1A at 10 uA and 200 uS, M1B at 9 uA and 180 uS, g_ds / g_m = 0.02
+# and g_mb / g_m = 0.25 in both, 1 mV across R_x = 50 kohm and V_SD 0.5791 V for M1B against
+# 0.5780 V for M1A. rx gives 1 mV / 50 kohm / 180 uS = 0.1111 mV, the drains -0.022 mV, and
+# 1 / 1.25 of their sum leaves 0.07129 mV of the pair's own offset. The run reads the first finger
+# of each half, so the reading holds the device's terms over its finger count.
+FINGERS = {device: len(study.instances(device, study.SIZES[device])) for device in ("m1a", "m1b")}
+DEVICE_TERMS = {"m1a_id": -10e-6, "m1a_gm": 200e-6, "m1a_gds": 4e-6, "m1a_gmbs": 50e-6,
+                "m1b_id": -9e-6, "m1b_gm": 180e-6, "m1b_gds": 3.6e-6, "m1b_gmbs": 45e-6}
+
+
+def split_reading(**changes):
+    reading = {"sp_v": 1.1801, "b_v": 1.18, "x_v": 0.601, "vcc_v": 0.6, "c_v": 0.602}
+    reading.update({name: value / FINGERS[name[:3]] for name, value in DEVICE_TERMS.items()})
+    reading.update(changes)
+    return reading
+
+
+def crossing_result(**changes):
+    return {"figures": {"pair_offset_mv": 0.1}, "sw": {"zero": 1.2, "full": 1.08}, "split": split_reading(**changes)}
+
+
+def test_own_offset_hand_value():
+    own = crossings.own_offset(crossings.REFERENCE, crossing_result(), r_x=50e3)
+    expected = (1e-3 / 50e3 / 180e-6 - 0.02 * 1.1e-3) / 1.25 * 1e3
+    print(f"crossings: own offset {own:+.5f} mV at R_x 50 kohm", flush=True)
+    assert own == pytest.approx(expected, rel=1e-12)
+    assert own == pytest.approx(0.0712889, abs=1e-7)
+
+    # Leave the designed split out, however far M1B's finger sits under M1A's
+    fingers = FINGERS["m1b"]
+    deeper = crossings.own_offset(crossings.REFERENCE,
+                                  crossing_result(m1b_id=-5e-6 / fingers, m1b_gm=100e-6 / fingers,
+                                                  m1b_gds=2e-6 / fingers, m1b_gmbs=25e-6 / fingers), r_x=50e3)
+    print(f"crossings: own offset {deeper:+.5f} mV with M1B's finger at 5 uA", flush=True)
+    assert deeper == pytest.approx((1e-3 / 50e3 / 100e-6 - 0.02 * 1.1e-3) / 1.25 * 1e3, rel=1e-12)
+
+    # Turn the driver's error round
+    turned = crossings.own_offset(crossings.REFERENCE, crossing_result(x_v=0.599, c_v=0.600), r_x=50e3)
+    assert turned == pytest.approx((-1e-3 / 50e3 / 180e-6 - 0.02 * 1.1e-3) / 1.25 * 1e3, rel=1e-12)
+
+
+def test_own_offset_takes_r_x_of_the_data_file():
+    resistance = measured.values(measured.terms(measured.read()))["driver_resistance"]
+    own = crossings.own_offset(crossings.REFERENCE, crossing_result())
+    print(f"crossings: own offset {own:+.5f} mV at R_x {resistance / 1e3:.2f} kohm of the data file", flush=True)
+    assert own == pytest.approx(crossings.own_offset(crossings.REFERENCE, crossing_result(), r_x=resistance),
+                                rel=1e-12)
+    assert own != pytest.approx(crossings.own_offset(crossings.REFERENCE, crossing_result(), r_x=50e3), rel=1e-3)
+
+
+def test_own_offset_fails_without_r_x_in_the_data_file(monkeypatch):
+    monkeypatch.setattr(measured, "read", lambda path=None: {})
+    with pytest.raises(StudyError, match="tt: .*section charz missing"):
+        crossings.own_offset(crossings.REFERENCE, crossing_result())
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda result: result.pop("split"), "no reading of the pair at zero current"),
+    (lambda result: result.update(split=None), "no reading of the pair at zero current"),
+    (lambda result: result["split"].pop("sp_v"), "V\\(sp\\) at zero"),
+    (lambda result: result["split"].pop("vcc_v"), "V\\(vcc\\) at zero"),
+    (lambda result: result["split"].pop("m1a_gmbs"), "gmbs of m1a"),
+    (lambda result: result["split"].pop("m1b_id"), "id of m1b"),
+    (lambda result: result["split"].update(x_v=float("nan")), "V\\(x\\) at zero"),
+    (lambda result: result["split"].update(m1a_id=float("nan")), "id of m1a"),
+    (lambda result: result["split"].update(m1b_gm=float("inf")), "gm of m1b"),
+    (lambda result: result["split"].update(c_v="0.602"), "V\\(c\\) at zero"),
+    (lambda result: result["split"].update(m1b_gds=None), "gds of m1b"),
+    (lambda result: result["split"].update(m1b_id=0.0), "m1b carries no current"),
+    (lambda result: result["split"].update(m1a_id=0.0), "m1a carries no current"),
+    (lambda result: result["split"].update(m1a_gm=0.0), "gm: must be positive"),
+    (lambda result: result["split"].update(m1b_gm=-1.875e-6), "gm: must be positive"),
+    (lambda result: result["split"].update(m1b_gmbs=-1e-9), "gmbs: must not be negative"),
+], ids=["no split", "split None", "no sp", "no vcc", "no gmbs of m1a", "no id of m1b", "NaN x", "NaN id of m1a",
+        "infinite gm of m1b", "text c", "gds of m1b None", "zero id of m1b", "zero id of m1a", "zero gm of m1a",
+        "negative gm of m1b", "negative gmbs of m1b"])
+def test_own_offset_fails_on_missing_or_garbled_readings(change, message):
+    result = crossing_result()
+    change(result)
+    with pytest.raises(StudyError, match=f"tt: .*{message}"):
+        crossings.own_offset(crossings.REFERENCE, result, r_x=50e3)
+
+
+@pytest.mark.parametrize("resistance", [0.0, -50e3, float("nan"), "50k"])
+def test_own_offset_fails_on_a_garbled_r_x(resistance):
+    with pytest.raises(StudyError, match="tt: R_x"):
+        crossings.own_offset(crossings.REFERENCE, crossing_result(), r_x=resistance)

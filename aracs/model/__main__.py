@@ -37,10 +37,15 @@ def transfer_results(sensor, tags):
         f"{tags('switch_resistance')}")
     r_eff = transfer.effective_resistance(sensor.sense_resistance, sensor.unit_resistance, sensor.units)
     say(f"transfer: R_eff = R_s || {sensor.units} units = {show(r_eff, 'ohm')}")
-    say(f"transfer: V_p = I_b R_p = {show(transfer.pedestal_voltage(sensor), 'mV')}{tags('switch_resistance')}")
+    found = transfer.pedestal_split(sensor)
+    say(f"transfer: {sensor.a_fraction:.4g} of M1B's fingers on A, slope I_b / g_m = "
+        f"{show(sensor.slope_voltage, 'mV')}{tags('m1_transconductance')}")
+    say(f"transfer: replica carries {show(found.replica_current, 'uA')} of I_b, V_p = I_rep R_p = "
+        f"{show(found.replica_drop, 'mV')}{tags('switch_resistance')}")
+    say(f"transfer: B under A, V_pe = {show(found.pedestal_voltage, 'mV')}{tags('switch_resistance')}")
     pedestal = transfer.pedestal_current(sensor)
     verdict = "meets" if pedestal >= transfer.PEDESTAL_FLOOR else "MISSES"
-    say(f"transfer: I_p = ({sensor.replica_ratio:g} - 1) I_b + I_b / K = {show(pedestal, 'uA')} >= "
+    say(f"transfer: I_p = V_pe / (K R_on) - I_b + I_b / K = {show(pedestal, 'uA')} >= "
         f"{show(transfer.PEDESTAL_FLOOR, 'uA')}, {verdict}")
 
     say("transfer: code  ratio   gain V/A  error %  R_tap ohm")
@@ -56,10 +61,13 @@ def transfer_results(sensor, tags):
         f"static bench fails under {show(transfer.open_loop_threshold(code, sensor), 'mV')} at zero")
 
 
-def growth_results(bias, curves, sensor):
-    """Print the replica's growth at every corner of the device tables and return the growths."""
+def growth_results(bias, curves, sensor, slopes):
+    """Print the replica's growth at every corner of the device tables and return the growths.
+
+    slopes maps a corner to the pair's I / g_m there.
+    """
     say()
-    say("Replica growth, device tables of section replica, balanced pair")
+    say("Replica growth, device tables of section replica, M1B divided between sp and A")
     if abs(bias - sensor.bias_current) > 1e-6 * sensor.bias_current:
         raise InputError(f"replica: tables at I_b = {show(bias, 'uA')}, "
                          f"the sensor runs {show(sensor.bias_current, 'uA')}")
@@ -67,9 +75,13 @@ def growth_results(bias, curves, sensor):
     say("growth: corner  R_p 0 mA  R_p 100 mA  I_p 0 mA  I_p 100 mA  gain %  linearity %  "
         "wells on sources gain %  fixed V_p gain %")
     for corner, (unit_current, replica_drop, wells_on_sources) in curves.items():
-        growth = transfer.replica_growth(unit_current, replica_drop, bias, sensor.ratio)
-        plain = transfer.replica_growth(unit_current, wells_on_sources, bias, sensor.ratio)
-        fixed = transfer.replica_growth(unit_current, transfer.fixed_drop(replica_drop), bias, sensor.ratio)
+        if corner not in slopes:
+            raise InputError(f"replica: no slope of the pair at {corner} in section headroom")
+        split = {"a_fraction": sensor.a_fraction, "slope": slopes[corner]}
+        growth = transfer.replica_growth(unit_current, replica_drop, bias, sensor.ratio, **split)
+        plain = transfer.replica_growth(unit_current, wells_on_sources, bias, sensor.ratio, **split)
+        fixed = transfer.replica_growth(unit_current, transfer.fixed_drop(replica_drop), bias, sensor.ratio,
+                                        **split)
         first, last = growth.points[0], growth.points[-1]
         say(f"growth: {corner:6s}  {first.pedestal_resistance:8.1f}  {last.pedestal_resistance:10.1f}  "
             f"{first.pedestal * 1e6:8.3f}  {last.pedestal * 1e6:10.3f}  {growth.gain * 100:+6.3f}  "
@@ -136,13 +148,25 @@ def budget_results(sensor, terms, pending, loop_points, headroom, growths, data)
 
     report("headroom", "Headroom budget, V_DS - V_DSAT at 100 mA", lambda: budgets.headroom_budget(headroom))
 
-    report("pair", "Pair offset, balanced pair with the g1 driver, V(sp) - V(b) at zero current",
+    report("pair", "Pair offset with the g1 driver and M1B divided between sp and A, V(sp) - V(b) at zero current",
            lambda: budgets.pair_offset_budget(measured.pair_points(data), terms.get("driver_resistance")))
 
     currents = {"vdda": terms.get("vdda_current"), "ibias": terms.get("ibias_current"),
                 "vin": transfer.vin_excess_current(0.1, sensor)}
     report("supply", "Supply budget, beyond the inductor current at 100 mA", lambda: budgets.supply_budget(currents))
     return misses
+
+
+def pair_slopes(data):
+    """Return {corner: I / g_m} of M1B's first finger at zero current in section headroom."""
+    slopes = {}
+    for corner, point in measured.pair_points(data).items():
+        current = abs(point["m1b"]["id"])
+        g_m = point["m1b"]["gm"]
+        if current <= 0 or g_m <= 0:
+            raise InputError(f"headroom/{corner}/zero/m1b: I_D {current:g} A and g_m {g_m:g} S give no slope")
+        slopes[corner] = current / g_m
+    return slopes
 
 
 def sources(data, path):
@@ -182,9 +206,16 @@ def report(path):
     sources(data, path)
     say()
     paper_results()
-    sensor = transfer.nominal(terms["switch_resistance"])
+    sensor = transfer.nominal(terms["switch_resistance"],
+                              slope_voltage=transfer.BIAS_CURRENT / terms["m1_transconductance"])
     transfer_results(sensor, tags)
-    growths = growth_results(bias, curves, sensor)
+    # Leave a growth that cannot run to the pedestal budget, which then says so
+    try:
+        growths = growth_results(bias, curves, sensor, pair_slopes(data))
+    except InputError as error:
+        print(f"model: error: replica growth: {error}", file=sys.stderr)
+        say(f"growth: cannot run, {error}")
+        growths = {}
     tree_results(data)
     misses = budget_results(sensor, terms, pending, loop_points, headroom, growths, data)
 

@@ -104,15 +104,26 @@ def root_sum_square(values):
 
 
 # Offset
-def offset_budget(terms, ratio=design.SENSE_RATIO):
+def offset_budget(terms, ratio=design.SENSE_RATIO, a_fraction=transfer.A_FRACTION,
+                  pair_fingers=design.PAIR["fingers"]):
     """Return the one-sigma offset terms as voltages between A and B and in mA at R_on.
 
     Sigmas of the two resistances are relative. The sink sigma is that of one
     branch sink's current. M1B's sink moves the pedestal drop and g1, M1A's
     sink moves B and also leaves M6 directly, where K R_on turns it into a voltage.
-    The replica's mismatch moves V_p = I_b R_p, and the sense unit's moves its
-    current I_b + I_p, which reads at B through R_MS = K R_on. The g1 driver's
-    offset holds x off vcc, so M1B carries V_os,d / R_x beyond I_b.
+    The replica's mismatch moves V_p, and the sense unit's moves its current
+    I_b + I_p, which reads at B through R_MS = K R_on. The g1 driver's offset
+    holds x off vcc, so M1B carries V_os,d / R_x beyond I_b.
+
+    A fraction a_fraction of M1B's fingers takes its source from A. They carry
+    the share c of I_b that transfer.split gives, with transconductance c g_m,
+    and the fingers on sp the rest. An extra current in M1B then moves B by
+    1 / (g_m (1 - (1 - c) k)) with k = R_p g_S / (1 + R_p g_S) and g_S = (1 - c) g_m,
+    which is R_p + 1 / g_m for c = 0. The replica's mismatch moves B by
+    (1 - c) I_rep dR_p / (1 + c R_p g_S). A threshold difference v between the
+    fingers on A and those on sp moves B by c g_m v / (g_S (1 - k) + c g_m),
+    where v takes the pair's sigma over sqrt(2) for 96 fingers and scales with
+    the square root of the fingers it averages.
     """
     r_on = pick(terms, "switch_resistance", positive=True)
     r_p = pick(terms, "replica_resistance", positive=True)
@@ -126,16 +137,28 @@ def offset_budget(terms, ratio=design.SENSE_RATIO):
     driver = pick(terms, "driver_offset_sigma", nonnegative=True)
     r_x = pick(terms, "driver_resistance", positive=True)
     k = number("ratio", ratio, positive=True)
+    fingers = number("pair_fingers", pair_fingers, positive=True)
+
+    # Divide M1B's current between its fingers on sp and on A
+    found = transfer.split(i_b, r_p, a_fraction, i_b / g_m)
+    share = found.a_current / i_b
+    g_s = (1 - share) * g_m
+    follow = r_p * g_s / (1 + r_p * g_s)
+    m1b_path = 1 / (g_m * (1 - (1 - share) * follow))
+    replica = (1 - share) * found.replica_current * r_p / (1 + share * r_p * g_s)
+    on_a = a_fraction * fingers
+    split_sigma = 0.0 if on_a == 0 else (pair / math.sqrt(2) * math.sqrt(fingers / on_a + fingers / (fingers - on_a))
+                                         * share * g_m / (g_s * (1 - follow) + share * g_m))
 
     # Voltage terms at node B
     parts = [
         Term("pair V_os", pair, "mV", ("pair_offset_sigma",)),
-        Term("M1B sink x (R_p + 1/g_m + R_on)", sink * (r_p + 1 / g_m + r_on), "mV",
+        Term("M1B sink x (M1B path + R_on)", sink * (m1b_path + r_on), "mV",
              ("sink_current_sigma", "replica_resistance", "m1_transconductance", "switch_resistance")),
         Term("M1A sink x (1/g_m + K R_on)", sink * (1 / g_m + k * r_on), "mV",
              ("sink_current_sigma", "m1_transconductance", "switch_resistance")),
-        Term("replica R_p mismatch x I_b", r_p_sigma * r_p * i_b, "mV",
-             ("replica_resistance_sigma", "replica_resistance", "bias_current")),
+        Term("replica R_p mismatch x I_rep", r_p_sigma * replica, "mV",
+             ("replica_resistance_sigma", "replica_resistance", "bias_current", "m1_transconductance")),
         Term("MS unit mismatch x (I_b + I_p) K R_on", unit_sigma * (i_b + i_p) * k * r_on, "mV",
              ("unit_resistance_sigma", "bias_current", "pedestal_current", "switch_resistance")),
 
@@ -144,6 +167,9 @@ def offset_budget(terms, ratio=design.SENSE_RATIO):
         Term("driver V_os / (R_x g_m)", driver / (r_x * g_m), "mV",
              ("driver_offset_sigma", "driver_resistance", "m1_transconductance")),
     ]
+    if on_a:
+        parts.append(Term("M1B fingers on A against those on sp", split_sigma, "mV",
+                          ("pair_offset_sigma", "replica_resistance", "m1_transconductance")))
     inputs = tuple(sorted({name for part in parts for name in part.inputs}))
     total = root_sum_square(part.value for part in parts)
 
@@ -649,14 +675,37 @@ def headroom_budget(points, corners=HEADROOM_CORNERS, devices=HEADROOM_DEVICES):
 
 
 # Pair offset at zero current
+def source_step(low, high):
+    """Return V_SG at the current of high less that at low, for two fingers of one size, in V.
+
+    Each is (current, g_m). The slope I / g_m is taken to move linearly with the
+    current between the two, which holds from weak into moderate inversion.
+    """
+    for pair in (low, high):
+        if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+            raise InputError(f"expected (current, g_m) of a finger, got {pair!r}")
+    (i_low, g_low), (i_high, g_high) = low, high
+    for name, value in (("current", i_low), ("current", i_high), ("g_m", g_low), ("g_m", g_high)):
+        number(name, value, positive=True)
+    if i_low == i_high:
+        return 0.0
+    s_low, s_high = i_low / g_low, i_high / g_high
+    rate = (s_high - s_low) / (i_high - i_low)
+    return (s_low - rate * i_low) * math.log(i_high / i_low) + (s_high - s_low)
+
+
 def pair_terms(corner, point, r_x):
     """Return the terms of V(sp) - V(b) at zero current and the run's own value, in V.
 
-    M1B carries I(M2B) plus the current that flows from x into rx, and V_SG of
-    a pfet rises with its current, so that current lifts sp. The half with the
-    larger V_SD needs less V_SG for the same current. Both N-wells are on vin,
-    so the half whose source sits higher has less body bias, which takes back
-    g_mb / (g_m + g_mb) of the other two terms.
+    A finger of M1B on sp carries less than a finger of M1A, because the fingers
+    of M1B on A take part of M1B's current, and it needs that much less V_SG: the
+    current term, read from the two fingers' currents and g_m in the run. Part of
+    that difference is the current that flows from x into rx, which the driver's
+    input error sets, and the rest is the designed split of M1B between sp and A.
+    The half with the larger V_SD needs less V_SG for the same current. Both
+    N-wells are on vin, so the half whose source sits higher has less body bias,
+    which takes back g_mb / (g_m + g_mb) of every term. The pair's own offset is
+    the rx and drain terms after that take-back.
     """
     if not isinstance(point, dict):
         raise InputError(f"pair/{corner}: expected a dict of nodes, m1a and m1b, got {point!r}")
@@ -669,8 +718,15 @@ def pair_terms(corner, point, r_x):
     g_m = {name: pick(half, "gm", positive=True) for name, half in (("m1a", first), ("m1b", second))}
     g_ds = {name: pick(half, "gds", nonnegative=True) for name, half in (("m1a", first), ("m1b", second))}
     g_mb = {name: pick(half, "gmbs", nonnegative=True) for name, half in (("m1a", first), ("m1b", second))}
+    current = {name: abs(pick(half, "id")) for name, half in (("m1a", first), ("m1b", second))}
+    for name, value in current.items():
+        if value == 0:
+            raise InputError(f"pair/{corner}: {name} carries no current")
 
-    # Add the driver's input error through rx
+    # Read the V_SG that M1B's finger on sp saves on its smaller current
+    step = source_step((current["m1a"], g_m["m1a"]), (current["m1b"], g_m["m1b"]))
+
+    # Take the driver's input error through rx out of it
     rx = (v_x - v_vcc) / resistance / g_m["m1b"]
 
     # Weigh the drain levels of the halves
@@ -679,12 +735,19 @@ def pair_terms(corner, point, r_x):
 
     # Give back the body effect
     body_ratio = (g_mb["m1a"] / g_m["m1a"] + g_mb["m1b"] / g_m["m1b"]) / 2
-    body = -(rx + drain) * body_ratio / (1 + body_ratio)
-    return {"rx": rx, "drain": drain, "body": body, "sum": rx + drain + body, "run": v_sp - v_b}
+    kept = 1 / (1 + body_ratio)
+    split = (step - rx) * kept
+    body = -(rx + drain) * body_ratio * kept
+    return {"split": split, "rx": rx, "drain": drain, "body": body, "offset": (rx + drain) * kept,
+            "sum": (step + drain) * kept, "run": v_sp - v_b}
 
 
 def pair_offset_budget(points, r_x, target=PAIR_OFFSET_TARGET, corners=HEADROOM_CORNERS):
-    """Return the pair's systematic offset terms at each corner and the largest sum against the target."""
+    """Return the terms of V(sp) - V(b) at each corner and the largest systematic offset against the target.
+
+    The split of M1B between sp and A is designed, so the target holds the rest, the
+    pair's own offset.
+    """
     if not isinstance(points, dict) or not points:
         raise InputError("pair: expected a non-empty dict of corner to the pair at zero current")
     limit = number("target", target, positive=True)
@@ -698,16 +761,19 @@ def pair_offset_budget(points, r_x, target=PAIR_OFFSET_TARGET, corners=HEADROOM_
         found = pair_terms(corner, points[corner], resistance)
         inputs = (f"headroom/{corner}",)
         parts += [
+            Term(f"{corner} split of M1B between sp and A, after the body effect", found["split"], "mV", inputs),
             Term(f"{corner} current from x into rx / g_m(M1B)", found["rx"], "mV", inputs),
             Term(f"{corner} -(V_SD(M1B) - V_SD(M1A)) g_ds / g_m", found["drain"], "mV", inputs),
             Term(f"{corner} body effect, -g_mb / (g_m + g_mb) of both", found["body"], "mV", inputs),
+            Term(f"{corner} pair offset, rx and drain after the body effect", found["offset"], "mV", inputs),
             Term(f"{corner} sum", found["sum"], "mV", inputs),
             Term(f"{corner} V(sp) - V(b) of the headroom run", found["run"], "mV", inputs),
+            Term(f"{corner} the run less the split", found["run"] - found["split"], "mV", inputs),
         ]
-        if worst is None or abs(found["sum"]) > abs(worst[1]):
-            worst = (corner, found["sum"])
+        if worst is None or abs(found["offset"]) > abs(worst[1]):
+            worst = (corner, found["offset"])
     corner, largest = worst
-    check = Check(f"largest |sum|, {corner} ({show(largest, 'mV')})", abs(largest), limit, "mV", True)
+    check = Check(f"largest |pair offset|, {corner} ({show(largest, 'mV')})", abs(largest), limit, "mV", True)
     notes = [f"R_x = {show(resistance, 'kohm')}, the rx bench of the mismatch characterisation"]
     return Budget("pair", parts, [check], notes)
 

@@ -48,7 +48,7 @@ HEADROOM_UNIT = "V"
 
 # Pair at zero current in each corner of the headroom section
 PAIR_DEVICES = ("m1a", "m1b")
-PAIR_NODES = ("sp", "b", "x", "vcc", "c")
+PAIR_NODES = ("sw", "sp", "b", "x", "vcc", "c")
 PAIR_UNITS = {"gm": "S", "gds": "S", "gmbs": "S", "id": "A"}
 ZERO_UNITS = {"nodes": HEADROOM_UNIT, **PAIR_UNITS}
 

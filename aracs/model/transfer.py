@@ -15,6 +15,12 @@ TARGET_GAIN = 2.0
 CODES = 32
 PEDESTAL_FLOOR = 2e-6
 
+# Share of M1B's fingers whose source is node A, and the slope I / g_m of one pair
+# device at I_b (192 uS at 10 uA in the mismatch characterisation), which sets how
+# M1B's current divides between its fingers on sp and on A
+A_FRACTION = design.PAIR_A_FINGERS / design.PAIR["fingers"]
+SLOPE_VOLTAGE = 10e-6 / 192e-6
+
 # res_xhigh_po figures of the kit's model card (sky130_fd_pr__res_xhigh_po at
 # tt): rsheet, the effective length and width, and rhead0 for each of the two
 # heads. Widths and lengths are in um.
@@ -58,11 +64,16 @@ class Sensor:
     units: int = design.LADDER["units"]
     base: int = design.LADDER["base"]
     reset_code: int = design.LADDER["reset_code"]
+    a_fraction: float = A_FRACTION
+    slope_voltage: float = SLOPE_VOLTAGE
 
     def __post_init__(self):
         for name in ("switch_resistance", "sense_resistance", "unit_resistance",
-                     "bias_current", "ratio", "replica_ratio"):
+                     "bias_current", "ratio", "replica_ratio", "slope_voltage"):
             number(name, getattr(self, name), positive=True)
+        fraction = number("a_fraction", self.a_fraction, nonnegative=True)
+        if fraction >= 1:
+            raise InputError(f"a_fraction {fraction:g} leaves no finger of M1B on sp")
         for name in ("units", "base", "reset_code"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, int) or value < 0:
@@ -131,13 +142,54 @@ def gain_error_pct(code, sensor):
 
 
 # Pedestal and currents
+@dataclass(frozen=True)
+class Split:
+    """M1B's current divided between its fingers on sp and on A, in V and A."""
+
+    replica_drop: float
+    pedestal_voltage: float
+    replica_current: float
+    a_current: float
+
+
+def split(bias_current, replica_resistance, a_fraction=A_FRACTION, slope=SLOPE_VOLTAGE):
+    """Return how M1B's I_b divides between its fingers on sp and on A.
+
+    The pair carries I_b in each half with one gate g1. A finger's current grows as
+    exp(V_SG / slope), so with a fraction a of M1B's fingers on A and the rest on sp,
+    which lies V_p = I_rep R_p under A, B settles V_pe under A where
+    exp(-V_pe / slope) = (1 - a) exp(-V_p / slope) + a. The replica carries
+    I_rep = (1 - a) I_b exp((V_pe - V_p) / slope). With a = 0, V_pe = V_p = I_b R_p.
+    """
+    i_b = number("bias_current", bias_current, positive=True)
+    r_p = number("replica_resistance", replica_resistance, positive=True)
+    a = number("a_fraction", a_fraction, nonnegative=True)
+    s = number("slope", slope, positive=True)
+    if a >= 1:
+        raise InputError(f"a_fraction {a:g} leaves no finger of M1B on sp")
+
+    def share(v_p):
+        """Fraction of I_b that the fingers on sp carry when sp lies v_p under A."""
+        weight = (1 - a) * math.exp(-v_p / s)
+        return weight / (weight + a)
+
+    v_p = brentq(lambda v: v - r_p * i_b * share(v), 0.0, r_p * i_b, xtol=1e-15, rtol=1e-12) if a > 0 else r_p * i_b
+    v_pe = -s * math.log((1 - a) * math.exp(-v_p / s) + a)
+    i_rep = i_b * share(v_p)
+    return Split(v_p, v_pe, i_rep, i_b - i_rep)
+
+
+def pedestal_split(sensor):
+    return split(sensor.bias_current, sensor.pedestal_resistance, sensor.a_fraction, sensor.slope_voltage)
+
+
 def pedestal_voltage(sensor):
-    """Return V_p = I_b R_p, the drop that sets B below A."""
-    return sensor.bias_current * sensor.pedestal_resistance
+    """Return V_pe, the drop that sets B below A: I_b R_p with every finger of M1B on sp."""
+    return pedestal_split(sensor).pedestal_voltage
 
 
 def sense_unit_current(i_l, sensor):
-    """Return the current of MS, equation (4) plus the pedestal term V_p / (K R_on)."""
+    """Return the current of MS, equation (4) plus the pedestal term V_pe / (K R_on)."""
     paper = kcl.sense_unit_current(i_l, sensor.bias_current, sensor.ratio)
     return paper + pedestal_voltage(sensor) / (sensor.ratio * sensor.switch_resistance)
 
@@ -148,7 +200,7 @@ def output_current(i_l, sensor):
 
 
 def pedestal_current(sensor):
-    """Return I_p, the current of M6 at zero current, (N_s / N_p - 1) I_b + I_b / K."""
+    """Return I_p, the current of M6 at zero current, V_pe / R_MS - I_b + I_b / K."""
     return output_current(0.0, sensor)
 
 
@@ -212,7 +264,12 @@ class Curve:
 
 @dataclass(frozen=True)
 class Point:
-    """Front end at one inductor current, in V and A."""
+    """Front end at one inductor current, in V and A.
+
+    pedestal_drop is the replica's drop V_p, bias_current the replica's current
+    and pedestal_voltage V_pe, the drop from A to B, which is V_p where every
+    finger of M1B sits on sp.
+    """
 
     current: float
     switch_drop: float
@@ -220,6 +277,11 @@ class Point:
     sense_current: float
     pedestal: float
     bias_current: float
+    pedestal_voltage: float = None
+
+    def __post_init__(self):
+        if self.pedestal_voltage is None:
+            object.__setattr__(self, "pedestal_voltage", self.pedestal_drop)
 
     @property
     def pedestal_resistance(self):
@@ -258,13 +320,16 @@ def switch_drop(unit_current, current, bias_current, ratio, span=VOLTAGE_SPAN):
 
 
 def replica_growth(unit_current, replica_drop, bias_current=BIAS_CURRENT, ratio=design.SENSE_RATIO,
-                   currents=GROWTH_CURRENTS, pair_offset=None, span=VOLTAGE_SPAN):
+                   currents=GROWTH_CURRENTS, pair_offset=None, span=VOLTAGE_SPAN, a_fraction=A_FRACTION,
+                   slope=SLOPE_VOLTAGE):
     """Return the pedestal I_p = i_MS - i_L / K - I_b at each inductor current.
 
     unit_current(v_sd) is the drain current of one switch unit at V_SG = vin, and
     replica_drop(v_a) the drop V_p of the replica carrying I_b with its source v_a
-    below vin. MS sits at V_SD = v_a + V_p, or further by pair_offset(i_L) = V_sp - V_B
-    where the pair is not balanced.
+    below vin. The replica is taken as a resistor of replica_drop(v_a) / I_b at each
+    v_a, and M1B's current divides between its fingers on sp and on A by split().
+    MS sits at V_SD = v_a + V_pe, or further by pair_offset(i_L) = V_sp - V_B less
+    the split's own V_sp - V_B where the pair is not balanced.
     """
     bias_current = number("bias_current", bias_current, positive=True)
     ratio = number("ratio", ratio, positive=True)
@@ -273,10 +338,12 @@ def replica_growth(unit_current, replica_drop, bias_current=BIAS_CURRENT, ratio=
     points = []
     for current in currents:
         v_a = switch_drop(unit_current, current, bias_current, ratio, span)
-        v_p = number("replica drop", replica_drop(v_a), positive=True)
+        drop = number("replica drop", replica_drop(v_a), positive=True)
+        found = split(bias_current, drop / bias_current, a_fraction, slope)
         offset = 0.0 if pair_offset is None else number("pair offset", pair_offset(current))
-        i_ms = unit_current(v_a + v_p + offset)
-        points.append(Point(current, v_a, v_p, i_ms, i_ms - current / ratio - bias_current, bias_current))
+        i_ms = unit_current(v_a + found.pedestal_voltage + offset)
+        points.append(Point(current, v_a, found.replica_drop, i_ms, i_ms - current / ratio - bias_current,
+                            found.replica_current, found.pedestal_voltage))
     return growth_terms(points, ratio)
 
 
@@ -304,8 +371,13 @@ def fixed_drop(replica_drop):
 
 
 # Device tables of the replica section
-def table_curves(tables, where):
-    """Return (unit current, replica drop, drop with the wells on the sources) of one corner."""
+def table_curves(tables, where, scale=1.0):
+    """Return (unit current, replica drop, drop with the wells on the sources) of one corner.
+
+    The drops are multiplied by scale, I_b over the current at which the chain was
+    tabled, so that each reads as the replica's resistance times I_b.
+    """
+    scale = number("scale", scale, positive=True)
     if not isinstance(tables, dict):
         raise InputError(f"{where}: no tables")
     columns = {}
@@ -317,14 +389,24 @@ def table_curves(tables, where):
             raise InputError(f"{where}/{name}: unit {table.get('unit')!r}, expected {unit!r}")
         columns[name] = table["values"]
     grid = columns["below_vin"]
+    for name in ("replica_drop", "replica_drop_wells_on_sources"):
+        columns[name] = [value * scale if isinstance(value, (int, float)) and not isinstance(value, bool) else value
+                         for value in columns[name]]
     return tuple(Curve(f"{where}/{name}", grid, columns[name])
                  for name in ("unit_current", "replica_drop", "replica_drop_wells_on_sources"))
 
 
 def replica_curves(data):
-    """Return the bias current and {corner: curves} of the replica section."""
+    """Return the bias current and {corner: curves} of the replica section.
+
+    The chains are tabled at the replica's share of I_b, table_current, and their
+    drops are scaled to I_b.
+    """
     block = measured.section(data, "replica")
     bias = measured.check_entry("replica/bias_current", block.get("bias_current"), "A")
+    tabled = measured.check_entry("replica/table_current", block.get("table_current"), "A")
+    scale = number("replica bias_current", bias, positive=True) / number("replica table_current", tabled,
+                                                                          positive=True)
     corners = block.get("corners")
     if not isinstance(corners, dict) or not corners:
         raise InputError("replica: no corners")
@@ -332,5 +414,5 @@ def replica_curves(data):
     for corner, entry in corners.items():
         if not isinstance(entry, dict) or not isinstance(entry.get("run"), str) or not entry["run"].strip():
             raise InputError(f"replica/{corner}: expected a dict that names its run")
-        curves[corner] = table_curves(entry.get("tables"), f"replica/{corner}")
+        curves[corner] = table_curves(entry.get("tables"), f"replica/{corner}", scale)
     return number("replica bias_current", bias, positive=True), curves

@@ -48,14 +48,18 @@ class Builder:
             self.nets[name] = self.module.add(h.Signal(name=plain(name)))
         return self.nets[name]
 
-    def mos(self, name, size, d, g, s, b, fingers=None):
-        """Add one instance per finger, so each finger draws its own mismatch."""
+    def mos(self, name, size, d, g, s, b, fingers=None, first=0):
+        """Add one instance per finger, so each finger draws its own mismatch.
+
+        Fingers are numbered from first, so that one device may be added in parts.
+        """
         count = size.get("fingers", 1) if fingers is None else fingers
         params = sky.Sky130MosParams(w=size["w"], l=size["l"], nf=1, m=1)
-        for index in range(count):
+        numbered = count > 1 or first > 0
+        for index in range(first, first + count):
             inst = MOS[size["model"]](params)(
                 d=self.net(d), g=self.net(g), s=self.net(s), b=self.net(b))
-            self.module.add(inst, name=f"{name}_{index}" if count > 1 else name)
+            self.module.add(inst, name=f"{name}_{index}" if numbered else name)
 
     def res(self, name, size, top, bottom, body="vss"):
         """Add a res_xhigh_po of strips in series, repeated in parallel."""
@@ -95,8 +99,10 @@ def build():
         for stage in range(stages):
             cell.mos(f"mr{chain}_{stage}", finger, joints[stage + 1], "q", joints[stage], "sp")
 
-    # matched pair, N-well on vin, M1B's drain on x
-    cell.mos("m1b", design.PAIR, "x", "g1", "sp", "vin")
+    # matched pair, N-well on vin, M1B's drain on x and its last fingers' sources on A
+    from_sp = design.PAIR["fingers"] - design.PAIR_A_FINGERS
+    cell.mos("m1b", design.PAIR, "x", "g1", "sp", "vin", fingers=from_sp)
+    cell.mos("m1b", design.PAIR, "x", "g1", "sw", "vin", fingers=design.PAIR_A_FINGERS, first=from_sp)
     cell.mos("m1a", design.PAIR, "c", "g1", "b", "vin")
 
     # cascoded sinks and the self-biased reference

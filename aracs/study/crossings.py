@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from aracs import design, sim, study
-from aracs.model import budgets
+from aracs.model import budgets, measured
 from aracs.model.budgets import InputError
 from aracs.study import (NETLIST, SIZES, STATIC_BENCH, Case, StudyError, check_instances, command_line,
                          device_vector, finite, instances)
@@ -89,6 +89,25 @@ def device_expressions():
     return expressions, list(expressions.values())
 
 
+PAIR_NODES = ("sp", "b", "x", "vcc", "c")
+PAIR_PARAMETERS = ("id", "gm", "gds", "gmbs")
+
+
+def split_expressions():
+    """Return {name: vector} of the pair's nodes and of its first fingers' small-signal terms at zero current."""
+    found = {f"{node}_v": f"v(xdut.{node})" for node in PAIR_NODES}
+    for device in ("m1a", "m1b"):
+        size = SIZES[device]
+        first = instances(device, size)[0]
+        found.update({f"{device}_{parameter}": device_vector(first, size, parameter)
+                      for parameter in PAIR_PARAMETERS})
+    return found
+
+
+def split_names():
+    return [f"zero_split_{name}" for name in split_expressions()]
+
+
 def point_names():
     names = [f"{point}_{device}_{parameter}" for point in POINTS for device in DEVICES for parameter in PARAMETERS]
     return names + [f"{point}_sw_v" for point in POINTS]
@@ -124,6 +143,10 @@ def readout_lines(fine):
     for point, index in POINTS.items():
         lines += [f"let {point}_{name} = op_{name}[{index}]" for name in list(expressions) + ["sw_v"]]
     lines += [f"print {name}" for name in point_names()]
+
+    # read sp and M1B's slope at zero current, which set the split of M1B between sp and A
+    lines += [f"let zero_split_{name} = {expression}[{ZERO_INDEX}]" for name, expression in split_expressions().items()]
+    lines += [f"print {name}" for name in split_names()]
 
     # read the output at every point of the bench's own sweep
     lines += [f"let {name} = v(out)[{index}]" for index, name in enumerate(sweep_names())]
@@ -175,7 +198,8 @@ def deck(case, bench=None, netlist=NETLIST, fine=None):
             body += readout_lines(fine)
         body.append(line)
         if line.startswith(".save "):
-            body.append(".save v(sw) " + " ".join(saved))
+            extra = list(split_expressions().values())
+            body.append(".save v(sw) " + " ".join(saved + extra))
     header = sim.header(f"static at {case.name}: {case.label}", case.process, case.temperature,
                         resistors=case.resistors)
     return "\n".join([lines[0]] + header[1:] + [f".include {netlist}"] + body) + "\n"
@@ -206,7 +230,7 @@ def run_case(case, out, netlist=NETLIST, timeout=RUN_TIMEOUT, program=None, fine
     and the switch unit."""
     folder = Path(out) / case.name
     fine = is_cold(case) if fine is None else fine
-    names = FIGURES + point_names() + sweep_names() + (fine_names() if fine else [])
+    names = FIGURES + point_names() + split_names() + sweep_names() + (fine_names() if fine else [])
     values = sim.simulate(folder, "static", deck(case, netlist=netlist, fine=fine), names, timeout, program=program)
     result = read_static(values, fine)
     if fine:
@@ -218,8 +242,8 @@ def run_case(case, out, netlist=NETLIST, timeout=RUN_TIMEOUT, program=None, fine
 
 def read_static(values, fine):
     """Sort the printed values of a static run into figures, device points, V(sw) and the fine sweep."""
-    missing = [name for name in FIGURES + point_names() + sweep_names() + (fine_names() if fine else [])
-               if name not in values]
+    missing = [name for name in FIGURES + point_names() + split_names() + sweep_names()
+               + (fine_names() if fine else []) if name not in values]
     if missing:
         raise StudyError(f"no value for {', '.join(missing)}")
     result = {
@@ -227,6 +251,7 @@ def read_static(values, fine):
         "devices": {point: {device: {parameter: values[f"{point}_{device}_{parameter}"]
                                      for parameter in PARAMETERS} for device in DEVICES} for point in POINTS},
         "sw": {point: values[f"{point}_sw_v"] for point in POINTS},
+        "split": {name: values[f"zero_split_{name}"] for name in split_expressions()},
         "sweep": [(current / 1000, values[name]) for current, name in zip(sweep_currents_ma(), sweep_names())],
     }
     if fine:
@@ -284,6 +309,7 @@ def summary(case, result):
         "zero_ma": figures["zero_ma"],
         "gain_error_pct": figures["gain_error_pct"],
         "pair_offset_mv": figures["pair_offset_mv"],
+        "own_offset_mv": own_offset(case, result),
         "pair_offset_fs_mv": figures["pair_offset_fs_mv"],
         "supply_ua": figures["supply_ua"],
         "v0_v": figures["v0_v"],
@@ -292,6 +318,29 @@ def summary(case, result):
         "linear": linear_point(case, result["sw"]),
         "sw": dict(result["sw"]),
     }
+
+
+def own_offset(case, result, r_x=None):
+    """Return the pair's own offset at zero current in mV, as the model's pair terms split V(sp) - V(b).
+
+    r_x is R_x of the mismatch characterisation, read from the model's data file when not given.
+    """
+    split = result.get("split")
+    if not isinstance(split, dict):
+        raise StudyError(f"{case.name}: no reading of the pair at zero current")
+    point = {"nodes": {node: finite(f"{case.name}: V({node}) at zero", split.get(f"{node}_v"))
+                       for node in PAIR_NODES}}
+    # Scale the first finger's terms to the device, as the model's pair terms take them
+    for device in ("m1a", "m1b"):
+        count = len(instances(device, SIZES[device]))
+        point[device] = {parameter: count * finite(f"{case.name}: {parameter} of {device}",
+                                                   split.get(f"{device}_{parameter}"))
+                         for parameter in PAIR_PARAMETERS}
+    try:
+        r_x = measured.values(measured.terms(measured.read()))["driver_resistance"] if r_x is None else r_x
+        return budgets.pair_terms(case.name, point, r_x)["offset"] * 1e3
+    except (InputError, KeyError) as error:
+        raise StudyError(f"{case.name}: {error}") from None
 
 
 # Switch limit
@@ -429,7 +478,8 @@ def against(zero_ma, reference_ma):
 
 def table(results):
     """Return the bench's own figures as an RST table, one row per case."""
-    header = ["Case", "Corner", "v0 at 2 V/A", "zero_ma", "Against tt", "Gain error", "Pair offset", "Supply"]
+    header = ["Case", "Corner", "v0 at 2 V/A", "zero_ma", "Against tt", "Gain error", "V(sp) - V(b)", "Own offset",
+              "Supply"]
     if REFERENCE.name not in results:
         raise StudyError(f"no result for {REFERENCE.name}")
     reference = results[REFERENCE.name].get("zero_ma")
@@ -438,12 +488,12 @@ def table(results):
         if case.name not in results:
             raise StudyError(f"no result for {case.name}")
         values = results[case.name]
-        for name in ("v0_v", "zero_ma", "gain_error_pct", "pair_offset_mv", "supply_ua"):
+        for name in ("v0_v", "zero_ma", "gain_error_pct", "pair_offset_mv", "own_offset_mv", "supply_ua"):
             finite(f"{case.name}: {name}", values.get(name))
         rows.append([case.name, case.label, f"{values['v0_v'] / TARGET_GAIN * 1e3:.2f} mA",
                      f"{values['zero_ma']:.2f} mA", f"{against(values['zero_ma'], reference):+.1f} %",
                      f"{values['gain_error_pct']:+.2f} %", f"{values['pair_offset_mv']:+.3f} mV",
-                     f"{values['supply_ua']:.1f} uA"])
+                     f"{values['own_offset_mv']:+.3f} mV", f"{values['supply_ua']:.1f} uA"])
     return rst_table(header, rows)
 
 
@@ -507,20 +557,21 @@ def findings(results):
         first = f"M1B leaves saturation at {', '.join(unsaturated)}."
     else:
         first = "M1B is saturated at zero current and at 100 mA in every case."
-    over = [f"{name} ({row['pair_offset_mv']:+.2f} mV, least margin {row['least']['zero'][0].upper()} "
+    over = [f"{name} ({row['own_offset_mv']:+.2f} mV, least margin {row['least']['zero'][0].upper()} "
             f"{row['least']['zero'][1] * 1e3:.0f} mV)" for name, row in rows.items()
-            if abs(row["pair_offset_mv"]) >= OFFSET_LIMIT_MV]
+            if abs(row["own_offset_mv"]) >= OFFSET_LIMIT_MV]
     if over:
         listed = over[0] if len(over) == 1 else f"{', '.join(over[:-1])} and {over[-1]}"
-        second = f"The pair offset at zero current reaches {OFFSET_LIMIT_MV:g} mV or more at {listed}."
+        second = f"The pair's own offset at zero current reaches {OFFSET_LIMIT_MV:g} mV or more at {listed}."
     else:
-        second = f"The pair offset at zero current stays under {OFFSET_LIMIT_MV:g} mV in every case."
+        second = f"The pair's own offset at zero current stays under {OFFSET_LIMIT_MV:g} mV in every case."
     return textwrap.fill(f"{first} {second}", width=80)
 
 
 def document(results, started, elapsed, command=COMMAND):
     unit = design.SWITCH
-    figures = {case.name: results[case.name]["figures"] for case in CASES if case.name in results}
+    figures = {case.name: dict(results[case.name]["figures"], own_offset_mv=own_offset(case, results[case.name]))
+               for case in CASES if case.name in results}
     return f"""Static bench at the crossings
 =============================
 
@@ -573,7 +624,11 @@ current (v0) by the best-fit slope over 10 to 100 mA and is compared with the
 tt case in the first row. Where the power switch cannot carry 100 mA the slope
 collapses, so zero_ma and the gain error there say more about the switch than
 about the pedestal, and v0 read at 2 V/A is the figure to compare with 27 C.
-The pair offset is V(sp) - V(b) at zero current.
+V(sp) - V(b) is read at zero current. The last {design.PAIR_A_FINGERS} of M1B's fingers take
+their source from A, so B sits above sp by design. The own offset is V(sp) - V(b)
+less that split, as the model's pair terms give it from the run's nodes and the
+first fingers of M1A and M1B (the driver's input error and the V_SD difference
+of the halves, after the body effect).
 
 {table(figures)}
 
@@ -662,7 +717,8 @@ def main(argv=None):
     for case in CASES:
         row = rows[case.name]
         say(f"{case.name}: zero_ma {row['zero_ma']:.3f} mA ({against(row['zero_ma'], reference):+.1f} % against tt), "
-            f"gain error {row['gain_error_pct']:+.2f} %, pair offset {row['pair_offset_mv']:+.3f} mV "
+            f"gain error {row['gain_error_pct']:+.2f} %, V(sp) - V(b) {row['pair_offset_mv']:+.3f} mV, own offset "
+            f"{row['own_offset_mv']:+.3f} mV "
             f"(at 100 mA {row['pair_offset_fs_mv']:+.3f} mV), supply {row['supply_ua']:.1f} uA")
         for point, label in (("zero", "0 mA"), ("full", "100 mA")):
             device, margin = row["least"][point]

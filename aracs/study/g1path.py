@@ -475,10 +475,18 @@ def split_text(results):
         digits = 1 if unit == "ns" else 2
         signed = unit != "ns"
         drawn = shares_of(results, figure_name, name)["drawn"]
+        share = (f"the g1 path's share is not known" if parts["g1"].kind == "unknown"
+                 else f"the g1 path accounts for {parts['g1'].text(unit, digits)}")
+
+        # Refuse a share where forcing g1 turns the error's sign, because then the difference measures
+        # the turn-on recovery that forcing g1 exposes, not the g1 path
+        turned = ("exact" == drawn.kind == parts["rest"].kind and drawn.value * parts["rest"].value < 0)
+        if turned:
+            share = (f"forcing g1 turns the error's sign, so the difference "
+                     f"({parts['g1'].text(unit, digits)}) is no share of the g1 path")
         paragraphs.append(
-            f"Of {subject} as drawn ({drawn.text(unit, digits, signed)}), the g1 path accounts for "
-            f"{parts['g1'].text(unit, digits)}. With g1 forced, the B loop, the sp pole and the output node leave "
-            f"{parts['rest'].text(unit, digits, signed)}.")
+            f"Of {subject} as drawn ({drawn.text(unit, digits, signed)}), {share}. With g1 forced, the B loop, "
+            f"the sp pole and the output node leave {parts['rest'].text(unit, digits, signed)}.")
         bounded = [PHRASES[variant] for variant in VARIANTS if is_bound(results[f"{variant} {name}"], figure_name)]
         if bounded:
             paragraphs[-1] += (f" {subject} is a lower bound {' and '.join(bounded)}, because ``out`` is still "
@@ -601,7 +609,7 @@ def forced_text(points, line, results):
     known = [(name, forced, drawn) for name, forced, drawn in pairs if forced is not None and drawn is not None]
     if known:
         readings = " and ".join(f"{forced:.4f} V/A in the {name} deck against {drawn:.4f} V/A as drawn "
-                                f"({(forced / drawn - 1) * 100:+.2f}%)" for name, forced, drawn in known)
+                                f"({round((forced / drawn - 1) * 100, 2) + 0.0:+.2f}%)" for name, forced, drawn in known)
         text += f" Its static gain is {readings}."
     text += (" Every settling band and the ramp's gain error are taken against the static readings of the same "
              "deck, so each variant is judged against its own final values.")
@@ -649,7 +657,7 @@ Variant    Schematic
 {fill("In the forced copy a behavioural voltage source from g1 to ``vss`` holds g1 at V(sp) - d, so g1 "
       "follows sp with no delay. The g1 driver's output stays on g1 and drives into that source. The source "
       "is referred to ``vss`` rather than placed between sp and g1, because a floating source would hang the "
-      "5.2 pF of g1 on sp, beside its own 1.15 pF, and slow the sp pole about fivefold. Note that the driver no longer sets M1B's "
+      "5.2 pF of g1 on sp, beside its own 1.05 pF, and slow the sp pole about sixfold. Note that the driver no longer sets M1B's "
       "current, so M1B's drain (node x) can move in the forced copy.")}
 
 {fill("The offset d is a straight line in V(sp), d = D + S (V(sp) - R), through the drawn block's two "

@@ -8,6 +8,7 @@ from datetime import datetime, timezone
 from functools import partial
 from pathlib import Path
 
+from aracs import design
 from aracs.model import InputError, budgets, measured, transfer
 from aracs.sim import SimError
 from aracs.study import (COLD_CASES, MAX_JOBS, NETLIST, SIGNOFF_CASES, SIZES, StudyError, bench,
@@ -87,8 +88,11 @@ def deck(case, netlist=NETLIST):
     lines += [f"let {name} = {vector}" for name, vector in vectors.items()]
     lines += [f"print {name}" for name in point_names()]
 
-    # Sweep the load down from full scale
+    # Sweep the load down from full scale, each point from the one before. In HSPICE mode ngspice
+    # restarts every point from the node set, and at ss it then lands on false solutions at 80
+    # and 90 mA, so leave that mode first, as the static bench does.
     high, low, step = SWEEP
+    lines += ["unset ngbehavior", 'echo "*ng_script" > compat.cir', "source compat.cir"]
     lines.append(f"dc il {high:g} {low:g} {-step:g}")
     lines += [f"let {name} = {vector}" for name, vector in vectors.items()]
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {SWEEP_FILE} {' '.join(vectors)}"]
@@ -332,6 +336,8 @@ M1B has its drain on ``x``, where the sink M2B/M3B pulls I_b. The g1 driver
 the diode MNC set to a copy of the level of C, so M1B and M1A work at nearly the
 same V_SD. The resistor rx from ``x`` to ``vcc`` carries the driver's input
 error as extra current in M1B, which shows as a systematic offset of the pair.
+The last {design.PAIR_A_FINGERS} of M1B's {design.PAIR["fingers"]} fingers take their source from A, so B settles
+a few mV above ``sp`` by design.
 
 The figures come from ngspice operating points of the schematic
 ``netlists/csense.spice`` with ``q`` low, ``vin`` and ``vdda`` at the supply of the
@@ -393,11 +399,12 @@ Zero current
 Pair at zero current
 --------------------
 
-{paragraph("The table gives the pair's systematic offset V(sp) - V(b), the driver's input error "
-           "V(x) - V(vcc) and the V_SD of both halves. A positive offset means that sp sits above b. "
+{paragraph("The table gives V(sp) - V(b), which holds the designed split of M1B between sp and A "
+           "and the pair's systematic offset, the driver's input error "
+           "V(x) - V(vcc) and the V_SD of both halves. A positive value means that sp sits above b. "
            "I_D, g_m, g_ds and g_mb are the kit model's ``[id]``, ``[gm]``, ``[gds]`` and ``[gmbs]`` "
            "of the first finger times the finger count, for M1A / M1B. The model column is the sum of "
-           "the pair offset terms that ``python -m aracs.model`` prints from these figures, with R_x "
+           "the split and pair offset terms that ``python -m aracs.model`` prints from these figures, with R_x "
            f"at {resistance / 1e3:.2f} kOhm from the rx bench of the mismatch characterisation, as "
            "the model takes it.")}
 

@@ -25,8 +25,8 @@ VARIANTS = ("open", "loaded", "driver_open", "driver_loaded")
 PHASE_MARGIN_FLOOR = budgets.PHASE_MARGIN_FLOOR
 
 # Wiring capacitance of the extracted layout, every capacitor on the net summed and lumped to vss
-WIRING = {"b": 361e-15, "c": 253e-15, "g1": 425e-15, "sp": 381e-15, "g6": 82e-15, "x": 259e-15,
-          "vcc": 50e-15, "oa": 32e-15, "tail": 18e-15}
+WIRING = {"b": 442e-15, "c": 271e-15, "g1": 431e-15, "sp": 406e-15, "g6": 87e-15, "x": 266e-15,
+          "vcc": 52e-15, "oa": 32e-15, "tail": 18e-15}
 
 BREAK_INDUCTANCE = 1e6
 BREAK_CAPACITANCE = 1.0
@@ -39,7 +39,7 @@ GAIN_DEVICES = ("m1a", "m6", "mn")
 # g1 driver loop, broken at M1B's gates
 DRIVER_GATE = "g1m"
 DRIVER_SOURCE = "g1ac"
-DRIVER_COPIES = {"x": "x_copy", "sp": "sp_copy"}
+DRIVER_COPIES = {"x": "x_copy", "sp": "sp_copy", "sw": "sw_copy"}
 DRIVER_NETS = ("g1", "x", "vcc", "oa", "tail")
 
 
@@ -54,6 +54,12 @@ class Cut:
     copies: dict
     sweep: tuple
     kept: tuple = None
+    sources: tuple = None
+
+    @property
+    def allowed_sources(self):
+        """Source nets that the loop's fingers may have: the pins' own, or those listed."""
+        return self.sources if self.sources is not None else (self.pins[2],)
 
     @property
     def fingers(self):
@@ -63,9 +69,10 @@ class Cut:
 B_LOOP = Cut("M6", "m6", SIZES["m6"], ("ntop", "g6", "b"), GATE, SOURCE, COPIES, SWEEP)
 
 # M1A stays on g1 because the B loop does not return to g1
+# M1B's fingers take their source from sp or, the last of them, from A
 DRIVER_LOOP = Cut("M1B", "m1b", SIZES["m1b"], ("x", "g1", "sp"), DRIVER_GATE, DRIVER_SOURCE, DRIVER_COPIES,
                   SWEEP, tuple(instances("m1a", SIZES["m1a"]) + instances("mdb", design.DRIVER_INPUT)
-                                      + instances("mlb", design.DRIVER_LOAD)))
+                                      + instances("mlb", design.DRIVER_LOAD)), ("sp", "sw"))
 
 
 def say(text):
@@ -141,9 +148,10 @@ def cut_loop(text, loop, loaded):
             if loop.kept is not None and gate_net in element_nets(cells) and cells[0] not in loop.kept:
                 raise StudyError(f"netlist: {cells[0]} is on {gate_net}, which the break does not expect")
             continue
-        if len(cells) < 6 or tuple(cells[1:4]) != loop.pins:
+        if len(cells) < 6 or tuple(cells[1:3]) != (drain_net, gate_net) or cells[3] not in loop.allowed_sources:
             raise StudyError(f"netlist: {cells[0]} has d g s {' '.join(cells[1:4])}, "
-                             f"expected {' '.join(loop.pins)}")
+                             f"expected {drain_net} {gate_net} {' or '.join(loop.allowed_sources)}")
+        source_net = cells[3]
         found.append(cells[0])
         used += [net for net in (drain_net, source_net, cells[4]) if net in loop.copies]
         # keep the copy's well on its own source when the well is on a copied net, so that net carries no load
@@ -377,7 +385,8 @@ g1. When x rises, mda steers more of the tail current into the mirror, g1 rises
 and M1B passes less current into x. The pair's gate capacitance on g1 sets its
 dominant pole, and rx from x to vcc sets the impedance at x. The driver loop is
 broken at M1B's gates, and its loaded variant keeps their load on g1 with copies
-of M1B whose drain and source follow x and sp.
+of M1B's fingers whose drains follow x and whose sources follow sp, or A for the
+fingers whose source is A.
 
 The B loop is broken at the gate of M6. A {short(BREAK_INDUCTANCE)} H inductor carries the DC
 operating point from the g6 driver to the gate, and {BREAK_CAPACITANCE:g} F couples an AC source
@@ -388,8 +397,9 @@ vcc, and that path would stay closed as a positive loop. The bench is the
 static bench with ``q`` low, ``vin`` and ``vdda`` at 1.2 V, ``ibias`` fed 10 uA and
 200 fF on ``out``, and ``sw`` loaded by the DC current. Its ``.options`` and
 ``.nodeset`` lines are read from ``benches/static.sp`` at every run. The wiring
-capacitance of the extracted layout is added to the schematic as lumped
-capacitors to ``vss``:
+capacitance of the extracted layout (every capacitor on the net in the
+extraction of the sign-off run of 2026-12-24 16:17 UTC) is added to the
+schematic as lumped capacitors to ``vss``:
 
 {wiring_table()}
 {bare_nets()}

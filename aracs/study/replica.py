@@ -9,7 +9,7 @@ from functools import partial
 from pathlib import Path
 
 from aracs import design
-from aracs.model import InputError, measured, transfer
+from aracs.model import InputError, measured, number, transfer
 from aracs.sim import SimError
 from aracs.study import (BIAS, MAX_JOBS, NETLIST, SIGNOFF_CASES, SIZES, STATIC_BENCH, StudyError, bench,
                          check_instances, command_line, finite, header, instances, ngspice, run_all, simulate,
@@ -34,11 +34,15 @@ KCL_TOLERANCE = 5e-9
 
 OUTPUT = SIZES["m6"]
 SENSE = {"model": "pfet_01v8", "fingers": design.SWITCH["fingers_per_unit"]}
+M1B_FINGERS = instances("m1b", SIZES["m1b"])
+ON_SP = design.PAIR["fingers"] - design.PAIR_A_FINGERS
 SWEEP_DEVICES = {
     "i_m6": [(name, OUTPUT) for name in instances("m6", OUTPUT)],
     "i_ms": [(name, SENSE) for name in instances("ms", SENSE)],
     # sum M1B's fingers, because R_x adds the driver's input error to its sink's current
-    "i_m1b": [(name, SIZES["m1b"]) for name in instances("m1b", SIZES["m1b"])],
+    "i_m1b": [(name, SIZES["m1b"]) for name in M1B_FINGERS],
+    # the fingers on sp alone carry the replica's current
+    "i_rep": [(name, SIZES["m1b"]) for name in M1B_FINGERS[:ON_SP]],
     "i_m1a": [("xm2a", SIZES["m2a"])],
 }
 SWEEP_NODES = {"v_sw": "v(sw)", "v_sp": "v(xdut.sp)", "v_b": "v(xdut.b)", "v_out": "v(out)"}
@@ -61,10 +65,27 @@ def chain_lines(prefix, top, bottom, wells_on_sources):
     return lines
 
 
-def table_deck(case):
-    """Return the deck of one switch unit and of one replica chain at I_b over its chains."""
+def table_current(path=measured.DATA):
+    """Return the replica's share of I_b at zero current and tt, from the model on the measured terms.
+
+    The chains are tabled at this current, so that the model's resistor of the
+    table's drop holds near the replica's own current.
+    """
+    try:
+        terms = measured.values(measured.terms(measured.read(path)))
+        r_p = design.REPLICA_RATIO * design.SENSE_RATIO * terms["switch_resistance"]
+        g_m = number("m1_transconductance", terms["m1_transconductance"], positive=True)
+        found = transfer.split(BIAS, r_p, transfer.A_FRACTION, BIAS / g_m)
+    except (InputError, KeyError) as error:
+        raise StudyError(f"{path}: no switch resistance or pair g_m of the mismatch characterisation: "
+                         f"{error}") from None
+    return found.replica_current
+
+
+def table_deck(case, current=BIAS):
+    """Return the deck of one switch unit and of one replica chain at current over its chains."""
     vdd = case.vdd
-    chain_current = BIAS / design.REPLICA_CHAINS
+    chain_current = current / design.REPLICA_CHAINS
     lines = header("replica device tables", case)
     lines += [f"vvin vin 0 {vdd:g}", "vq q 0 0", f"vd d 0 {vdd:g}", f"vtop top 0 {vdd:g}"]
 
@@ -139,9 +160,13 @@ def read_tables(unit_text, chain_text, case):
     current = unit["unit_current"]
     if abs(current[0]) > 1e-9 or any(later <= earlier for earlier, later in zip(current, current[1:])):
         raise StudyError(f"{case.name}: unit current does not rise from zero with V_SD")
-    for name in ("replica_drop", "replica_drop_wells_on_sources"):
-        if any(value <= 0 or value >= SPAN for value in chain[name]):
-            raise StudyError(f"{case.name}: {name} leaves 0 to {SPAN:g} V")
+    # Let the drawn chain drop more than the sweep's span far below vin, but never the whole supply.
+    # With each well on its source the chain runs out of overdrive near the end of the sweep at sf,
+    # and its sink then drives the low end below ground, so that column must only be positive.
+    if any(value <= 0 or value >= case.vdd for value in chain["replica_drop"]):
+        raise StudyError(f"{case.name}: replica_drop leaves 0 to {case.vdd:g} V")
+    if any(value <= 0 for value in chain["replica_drop_wells_on_sources"]):
+        raise StudyError(f"{case.name}: replica_drop_wells_on_sources is not positive")
     tables = {"below_vin": list(GRID), "unit_current": current, "replica_drop": chain["replica_drop"],
               "replica_drop_wells_on_sources": chain["replica_drop_wells_on_sources"]}
     return {name: {"unit": unit_name, "values": tables[name]} for name, unit_name in measured.REPLICA_UNITS.items()}
@@ -206,13 +231,17 @@ def read_sweep(text, case):
         supplied = -row["i_vin"] - expected - row["i_m1b"]
         if abs(row["i_ms"] - supplied) > KCL_TOLERANCE:
             raise StudyError(f"{where}: MS carries {row['i_ms']:.6g} A against {supplied:.6g} A from vin")
+        if row["i_rep"] <= 0:
+            raise StudyError(f"{where}: the fingers of M1B on sp carry no current")
         drop = row["v_sw"] - row["v_sp"]
         points.append({
             "current": expected,
             "switch_drop": case.vdd - row["v_sw"],
             "pedestal_drop": drop,
-            "pedestal_resistance": drop / row["i_m1b"],
-            "bias_current": row["i_m1b"],
+            "pedestal_resistance": drop / row["i_rep"],
+            "bias_current": row["i_rep"],
+            "m1b_current": row["i_m1b"],
+            "pedestal_voltage": row["v_sw"] - row["v_b"],
             "sense_current": row["i_ms"],
             "output_current": row["i_m6"],
             "pedestal": row["i_m6"] - expected / design.SENSE_RATIO,
@@ -223,9 +252,9 @@ def read_sweep(text, case):
 
 
 # Model against the schematic
-def model_growth(tables, offsets=None):
+def model_growth(tables, offsets=None, current=BIAS):
     """Return the model's growth from one corner's tables, with MS moved by {i_L: V_sp - V_B} if given."""
-    unit_current, replica_drop, _ = transfer.table_curves(tables, "tables")
+    unit_current, replica_drop, _ = transfer.table_curves(tables, "tables", BIAS / current)
     pair_offset = None
     if offsets is not None:
         found = {round(current, 9): value for current, value in offsets.items()}
@@ -242,7 +271,8 @@ def model_growth(tables, offsets=None):
 def schematic_growth(points):
     """Return the gain and linearity terms of the schematic's own pedestal."""
     model_points = [transfer.Point(point["current"], point["switch_drop"], point["pedestal_drop"],
-                                   point["sense_current"], point["pedestal"], point["bias_current"])
+                                   point["sense_current"], point["pedestal"], point["bias_current"],
+                                   point["pedestal_voltage"])
                     for point in points]
     return transfer.growth_terms(model_points, design.SENSE_RATIO)
 
@@ -257,25 +287,26 @@ def best_fit(x, y):
             / sum((a - mean_x) ** 2 for a, _ in pairs))
 
 
-def measured_shift(point):
-    """Return the schematic's shift of MS's V_SD beyond the balanced model at one point.
+def measured_shift(point, model):
+    """Return the schematic's shift of MS's V_SD beyond the model's point without a pair offset.
 
-    The pair's offset V_sp - V_B adds to MS's V_SD, and so does the drift of
-    M1B's current from I_b through R_p, which the driver's input error on R_x
-    causes.
+    The schematic's V_A - V_B less the model's V_pe holds the pair's own offset,
+    the drift of M1B's current from I_b that the driver's input error on R_x
+    causes, and the model's own error in V_pe.
     """
-    return -point["pair_offset"] + (point["bias_current"] - BIAS) * point["pedestal_resistance"]
+    return point["pedestal_voltage"] - model.pedestal_voltage
 
 
 def rise(growth, figure):
     return getattr(growth.points[-1], figure) - getattr(growth.points[0], figure)
 
 
-def compare(tables, points):
+def compare(tables, points, current=BIAS):
     """Return the growths of R_p and I_p from 0 to 100 mA, the verdicts and the split of the gain."""
     try:
-        balanced = model_growth(tables)
-        offset = model_growth(tables, {point["current"]: measured_shift(point) for point in points})
+        balanced = model_growth(tables, current=current)
+        offset = model_growth(tables, {point["current"]: measured_shift(point, balanced.at(point["current"]))
+                                       for point in points}, current)
         schematic = schematic_growth(points)
     except InputError as error:
         raise StudyError(str(error)) from None
@@ -306,11 +337,11 @@ def verdict(meets):
 
 
 # Tables and document
-def corner_table(curves):
-    """Model terms at every corner of the device tables, balanced pair."""
+def corner_table(curves, current=BIAS):
+    """Model terms at every corner of the device tables, no pair offset."""
     body = []
     for name, tables in curves.items():
-        unit_current, replica_drop, wells_on_sources = transfer.table_curves(tables, name)
+        unit_current, replica_drop, wells_on_sources = transfer.table_curves(tables, name, BIAS / current)
         drawn = transfer.replica_growth(unit_current, replica_drop, BIAS, design.SENSE_RATIO, CURRENTS, None, SPAN)
         plain = transfer.replica_growth(unit_current, wells_on_sources, BIAS, design.SENSE_RATIO, CURRENTS,
                                         None, SPAN)
@@ -343,15 +374,15 @@ def comparison_table(comparisons):
                      verdict(result["resistance_meets"]), f"{pedestal['schematic'] * 1e6:+.3f}",
                      f"{pedestal['model'] * 1e6:+.3f}", f"{pedestal['balanced'] * 1e6:+.3f}",
                      verdict(result["pedestal_meets"])])
-    return table(["Case", "R_p rise (ohm)", "Model", "R_p", "I_p rise (uA)", "Model", "Model, balanced pair",
+    return table(["Case", "R_p rise (ohm)", "Model", "R_p", "I_p rise (uA)", "Model", "Model alone",
                   "I_p"], body)
 
 
 def terms_table(comparisons):
     body = []
     for name, result in comparisons.items():
-        for label, key in (("schematic", "schematic"), ("model with the pair offset", "offset"),
-                           ("model, balanced pair", "balanced")):
+        for label, key in (("schematic", "schematic"), ("model with the schematic's B", "offset"),
+                           ("model alone", "balanced")):
             growth = result[key]
             body.append([name, label, f"{growth.gain * 100:+.3f}", f"{growth.linearity * 100:.3f}"])
     return table(["Case", "Source", "Gain term (%)", "Linearity term (%)"], body)
@@ -365,7 +396,7 @@ def gain_table(comparisons):
                      f"{result['transresistance']:.4f}", f"{result['schematic'].gain * 100:+.2f}",
                      f"{pair * 100:+.2f}", f"{result['balanced'].gain * 100:+.2f}"])
     return table(["Case", "Gain (V/A)", "Gain error (%)", "v_out / i_M6 / K (V/A)", "Pedestal term (%)",
-                  "Pair offset (%)", "Replica (%)"], body)
+                  "Shift of B (%)", "Replica (%)"], body)
 
 
 def paragraph(text):
@@ -383,7 +414,7 @@ def gain_sentence(name, result):
     return (f"At {name} the reading's gain is {result['gain_vpa']:.4f} V/A "
             f"({(result['gain_vpa'] / 2 - 1) * 100:+.2f}%). The output stage gives "
             f"{result['transresistance']:.4f} V/A ({(result['transresistance'] / 2 - 1) * 100:+.2f}%) and the "
-            f"pedestal {result['schematic'].gain * 100:+.2f}%, of which the pair's offset drift gives "
+            f"pedestal {result['schematic'].gain * 100:+.2f}%, of which the shift of B beyond the model gives "
             f"{pair * 100:+.2f}% and the replica {result['balanced'].gain * 100:+.2f}%.")
 
 
@@ -394,7 +425,7 @@ def shown(path):
     return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
 
 
-def document(curves, comparisons, points, command, started, elapsed, static=STATIC_BENCH):
+def document(curves, comparisons, points, command, started, elapsed, static=STATIC_BENCH, current=BIAS):
     stamp = measured.stamp(started)
     replica = design.REPLICA
     fingers = replica["series"] * design.REPLICA_CHAINS
@@ -403,16 +434,19 @@ def document(curves, comparisons, points, command, started, elapsed, static=STAT
         f"The pedestal element R_p is a replica of the power switch: {fingers} single fingers of "
         f"pfet_01v8 ({replica['w']:g} / {replica['l']:g} um, gate on ``q``) in {design.REPLICA_CHAINS} chains of "
         f"{replica['series']}, from node A (``sw``) to the pedestal node ``sp``, with every N-well on ``sp``. "
-        f"R_p is therefore {replica['series']} / {replica['parallel']} R_u = {design.REPLICA_RATIO:g} R_MS. "
-        f"M1B carries I_b through it, and at zero current A sits at ``vin``, so the replica and the sense unit "
-        f"MS see the same V_SG and the pedestal is I_p = ({design.REPLICA_RATIO:g} - 1) I_b = "
-        f"{(design.REPLICA_RATIO - 1) * BIAS * 1e6:.1f} uA.",
+        f"R_p is therefore {replica['series']} / {replica['parallel']} R_u = {design.REPLICA_RATIO:.3g} R_MS. "
+        f"M1B's {ON_SP} fingers on ``sp`` draw their current through it and its other "
+        f"{design.PAIR_A_FINGERS} fingers draw theirs from A directly, so B settles V_pe under A, a little less "
+        f"than the replica's drop V_p. At zero current A sits at ``vin``, so the replica and the sense unit MS "
+        f"see the same V_SG, and the pedestal is I_p = V_pe / R_MS - I_b.",
         "As the inductor current rises, A falls by MP1's V_SD (V_A), the replica's V_SG falls with it and R_p "
         "grows. MS then runs at V_SD = V_A + V_p, further into triode, where its incremental conductance is "
         "lower. In a square-law triode model the two effects cancel exactly, so what is left comes from the "
         "short-channel behaviour of the devices and must be read from device curves. The model "
-        "(``aracs/model/transfer.py``) finds V_A where K units carry i_L + I_b, takes V_p(V_A) of the replica "
-        "at I_b, and gives I_p = i_MS - i_L / K - I_b with MS at V_SD = V_A + V_p.",
+        "(``aracs/model/transfer.py``) finds V_A where K units carry i_L + I_b, takes the replica as a "
+        "resistor of V_p(V_A) / I_b from its drop at I_b, divides M1B's current between its fingers on sp and "
+        "on A with an exponential law of slope I_b / g_m, and gives I_p = i_MS - i_L / K - I_b with MS at "
+        "V_SD = V_A + V_pe.",
         "The growth of I_p is read as two terms of the reading, both input-referred. The gain term is the "
         "best-fit slope of K I_p against i_L over 10 to 100 mA (a part of 2 V/A). The linearity term is the "
         "largest deviation of K I_p from that line at the same points, in percent of the 100 mA full scale.",
@@ -426,11 +460,13 @@ def document(curves, comparisons, points, command, started, elapsed, static=STAT
         f"The device curves are ngspice tables at 27 C, not a fitted form. One switch unit "
         f"({design.SWITCH['fingers_per_unit']} fingers of {design.SWITCH['w']:g} / {design.SWITCH['l']:g} um, "
         f"well on its source, V_SG = 1.2 V) is swept over 0 to {SPAN * 1e3:.0f} mV of V_SD in {STEP * 1e3:g} mV "
-        f"steps. One replica chain of {replica['series']} fingers carries I_b / {design.REPLICA_CHAINS} with its "
+        f"steps. One replica chain of {replica['series']} fingers carries {current * 1e6:.3f} uA / "
+        f"{design.REPLICA_CHAINS}, the replica's share of I_b at zero current in the model at tt, with its "
         f"top swept over the same drops below ``vin``, once with its wells on its low end as drawn and once "
-        f"with each well on its own finger's source. The model interpolates the tables with cubic splines and "
-        f"never extrapolates.",
-        "The table gives the model with a balanced pair. The column with the wells on the sources shows what "
+        f"with each well on its own finger's source. The model takes the replica as a resistor of the table's "
+        f"drop over that current, interpolates the tables with cubic splines and never extrapolates.",
+        "The table gives the model with no offset of the pair's own. The column with the wells on the sources "
+        "shows what "
         "the wells on ``sp`` change. The last column is the gain term of a drop held at its zero-current "
         "value, which is what a resistor pedestal gives.",
     ]
@@ -438,14 +474,14 @@ def document(curves, comparisons, points, command, started, elapsed, static=STAT
         f"The static bench's sweep (``q`` low, ``sw`` loaded by 0 to 100 mA in 10 mA steps, the "
         f"``.options`` and ``.nodeset`` of ``{shown(static)}``) runs on the schematic at {cases}, 27 C and "
         f"1.2 V. At each point "
-        f"R_p is the drop from ``sw`` to ``sp`` over I(M1B), with I(M1B) summed over its fingers, "
+        f"R_p is the drop from ``sw`` to ``sp`` over the current of M1B's fingers on ``sp``, summed, "
         f"and I_p is the current of M6 (its fingers summed) less i_L / K. A sweep fails when the current of MS "
         f"differs by more than {KCL_TOLERANCE * 1e9:g} nA from that of M1A and M6 together, or from what "
         f"``vin`` supplies beyond MP1's i_L + I_b.",
         f"The g1 driver balances the pair only to within its own input error, which R_x turns into a drift "
-        f"of M1B's current from I_b over the range. The pair's offset V_B - V_sp then moves MS along its "
-        f"curve, and the drift of M1B's current moves V_p by its change times R_p. The model is therefore "
-        f"compared with both added to the V_SD of MS. "
+        f"of M1B's current from I_b over the range, and the pair has a small offset of its own. Both move B "
+        f"from where the model puts it. The model is therefore compared with the schematic's V_A - V_B less "
+        f"its own V_pe added to the V_SD of MS. "
         f"The rise of R_p from 0 to 100 mA must agree within {RESISTANCE_TOLERANCE * 100:g}% of the "
         f"schematic's rise, and the rise of I_p within {PEDESTAL_TOLERANCE * 1e6:g} uA, which is "
         f"{PEDESTAL_TOLERANCE * design.SENSE_RATIO / transfer.FULL_SCALE * 100:g}% of full scale "
@@ -454,8 +490,9 @@ def document(curves, comparisons, points, command, started, elapsed, static=STAT
     gain_text = [
         "The reading's gain is the best-fit slope of v_out against i_L over 10 to 100 mA, as the static "
         "bench takes it. It is the output stage's transresistance (v_out against i_M6, over K) times one "
-        "plus the pedestal's gain term. The pedestal term splits into the pair's offset drift (the model with "
-        "the offset less the balanced model) and the replica's own part (the balanced model).",
+        "plus the pedestal's gain term. The pedestal term splits into the shift of B beyond the model (the "
+        "model with the schematic's B less the model alone) and the replica's part with M1B divided between "
+        "sp and A (the model alone).",
         " ".join(gain_sentence(name, result) for name, result in comparisons.items()),
     ]
     sections = []
@@ -476,7 +513,7 @@ Device curves
 
 {paragraph(curves_text[1])}
 
-{corner_table(curves)}
+{corner_table(curves, current)}
 
 Schematic against the model
 ---------------------------
@@ -501,7 +538,7 @@ Gain of the reading
 {chr(10).join(sections)}"""
 
 
-def curve_section(curves, comparisons, points, run):
+def curve_section(curves, comparisons, points, run, current=BIAS):
     corners = {name: {"run": f"{run}, {name}", "tables": tables} for name, tables in curves.items()}
     schematic = {}
     for name, result in comparisons.items():
@@ -516,6 +553,8 @@ def curve_section(curves, comparisons, points, run):
         }
     return {
         "bias_current": {"value": BIAS, "unit": "A", "run": run, "basis": "M1B's sink current of the block"},
+        "table_current": {"value": current, "unit": "A", "run": run,
+                          "basis": "the replica's share of I_b at zero current and tt in the model"},
         "corners": corners,
         "tolerance": {"resistance_rise": RESISTANCE_TOLERANCE, "pedestal_rise": PEDESTAL_TOLERANCE},
         "schematic": schematic,
@@ -523,12 +562,12 @@ def curve_section(curves, comparisons, points, run):
 
 
 # Runs
-def run_tables(case, out, program):
+def run_tables(case, out, program, current=BIAS):
     folder = Path(out) / "tables" / case.name
     for name in (UNIT_FILE, CHAIN_FILE):
         if (folder / name).exists():
             (folder / name).unlink()
-    simulate(folder, "tables", table_deck(case), [], program)
+    simulate(folder, "tables", table_deck(case, current), [], program)
     for name in (UNIT_FILE, CHAIN_FILE):
         if not (folder / name).is_file():
             raise StudyError(f"{folder}: ngspice wrote no {name}")
@@ -545,19 +584,19 @@ def run_sweep(case, out, program, netlist, static):
     return read_sweep((folder / SWEEP_FILE).read_text(), case)
 
 
-def study(out, jobs=2, netlist=NETLIST, static=STATIC_BENCH):
+def study(out, jobs=2, netlist=NETLIST, static=STATIC_BENCH, current=BIAS):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise StudyError(f"netlist {netlist} is missing")
     check_instances(netlist.read_text(), [instance for parts in SWEEP_DEVICES.values() for instance, _ in parts])
     program = ngspice()
-    tasks = {f"tables {case.name}": partial(run_tables, case, out, program) for case in TABLE_CASES}
+    tasks = {f"tables {case.name}": partial(run_tables, case, out, program, current) for case in TABLE_CASES}
     tasks.update({f"schematic {case.name}": partial(run_sweep, case, out, program, netlist, static)
                   for case in SCHEMATIC_CASES})
     results = run_all(tasks, jobs, say)
     curves = {case.name: results[f"tables {case.name}"] for case in TABLE_CASES}
     points = {case.name: results[f"schematic {case.name}"] for case in SCHEMATIC_CASES}
-    comparisons = {name: compare(curves[name], point_list) for name, point_list in points.items()}
+    comparisons = {name: compare(curves[name], point_list, current) for name, point_list in points.items()}
     return curves, points, comparisons
 
 
@@ -571,7 +610,7 @@ def report(comparisons):
         say(f"{name}: R_p rise {resistance['schematic']:.1f} ohm, model {resistance['model']:.1f} ohm, "
             f"{verdict(result['resistance_meets'])}")
         say(f"{name}: I_p rise {pedestal['schematic'] * 1e6:+.3f} uA, model {pedestal['model'] * 1e6:+.3f} uA "
-            f"(balanced pair {pedestal['balanced'] * 1e6:+.3f} uA), {verdict(result['pedestal_meets'])}")
+            f"(model alone {pedestal['balanced'] * 1e6:+.3f} uA), {verdict(result['pedestal_meets'])}")
 
 
 def main(argv=None):
@@ -590,10 +629,12 @@ def main(argv=None):
     clock = time.monotonic()
     say(f"{len(TABLE_CASES)} table runs and {len(SCHEMATIC_CASES)} schematic sweeps into {args.out}")
     try:
-        curves, points, comparisons = study(args.out, args.jobs, static=args.bench)
+        current = table_current(args.data)
+        say(f"chains tabled at {current * 1e6:.3f} uA, the replica's share of I_b at zero current and tt")
+        curves, points, comparisons = study(args.out, args.jobs, static=args.bench, current=current)
         elapsed = time.monotonic() - clock
-        text = document(curves, comparisons, points, command, started, elapsed, args.bench)
-        section = curve_section(curves, comparisons, points, f"{command}, {measured.stamp(started)}")
+        text = document(curves, comparisons, points, command, started, elapsed, args.bench, current)
+        section = curve_section(curves, comparisons, points, f"{command}, {measured.stamp(started)}", current)
     except (SimError, InputError) as error:
         print(f"replica: error: {error}", file=sys.stderr)
         return 1

@@ -97,8 +97,9 @@ bench that is the zero reading of the extracted block's nominal tt run. P_typ is
 samples, and you must renew it whenever the design changes. The supply current is I(vdda) + I(ibias) +
 I(vin) minus the inductor current at 100 mA. The bench fails its run when the zero-current reading is
 under a quarter of the designed pedestal, because the loop is then open, and when the sweep stops early.
-The pair's offset V(sp) - V(b) is printed at zero current (pair_offset_mv) and at 100 mA
-(pair_offset_fs_mv) as a diagnostic, which no row judges.
+V(sp) - V(b) is printed at zero current (pair_offset_mv) and at 100 mA (pair_offset_fs_mv) as a
+diagnostic, which no row judges. It holds the designed split of M1B between sp and A (a few mV, sp under B)
+and the pair's own offset (design notes, Pedestal).
 
 The trim bench (`benches/trim.py`, a command that signoff runs for each corner and sample) takes the
 static bench's circuit and sweep. Its first ngspice run reads v0 and v100 at the reset code, and
@@ -136,23 +137,23 @@ allowed, so a point that does not converge voids the run. The design notes give 
 
 ## Results
 
-The sign-off run of 2026-12-23 22:17 UTC (`signoff run signoff/csense.toml` on the extracted layout with
-the tap selector) gave these figures. The design notes hold the five corners and the 40 mismatch samples
+The sign-off run of 2026-12-24 17:02 UTC (`signoff run signoff/csense.toml` on the extracted layout) gave
+these figures. The design notes hold the five corners and the 40 mismatch samples
 of the same run, and `doc/datasheet.rst` the trim of every corner and sample.
 
 | figure | value | limit |
 |---|---|---|
-| trimmed gain error, five corners | -0.30% (fs) to +0.83% (sf), code 16 at every corner | within 2% |
-| trimmed gain error, 40 samples | -0.73% to +0.89%, codes 13 to 17 | within 2% |
-| untrimmed gain error | +0.04% at tt, -0.30% to +0.83% at the corners, -1.79% to +4.57% over 40 samples | within 15% |
-| offset about P_typ = 12.50 mA, over 40 samples | mean -0.171 mA, 3 sigma 1.70 mA, so -1.87 to 1.53 mA | 2 mA at 3 sigma |
-| zero reading at the five corners | 12.21 mA (sf) to 12.83 mA (fs) | none |
-| pair offset V(sp) - V(b) at zero current, five corners | -0.10 to +0.21 mV | none (0.5 mV design target) |
-| supply current at 100 mA | 176.1 uA | 300 uA |
+| trimmed gain error, five corners | -0.10% (tt) to +0.79% (ss), codes 16 and 17 | within 2% |
+| trimmed gain error, 40 samples | -0.73% to +0.76%, codes 15 to 17 | within 2% |
+| untrimmed gain error | -0.10% at tt, -1.02% to +0.06% at the corners, -1.51% to +2.24% over 40 samples | within 15% |
+| offset about P_typ = 12.52 mA, over 40 samples | mean +0.050 mA, 3 sigma 1.44 mA, so -1.39 to 1.49 mA | 2 mA at 3 sigma |
+| zero reading at the five corners | 11.65 mA (sf) to 13.28 mA (fs) | none |
+| V(sp) - V(b) at zero current, five corners | -4.94 to -3.01 mV, the split of M1B and the pair's own offset | none |
+| supply current at 100 mA | 174.9 uA | 300 uA |
 | settling, step bench, five corners, codes 0, 16 and 31 | 75 ns everywhere, a lower bound | 10 ns |
-| linearity, ramp bench, worst of codes 0, 16 and 31 | 5.72% (fs) to 6.92% (sf) of full scale | 3% |
-| ramp gain against the static gain, worst of the three codes | -33.1% (ff) to -47.7% (sf) | within 1% |
-| area | 28973 um2 | 20000 um2 (stretch) |
+| linearity, ramp bench, worst of codes 0, 16 and 31 | 6.31% (fs) to 6.93% (ss) of full scale | 3% |
+| ramp gain against the static gain, worst of the three codes | -32.9% (ff) to -47.5% (sf) | within 1% |
+| area | 29877 um2 | 20000 um2 (stretch) |
 
 `signoff run signoff/primitives.toml` of 2026-12-24 01:47 UTC ended in SIGNOFF PASS. Its figures are in the
 pages of `doc/primitives/`.
