@@ -328,8 +328,8 @@ def replica_growth(unit_current, replica_drop, bias_current=BIAS_CURRENT, ratio=
     replica_drop(v_a) the drop V_p of the replica carrying I_b with its source v_a
     below vin. The replica is taken as a resistor of replica_drop(v_a) / I_b at each
     v_a, and M1B's current divides between its fingers on sp and on A by split().
-    MS sits at V_SD = v_a + V_pe, or further by pair_offset(i_L) = V_sp - V_B less
-    the split's own V_sp - V_B where the pair is not balanced.
+    MS sits at V_SD = v_a + V_pe, or further by pair_offset(i_L), how far B sits
+    beyond that where the pair has an offset of its own.
     """
     bias_current = number("bias_current", bias_current, positive=True)
     ratio = number("ratio", ratio, positive=True)
