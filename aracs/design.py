@@ -37,6 +37,7 @@ REPLICA_RATIO = REPLICA["series"] / REPLICA["parallel"]   # R_p / R_MS, 3.33
 # cannot fall away from A.
 PAIR = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 1.2, "fingers": 96}
 PAIR_A_FINGERS = 12
+PAIR_SP_FINGERS = PAIR["fingers"] - PAIR_A_FINGERS
 
 # g1 driver: an NMOS-input amplifier from x (M1B's drain) against vcc to g1.
 # vcc is a copy of C's level: MNC, a diode of MN's length, fed by MPC, a leg

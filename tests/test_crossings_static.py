@@ -533,7 +533,7 @@ def test_reading_follows_the_current(case, runs):
     readings = ", ".join(f"{current * 1e3:.0f} mA {output * 1e3:.2f} mV" for current, output in found["sweep"][7:])
     print(f"crossings: {case.name} slope at 80 to 100 mA {ratio:.2f} of the slope at 10 to 70 mA ({readings})",
           flush=True)
-    assert ratio >= crossings.FOLLOW_LIMIT
+    assert crossings.follows(found["sweep"])
 
 
 OTHER_CASES = [crossings.REFERENCE] + crossings.HOT_CASES + crossings.RESISTOR_CASES

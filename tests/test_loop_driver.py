@@ -16,7 +16,7 @@ TT = study.SIGNOFF_CASES[0]
 NETLIST = study.NETLIST.read_text()
 M1B = study.instances("m1b", design.PAIR)
 M1A = study.instances("m1a", design.PAIR)
-ON_SP = design.PAIR["fingers"] - design.PAIR_A_FINGERS
+ON_SP = design.PAIR_SP_FINGERS
 STAMP = datetime(2026, 12, 1, 8, 30, tzinfo=timezone.utc)
 
 

@@ -126,7 +126,7 @@ def test_sweep_deck_takes_another_bench(tmp_path):
 def test_sweep_devices_are_in_the_schematic():
     names = [instance for parts in replica.SWEEP_DEVICES.values() for instance, _ in parts]
     fingers = [f"xm1b_{index}" for index in range(design.PAIR["fingers"])]
-    on_sp = design.PAIR["fingers"] - design.PAIR_A_FINGERS
+    on_sp = design.PAIR_SP_FINGERS
     assert names == ["xm6_0", "xm6_1", "xms_0", "xms_1"] + fingers + fingers[:on_sp] + ["xm2a"]
     study.check_instances(study.NETLIST.read_text(), names)
 

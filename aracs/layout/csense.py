@@ -92,7 +92,7 @@ def group_specs():
             "size": design.PAIR, "rows": PAIR_ROWS, "unit": 2, "tap": True, "body": "vin",
             "devices": {
                 "m1a": {"d": "c", "g": "g1", "s": "b", "fingers": design.PAIR["fingers"]},
-                "m1b": {"d": "x", "g": "g1", "s": "sp", "fingers": design.PAIR["fingers"] - design.PAIR_A_FINGERS},
+                "m1b": {"d": "x", "g": "g1", "s": "sp", "fingers": design.PAIR_SP_FINGERS},
                 "m1b_a": {"d": "x", "g": "g1", "s": "sw", "fingers": design.PAIR_A_FINGERS},
             },
         },

@@ -100,9 +100,9 @@ def build():
             cell.mos(f"mr{chain}_{stage}", finger, joints[stage + 1], "q", joints[stage], "sp")
 
     # matched pair, N-well on vin, M1B's drain on x and its last fingers' sources on A
-    from_sp = design.PAIR["fingers"] - design.PAIR_A_FINGERS
-    cell.mos("m1b", design.PAIR, "x", "g1", "sp", "vin", fingers=from_sp)
-    cell.mos("m1b", design.PAIR, "x", "g1", "sw", "vin", fingers=design.PAIR_A_FINGERS, first=from_sp)
+    cell.mos("m1b", design.PAIR, "x", "g1", "sp", "vin", fingers=design.PAIR_SP_FINGERS)
+    cell.mos("m1b", design.PAIR, "x", "g1", "sw", "vin", fingers=design.PAIR_A_FINGERS,
+             first=design.PAIR_SP_FINGERS)
     cell.mos("m1a", design.PAIR, "c", "g1", "b", "vin")
 
     # cascoded sinks and the self-biased reference

@@ -144,7 +144,7 @@ def readout_lines(fine):
         lines += [f"let {point}_{name} = op_{name}[{index}]" for name in list(expressions) + ["sw_v"]]
     lines += [f"print {name}" for name in point_names()]
 
-    # read sp and M1B's slope at zero current, which set the split of M1B between sp and A
+    # read the pair's nodes and first fingers at zero current, which the model's pair terms take
     lines += [f"let zero_split_{name} = {expression}[{ZERO_INDEX}]" for name, expression in split_expressions().items()]
     lines += [f"print {name}" for name in split_names()]
 
@@ -570,8 +570,8 @@ def findings(results):
 
 def document(results, started, elapsed, command=COMMAND):
     unit = design.SWITCH
-    figures = {case.name: dict(results[case.name]["figures"], own_offset_mv=own_offset(case, results[case.name]))
-               for case in CASES if case.name in results}
+    figures = {name: dict(results[name]["figures"], own_offset_mv=row["own_offset_mv"])
+               for name, row in summaries(results).items()}
     return f"""Static bench at the crossings
 =============================
 

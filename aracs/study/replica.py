@@ -35,14 +35,13 @@ KCL_TOLERANCE = 5e-9
 OUTPUT = SIZES["m6"]
 SENSE = {"model": "pfet_01v8", "fingers": design.SWITCH["fingers_per_unit"]}
 M1B_FINGERS = instances("m1b", SIZES["m1b"])
-ON_SP = design.PAIR["fingers"] - design.PAIR_A_FINGERS
 SWEEP_DEVICES = {
     "i_m6": [(name, OUTPUT) for name in instances("m6", OUTPUT)],
     "i_ms": [(name, SENSE) for name in instances("ms", SENSE)],
     # sum M1B's fingers, because R_x adds the driver's input error to its sink's current
     "i_m1b": [(name, SIZES["m1b"]) for name in M1B_FINGERS],
     # the fingers on sp alone carry the replica's current
-    "i_rep": [(name, SIZES["m1b"]) for name in M1B_FINGERS[:ON_SP]],
+    "i_rep": [(name, SIZES["m1b"]) for name in M1B_FINGERS[:design.PAIR_SP_FINGERS]],
     "i_m1a": [("xm2a", SIZES["m2a"])],
 }
 SWEEP_NODES = {"v_sw": "v(sw)", "v_sp": "v(xdut.sp)", "v_b": "v(xdut.b)", "v_out": "v(out)"}
@@ -435,7 +434,7 @@ def document(curves, comparisons, points, command, started, elapsed, static=STAT
         f"pfet_01v8 ({replica['w']:g} / {replica['l']:g} um, gate on ``q``) in {design.REPLICA_CHAINS} chains of "
         f"{replica['series']}, from node A (``sw``) to the pedestal node ``sp``, with every N-well on ``sp``. "
         f"R_p is therefore {replica['series']} / {replica['parallel']} R_u = {design.REPLICA_RATIO:.3g} R_MS. "
-        f"M1B's {ON_SP} fingers on ``sp`` draw their current through it and its other "
+        f"M1B's {design.PAIR_SP_FINGERS} fingers on ``sp`` draw their current through it and its other "
         f"{design.PAIR_A_FINGERS} fingers draw theirs from A directly, so B settles V_pe under A, a little less "
         f"than the replica's drop V_p. At zero current A sits at ``vin``, so the replica and the sense unit MS "
         f"see the same V_SG, and the pedestal is I_p = V_pe / R_MS - I_b.",
