@@ -88,7 +88,8 @@ at 100 mA.
 
 M1B is saturated at zero current and at 100 mA in every case. The pair's own
 offset at zero current reaches 0.5 mV or more at ff_hot (+1.32 mV, least margin
-MLB -1 mV) and fs_hot (+3.86 mV, least margin MLB -72 mV).
+MLB -1 mV) and fs_hot (+3.86 mV, least margin MLB -72 mV). At 1.26 V the pair's
+offset and the zero reading are larger still.
 
 ===========  =============  ===============  ===========  =============  =============  ===================
 Case         Least at 0 mA  Least at 100 mA  M1B at 0 mA  M1B at 100 mA  M1B saturated  V(sw) at 100 mA

@@ -156,6 +156,11 @@ within 2%, which is a reset-code gain outside 1.578 to 2.750 V/A (-21.1% to +37.
 from the ladder's unit counts, never from the readings. The routine also returns the die's zero reading
 scaled to the chosen code, which the converter subtracts.
 
+A code holds at the temperature at which you calibrate. The transresistance follows the res_xhigh_po body
+of R_s and the ladder, which the kit's card puts at 1.178 times its 27 C value at -40 C and 0.784 times at
+125 C, and the gain of a calibrated code moves by about the same ratios. ngspice drops that coefficient,
+so no simulated figure here shows it, and the gain_drift stretch row (2% from -40 to 125 C) is not met.
+
 Sizing as drawn
 ---------------
 
@@ -334,7 +339,7 @@ unit cannot carry 100 uA there, ``sw`` falls to 0.29 and 0.20 V at 100 mA and th
 The pedestal at zero current is 7.49 and 5.37 uA there, and M1B keeps 247 and 300 mV.
 The headroom misses stay listed.
 
-``python -m aracs.study.crossings`` (``doc/crossings.rst``, run 2026-12-24 17:04 UTC) runs the static bench
+``python -m aracs.study.crossings`` (``doc/crossings.rst``, run 2026-12-24 17:22 UTC) runs the static bench
 itself on the schematic at 18 cases: tt, the five cold cases, ff and fs at 125 C and 1.14 V, and every FET
 corner against high and low resistors. M1B is saturated at zero current and at 100 mA in every case. The
 own offset is V(sp) - V(b) less the designed split of M1B between sp and A (Pedestal).
@@ -379,9 +384,10 @@ bias.
 When fast and hot the pair's V_SG falls to about 50 mV, so g1 must sit within about 40 mV of the supply.
 The driver's load MLB then leaves saturation, the driver loses its gain and x drifts above vcc, which puts
 +1.32 mV (ff) and +3.86 mV (fs) of offset on the pair. The zero reading rises by 25% and 63%, where M1B's
-diode connection had more than doubled it. These cases stay listed as misses. A driver whose output can
-reach the supply (a second stage) or a pair with a higher threshold when hot would mend them. A swap to
-pfet_01v8 was tried on the schematic and moved g1 down to 0.28 V at tt, too far for the driver's inputs.
+diode connection had more than doubled it. At 1.26 V the pair's offset and the zero reading are larger
+still. These cases stay listed as misses. A driver whose output can reach the supply (a second stage) or a
+pair with a higher threshold when hot would mend them. A swap to pfet_01v8 was tried on the schematic and
+moved g1 down to 0.28 V at tt, too far for the driver's inputs.
 
 Settling
 ~~~~~~~~

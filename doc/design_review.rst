@@ -306,3 +306,7 @@ Cases found after sign-off
        overdrive, sp and g1 fell.
      - Fixed. Twelve of M1B's fingers take their source from A.
      - test_reading_follows_the_current
+   * - C2
+     - No user document named the supply and temperature ranges or the temperature at which a code holds.
+     - Written in the README and design notes, with the card's ratios of R_s; no simulation shows them.
+     - pending row aracs:miss:res_xhigh_po_temperature

@@ -672,3 +672,25 @@ def test_own_offset_fails_on_missing_or_garbled_readings(change, message):
 def test_own_offset_fails_on_a_garbled_r_x(resistance):
     with pytest.raises(StudyError, match="tt: R_x"):
         crossings.own_offset(crossings.REFERENCE, crossing_result(), r_x=resistance)
+
+
+def summary_rows(offsets):
+    rows = {case.name: {"m1b": {"zero": 0.4, "full": 0.3}, "own_offset_mv": 0.1, "least": {"zero": ("m3b", 0.1)}}
+            for case in crossings.CASES}
+    for name, offset in offsets.items():
+        rows[name]["own_offset_mv"] = offset
+    return rows
+
+
+@pytest.mark.parametrize("offsets, named", [
+    ({"fs_hot": crossings.OFFSET_LIMIT_MV}, True),
+    ({"ff_hot": -crossings.OFFSET_LIMIT_MV * 1.01}, True),
+    ({"ff_hot": crossings.OFFSET_LIMIT_MV * 0.99}, False),
+    ({"ss_cold": crossings.OFFSET_LIMIT_MV * 2}, False),
+    ({"ss_cold": crossings.OFFSET_LIMIT_MV * 2, "fs_hot": crossings.OFFSET_LIMIT_MV * 3}, True),
+    ({}, False),
+], ids=["fs at the target", "ff turned past", "ff just under", "cold only", "cold and hot", "none over"])
+def test_findings_name_the_higher_supply_only_when_a_hot_case_is_over(monkeypatch, offsets, named):
+    monkeypatch.setattr(crossings, "summaries", lambda results: summary_rows(offsets))
+    text = " ".join(crossings.findings({}).split())
+    assert (crossings.HIGH_SUPPLY_NOTE in text) is named

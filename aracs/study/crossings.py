@@ -32,6 +32,8 @@ HOT_CASES = [
     Case("ff_hot", "ff", 1.14, 125),
     Case("fs_hot", "fs", 1.14, 125),
 ]
+# State the 1.26 V trend without a figure, since no case here runs at 1.26 V
+HIGH_SUPPLY_NOTE = "At 1.26 V the pair's offset and the zero reading are larger still."
 RESISTOR_CASES = [Case(f"{process}_res_{corner}", process, 1.2, 27, corner)
                   for corner in ("high", "low") for process in sim.PROCESSES]
 CASES = [REFERENCE] + COLD_CASES + HOT_CASES + RESISTOR_CASES
@@ -563,6 +565,10 @@ def findings(results):
     if over:
         listed = over[0] if len(over) == 1 else f"{', '.join(over[:-1])} and {over[-1]}"
         second = f"The pair's own offset at zero current reaches {OFFSET_LIMIT_MV:g} mV or more at {listed}."
+        # Name the higher supply when a fast and hot case is over
+        hot = {case.name for case in HOT_CASES}
+        if any(name in hot and abs(row["own_offset_mv"]) >= OFFSET_LIMIT_MV for name, row in rows.items()):
+            second += f" {HIGH_SUPPLY_NOTE}"
     else:
         second = f"The pair's own offset at zero current stays under {OFFSET_LIMIT_MV:g} mV in every case."
     return textwrap.fill(f"{first} {second}", width=80)

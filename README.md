@@ -23,12 +23,20 @@ You find the design notes in `doc/design.rst` and the design review table in `do
 | out | output | sense voltage at the selected tap, high impedance |
 | trim[4:0] | input | gain code, vdda levels, static; code c selects tap 46 + c of 77 |
 
+vin and vdda may each lie between 1.14 and 1.26 V, and the die between -40 and 125 C. Every case inside those
+ranges where the sensor misses a row stands in `signoff/pending`.
+
 The transresistance at code c is (46 + c) / 62 times that of the reset code 16, from -25.8% to +24.2%.
 You find the code of a die with the two-point calibration: read `out` at zero and at 100 mA at the reset
 code and give both readings to `python -m aracs.calibrate V0 V100`. It prints the code whose designed
 ratio brings the gain nearest 2 V/A, or says that the die is out of range when no code comes within 2%.
 It also prints the die's zero reading at that code (scaled by the designed ratio), which the converter
 subtracts.
+
+A code holds at the temperature at which you calibrate. The transresistance follows the res_xhigh_po body of
+R_s and the ladder, which the kit's card puts at 1.178 times its 27 C value at -40 C and 0.784 times at 125 C,
+and the gain of a calibrated code moves by about the same ratios. ngspice drops that coefficient, so no
+simulated figure here shows it, and the gain_drift stretch row (2% from -40 to 125 C) is not met.
 
 ## Building and signing off
 
