@@ -575,12 +575,12 @@ I(vin).
 CI time
 -------
 
-A whole ``.ci/run`` on a fresh clone of commit 0fdc2e9 (M1B's fingers on A), with an empty HOME and pinned
-to 2 cores, took 37 minutes on 2026-12-24 from 17:48 UTC and passed. ``signoff run signoff/csense.toml``
-took 30 minutes (the spec rows 1661 s, the four faults 140 s), the primitives' run 32 s and pytest
-5.8 minutes (1642 passed, 15 expected failures). The spec rows took 223 s more than in the run below,
-which was not split by bench, and pytest 0.7 minutes more with the new crossing case and the tests of the
-split.
+A whole ``.ci/run`` on a fresh clone of the tree of commit 6cb68b5 (M1B's fingers on A), with an empty HOME
+and pinned to 2 cores, took 37 minutes on 2026-12-24 from 17:48 UTC and passed.
+``signoff run signoff/csense.toml`` took 30 minutes (the spec rows 1661 s, the four faults 140 s), the
+primitives' run 32 s and pytest 5.8 minutes (1642 passed, 15 expected failures). The spec rows took 223 s
+more than in the run below, which was not split by bench, and pytest 0.7 minutes more with the new
+crossing case and the tests of the split.
 
 The earlier run of commit ec0ae8a, with an empty HOME and pinned to 2 cores, took 32
 minutes on 2026-12-24 from 01:47 UTC and passed. ``signoff run signoff/csense.toml`` took 25.9 minutes

@@ -559,15 +559,14 @@ def findings(results):
         first = f"M1B leaves saturation at {', '.join(unsaturated)}."
     else:
         first = "M1B is saturated at zero current and at 100 mA in every case."
+    over_rows = {name: row for name, row in rows.items() if abs(row["own_offset_mv"]) >= OFFSET_LIMIT_MV}
     over = [f"{name} ({row['own_offset_mv']:+.2f} mV, least margin {row['least']['zero'][0].upper()} "
-            f"{row['least']['zero'][1] * 1e3:.0f} mV)" for name, row in rows.items()
-            if abs(row["own_offset_mv"]) >= OFFSET_LIMIT_MV]
+            f"{row['least']['zero'][1] * 1e3:.0f} mV)" for name, row in over_rows.items()]
     if over:
         listed = over[0] if len(over) == 1 else f"{', '.join(over[:-1])} and {over[-1]}"
         second = f"The pair's own offset at zero current reaches {OFFSET_LIMIT_MV:g} mV or more at {listed}."
         # Name the higher supply when a fast and hot case is over
-        hot = {case.name for case in HOT_CASES}
-        if any(name in hot and abs(row["own_offset_mv"]) >= OFFSET_LIMIT_MV for name, row in rows.items()):
+        if over_rows.keys() & {case.name for case in HOT_CASES}:
             second += f" {HIGH_SUPPLY_NOTE}"
     else:
         second = f"The pair's own offset at zero current stays under {OFFSET_LIMIT_MV:g} mV in every case."
